@@ -1,26 +1,33 @@
 convert: whole converter on a 64-sample coherent sine at 29/64 of 10 MS/s
 .include harness.inc
 
-* 0.48 V differential peak, 4.53125 MHz
-vsrcp srcp 0 sin(0.9 0.24 4.53125meg)
-vsrcn srcn 0 sin(0.9 -0.24 4.53125meg)
+* 0.48 V differential peak, 4.53125 MHz, over the 64 samples from 0.8 us
+vsine sine 0 sin(0 0.24 4.53125meg)
+vwindow window 0 pwl(0 1 7175n 1 7176n 0)
+
+* then overrange of each sign, 0.7 V differential for two samples, each followed by a level inside the range of
+* the other sign (24 lsb), so the first code after it shows what the shared ota remembers
+vover over 0 pwl(0 0 7175n 0 7176n 0.35 7375n 0.35 7376n -0.09375 7475n -0.09375 7476n -0.35
++ 7675n -0.35 7676n 0.09375 7775n 0.09375 7776n 0)
+bsrcp srcp 0 v = 0.9 + v(window)*v(sine) + v(over)
+bsrcn srcn 0 v = 0.9 - v(window)*v(sine) - v(over)
 
 * awake from 0.125 us
 vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0)
 
 .save v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) i(vavdd) i(vdvdd)
++ v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(srcp) v(srcn) i(vavdd) i(vdvdd)
 
 * power over the sine record, both supplies
-.meas tran iavdd avg i(vavdd) from=1.6u to=8.0u
-.meas tran idvdd avg i(vdvdd) from=1.6u to=8.0u
+.meas tran iavdd avg i(vavdd) from=1.2u to=7.2u
+.meas tran idvdd avg i(vdvdd) from=1.2u to=7.2u
 .meas tran power_mw param='-(iavdd*vdd + idvdd*dvdd)*1e3'
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 8.2u
-wrdata convert.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6)
+wrdata convert.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(srcp) v(srcn)
 * with .meas cards in the deck, batch mode runs the analysis again after this section unless it quits here,
 * and the logic under d_cosim can't serve a second run
 quit

@@ -32,6 +32,18 @@ xsumn sumn otan pa pab avdd avss ratio_switch w=2
 xcfp bfp outp pa pab avdd avss ratio_switch w=2
 xcfn bfn outn pa pab avdd avss ratio_switch w=2
 
+* ota balance in the non-overlap gap
+* both phases are low there and every switch around the ota is open. Shorting its inputs and its outputs clears
+* what a saturated phase leaves behind, which after an overrange put 7 lsb into the next sample's code.
+xbin_na otap psb bin_n avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, keeps beta
+xbin_nb bin_n pab otan avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbin_pa otap ps bin_p avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbin_pb bin_p pa otan avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbout_na outp psb bout_n avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 100 ff a side within a 1.1 ns gap
+xbout_nb bout_n pab outn avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbout_pa outp ps bout_p avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbout_pb bout_p pa outn avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * comparators at +125 mV (h) and -125 mV (l)
 xcmph vinp vinn t5 t3 strobe dh dhb readyh avdd avss ratio_comparator
 xcmpl vinp vinn t3 t5 strobe dl dlb readyl avdd avss ratio_comparator

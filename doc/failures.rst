@@ -74,13 +74,37 @@ fell to 0 while its input stayed high, in one 0.3 ns time step across a clock ed
 same sample over its first 1.7 us at the default tolerances, gave every strobe. The tolerances went back to
 ngspice's defaults.
 
-Zero conversion at the slow corner (open)
------------------------------------------
+Zero conversion at the slow corner
+----------------------------------
 
 In the dc bench at slow_cold the zero conversion read 62 with +0.3 V held at the input and 66 with -0.3 V, where
-typical and fast_hot read 64 for both. The offset subtracted is then two codes wrong, no code comes within 1 LSB
-of ideal in time, and the wake-up row is missed there (2.17 us). The suspected cause, not yet confirmed by a
-simulation, is the timing of zero_hold. It falls about a nanosecond after the rising clock edge, while the clock block
-delays the phases by 5.2 ns at that corner, so stage 1's decoder would leave vcm and apply the comparators'
-decision on the live input before stage 2 has sampled the zero residue. The planned fix is to move zero_hold to
-the falling edge, one cycle after zero, so that it brackets phi2 of the zero sample with margin at every corner.
+typical and fast_hot read 64 for both, and the wake-up row was missed there (2.17 us). A run of the first wake-up
+with the phases, the logic's zero lines and stage 1's decoder saved showed two races with the falling clock
+edge, both lost by less than a nanosecond because the clock block delays the phases by up to 5 ns at that
+corner while the logic's lines follow the clock by about 1.4 ns:
+
+* ``zero`` fell at 951.9 ns, 0.4 ns after phi1e had opened the summing-node switch and 0.9 ns before phi1 fell,
+  so the input switches closed again for the last 0.8 ns of phi1. Bottom-plate sampling kept the sample, but by
+  0.4 ns.
+* ``zero_hold`` fell at 1001.7 ns, 0.3 ns after phi2e and 1.0 ns before phi2 fell. Stage 1's decoder then drove
+  refp for the live input's +1 decision for the rest of phi2. Stage 2 had already sampled, but the kick drove
+  ota12 to -231 mV at the start of phi1, where it amplifies stage 2, and the zero code came out two codes low.
+
+``zero`` now rises and falls on the rising edge, so it covers the zero sample's whole cycle, and ``zero_hold``
+is stretched by a falling-edge copy to cover the whole of the following phi2 (see the logic description). The
+same build also gained the OTA balance switches of the next entry. With both, dc at slow_cold read 64 for both
+wake-ups, a wake-up of 1.075 us and an offset of 0.125 lsb (``signoff sim`` of dc at slow_cold, schematic, no
+mismatch).
+
+Memory of the shared OTA after an overrange
+-------------------------------------------
+
+An input of 0.7 V differential for two samples followed by -24 lsb gave a first code 7 lsb high, and the
+mirror case 7 lsb low (a short bench at typical, schematic). The stage-1 residue of such an input is 0.9 V, so
+ota12 and then ota34 end their phase at the rails. At the next phase ota34 had to come back from 1.76 V
+differential and was still 0.33 V from the residue of the in-range sample at the end of its half period, and
+its input nodes were left 20 mV apart. Each stage now shorts its OTA's inputs and its outputs with series
+low-threshold switches that conduct only while both phases are low, in the non-overlap gap, when every switch
+around the OTA is open. The same case then gave an error of 0 lsb after either sign at slow_cold and at fast_hot.
+The convert bench ends its record with this case, and the project's row overrange_recovery holds the first
+code after each sign to 1 lsb at every corner.

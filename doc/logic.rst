@@ -59,10 +59,11 @@ Ports
      - out
      - raw code of the last zero conversion
 
-Every output is a register, and every register is reset by ``rst_n``. Reset
-leaves ``code`` at 0 and ``zero_code`` at 64. Code,
-``valid``, ``sleep``, ``init``, ``run`` and ``zero_hold`` change on the rising
-edge of ``clk``, ``zero`` on the falling edge.
+Every output but ``zero_hold`` is a register, and every register is reset by
+``rst_n``. Reset leaves ``code`` at 0 and ``zero_code`` at 64. Code, ``valid``,
+``sleep``, ``init``, ``run`` and ``zero`` change on the rising edge of ``clk``.
+``zero_hold`` is the OR of ``zero`` and a copy of it taken on the falling edge,
+so it rises on a rising edge and falls on a falling edge without a glitch.
 
 Sequence
 --------
@@ -79,11 +80,13 @@ power-down state at once.
 The synchroniser releases on the second rising edge after ``pd`` falls, and the
 third rising edge drops ``sleep`` and raises ``run`` together. ``init`` stays
 high for ``wake_cycles`` cycles while bias, ladder and common-mode feedback
-settle. The next cycle k is the zero sample. ``zero`` is high from the falling
-edge of cycle k-1 to the falling edge of cycle k, so it covers phi1 of cycle k
-with a quarter period of margin on each side. ``init`` falls and ``zero_hold``
-rises at rising edge k, and ``zero_hold`` covers phi2 of cycle k, during which
-stage 1 amplifies with Cs held at vcm. The zero code is registered at rising
+settle. The next cycle k is the zero sample. ``init`` falls and ``zero`` and
+``zero_hold`` rise at rising edge k. ``zero`` stays high until rising edge k+1,
+so it covers phi1 of cycle k and opens half a period after phi1e has frozen the
+sample. The phases lag ``clk`` by up to 5 ns at the slow corner, so phi2 of cycle
+k ends after rising edge k+1. ``zero_hold`` therefore stays high until the
+falling edge of cycle k+1, and stage 1 amplifies with Cs held at vcm over the
+whole of phi2. The zero code is registered at rising
 edge k+4, and ``valid`` rises with the first corrected code at rising edge k+5.
 With ``wake_cycles`` = 3 and a 10 MHz clock, ``valid`` rises between 1.0 and
 1.1 us after ``pd`` falls.

@@ -5,10 +5,33 @@ import os
 import sys
 from pathlib import Path
 
-from . import spectrum, waves
+import numpy as np
+
+from . import dc, spectrum, static, waves
 
 RECORD = 64
 CYCLES = 29
+FULL_SCALE_LSB = 64
+
+
+def overrange_errors(record, samples):
+    """Error (lsb) of each first valid code whose input is inside the range after one beyond it.
+
+    Returns the errors after a positive and after a negative overrange, in that order, each list non-empty.
+    """
+    valid = [sample for sample in samples if sample.valid]
+    if len(valid) < 2:
+        raise waves.WaveError("too few valid codes for the overrange case")
+    period = float(np.median(np.diff([sample.time for sample in valid])))
+    levels = [float(dc.input_lsb(record, sample.time - dc.LATENCY * period)) for sample in valid]
+    after = {1: [], -1: []}
+    for index in range(1, len(valid)):
+        before, level = levels[index - 1], levels[index]
+        if abs(before) > FULL_SCALE_LSB and abs(level) < FULL_SCALE_LSB - 1:
+            after[1 if before > 0 else -1].append(valid[index].code - (static.MID_CODE + level))
+    if not after[1] or not after[-1]:
+        raise waves.WaveError("the record has no return from an overrange of each sign")
+    return after[1], after[-1]
 
 
 def record(samples):
@@ -41,12 +64,18 @@ def main(argv=None):
     parser.add_argument("--plot", help="write a PNG of the record here")
     args = parser.parse_args(argv)
     path = Path(args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "convert.txt")
-    chosen = record(waves.codes(waves.read(path)))
+    wave = waves.read(path)
+    samples = waves.codes(wave)
+    chosen = record(samples)
     codes = [sample.code for sample in chosen]
     if args.codes:
         print("codes:", " ".join(map(str, codes)))
     print(f"first_code_us = {chosen[0].issued * 1e6:.4f}")
     print(f"enob_bits = {spectrum.enob(codes, CYCLES):.4f}")
+    high, low = overrange_errors(wave, samples[samples.index(chosen[-1]) + 1:])
+    print(f"overrange_high_error_lsb = {max(high, key=abs):.4f}")
+    print(f"overrange_low_error_lsb = {max(low, key=abs):.4f}")
+    print(f"overrange_error_lsb = {max(map(abs, high + low)):.4f}")
     if args.plot:
         plot(chosen, args.plot)
     return 0

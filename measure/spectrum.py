@@ -25,6 +25,9 @@ def sinad_db(record, cycles):
     rest = power[1:].sum() - signal
     if signal <= 0:
         raise ValueError("the record holds no tone at its input frequency")
+    strongest = int(np.argmax(power[1:])) + 1
+    if strongest != cycles:
+        raise ValueError(f"the largest bin is {strongest}, not the input tone at bin {cycles}")
     if rest <= 0:
         return math.inf
     return 10 * math.log10(signal / rest)

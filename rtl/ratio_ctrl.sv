@@ -76,25 +76,29 @@ module ratio_ctrl (
       sleep      <= 1'b1;
       init       <= 1'b1;
       run        <= 1'b0;
-      zero_hold  <= 1'b0;
+      zero       <= 1'b0;
     end else begin
       state      <= state_next;
       sleep      <= (state_next == OFF);
       init       <= (state_next == OFF) || (state_next == STOP) || (state_next == WAKE);
       run        <= (state_next == WAKE) || (state_next == ZERO_SAMPLE) || (state_next == CONVERT);
-      zero_hold  <= (state_next == ZERO_SAMPLE);
+      zero       <= (state_next == ZERO_SAMPLE);
       if (state_next != WAKE)  wake_count <= 4'd0;
       else if (wake_count != 4'd15) wake_count <= wake_count + 4'd1;
     end
   end
 
-  // zero switch
-  // moves on negedge so that it brackets phi1 of the zero sample with a
-  // quarter period of margin on each side
+  // stage-1 dac hold
+  // the phases lag clk by up to 5 ns, so a hold that fell on the posedge let stage 1's decoder apply the live
+  // input's decision before stage 2 had sampled; the negedge copy keeps it over the whole of phi2
+  logic hold_late;
+
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) zero <= 1'b0;
-    else        zero <= (state == WAKE) && wake_done && !asleep;
+    if (!rst_n) hold_late <= 1'b0;
+    else        hold_late <= zero;
   end
+
+  assign zero_hold = zero | hold_late;
 
   // raw bit capture, odd stages
   logic [2:0][1:0] stage1_q;
@@ -108,7 +112,7 @@ module ratio_ctrl (
       stage5_q <= 2'b01;
     end else begin
       // stage 1 sees the live input during the zero sample, so its bits are dropped
-      stage1_q[0] <= zero_hold ? 2'b01 : {d1h, d1l};
+      stage1_q[0] <= zero ? 2'b01 : {d1h, d1l};
       stage1_q[1] <= stage1_q[0];
       stage1_q[2] <= stage1_q[1];
       stage3_q[0] <= {d3h, d3l};

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import dc, settle, spectrum, static, waves
+from measure import convert, dc, settle, spectrum, static, waves
 
 COUNT, CYCLES = 64, 29
 
@@ -51,6 +51,17 @@ def test_halved_spur_gains_six_db():
 def test_spectrum_refuses_bad_records(record, cycles):
     with pytest.raises(ValueError):
         spectrum.sinad_db(record, cycles)
+
+
+def test_record_of_another_tone_is_refused():
+    # a sine of 27 cycles read as 29 would otherwise give about -9 bits
+    with pytest.raises(ValueError, match="largest bin is 27"):
+        spectrum.enob(np.round(63.5 + 63 * tone(cycles=27)), CYCLES)
+
+
+def test_tone_just_above_its_spurs_is_kept():
+    record = tone(0.5) + tone(0.4, cycles=3) + tone(0.4, cycles=11)
+    assert spectrum.sinad_db(record, CYCLES) == pytest.approx(10 * math.log10(0.25 / 0.32), abs=0.01)
 
 
 # waves
@@ -236,3 +247,35 @@ def test_settling_without_stretch_fails(tmp_path):
                  [time, phase, time * 0 + 0.9, time * 0 + 0.9])
     with pytest.raises(waves.WaveError):
         settle.errors(waves.read(path))
+
+
+# overrange recovery
+
+def overrange_case(levels, memory):
+    """Samples of a converter fed one level a cycle (lsb), whose first code after an overrange is off by memory[sign]."""
+    period, lsb = 100e-9, 1 / 128
+    time = np.arange(0, (len(levels) + 6) * period, 1e-9)
+    differential = np.array(levels + [0] * 6, dtype=float)[(time // period).astype(int)] * lsb
+    record = waves.Waves(time, {"srcp": 0.9 + differential / 2, "srcn": 0.9 - differential / 2})
+    samples = []
+    for index in range(4, len(levels) + 4):
+        level, before = levels[index - 4], levels[index - 5] if index > 4 else 0
+        code = int(np.clip(64 + level, 0, 127))
+        if abs(before) > 64 and abs(level) < 63:
+            code += memory[1 if before > 0 else -1]
+        samples.append(waves.Sample((index + 0.5) * period, code, True, 64, index * period))
+    return record, samples
+
+
+@pytest.mark.parametrize("levels", [
+    [0, 0, 90, 90, -24, 0, -90, 24, 0],
+    [0, -90, -90, 24, 0, 90, -24, 0, 0],
+])
+def test_overrange_errors_keep_their_sign(levels):
+    high, low = convert.overrange_errors(*overrange_case(levels, {1: 3, -1: -2}))
+    assert high == [pytest.approx(3)] and low == [pytest.approx(-2)]
+
+
+def test_overrange_needs_both_signs():
+    with pytest.raises(waves.WaveError):
+        convert.overrange_errors(*overrange_case([0, 90, -24, 0, 0], {1: 0, -1: 0}))

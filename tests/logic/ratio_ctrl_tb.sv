@@ -124,18 +124,21 @@ module ratio_ctrl_tb;
   end
 
   // output edges
-  // every output except zero moves on posedge, zero only on negedge
+  // every output moves on posedge, except zero_hold, which falls on negedge
   real last_posedge = 0.0;
   real last_negedge = 0.0;
 
   always @(posedge clk) last_posedge = $realtime;
   always @(negedge clk) last_negedge = $realtime;
 
-  always @(code, valid, sleep, init, run, zero_hold, zero_code)
+  always @(code, valid, sleep, init, run, zero, zero_code)
     if (rst_n && $time > 0) check($realtime == last_posedge, "a posedge output moved off its edge");
 
-  always @(zero)
-    if (rst_n && $time > 0) check($realtime == last_negedge, "zero moved off negedge");
+  always @(posedge zero_hold)
+    if (rst_n && $time > 0) check($realtime == last_posedge, "zero_hold rose off posedge");
+
+  always @(negedge zero_hold)
+    if (rst_n && $time > 0) check($realtime == last_negedge, "zero_hold fell off negedge");
 
   // unknown outputs
   always @(posedge clk or negedge clk) begin
@@ -202,18 +205,21 @@ module ratio_ctrl_tb;
     end
     @(negedge clk);
     #1;
-    check(zero && init, "zero rises at the negedge before the zero sample");
+    check(!zero && !zero_hold && init, "zero waits for the zero sample's posedge");
     @(posedge clk);
     #1;
     zero_cycle = cycle;
-    check(!init && zero_hold && zero, "init falls as zero_hold rises");
+    check(!init && zero_hold && zero, "init falls as zero and zero_hold rise");
     check(zero_cycle == release_cycle + 3 + init_cycles, "zero sample cycle");
     @(negedge clk);
     #1;
-    check(!zero && zero_hold, "zero falls after phi1 of the zero sample");
+    check(zero && zero_hold, "zero held over phi1 of the zero sample");
     @(posedge clk);
     #1;
-    check(!zero_hold && !valid, "zero_hold lasts one cycle");
+    check(!zero && zero_hold && !valid, "zero lasts one cycle, zero_hold spans the following phi2");
+    @(negedge clk);
+    #1;
+    check(!zero_hold, "zero_hold falls half a cycle after zero");
     repeat (3) begin
       @(posedge clk);
       #1;
