@@ -105,6 +105,6 @@ ota12 and then ota34 end their phase at the rails. At the next phase ota34 had t
 differential and was still 0.33 V from the residue of the in-range sample at the end of its half period, and
 its input nodes were left 20 mV apart. Each stage now shorts its OTA's inputs and its outputs with series
 low-threshold switches that conduct only while both phases are low, in the non-overlap gap, when every switch
-around the OTA is open. The same case then gave an error of 0 lsb after either sign at slow_cold and at fast_hot.
-The convert bench ends its record with this case, and the project's row overrange_recovery holds the first
-code after each sign to 1 lsb at every corner.
+around the OTA is open. The same case then gave an error of 0 lsb after either sign at typical, slow_cold and
+fast_hot. The convert bench ends its record with this case, and the project's row overrange_recovery holds the
+first code after each sign to 1 lsb at every corner.
