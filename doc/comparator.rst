@@ -140,7 +140,7 @@ Results
 -------
 
 The table gives the schematic figures from
-``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER``. No
+``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER --samples 0``. No
 mismatch is applied, so offset_mv is the systematic part, which comes from the
 kickback settling differently on the 1 kohm input and the ladder taps.
 
@@ -164,23 +164,91 @@ hysteresis_mv     0.77      0.30      0.77
 The circuit has no current path in either state, so idle_na and static_na are
 leakage. power_uw leaves out the strobe driver.
 
-Offset from mismatch was estimated separately at typical with the kit's
-mismatch models and twelve fixed seeds (1 to 12), with ideal sources on the
-inputs and references and a ramp in 1 mV steps. That run used an earlier
-version of the comparator with the same input pairs, latch and latch node
-inverters, a 4 um tail and a NOR SR latch. The offsets ranged from -18.7 mV to
-+6.3 mV with a standard deviation of 7.3 mV, which is inside the 10 mV sigma budget but with
-little margin given twelve samples. A rerun of seed 8 with the input devices
-doubled in width gave -14.7 mV, so the latch devices contribute a large share.
-Neither check has been repeated on the final circuit or at the other corners.
+The bench runs at reltol 1e-4. At ngspice's default of 1e-3 the comparator
+decided at random at slow_cold and fast_hot, although the circuit is the same:
+at slow_cold two of the three decisions at 10 mV overdrive came out wrong and
+the ramp gave -10.7 mV of hysteresis, and at fast_hot the second decision was
+wrong and the ramp found no trip point. The three edge measures then found no
+edge in their windows. The difference that the latch starts from at 10 mV is
+below the accuracy that the default tolerance gives here. At reltol 1e-4, and
+with the default reltol and a 20 ps maximum step, every decision is right. A
+rerun of the whole slow_cold deck at reltol 1e-5 gave 0.821 ns, 9.15 mV of
+offset and 0.30 mV of hysteresis, so the figures above have converged.
+
+Offset over mismatch
+--------------------
+
+benches/comparator_offset.sp finds the trip point of two comparators with the
+kit's mismatch models: a stage comparator at +125 mV (refp = t5, refn = t3,
+with its partner at -125 mV on the same inputs and the decoder gates as load)
+and the flash's upper comparator (xcmp3 of ratio_flash, also at +125 mV). The
+ladder is awake from the operating point on, and its resistors draw their own
+mismatch, so the tap errors are part of the offset. Each input pair comes
+through 1 kohm with 200 fF per side. All comparators share one strobe from a
+clkbuf_4.
+
+The search is a bisection of twelve steps over 125 mV +- 200 mV, run on both
+comparators at once. Each step sets the inputs, strobes twice, and reads the
+second decision 10 ns after its strobe, so the taps carry the kickback of the
+strobe before. The resolution is 0.1 mV. A trip point outside the range comes
+out at the end of the range, which fails both rows.
+
+The offset is the differential input (inp - inn) at which outp fires, less the
+ideal 125 mV (a quarter of refp - refn at the pins). A positive offset is a
+late decision. Just below a late threshold the stage keeps d = 0 and its
+residue reaches +250 mV plus twice the offset. The flash, shifted half its own
+LSB downwards, takes up to +375 mV at stage 5's output without error, which
+leaves +62 mV of positive offset in stage 5 and +94 mV in stages 1 to 4. On
+the negative side the tolerances are -187 mV and -125 mV. The low comparator
+of a stage has the same bounds with the same sign, because a late decision
+there also pushes the residue up.
+
+================== ==========================================================
+figure             definition
+================== ==========================================================
+stage_offset_mv    trip point of the stage comparator less 125 mV
+flash_offset_mv    trip point of the flash's upper comparator less 125 mV
+flash_offset_lsb   flash_offset_mv in LSB of the flash input (250 mV)
+cin_ff             capacitance at inp of one comparator in reset (strobe low),
+                   with the other three inputs held, from an ac analysis at
+                   10 MHz around the operating point
+================== ==========================================================
+
+The project rows comparator_offset_stages_1_to_4 (-125 to +94 mV) and
+comparator_offset_stage_5 (-187 to +62 mV) hold stage_offset_mv at every
+corner and over ten mismatch seeds at typical. The flash has no redundancy
+behind it, and its offset shifts its own code transitions by
+flash_offset_lsb, which is printed but has no row.
+
+Schematic figures from
+``signoff sim signoff/ratio_pipe.toml comparator_offset --corner CORNER --samples 0``
+at the three corners, and from ``--corner typical --samples 10`` for the seeds:
+
+================= ========= ========= ========= ===========================
+figure            typical   slow_cold fast_hot  typical, seeds 1 to 10
+================= ========= ========= ========= ===========================
+stage_offset_mv   9.13      10.99     6.88      -6.49 to +16.85, sigma 8.5
+flash_offset_mv   21.92     24.85     18.70     +7.96 to +35.50, sigma 9.4
+flash_offset_lsb  0.088     0.099     0.075     0.032 to 0.142
+cin_ff            4.63      4.66      4.74      4.63
+================= ========= ========= ========= ===========================
+
+The worst stage offset, +16.85 mV in seed 3, leaves 45 mV of the +62 mV that
+stage 5 tolerates. The systematic part is +7 to +11 mV on the stage
+comparator and +19 to +25 mV on the flash, whose input carries the kickback of
+three comparators. In the seeds it is the flash that moves furthest, to
+0.14 of its LSB.
 
 Open items
 ----------
 
 The kickback of 20 to 40 mV on the inputs and taps is the main weakness. It
 comes from the channel charge of the input devices, which turn on from cut-off
-at every strobe, and it shifts the threshold by 5 to 9 mV in this testbench
-because the input recovers through 1 kohm in a fraction of a ns while the taps
-take several ns. Together with six sigma of mismatch this leaves about 10 mV of
-the +62 mV that the flash tolerates. A smaller input area trades this directly
-against the mismatch offset, so it was not changed.
+at every strobe, and it shifts the threshold of the stage comparator by 7 to
+11 mV and of the flash comparator by 19 to 25 mV in these testbenches, because
+the input recovers through 1 kohm in a fraction of a ns while the taps take
+several ns. The ten seeds give a sigma of 8.5 mV for the stage comparator,
+which is known only to about 25% from ten samples. With the systematic part,
+six sigma reaches the +62 mV that stage 5 tolerates. A smaller input area
+trades the kickback directly against the mismatch offset, so it was not
+changed.
