@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all rtl stimulus convert test check bench clean
+.PHONY: all rtl stimulus convert test check bench crossings clean
 
 all: rtl stimulus
 
@@ -38,6 +38,10 @@ check: test
 	@echo "open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending | sed 's/^/    /'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: all
+	signoff sim signoff/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
 
 clean:
 	rm -rf build
