@@ -191,7 +191,10 @@ The search is a bisection of twelve steps over 125 mV +- 200 mV, run on both
 comparators at once. Each step sets the inputs, strobes twice, and reads the
 second decision 10 ns after its strobe, so the taps carry the kickback of the
 strobe before. The resolution is 0.1 mV. A trip point outside the range comes
-out at the end of the range, which fails both rows.
+out at the end of the range, which fails both rows. The two searches share the
+taps, so each comparator sits near its trip point while the other does. With
+the other input held 200 mV away instead, the typical figures moved by 0.1 mV
+(stage) and 0.2 mV (flash).
 
 The offset is the differential input (inp - inn) at which outp fires, less the
 ideal 125 mV (a quarter of refp - refn at the pins). A positive offset is a
