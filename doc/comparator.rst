@@ -193,7 +193,7 @@ second decision 10 ns after its strobe, so the taps carry the kickback of the
 strobe before. The resolution is 0.1 mV. A trip point outside the range comes
 out at the end of the range, which fails both rows. The two searches share the
 taps, so each comparator sits near its trip point while the other does. With
-the other input held 200 mV away instead, the typical figures moved by 0.1 mV
+the other input held at -200 mV instead, the typical figures moved by 0.1 mV
 (stage) and 0.2 mV (flash).
 
 The offset is the differential input (inp - inn) at which outp fires, less the
