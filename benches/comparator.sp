@@ -83,8 +83,8 @@ btaperr taperr 0 v=max(max(abs(v(t1)-v(refn)-0.125*(v(refp)-v(refn))),abs(v(t3)-
 
 .tran 0.1n {ramp_end} 0 0.2n
 
-* a 10 mV decision is a small imbalance in the latch current; at the default reltol of 1e-3
-* the decisions at slow_cold and fast_hot came out at random, so this deck is run tighter
+* at the default reltol of 1e-3 the decisions at 10 mV came out at random at slow_cold and
+* fast_hot, so this deck runs tighter
 .options reltol=1e-4
 
 * power-down and idle
