@@ -2,12 +2,13 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all rtl stimulus convert test check bench clean
+.PHONY: all rtl stimulus layout plot convert test check bench clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 rtl: build/ratio_ctrl.vvp
 
@@ -16,6 +17,13 @@ build/ratio_ctrl.vvp: rtl/ratio_ctrl.sv rtl/ratio_ctrl_cosim.sv
 	iverilog -g2012 -s ratio_ctrl_cosim -o $@ rtl/ratio_ctrl_cosim.sv rtl/ratio_ctrl.sv
 
 stimulus: benches/settle_stimulus.inc
+
+# drawn every time, since a planted layout fault patches the script and rebuilds with this target
+layout:
+	$(PYTHON_EXE) layout/ratio_core.py build/gds/ratio_core.gds
+
+plot: layout
+	klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py
 
 benches/settle_stimulus.inc: tools/settle_stimulus.py
 	$(PYTHON) tools/settle_stimulus.py $@

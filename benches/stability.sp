@@ -1,6 +1,7 @@
 ratio_ota loop gain in each sharing phase, common-mode loop and open-loop gain
 .include ../circuits/ratio_switch.sp
 .include ../circuits/ratio_ota.sp
+.include ../circuits/ratio_ota_wired.sp
 .include ../circuits/ratio_bias.sp
 .include ../circuits/ratio_core.sp
 
@@ -46,11 +47,10 @@ cwiren outn avss 18f
 .ends output_load
 
 * odd phase of a shared ota: array a amplifies, array b samples the output,
-* and the next core's input switches are open
+* and the next core's input switches are open; the core itself is placed at top level
 .subckt case_odd otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-xcore otap otan outp outn vcm vcmi ph1 ph1b ph2 ph2b avss avdd vbn vbp vbnc vbpc vbcm avdd avss
-+ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn ratio_core
++ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn
 xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
 + avss avdd avss avdd avdd avss avdd avss stage_switches
 xsb outp outn bbsp bbfp bbsn bbfn bsump bsumn retp retn outp outn vcm vcmi refp refn
@@ -63,27 +63,24 @@ xload outp outn avss output_load
 .ends case_odd
 
 * even phase of a shared ota: array b amplifies, array a samples the stage input,
-* and the next core's array a samples the output
+* and the next core's array a samples the output; both cores are placed at top level
 .subckt case_even otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-xcore otap otan outp outn vcm vcmi ph1 ph1b ph2 ph2b avss avdd vbn vbp vbnc vbpc vbcm avdd avss
-+ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn ratio_core
++ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn
++ nip nin nop non nbsp nbfp nbsn nbfn nsump nsumn
 xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
 + avdd avss avdd avss avss avdd avdd avss stage_switches
 xsb outp outn bbsp bbfp bbsn bbfn bsump bsumn retp retn outp outn vcm vcmi refp refn
 + avss avdd avss avdd avdd avss avdd avss stage_switches
-xnext nip nin nop non vcm vcmi ph1 ph1b ph2 ph2b avdd avss vbn vbp vbnc vbpc vbcm avdd avss
-+ nbsp nbfp nbsn nbfn nsump nsumn vcm vcm vcm vcm vcmi vcmi ratio_core
 xsn outp outn nbsp nbfp nbsn nbfn nsump nsumn nip nin nop non vcm vcmi refp refn
 + avdd avss avdd avss avss avdd avdd avss stage_switches
 xload outp outn avss output_load
 .ends case_even
 
-* ota5 amplifying stage 5 into the flash and the dummy load
+* ota5 amplifying stage 5 into the flash and the dummy load; the core is placed at top level
 .subckt case_last otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-xcore otap otan outp outn vcm vcmi ph1 ph1b ph2 ph2b avss avdd vbn vbp vbnc vbpc vbcm avdd avss
-+ absp abfp absn abfn asump asumn outp outp outn outn vcmi vcmi ratio_core
++ absp abfp absn abfn asump asumn
 xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
 + avss avdd avss avdd avdd avss avdd avss stage_switches
 xidlep outp vcm avss avdd avdd avss ratio_switch w=2
@@ -102,7 +99,7 @@ cwiren outn avss 10f
 * return into a replica ota whose outputs are held at vcm
 .subckt broken_loop outp outn retp retn vcm vcmi ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-xreplica retp retn vcm vcm vcm vcmi ph1 ph1b ph2 ph2b avss avdd vbn vbp vbnc vbpc vbcm avdd avss ratio_ota
+xreplica retp retn vcm vcm vcm vcmi ph1 ph1b ph2 ph2b avss avdd vbn vbp vbnc vbpc vbcm avdd avss ratio_ota_wired
 rdcp retp vcmi 1e9
 rdcn retn vcmi 1e9
 .ends broken_loop
@@ -119,31 +116,38 @@ rrefn refn_src refn 50
 xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 
 * ota12 amplifying stage 1 in phi2
-x1 d1p d1n o1p o1n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss case_odd
+x1 d1p d1n o1p o1n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn c1asump c1asumn c1bbsp c1bbfp c1bbsn c1bbfn c1bsump c1bsumn case_odd
+xc1 d1p d1n o1p o1n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn c1asump c1asumn c1bbsp c1bbfp c1bbsn c1bbfn c1bsump c1bsumn ratio_core
 xb1 o1p o1n x1.retp x1.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v1p d1p vcmi dc 0 ac 0.5
 v1n d1n vcmi dc 0 ac 0.5 180
 
 * ota12 amplifying stage 2 in phi1
-x2 d2p d2n o2p o2n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss case_even
+x2 d2p d2n o2p o2n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2asump c2asumn c2bbsp c2bbfp c2bbsn c2bbfn c2bsump c2bsumn n2ip n2in n2op n2on n2bsp n2bfp n2bsn n2bfn n2sump n2sumn case_even
+xc2 d2p d2n o2p o2n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2asump c2asumn c2bbsp c2bbfp c2bbsn c2bbfn c2bsump c2bsumn ratio_core
+xn2 n2ip n2in n2op n2on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n2bsp n2bfp n2bsn n2bfn n2sump n2sumn vcm vcm vcm vcm vcmi vcmi ratio_core
 xb2 o2p o2n x2.retp x2.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v2p d2p vcmi dc 0 ac 0.5
 v2n d2n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 3 in phi2
-x3 d3p d3n o3p o3n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss case_odd
+x3 d3p d3n o3p o3n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn c3asump c3asumn c3bbsp c3bbfp c3bbsn c3bbfn c3bsump c3bsumn case_odd
+xc3 d3p d3n o3p o3n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn c3asump c3asumn c3bbsp c3bbfp c3bbsn c3bbfn c3bsump c3bsumn ratio_core
 xb3 o3p o3n x3.retp x3.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v3p d3p vcmi dc 0 ac 0.5
 v3n d3n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 4 in phi1
-x4 d4p d4n o4p o4n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss case_even
+x4 d4p d4n o4p o4n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4asump c4asumn c4bbsp c4bbfp c4bbsn c4bbfn c4bsump c4bsumn n4ip n4in n4op n4on n4bsp n4bfp n4bsn n4bfn n4sump n4sumn case_even
+xc4 d4p d4n o4p o4n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4asump c4asumn c4bbsp c4bbfp c4bbsn c4bbfn c4bsump c4bsumn ratio_core
+xn4 n4ip n4in n4op n4on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n4bsp n4bfp n4bsn n4bfn n4sump n4sumn vcm vcm vcm vcm vcmi vcmi ratio_core
 xb4 o4p o4n x4.retp x4.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v4p d4p vcmi dc 0 ac 0.5
 v4n d4n vcmi dc 0 ac 0.5 180
 
 * ota5 amplifying stage 5 in phi2
-x5 d5p d5n o5p o5n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss case_last
+x5 d5p d5n o5p o5n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn c5asump c5asumn case_last
+xc5 d5p d5n o5p o5n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn c5asump c5asumn o5p o5p o5n o5n vcmi vcmi ratio_core
 xb5 o5p o5n x5.retp x5.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v5p d5p vcmi dc 0 ac 0.5
 v5n d5n vcmi dc 0 ac 0.5 180
@@ -154,31 +158,33 @@ v5n d5n vcmi dc 0 ac 0.5 180
 bcm level 0 v = (v(outp) + v(outn)) / 2 + v(vbcm) - v(vcm)
 rcm level cmfb 1e8
 .ends cm_level
-xl1 o1p o1n x1.xcore.xota.cmfb vcm vbcm cm_level
-xl2 o2p o2n x2.xcore.xota.cmfb vcm vbcm cm_level
-xl2n x2.nop x2.non x2.xnext.xota.cmfb vcm vbcm cm_level
-xl3 o3p o3n x3.xcore.xota.cmfb vcm vbcm cm_level
-xl4 o4p o4n x4.xcore.xota.cmfb vcm vbcm cm_level
-xl4n x4.nop x4.non x4.xnext.xota.cmfb vcm vbcm cm_level
-xl5 o5p o5n x5.xcore.xota.cmfb vcm vbcm cm_level
+xl1 o1p o1n xc1.xota.cmfb vcm vbcm cm_level
+xl2 o2p o2n xc2.xota.cmfb vcm vbcm cm_level
+xl2n n2op n2on xn2.xota.cmfb vcm vbcm cm_level
+xl3 o3p o3n xc3.xota.cmfb vcm vbcm cm_level
+xl4 o4p o4n xc4.xota.cmfb vcm vbcm cm_level
+xl4n n4op n4on xn4.xota.cmfb vcm vbcm cm_level
+xl5 o5p o5n xc5.xota.cmfb vcm vbcm cm_level
 
 * common-mode loop of ota12 in phi2, closed, and again with its control node held
 * at ac ground by 1 f; the ratio of the two output impedances gives the loop gain
-xcmc cmcp cmcn ocp ocn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss case_odd
+xcmc cmcp cmcn ocp ocn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn cmcasump cmcasumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn cmcbsump cmcbsumn case_odd
+xcmcc cmcp cmcn ocp ocn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn cmcasump cmcasumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn cmcbsump cmcbsumn ratio_core
 vcmcp cmcp xcmc.retp 0
 vcmcn cmcn xcmc.retn 0
 rcmcdp cmcp vcmi 1e9
 rcmcdn cmcn vcmi 1e9
-xlcmc ocp ocn xcmc.xcore.xota.cmfb vcm vbcm cm_level
+xlcmc ocp ocn xcmcc.xota.cmfb vcm vbcm cm_level
 icmcp avss ocp dc 0 ac 0.5
 icmcn avss ocn dc 0 ac 0.5
-xcmh cmhp cmhn ohp ohn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss case_odd
+xcmh cmhp cmhn ohp ohn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn cmhasump cmhasumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn cmhbsump cmhbsumn case_odd
+xcmhc cmhp cmhn ohp ohn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn cmhasump cmhasumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn cmhbsump cmhbsumn ratio_core
 vcmhp cmhp xcmh.retp 0
 vcmhn cmhn xcmh.retn 0
 rcmhdp cmhp vcmi 1e9
 rcmhdn cmhn vcmi 1e9
-xlcmh ohp ohn xcmh.xcore.xota.cmfb vcm vbcm cm_level
-cheld xcmh.xcore.xota.cmfb avss 1
+xlcmh ohp ohn xcmhc.xota.cmfb vcm vbcm cm_level
+cheld xcmhc.xota.cmfb avss 1
 icmhp avss ohp dc 0 ac 0.5
 icmhn avss ohn dc 0 ac 0.5
 
@@ -191,15 +197,15 @@ rswip swsp swip 1e7
 rswin swsn swin 1e7
 rswfp swop swip 1e9
 rswfn swon swin 1e9
-xsw swip swin swop swon vcm swcm avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss ratio_ota
-xlsw swop swon xsw.cmfb vcm vbcm cm_level
+xsw swip swin swop swon vcm swcm avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss ratio_ota_wired
+xlsw swop swon xsw.xota.cmfb vcm vbcm cm_level
 cswp swop avss 355f
 cswn swon avss 355f
 
 * starting guesses; without them the common-mode level sources make the operating point slow
 .nodeset v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(o3p)=0.9 v(o3n)=0.9
-.nodeset v(o4p)=0.9 v(o4n)=0.9 v(o5p)=0.9 v(o5n)=0.9 v(x2.nop)=0.9 v(x2.non)=0.9
-.nodeset v(x4.nop)=0.9 v(x4.non)=0.9 v(ocp)=0.9 v(ocn)=0.9 v(ohp)=0.9 v(ohn)=0.9
+.nodeset v(o4p)=0.9 v(o4n)=0.9 v(o5p)=0.9 v(o5n)=0.9 v(n2op)=0.9 v(n2on)=0.9
+.nodeset v(n4op)=0.9 v(n4on)=0.9 v(ocp)=0.9 v(ocn)=0.9 v(ohp)=0.9 v(ohn)=0.9
 .nodeset v(swop)=1.15 v(swon)=0.65
 
 .control

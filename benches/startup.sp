@@ -1,5 +1,6 @@
 ratio_bias start-up after power-down release and after a supply ramp
 .include ../circuits/ratio_ota.sp
+.include ../circuits/ratio_ota_wired.sp
 .include ../circuits/ratio_bias.sp
 
 .param trel=1u
@@ -7,9 +8,9 @@ ratio_bias start-up after power-down release and after a supply ramp
 * three otas on one bias, held in init as during wake-up
 .subckt loaded_bias sleep avdd bias_avdd avss vcm
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep bias_avdd avss ratio_bias
-xota12 in12p in12n out12p out12n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota
-xota34 in34p in34n out34p out34n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota
-xota5 in5p in5n out5p out5n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota
+xota12 in12p in12n out12p out12n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota_wired
+xota34 in34p in34n out34p out34n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota_wired
+xota5 in5p in5n out5p out5n vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss ratio_ota_wired
 cin12p in12p avss 250f
 cin12n in12n avss 250f
 cin34p in34p avss 250f

@@ -28,23 +28,4 @@ xcsn4 b_sumn b_bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcfn3 b_sumn b_bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcfn4 b_sumn b_bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* bottom plates: m3 over field, about 3 fF a unit with fringe
-cpbsa_p a_bsp avss 3f
-cpbfa_p a_bfp avss 3f
-cpbsa_n a_bsn avss 3f
-cpbfa_n a_bfn avss 3f
-cpbsb_p b_bsp avss 3f
-cpbfb_p b_bfp avss 3f
-cpbsb_n b_bsn avss 3f
-cpbfb_n b_bfn avss 3f
-
-* wiring, estimated from a 40 um x 60 um array beside the OTA
-cwsa_p a_sump avss 4f
-cwsa_n a_sumn avss 4f
-cwsb_p b_sump avss 4f
-cwsb_n b_sumn avss 4f
-cwinp inp avss 3f
-cwinn inn avss 3f
-cwoutp outp avss 8f
-cwoutn outn avss 8f
 .ends ratio_core

@@ -99,21 +99,4 @@ xibpp outbp initb vcm avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=
 xibnn outbn init vcm avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xibnp outbn initb vcm avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* mim bottom plates
-cpbccp outp avss 1.5f
-cpbccn outn avss 1.5f
-cpbap outap avss 1.5f
-cpban outan avss 1.5f
-cpbbp outbp avss 1.5f
-cpbbn outbn avss 1.5f
-
-* wiring
-cwfoldp foldp avss 3f
-cwfoldn foldn avss 3f
-cwtail tail avss 2f
-cwcmfb cmfb avss 3f
-cwcmfba cmfba avss 1f
-cwcmfbb cmfbb avss 1f
-cwinp inp avss 2f
-cwinn inn avss 2f
 .ends ratio_ota

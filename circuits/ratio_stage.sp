@@ -64,4 +64,10 @@ cwt3 t3 avss 4f
 cwt5 t5 avss 4f
 cwdh dh avss 2f
 cwdl dl avss 2f
+
+* summing pins of ratio_core through the summing switch to the ota input, about 20 um of met2 each way
+cwsump sump avss 2f
+cwsumn sumn avss 2f
+cwotap otap avss 2f
+cwotan otan avss 2f
 .ends ratio_stage

@@ -1,0 +1,536 @@
+"""Draws ratio_core, ota12 with the capacitor arrays of its two stages, into build/gds/ratio_core.gds."""
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+}
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+PORTS = ("inp inn outp outn vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd avss "
+         "a_bsp a_bfp a_bsn a_bfn a_sump a_sumn b_bsp b_bfp b_bsn b_bfn b_sump b_sumn").split()
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ratio_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+owned = {name: [] for name in SPACING}
+labelled = set()
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1, net=None):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(index[layer]).insert(box)
+    if net and layer in owned:
+        owned[layer].append((box, net))
+    return box
+
+
+def square(layer, x, y, size, net=None):
+    x, y = snap(x), snap(y)
+    return rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def label(layer, net, x, y):
+    top.shapes(index[layer + ".label"]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+    labelled.add(net)
+
+
+def via1(x, y, net):
+    square("via1", x, y, 0.15)
+    rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+    rect("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15, net)
+
+
+def via2(x, y, net):
+    square("via2", x, y, 0.2)
+    square("met2", x, y, 0.4, net)
+    square("met3", x, y, 0.4, net)
+
+
+def via3(x, y, net, lower=True):
+    square("via3", x, y, 0.2)
+    if lower:
+        square("met3", x, y, 0.4, net)
+    square("met4", x, y, 0.4, net)
+
+
+# capacitor array geometry, fixed first because it sets the axis of symmetry
+CAP = 4.85          # cap_mim_m3_1 half of 50 fF
+EDGE = 0.6          # outer margin of the dummy sheet, room for the dummy ties
+INNER = 0.14        # sheet margin toward the blocks
+TAB = 0.45          # bottom-plate margin that holds the via2
+CHANNEL = 2.4       # two bottom-plate lines between a block and the sheet
+PLATE_GAP = 1.3     # plate to plate, over the 1.2 um of capm.2b
+PITCH_Y = CAP + 0.28 + PLATE_GAP
+
+X_DUMMY = EDGE
+X_P1 = X_DUMMY + CAP + INNER + CHANNEL + TAB
+X_P2 = X_P1 + CAP + TAB + PLATE_GAP + 0.14
+X_MID = X_P2 + CAP + TAB + CHANNEL + INNER
+AXIS = X_MID + CAP / 2
+SHEET_RIGHT = 2 * AXIS
+
+
+def mirror(x):
+    return 2 * AXIS - x
+
+
+# mosfet finger row
+SD = 0.7            # source and drain region, wide enough for a contact column clear of both gates
+PAD = 0.35          # gate contact centre beyond the diffusion edge, clear of licon.14
+
+
+def mos(x, edge, w, l, gates, sds, gate_up, dummies):
+    """One diffusion with a finger per gate; edge is the diffusion edge on the gate side."""
+    y0, y1 = (edge - w, edge) if gate_up else (edge, edge + w)
+    width = len(gates) * l + (len(gates) + 1) * SD
+    rect("diff", x, y0, x + width, y1)
+    terms = []
+
+    count = max(1, int((w - 0.29) / 0.5) + 1)
+    first = (y0 + y1) / 2 - (count - 1) * 0.25
+    ys = [first + k * 0.5 for k in range(count)]
+    for i, net in enumerate(sds):
+        xc = x + i * (l + SD) + SD / 2
+        for y in ys:
+            square("licon", xc, y, 0.17)
+            square("mcon", xc, y, 0.17)
+        rect("li", xc - 0.085, ys[0] - 0.185, xc + 0.085, ys[-1] + 0.185, net)
+        rect("met1", xc - 0.13, ys[0] - 0.145, xc + 0.13, ys[-1] + 0.145, net)
+        terms.append((net, xc, ys[0] - 0.145 if gate_up else ys[-1] + 0.145, "sd"))
+
+    for i, net in enumerate(gates):
+        xg = x + SD + i * (l + SD) + l / 2
+        yp = y1 + PAD if gate_up else y0 - PAD
+        half = max(l, 0.33) / 2
+        rect("poly", xg - l / 2, y0 - 0.13 if gate_up else yp, xg + l / 2, yp if gate_up else y1 + 0.13)
+        rect("poly", xg - half, yp - 0.165, xg + half, yp + 0.165)
+        square("licon", xg, yp, 0.17)
+        square("npc", xg, yp, 0.37)
+        rect("li", xg - 0.115, yp - 0.165, xg + 0.115, yp + 0.165, net)
+        square("mcon", xg, yp, 0.17)
+        rect("met1", xg - 0.13, yp - 0.145, xg + 0.13, yp + 0.145, net)
+        terms.append((net, xg, yp, "gate"))
+
+    if dummies:
+        for xd in (x - 0.1 - l, x + width + 0.1):
+            rect("poly", xd, y0 - 0.13, xd + l, y1 + 0.13)
+    return terms
+
+
+def row(devices, bottom, gate_up, kind, gap=0.6):
+    """Places a row of devices about the axis above y = bottom, inside its tap ring."""
+    widths = [len(d[3]) * d[2] + (len(d[3]) + 1) * SD for d in devices]
+    margins = [(d[2] + 0.3 if d[5] else 0) for d in devices]
+    total = sum(widths) + gap * (len(devices) - 1) + 2 * sum(margins)
+    wmax = max(d[1] for d in devices)
+    box_bottom = bottom + 0.91
+    edge = box_bottom + wmax + 0.13 if gate_up else box_bottom + PAD + 0.165
+    x = AXIS - total / 2
+    terms = []
+    for (name, w, l, gates, sds, dummy), width, margin in zip(devices, widths, margins):
+        x += margin
+        terms += mos(x, edge, w, l, gates, sds, gate_up, dummy)
+        x += width + margin + gap
+
+    lo, hi = AXIS - total / 2, AXIS + total / 2
+    dlo, dhi = (edge - wmax, edge) if gate_up else (edge, edge + wmax)
+    rect("nsdm" if kind == "n" else "psdm", lo - 0.2, dlo - 0.125, hi + 0.2, dhi + 0.125)
+    box = (lo - 0.8, box_bottom, hi + 0.8, edge + PAD + 0.165 if gate_up else edge + wmax + 0.13)
+    return terms, ring(box, "p" if kind == "n" else "n")
+
+
+def ring(box, kind):
+    """Tap ring 0.5 um clear of box; returns the ring's outer box."""
+    x0, y0, x1, y1 = box[0] - 0.91, box[1] - 0.91, box[2] + 0.91, box[3] + 0.91
+    implant = "psdm" if kind == "p" else "nsdm"
+    net = "avss" if kind == "p" else "avdd"
+    for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + 0.41), (x0, y1 - 0.41, x1, y1),
+                               (x0, y0, x0 + 0.41, y1), (x1 - 0.41, y0, x1, y1)):
+        rect("tap", sx0, sy0, sx1, sy1)
+        rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        rect("li", sx0 + 0.04, sy0 + 0.04, sx1 - 0.04, sy1 - 0.04, net)
+    for k in range(int((x1 - x0 - 1.4) / 0.5) + 1):
+        square("licon", x0 + 0.7 + k * 0.5, y0 + 0.205, 0.17)
+        square("licon", x0 + 0.7 + k * 0.5, y1 - 0.205, 0.17)
+    for k in range(int((y1 - y0 - 1.4) / 0.5) + 1):
+        square("licon", x0 + 0.205, y0 + 0.7 + k * 0.5, 0.17)
+        square("licon", x1 - 0.205, y0 + 0.7 + k * 0.5, 0.17)
+    if kind == "n":
+        rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    return (x0, y0, x1, y1)
+
+
+# devices: name, w per finger, l, gate of each finger, source/drain nets, dummy gates at both ends
+def tops():
+    units = []
+    for k in range(12):
+        side = "p" if k % 2 == 0 else "n"
+        sds = ["avdd", "fold" + side] if k < 6 else ["fold" + side, "avdd"]
+        units.append(("xtop%s%d" % (side, k), 10, 1, ["vbp"], sds, False))
+    return units
+
+
+def switches(prefix, w, l, clocks):
+    """The refresh and init switches of one kind, p side left, shared nets in the middle, n side mirrored."""
+    phase1, phase2, init = clocks
+    p_side = [("rap", phase1, "outap", "vcm"), ("cap", phase2, "outap", "outp"),
+              ("rbp", phase2, "outbp", "vcm"), ("cbp", phase1, "outbp", "outp"),
+              ("iop", init, "outp", "vcm"), ("iip", init, "inp", "vcmi"),
+              ("iap", init, "outap", "vcm"), ("ibp", init, "outbp", "vcm")]
+    units = [(prefix + name, w, l, [gate], [d, s], False) for name, gate, d, s in p_side]
+    if prefix == "n":
+        middle = [("racn", phase1, "cmfba", "vbcm"), ("cacn", phase2, "cmfba", "cmfb"),
+                  ("iacn", init, "cmfba", "vbcm"), ("icn", init, "cmfb", "vbcm"),
+                  ("ibcn", init, "cmfbb", "vbcm"), ("cbcn", phase1, "cmfbb", "cmfb"),
+                  ("rbcn", phase2, "cmfbb", "vbcm")]
+        units += [(name, w, l, [gate], [d, s], False) for name, gate, d, s in middle]
+    swap = {"outap": "outan", "outbp": "outbn", "outp": "outn", "inp": "inn"}
+    for name, gate, d, s in reversed(p_side):
+        units.append((prefix + name.replace("p", "n"), w, l, [gate], [swap.get(s, s), swap.get(d, d)], False))
+    return units
+
+
+N_ROW = ([("xncp", 6, 1, ["vbnc"] * 2, ["sinkp", "outp", "sinkp"], True),
+          ("xscp", 2, 1, ["cmfb"], ["avss", "sinkp"], False),
+          ("xscn", 2, 1, ["cmfb"], ["avss", "sinkn"], False),
+          ("xsfp", 2, 1, ["vbn"], ["avss", "sinkp"], False)]
+         + [("xtail%d" % k, 2, 1, ["vbn"], ["avss", "tail"], False) for k in range(3)]
+         + [("xpair", 6, 0.5, ["inp", "inn", "inn", "inp"], ["foldp", "tail", "foldn", "tail", "foldp"], True)]
+         + [("xtail%d" % k, 2, 1, ["vbn"], ["tail", "avss"], False) for k in range(3, 6)]
+         + [("xsfn", 2, 1, ["vbn"], ["sinkn", "avss"], False),
+            ("xscp2", 2, 1, ["cmfb"], ["sinkp", "avss"], False),
+            ("xscn2", 2, 1, ["cmfb"], ["sinkn", "avss"], False),
+            ("xncn", 6, 1, ["vbnc"] * 2, ["sinkn", "outn", "sinkn"], True)])
+P_ROW = ([("xpcp", 10, 1, ["vbpc"] * 3, ["foldp", "outp", "foldp", "outp"], True)] + tops()
+         + [("xpcn", 10, 1, ["vbpc"] * 3, ["outn", "foldn", "outn", "foldn"], True)])
+PL_ROW = switches("p", 0.84, 0.35, ("phi1b", "phi2b", "initb"))
+NL_ROW = switches("n", 0.42, 0.15, ("phi1", "phi2", "init"))
+
+# common-mode capacitors: top plate, bottom plate
+CMFB_CAPS = [("cmfba", "outap"), ("cmfbb", "outbp"), ("cmfb", "outp"),
+             ("cmfb", "outn"), ("cmfbb", "outbn"), ("cmfba", "outan")]
+
+ORDER = ("avss avdd inp inn vbn vbnc cmfb cmfba cmfbb tail sinkp sinkn foldp foldn outp outn outap outan "
+         "outbp outbn vcm vcmi vbcm vbp vbpc phi1 phi2 init phi1b phi2b initb").split()
+
+
+def nets_of(devices, kind):
+    found = set()
+    for device in devices:
+        found.update(device[3] if kind == "gate" else device[4])
+    return [net for net in ORDER if net in found]
+
+
+# channels: each half gets its own tracks, so stubs from the two rows never meet
+halves = {}
+track_x = {}
+TRACK = 0.7
+
+
+# the inputs sit farthest from their row, where no other stub crosses them, beside quiet nets
+RANK = {"inn": 0, "inp": 1, "vcm": 2, "vcmi": 2, "vbcm": 2, "vbn": 2, "vbnc": 2, "vbp": 2, "vbpc": 2,
+        "avss": 2, "avdd": 2}
+
+
+def channel(y, lower, upper):
+    y += 0.8
+    for (name, nets), far_top in ((lower, True), (upper, False)):
+        halves[name] = {}
+        for net in sorted(nets, key=lambda n: RANK.get(n, 3), reverse=far_top):
+            halves[name][net] = y
+            track_x[(name, net)] = []
+            y += TRACK
+    return y + 0.1
+
+
+def connect(terms, gate_half, sd_half):
+    for net, x, y, kind in terms:
+        half = gate_half if kind == "gate" else sd_half
+        yt = halves[half][net]
+        rect("met1", x - 0.13, min(y, yt), x + 0.13, max(y, yt), net)
+        via1(x, yt, net)
+        track_x[(half, net)].append(x)
+
+
+def cmfb_caps(y):
+    """The six 3 um x 3 um capacitors; returns their stub terminals."""
+    pitch = 3 + 0.28 + 1.6
+    terms = []
+    for k, (top_net, bottom_net) in enumerate(CMFB_CAPS):
+        cx = AXIS + (k - 2.5) * pitch
+        sign = -1 if k < 3 else 1
+        rect("capm", cx - 1.5, y, cx + 1.5, y + 3)
+        rect("met3", cx - 1.64, y - 0.14, cx + 1.64, y + 3 + TAB, bottom_net)
+
+        # bottom plate up through via2 and via1
+        bx = cx + sign * 1.0
+        via2(bx, y + 3.25, bottom_net)
+        rect("met2", bx - 0.2, y + 3.05, bx + 0.2, y + 3.9, bottom_net)
+        via1(bx, y + 3.75, bottom_net)
+        terms.append((bottom_net, bx, y + 3.75, "sd"))
+
+        # top plate through met4 to an island 1.34 um clear of the capacitor
+        tx = cx - sign * 0.8
+        for dy in (1.2, 1.8):
+            via3(tx, y + dy, top_net, lower=False)
+        island = y + 3 + 1.6
+        rect("met4", tx - 0.25, y + 1.0, tx + 0.25, island + 0.2, top_net)
+        via3(tx, island, top_net)
+        rect("met3", tx - 0.2, island - 0.2, tx + 0.2, island + 0.65, top_net)
+        via2(tx, island + 0.45, top_net)
+        rect("met2", tx - 0.2, island + 0.25, tx + 0.2, island + 0.95, top_net)
+        via1(tx, island + 0.85, top_net)
+        terms.append((top_net, tx, island + 0.85, "sd"))
+    return terms, island + 1.0
+
+
+def dummy_tie(column, xcap, ycap, level):
+    """Ties a dummy's top plate to the avss sheet with a short met4 strap."""
+    if column == "DL":
+        inside, outside = (xcap + 0.4, ycap + 1.0), (xcap - 0.3, ycap + 1.0)
+    elif column == "DR":
+        inside, outside = (xcap + CAP - 0.4, ycap + 1.0), (xcap + CAP + 0.3, ycap + 1.0)
+    elif column == "M":
+        inside, outside = (AXIS, ycap + 0.4), (AXIS, ycap - (0.3 if level == 0 else 0.79))
+    elif level == 5:
+        inside, outside = (xcap + CAP / 2, ycap + CAP - 0.4), (xcap + CAP / 2, ycap + CAP + 0.3)
+    else:
+        inside, outside = (xcap + CAP / 2, ycap + 0.4), (xcap + CAP / 2, ycap - 0.3)
+    via3(*inside, "avss", lower=False)
+    via3(*outside, "avss", lower=False)
+    rect("met4", min(inside[0], outside[0]) - 0.25, min(inside[1], outside[1]) - 0.25,
+         max(inside[0], outside[0]) + 0.25, max(inside[1], outside[1]) + 0.25, "avss")
+
+
+# array by row (1 is the top row) and column of the p block; the n block is its mirror image
+TABLE = {(1, 1): "a_s", (1, 2): "a_f", (2, 1): "b_f", (2, 2): "b_s",
+         (3, 1): "b_s", (3, 2): "b_f", (4, 1): "a_f", (4, 2): "a_s"}
+
+
+def array(base):
+    """Draws the array with its sheet bottom at y = base and returns the lowest point of its pins.
+
+    Stage a's halves take their bottom plates to the outer channel and stage b's to the inner one, so the
+    summing-node bars of each stage cross only lines of their own stage on the way to their trunks.
+    """
+    columns = [("DL", X_DUMMY, 0, ""), ("A", X_P1, 1, "p"), ("A", X_P2, 2, "p"), ("M", X_MID, 0, ""),
+               ("A", mirror(X_P2) - CAP, 2, "n"), ("A", mirror(X_P1) - CAP, 1, "n"),
+               ("DR", mirror(X_DUMMY) - CAP, 0, "")]
+    levels = [base + EDGE + k * PITCH_Y for k in range(6)]
+    sheet_top = levels[5] + CAP + EDGE
+
+    # dummy sheet, the outer box less the two block holes
+    hole_y0, hole_y1 = levels[0] + CAP + INNER, levels[5] - INNER
+    holes = [(X_DUMMY + CAP + INNER, X_MID - INNER), (mirror(X_MID - INNER), mirror(X_DUMMY + CAP + INNER))]
+    sheet = db.Region(db.DBox(0, base, SHEET_RIGHT, sheet_top).to_itype(layout.dbu))
+    for hx0, hx1 in holes:
+        sheet -= db.Region(db.DBox(hx0, hole_y0, hx1, hole_y1).to_itype(layout.dbu))
+    top.shapes(index["met3"]).insert(sheet)
+    for part in ((0, base, holes[0][0], sheet_top), (holes[0][1], base, holes[1][0], sheet_top),
+                 (holes[1][1], base, SHEET_RIGHT, sheet_top), (0, base, SHEET_RIGHT, hole_y0),
+                 (0, hole_y1, SHEET_RIGHT, sheet_top)):
+        owned["met3"].append((db.DBox(*part), "avss"))
+    via2(0.25, base + 0.25, "avss")
+
+    # bottom-plate lines on met1: stage a in the outer channel, stage b in the inner one
+    line_x = {}
+    for side, flip in (("p", lambda x: x), ("n", mirror)):
+        outer = X_P1 - TAB - 0.55
+        inner = X_P2 + CAP + TAB + 0.55
+        line_x["a_bs" + side], line_x["a_bf" + side] = flip(outer), flip(outer - 0.5)
+        line_x["b_bs" + side], line_x["b_bf" + side] = flip(inner), flip(inner + 0.5)
+    stubs = {net: [] for net in line_x}
+
+    for level, ycap in enumerate(levels):
+        number = 5 - level
+        yc = ycap + CAP / 2
+        for kind, xcap, column, side in columns:
+            rect("capm", xcap, ycap, xcap + CAP, ycap + CAP)
+            if kind != "A" or not 1 <= number <= 4:
+                dummy_tie(kind, xcap, ycap, level)
+                continue
+            stage, cap = TABLE[(number, column)].split("_")
+            net = "%s_b%s%s" % (stage, cap, side)
+            sum_net = "%s_sum%s" % (stage, side)
+            tab_left = (stage == "a") == (side == "p")
+            px0 = xcap - (TAB if tab_left else 0.14)
+            px1 = xcap + CAP + (0.14 if tab_left else TAB)
+            rect("met3", px0, ycap - 0.14, px1, ycap + CAP + 0.14, net)
+
+            # via2 in the tab, then met2 under the plates to the line; the two halves of a row sit apart in y
+            vx = xcap - 0.25 if tab_left else xcap + CAP + 0.25
+            vy = yc + (1.0 if column == 1 else -1.0) * (1 if stage == "a" else -1)
+            via2(vx, vy, net)
+            lx = line_x[net]
+            rect("met2", min(vx, lx) - 0.16, vy - 0.15, max(vx, lx) + 0.16, vy + 0.15, net)
+            via1(lx, vy, net)
+            stubs[net].append(vy)
+
+            # top plate: the same met4 bar over every active half
+            for dx in (-0.3, 0.3):
+                via3(xcap + CAP / 2 + dx, yc, sum_net, lower=False)
+            rect("met4", xcap - 0.3, yc - 0.25, xcap + CAP + 0.3, yc + 0.25, sum_net)
+
+    # lines down past the sheet, labelled as the pins
+    pin_y = base - 1.0
+    for net, x in line_x.items():
+        rect("met1", x - 0.15, pin_y, x + 0.15, max(stubs[net]) + 0.16, net)
+        label("met1", net, x, pin_y + 0.2)
+
+    # summing-node bars joined over the gaps and out to trunks over the dummies
+    trunk = {"a_sump": X_DUMMY + CAP - 1.0, "b_sump": AXIS - 1.2}
+    trunk["a_sumn"], trunk["b_sumn"] = mirror(trunk["a_sump"]), mirror(trunk["b_sump"])
+    trunk_top = {}
+    for number in range(1, 5):
+        yc = levels[5 - number] + CAP / 2
+        stage = TABLE[(number, 1)][0]
+        for side, flip in (("p", lambda x: x), ("n", mirror)):
+            net = "%s_sum%s" % (stage, side)
+            rect("met4", flip(X_P1 + CAP), yc - 0.25, flip(X_P2), yc + 0.25, net)
+            start = flip(X_P1) if stage == "a" else flip(X_P2 + CAP)
+            rect("met4", start, yc - 0.25, trunk[net], yc + 0.25, net)
+            trunk_top.setdefault(net, yc + 0.25)
+
+    # trunks down to pins beside the ota inputs
+    for net in ("a_sump", "a_sumn", "b_sump", "b_sumn"):
+        x = trunk[net]
+        if net.startswith("b"):
+            y_end = pin_y - 0.8
+            rect("met4", x - 0.25, y_end - 0.25, x + 0.25, trunk_top[net], net)
+            label("met4", net, x, y_end)
+        else:
+            y_end = pin_y - 1.6
+            x_end = AXIS - 2.6 if net.endswith("p") else AXIS + 2.6
+            rect("met4", x - 0.25, y_end - 0.25, x + 0.25, trunk_top[net], net)
+            rect("met4", min(x, x_end) - 0.25, y_end - 0.25, max(x, x_end) + 0.25, y_end + 0.25, net)
+            label("met4", net, x_end, y_end)
+    return pin_y - 1.6 - 0.25
+
+
+def check_spacing():
+    """Different nets closer than the layer's spacing, from the shapes drawn with a net."""
+    faults = []
+    for layer, shapes in owned.items():
+        gap = SPACING[layer] - 0.001
+        shapes = sorted(shapes, key=lambda item: item[0].left)
+        for i, (box, net) in enumerate(shapes):
+            grown = box.enlarged(gap, gap)
+            for other, other_net in shapes[i + 1:]:
+                if other.left > grown.right:
+                    break
+                if other_net != net and grown.overlaps(other):
+                    faults.append("%s: %s at %s and %s at %s" % (layer, net, box, other_net, other))
+    return faults
+
+
+def build():
+    # common-mode capacitors, then the rows from the switches up to the input pair
+    cap_terms, y = cmfb_caps(0.5)
+    y = channel(y, ("caps", [n for n in ORDER if any(n in pair for pair in CMFB_CAPS)]),
+                ("nl_gate", nets_of(NL_ROW, "gate")))
+    nl_terms, nl_ring = row(NL_ROW, y, False, "n")
+    y = channel(nl_ring[3], ("nl_sd", nets_of(NL_ROW, "sd")), ("pl_sd", nets_of(PL_ROW, "sd")))
+    pl_terms, pl_ring = row(PL_ROW, y, True, "p")
+    y = channel(pl_ring[3], ("pl_gate", nets_of(PL_ROW, "gate")), ("p_gate", nets_of(P_ROW, "gate")))
+    p_terms, p_ring = row(P_ROW, y, False, "p")
+    y = channel(p_ring[3], ("p_sd", nets_of(P_ROW, "sd")), ("n_sd", nets_of(N_ROW, "sd")))
+    n_terms, n_ring = row(N_ROW, y, True, "n")
+    y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate")), ("none", []))
+
+    # low-threshold switches of both kinds under one lvtn shape
+    rect("lvtn", min(nl_ring[0], pl_ring[0]) - 0.3, nl_ring[1] - 0.3,
+         max(nl_ring[2], pl_ring[2]) + 0.3, pl_ring[3] + 0.3)
+
+    for terms, gate_half, sd_half in ((cap_terms, None, "caps"), (nl_terms, "nl_gate", "nl_sd"),
+                                      (pl_terms, "pl_gate", "pl_sd"), (p_terms, "p_gate", "p_sd"),
+                                      (n_terms, "n_gate", "n_sd")):
+        connect(terms, gate_half, sd_half)
+
+    # the array above the joins, trunks and the input tracks
+    base = y + 3.6
+    array(base)
+
+    # spines: met3 verticals in the margins for nets that leave one half-channel, and the rails
+    used = {}
+    for (half, net), xs in track_x.items():
+        if xs:
+            used.setdefault(net, []).append(half)
+    spine_nets = [net for net in ORDER if len(used.get(net, [])) > 1 or net in ("avss", "avdd")]
+    left_side = {"avss", "inp", "foldp", "outp", "outap", "outbp", "vcm", "cmfb", "cmfbb"}
+    lo = min(r[0] for r in (nl_ring, pl_ring, p_ring, n_ring))
+    hi = max(r[2] for r in (nl_ring, pl_ring, p_ring, n_ring))
+    lo, hi = min(lo, 0) - 1.0, max(hi, SHEET_RIGHT) + 1.0
+    spine_x = {}
+    for net in sorted(spine_nets, key=lambda n: RANK.get(n, 3), reverse=True):
+        if net in left_side:
+            spine_x[net] = lo - 1.0 * len([n for n in spine_x if n in left_side])
+        else:
+            spine_x[net] = hi + 1.0 * len([n for n in spine_x if n not in left_side])
+
+    spine_ys = {net: [] for net in spine_nets}
+    for (half, net), xs in track_x.items():
+        if not xs:
+            continue
+        yt = halves[half][net]
+        if net in spine_x:
+            xs = xs + [spine_x[net]]
+            via2(spine_x[net], yt, net)
+            spine_ys[net].append(yt)
+        rect("met2", min(xs) - 0.16, yt - 0.15, max(xs) + 0.16, yt + 0.15, net)
+        if net in PORTS and net not in spine_x and net not in labelled:
+            label("met2", net, min(xs), yt)
+
+    # rings to the rails at mid height, and the sheet to avss
+    for outer, net in ((nl_ring, "avss"), (pl_ring, "avdd"), (p_ring, "avdd"), (n_ring, "avss")):
+        x = outer[0] + 0.205 if net == "avss" else outer[2] - 0.205
+        y = (outer[1] + outer[3]) / 2
+        for k in range(-2, 3):
+            square("mcon", x, y + k * 0.4, 0.17)
+        rect("met1", x - 0.13, y - 0.95, x + 0.13, y + 0.95, net)
+        via1(x, y, net)
+        rect("met2", min(x, spine_x[net]), y - 0.15, max(x, spine_x[net]), y + 0.15, net)
+        via2(spine_x[net], y, net)
+        spine_ys[net].append(y)
+    rect("met2", spine_x["avss"], base + 0.1, 0.25, base + 0.4, "avss")
+    via2(spine_x["avss"], base + 0.25, "avss")
+    spine_ys["avss"].append(base + 0.25)
+
+    for net, ys in spine_ys.items():
+        x = spine_x[net]
+        rect("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2, net)
+        if net in PORTS:
+            label("met3", net, x, min(ys))
+
+    missing = [port for port in PORTS if port not in labelled]
+    faults = check_spacing()
+    return missing, faults
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ratio_core.gds"
+    missing, faults = build()
+    for fault in faults[:20]:
+        print("short or spacing:", fault, file=sys.stderr)
+    if missing or faults:
+        print("unlabelled ports: %s; %d spacing faults" % (" ".join(missing), len(faults)), file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    box = top.dbbox()
+    print("wrote %s, %.1f um x %.1f um" % (out, box.width(), box.height()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
