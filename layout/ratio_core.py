@@ -122,9 +122,19 @@ def mos(x, edge, w, l, gates, sds, gate_up, dummies):
         rect("met1", xg - 0.13, yp - 0.145, xg + 0.13, yp + 0.145, net)
         terms.append((net, xg, yp, "gate"))
 
+    # dummy gates over the field at both ends, tied to the row's rail like a gate
     if dummies:
-        for xd in (x - 0.1 - l, x + width + 0.1):
-            rect("poly", xd, y0 - 0.13, xd + l, y1 + 0.13)
+        half = max(l, 0.33) / 2
+        yp = y1 + PAD if gate_up else y0 - PAD
+        for xd in (x - 0.1 - l / 2, x + width + 0.1 + l / 2):
+            rect("poly", xd - l / 2, y0 - 0.13 if gate_up else yp, xd + l / 2, yp if gate_up else y1 + 0.13)
+            rect("poly", xd - half, yp - 0.165, xd + half, yp + 0.165)
+            square("licon", xd, yp, 0.17)
+            square("npc", xd, yp, 0.37)
+            rect("li", xd - 0.115, yp - 0.165, xd + 0.115, yp + 0.165, dummies)
+            square("mcon", xd, yp, 0.17)
+            rect("met1", xd - 0.13, yp - 0.145, xd + 0.13, yp + 0.145, dummies)
+            terms.append((dummies, xd, yp, "gate"))
     return terms
 
 
@@ -140,7 +150,7 @@ def row(devices, bottom, gate_up, kind, gap=0.6):
     terms = []
     for (name, w, l, gates, sds, dummy), width, margin in zip(devices, widths, margins):
         x += margin
-        terms += mos(x, edge, w, l, gates, sds, gate_up, dummy)
+        terms += mos(x, edge, w, l, gates, sds, gate_up, dummy and ("avss" if kind == "n" else "avdd"))
         x += width + margin + gap
 
     lo, hi = AXIS - total / 2, AXIS + total / 2
@@ -225,10 +235,12 @@ ORDER = ("avss avdd inp inn vbn vbnc cmfb cmfba cmfbb tail sinkp sinkn foldp fol
          "outbp outbn vcm vcmi vbcm vbp vbpc phi1 phi2 init phi1b phi2b initb").split()
 
 
-def nets_of(devices, kind):
+def nets_of(devices, kind, rail):
     found = set()
     for device in devices:
         found.update(device[3] if kind == "gate" else device[4])
+        if kind == "gate" and device[5]:
+            found.add(rail)
     return [net for net in ORDER if net in found]
 
 
@@ -438,15 +450,15 @@ def build():
     # common-mode capacitors, then the rows from the switches up to the input pair
     cap_terms, y = cmfb_caps(0.5)
     y = channel(y, ("caps", [n for n in ORDER if any(n in pair for pair in CMFB_CAPS)]),
-                ("nl_gate", nets_of(NL_ROW, "gate")))
+                ("nl_gate", nets_of(NL_ROW, "gate", "avss")))
     nl_terms, nl_ring = row(NL_ROW, y, False, "n")
-    y = channel(nl_ring[3], ("nl_sd", nets_of(NL_ROW, "sd")), ("pl_sd", nets_of(PL_ROW, "sd")))
+    y = channel(nl_ring[3], ("nl_sd", nets_of(NL_ROW, "sd", "avss")), ("pl_sd", nets_of(PL_ROW, "sd", "avdd")))
     pl_terms, pl_ring = row(PL_ROW, y, True, "p")
-    y = channel(pl_ring[3], ("pl_gate", nets_of(PL_ROW, "gate")), ("p_gate", nets_of(P_ROW, "gate")))
+    y = channel(pl_ring[3], ("pl_gate", nets_of(PL_ROW, "gate", "avdd")), ("p_gate", nets_of(P_ROW, "gate", "avdd")))
     p_terms, p_ring = row(P_ROW, y, False, "p")
-    y = channel(p_ring[3], ("p_sd", nets_of(P_ROW, "sd")), ("n_sd", nets_of(N_ROW, "sd")))
+    y = channel(p_ring[3], ("p_sd", nets_of(P_ROW, "sd", "avdd")), ("n_sd", nets_of(N_ROW, "sd", "avss")))
     n_terms, n_ring = row(N_ROW, y, True, "n")
-    y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate")), ("none", []))
+    y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate", "avss")), ("none", []))
 
     # low-threshold switches of both kinds under one lvtn shape
     rect("lvtn", min(nl_ring[0], pl_ring[0]) - 0.3, nl_ring[1] - 0.3,
