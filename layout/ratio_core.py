@@ -90,7 +90,21 @@ SD = 0.7            # source and drain region, wide enough for a contact column 
 PAD = 0.35          # gate contact centre beyond the diffusion edge, clear of licon.14
 
 
-def mos(x, edge, w, l, gates, sds, gate_up, dummies):
+def gate(xg, l, y0, y1, gate_up, net):
+    """A poly stripe across y0..y1 with its contact beyond the edge on the gate side."""
+    yp = y1 + PAD if gate_up else y0 - PAD
+    half = max(l, 0.33) / 2
+    rect("poly", xg - l / 2, y0 - 0.13 if gate_up else yp, xg + l / 2, yp if gate_up else y1 + 0.13)
+    rect("poly", xg - half, yp - 0.165, xg + half, yp + 0.165)
+    square("licon", xg, yp, 0.17)
+    square("npc", xg, yp, 0.37)
+    rect("li", xg - 0.115, yp - 0.165, xg + 0.115, yp + 0.165, net)
+    square("mcon", xg, yp, 0.17)
+    rect("met1", xg - 0.13, yp - 0.145, xg + 0.13, yp + 0.145, net)
+    return (net, xg, yp, "gate")
+
+
+def mos(x, edge, w, l, gates, sds, gate_up, dummy):
     """One diffusion with a finger per gate; edge is the diffusion edge on the gate side."""
     y0, y1 = (edge - w, edge) if gate_up else (edge, edge + w)
     width = len(gates) * l + (len(gates) + 1) * SD
@@ -110,31 +124,12 @@ def mos(x, edge, w, l, gates, sds, gate_up, dummies):
         terms.append((net, xc, ys[0] - 0.145 if gate_up else ys[-1] + 0.145, "sd"))
 
     for i, net in enumerate(gates):
-        xg = x + SD + i * (l + SD) + l / 2
-        yp = y1 + PAD if gate_up else y0 - PAD
-        half = max(l, 0.33) / 2
-        rect("poly", xg - l / 2, y0 - 0.13 if gate_up else yp, xg + l / 2, yp if gate_up else y1 + 0.13)
-        rect("poly", xg - half, yp - 0.165, xg + half, yp + 0.165)
-        square("licon", xg, yp, 0.17)
-        square("npc", xg, yp, 0.37)
-        rect("li", xg - 0.115, yp - 0.165, xg + 0.115, yp + 0.165, net)
-        square("mcon", xg, yp, 0.17)
-        rect("met1", xg - 0.13, yp - 0.145, xg + 0.13, yp + 0.145, net)
-        terms.append((net, xg, yp, "gate"))
+        terms.append(gate(x + SD + i * (l + SD) + l / 2, l, y0, y1, gate_up, net))
 
-    # dummy gates over the field at both ends, tied to the row's rail like a gate
-    if dummies:
-        half = max(l, 0.33) / 2
-        yp = y1 + PAD if gate_up else y0 - PAD
+    # dummy gates over the field at both ends, tied to the row's rail
+    if dummy:
         for xd in (x - 0.1 - l / 2, x + width + 0.1 + l / 2):
-            rect("poly", xd - l / 2, y0 - 0.13 if gate_up else yp, xd + l / 2, yp if gate_up else y1 + 0.13)
-            rect("poly", xd - half, yp - 0.165, xd + half, yp + 0.165)
-            square("licon", xd, yp, 0.17)
-            square("npc", xd, yp, 0.37)
-            rect("li", xd - 0.115, yp - 0.165, xd + 0.115, yp + 0.165, dummies)
-            square("mcon", xd, yp, 0.17)
-            rect("met1", xd - 0.13, yp - 0.145, xd + 0.13, yp + 0.145, dummies)
-            terms.append((dummies, xd, yp, "gate"))
+            terms.append(gate(xd, l, y0, y1, gate_up, dummy))
     return terms
 
 
