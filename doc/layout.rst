@@ -3,8 +3,8 @@ Layout of ratio_core
 
 ratio_core is drawn by layout/ratio_core.py, a klayout.db script that ``make layout`` runs to
 write build/gds/ratio_core.gds. The script draws its own MOSFET finger rows and MIM halves, since
-the kit's device generators need gdsfactory. The cell is 78.5 um wide and 120.5 um tall
-(9,459 um2), with the capacitor array at the top and the OTA rows below it. The same cell serves
+the kit's device generators need gdsfactory. The cell is 78.5 um wide and 121.9 um tall
+(9,568 um2), with the capacitor array at the top and the OTA rows below it. The same cell serves
 ota12, ota34 and ota5.
 
 .. image:: ratio_core.png
@@ -66,7 +66,7 @@ OTA rows
 --------
 
 The input pair is one diffusion of four fingers of 6 um in ABBA order, with dummy gates at both
-ends. The six sink units alternate between the p and n side and are mirrored about the axis of
+ends. Every dummy gate is contacted to its row's rail. The six sink units alternate between the p and n side and are mirrored about the axis of
 the cell, and the twelve top sources alternate in the same way. The cascodes take the ends of
 their rows, p side on the left, with dummy gates outside them. Every transistor has 0.7 um of
 source and drain beyond each gate, which gives a single column of contacts clear of both gates.
@@ -87,8 +87,8 @@ capacitance from ``signoff extract signoff/ratio_core.toml``, total to all nets:
      - p side (fF)
      - n side (fF)
    * - OTA input (inp, inn)
-     - 20.3
-     - 17.0
+     - 20.8
+     - 17.3
    * - summing node, stage a
      - 13.2
      - 13.2
@@ -97,7 +97,7 @@ capacitance from ``signoff extract signoff/ratio_core.toml``, total to all nets:
      - 10.4
    * - OTA output
      - 30.9
-     - 28.9
+     - 29.0
    * - folding node
      - 32.0
      - 29.8
@@ -111,53 +111,92 @@ Results
 
 ``signoff run signoff/ratio_core.toml`` on 2026-12-21 gave no DRC error in the KLayout deck or
 in Magic's full rules, an LVS match (97 devices and 43 nets after merging), and caught the
-planted fault in LVS. Its mdac row missed (see below).
+planted fault in LVS. Its mdac row missed at every corner.
 
-.. list-table:: extracted core (signoff sim, one run per corner)
+The figures below come from the extracted core, one ``signoff sim`` run per bench and corner
+(``signoff sim signoff/ratio_pipe.toml stability --corner CORNER --samples 0``, and the same for
+settle and for mdac in signoff/ratio_core.toml). The schematic column is the converter's
+schematic with the former wire estimates: stability and startup at typical from the same
+commands on the parent commit, the other corners from the CI run recorded in the README.
+
+.. list-table::
    :header-rows: 1
 
    * - figure
      - typical
      - slow_cold
      - fast_hot
+     - schematic
    * - mdac.gain_error_pct (limit 0.5)
      - 0.69
      - 0.66
-     - 0.90
+     - 0.91
+     - 0.14 at typical, no wire loads
    * - stability.pm_ota12_stage1_deg
-     - 83.5
-     - 89.6
-     - 81.2
-   * - stability.pm_ota12_stage2_deg
-     - 78.9
-     - 75.2
-     - 79.0
-   * - stability.pm_ota5_stage5_deg
-     - 82.4
+     - 83.4
      - 89.5
-     - 79.8
+     - 81.0
+     - 80.3 at typical, 78.8 at fast_hot
+   * - stability.pm_ota12_stage2_deg
+     - 79.1
+     - 75.4
+     - 79.1
+     - 80.3 at typical, 78.8 at fast_hot
+   * - stability.pm_ota5_stage5_deg
+     - 81.8
+     - 88.6
+     - 79.1
+     - 73.6 at typical, 71.4 at slow_cold
    * - stability.pm_cmfb_deg
      - 89.2
      - 89.5
      - 89.2
+     - 89.0 at typical, 88.7 at fast_hot
+   * - stability.loop_ugf_stage1_mhz
+     - 41.1
+     - 29.6
+     - 54.7
+     - 50.9 at typical
+   * - settle, stage-1 error at 10 MS/s (mV, limit 2)
+     -
+     - 0.26 at -40 C, 0.34 at 85 C
+     -
+     - 0.070 at -40 C, 0.026 at 85 C
+   * - settle, stage-1 error at 20 MS/s (mV, stretch 2)
+     -
+     - 19.9 at -40 C, 8.7 at 85 C
+     -
+     - 13.2 at -40 C
    * - startup.settle_us
      - 0.037
      -
      -
+     - 0.037 at typical
 
-The schematic with the former wire estimates gave 80.3 deg for all four shared cases and
-73.6 deg for stage 5 at typical (stability, typical), and 0.037 us for startup. The mdac bench
-gives 0.14 % on the schematic at typical, which has no wire loads. On the extracted core the
-error grows by about 0.30 % from the extra coupling on the Cf side (stage b's plates and outp
-against Cs's bottom plate) and by about 0.25 % from the summing-node wiring, mostly the input
-route down to the init switches in the low-threshold rows.
+The settle bench still names its figures error_schematic_mv and error_20msps_schematic_mv,
+although these runs simulated the extracted core. The stability bench gives the same figures as before on the old schematic
+(80.34 deg for the shared cases at typical) once every core stands at its top level, so its
+figures keep their meaning. Startup uses ratio_ota alone and does not see the drawn core.
+
+The mdac bench gives 0.14 % on the schematic at typical, which has no wire loads. On the extracted
+core the error grows by about 0.30 % from the extra coupling on the Cf side (stage b's plates and
+outp against Cs's bottom plate) and by about 0.25 % from the summing-node wiring, mostly the
+input route down to the init switches in the low-threshold rows.
+
+The phase margins depend on the coupling around the CMFB network. In the slow_cold stability
+deck of the extracted core, run in ngspice with its netlist edited, the two shared loops of one
+core give 81.9 deg each with no wiring capacitance, and 65.7 and 64.6 deg with every wiring
+capacitance except those that touch the CMFB nodes, against 89.5 and 75.4 deg with all of them.
+The coupling of the CMFB network therefore adds margin and makes the stage-1 and stage-2 loops
+differ by 14 deg, since the two refresh sets, switched onto the outputs in opposite phases, are
+not drawn alike. The margin owed to the wiring alone is about 65 deg at slow_cold.
 
 Open points
 -----------
 
 - The mdac row misses 0.5 % at every corner. Moving the input init switches beside the pair
   would shorten the input route, which carries most of the summing-node wiring.
-- The stage-1 and stage-2 loops of one core differ by up to 14 deg of phase margin at
-  slow_cold (89.6 and 75.2 deg), where the schematic gave equal margins. The cause has not been
-  traced.
-- The p-side input carries 3.3 fF more wiring than the n side, from the longer left-hand spines.
+- The folding and output nodes carry about 30 fF of wiring each, ten times the former estimate,
+  mostly in the met1 and li over the 10 um top sources and the tracks that span the interleaved
+  row.
+- The p-side input carries 3.4 fF more wiring than the n side, from the longer left-hand spines.
