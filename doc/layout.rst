@@ -52,7 +52,8 @@ arrangement of the architecture's table. Each capacitor's two halves sit point-s
 the centre of their block. The dummy halves stand on one met3 sheet tied to avss, and each
 dummy's top plate is strapped to the sheet by a short met4 strap at its outer edge.
 
-Every active half has the same plate, via3 pair and full-width met4 bar. Stage a's halves (rows
+Every active half has the same plate (mirrored where its via2 tab faces the other way), via3 pair
+and full-width met4 bar. Stage a's halves (rows
 1 and 4) take their bottom plates to the channel between the block and the outer dummy column,
 and stage b's halves (rows 2 and 3) to the channel next to the middle dummy column. The bottom
 plates are joined on met1 lines in those channels, and a half whose channel is on the far side
@@ -66,8 +67,9 @@ OTA rows
 --------
 
 The input pair is one diffusion of four fingers of 6 um in ABBA order, with dummy gates at both
-ends. Every dummy gate is contacted to its row's rail. The six sink units alternate between the p and n side and are mirrored about the axis of
-the cell, and the twelve top sources alternate in the same way. The cascodes take the ends of
+ends. Every dummy gate is contacted to its row's rail. The six sink units alternate between the
+p and n side and are mirrored about the axis of the cell, and the twelve top sources alternate in
+the same way. The cascodes take the ends of
 their rows, p side on the left, with dummy gates outside them. Every transistor has 0.7 um of
 source and drain beyond each gate, which gives a single column of contacts clear of both gates.
 All 39 low-threshold switches of both kinds sit under one LVTN shape that covers both of their
@@ -174,14 +176,15 @@ commands on the parent commit, the other corners from the CI run recorded in the
      - 0.037 at typical
 
 The settle bench still names its figures error_schematic_mv and error_20msps_schematic_mv,
-although these runs simulated the extracted core. The stability bench gives the same figures as before on the old schematic
-(80.34 deg for the shared cases at typical) once every core stands at its top level, so its
-figures keep their meaning. Startup uses ratio_ota alone and does not see the drawn core.
+although these runs simulated the extracted core. With every core placed at its top level, the
+stability bench gives the former figures on the former schematic within 0.01 deg and 0.01 dB
+(80.34 deg for the shared cases at typical), so its figures keep their meaning. Startup uses ratio_ota alone and does not see the drawn core.
 
 The mdac bench gives 0.14 % on the schematic at typical, which has no wire loads. On the extracted
-core the error grows by about 0.30 % from the extra coupling on the Cf side (stage b's plates and
-outp against Cs's bottom plate) and by about 0.25 % from the summing-node wiring, mostly the
-input route down to the init switches in the low-threshold rows.
+core the error grows by about 0.30 % because stage b's plates and outp add 0.26 fF more to the Cf
+side than Cs's bottom plate adds to Cs, and by about 0.25 % from the summing-node wiring, mostly
+the input route down to the init switches in the low-threshold rows. These shares come from the
+typical mdac deck run in ngspice with only those capacitors kept.
 
 The phase margins depend on the coupling around the CMFB network. In the slow_cold stability
 deck of the extracted core, run in ngspice with its netlist edited, the two shared loops of one
@@ -189,7 +192,7 @@ core give 81.9 deg each with no wiring capacitance, and 65.7 and 64.6 deg with e
 capacitance except those that touch the CMFB nodes, against 89.5 and 75.4 deg with all of them.
 The coupling of the CMFB network therefore adds margin and makes the stage-1 and stage-2 loops
 differ by 14 deg, since the two refresh sets, switched onto the outputs in opposite phases, are
-not drawn alike. The margin owed to the wiring alone is about 65 deg at slow_cold.
+not drawn alike. Without that coupling the margin at slow_cold would be about 65 deg.
 
 Open points
 -----------
