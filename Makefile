@@ -49,7 +49,7 @@ check: test
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: all
-	signoff sim signoff/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
+	signoff sim sweeps/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ ratio_ota loop gain in each sharing phase, common-mode loop and open-loop gain
 .include ../circuits/ratio_ota_wired.sp
 .include ../circuits/ratio_bias.sp
 .include ../circuits/ratio_core.sp
+.include ../circuits/ratio_comparator.sp
+.include ../circuits/ratio_flash.sp
 
 * one stage's switches around its capacitors, widths as in ratio_stage
 * son: sampling, ton: top plates to vcmi, aon: amplify with the dac at vcm
@@ -32,16 +34,14 @@ xdnm bsn refp avss avdd avdd avss ratio_switch w=2
 .ends stage_switches
 
 * comparators and wiring on a shared ota output
-* comparator inputs are 8 ff to avss each until the comparator schematic is in
-.subckt output_load outp outn avss
-ccmp1p outp avss 8f
-ccmp2p outp avss 8f
-ccmp3p outp avss 8f
-ccmp4p outp avss 8f
-ccmp1n outn avss 8f
-ccmp2n outn avss 8f
-ccmp3n outn avss 8f
-ccmp4n outn avss 8f
+* all four in reset; a latched pair solves to its metastable point in the operating point
+.subckt output_load outp outn avdd avss
+vt3 t3 avss 0.8375
+vt5 t5 avss 0.9625
+xcmp1h outp outn t5 t3 avss c1h_p c1h_n c1h_r avdd avss ratio_comparator
+xcmp1l outp outn t3 t5 avss c1l_p c1l_n c1l_r avdd avss ratio_comparator
+xcmp2h outp outn t5 t3 avss c2h_p c2h_n c2h_r avdd avss ratio_comparator
+xcmp2l outp outn t3 t5 avss c2l_p c2l_n c2l_r avdd avss ratio_comparator
 cwirep outp avss 18f
 cwiren outn avss 18f
 .ends output_load
@@ -59,7 +59,7 @@ xnsp outp vcm avss avdd avdd avss ratio_switch w=2
 xnfp outp vcm avss avdd avdd avss ratio_switch w=2
 xnsn outn vcm avss avdd avdd avss ratio_switch w=2
 xnfn outn vcm avss avdd avdd avss ratio_switch w=2
-xload outp outn avss output_load
+xload outp outn avdd avss output_load
 .ends case_odd
 
 * even phase of a shared ota: array b amplifies, array a samples the stage input,
@@ -74,7 +74,7 @@ xsb outp outn bbsp bbfp bbsn bbfn bsump bsumn retp retn outp outn vcm vcmi refp 
 + avss avdd avss avdd avdd avss avdd avss stage_switches
 xsn outp outn nbsp nbfp nbsn nbfn nsump nsumn nip nin nop non vcm vcmi refp refn
 + avdd avss avdd avss avss avdd avdd avss stage_switches
-xload outp outn avss output_load
+xload outp outn avdd avss output_load
 .ends case_even
 
 * ota5 amplifying stage 5 into the flash and the dummy load; the core is placed at top level
@@ -85,12 +85,11 @@ xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp re
 + avss avdd avss avdd avdd avss avdd avss stage_switches
 xidlep outp vcm avss avdd avdd avss ratio_switch w=2
 xidlen outn vcm avss avdd avdd avss ratio_switch w=2
-cflash1p outp avss 8f
-cflash2p outp avss 8f
-cflash3p outp avss 8f
-cflash1n outn avss 8f
-cflash2n outn avss 8f
-cflash3n outn avss 8f
+vt1 t1 avss 0.7125
+vt3 t3 avss 0.8375
+vt5 t5 avss 0.9625
+vt7 t7 avss 1.0875
+xflash outp outn t1 t3 t5 t7 avss f1 f2 f3 avdd avss ratio_flash
 cwirep outp avss 10f
 cwiren outn avss 10f
 .ends case_last

@@ -4,9 +4,9 @@ Crossings
 The specification's three corners tie the slow process to the cold end, the
 low supply and high passives, and the fast process to the hot end, the high
 supply and low passives. The crossings below take the combinations that those
-corners leave out. They are defined in signoff/crossings.toml, which repeats the
+corners leave out. They are defined in sweeps/crossings.toml, which repeats the
 limits of the rows that these benches serve and is run by ``make crossings``
-(``signoff sim signoff/crossings.toml comparator comparator_offset clock startup
+(``signoff sim sweeps/crossings.toml comparator comparator_offset clock startup
 stability pd -j 2``), outside CI.
 
 ==================== ======= ====== ======= ==========
