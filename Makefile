@@ -5,9 +5,24 @@ PYTHON ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all rtl stimulus convert test check bench clean
+.PHONY: all deps rtl stimulus convert test check bench clean
 
 all: rtl stimulus
+
+# packages that the commands use, on a fresh machine too: system tools from apt where missing (as root), then the
+# Python packages; pip's cache is off so that an empty or unwritable HOME does no harm
+APT_TOOLS := make patch
+deps:
+	@missing=""; \
+	for tool in $(APT_TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || missing="$$missing python3-pip"; \
+	if [ -n "$$missing" ]; then \
+		echo "installing$$missing"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
+	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check \
+		--root-user-action=ignore -r requirements.txt
 
 rtl: build/ratio_ctrl.vvp
 
@@ -21,7 +36,7 @@ benches/settle_stimulus.inc: tools/settle_stimulus.py
 	$(PYTHON) tools/settle_stimulus.py $@
 
 # the whole converter at one corner on the sine, with its codes and a plot of the record
-convert: all
+convert: deps all
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 	$(PYTHON) -m measure.convert --codes --plot build/convert_$(CORNER).png \
 		build/signoff/ratio_pipe.sim.convert/spec/convert/$(CORNER)/convert.txt
@@ -30,7 +45,7 @@ convert: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 check: test
