@@ -19,7 +19,8 @@ vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 8.2u
+* steps up to 5 ns: the default limit of one tstep held nearly half of all time points at 1 ns
+tran 1n 8.2u 0 5n
 wrdata convert.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6)
 * with .meas cards in the deck, batch mode runs the analysis again after this section unless it quits here,
 * and the logic under d_cosim can't serve a second run
