@@ -1,4 +1,4 @@
-settle: stage-1 residue of the converter's analog part, with stretched amplify phases for the final value
+settle: stage-1 residue around ota12, with stretched amplify phases for the final value
 .include ../circuits/ratio_switch.sp
 .include ../circuits/ratio_ota.sp
 .include ../circuits/ratio_comparator.sp
@@ -7,12 +7,38 @@ settle: stage-1 residue of the converter's analog part, with stretched amplify p
 .include ../circuits/ratio_clock.sp
 .include ../circuits/ratio_stage.sp
 .include ../circuits/ratio_core.sp
-.include ../circuits/ratio_flash.sp
-.include ../circuits/ratio_analog.sp
 .include settle_stimulus.inc
+
+* the gates of one ratio_stage on its phases and strobe, with the switch ends at the common mode they hold
+.subckt stage_phase_load ps pse pseb pa pab strobe vcm vcmi avdd avss
+xtopp vcmi vcmi pse pseb avdd avss ratio_switch w=2
+xtopn vcmi vcmi pse pseb avdd avss ratio_switch w=2
+xsump vcmi vcmi pa pab avdd avss ratio_switch w=2
+xsumn vcmi vcmi pa pab avdd avss ratio_switch w=2
+xcfp vcm vcm pa pab avdd avss ratio_switch w=2
+xcfn vcm vcm pa pab avdd avss ratio_switch w=2
+* and2 inputs of the switch enables, and4 and and3 inputs of the dac decoder, about 1.7 fF each
+cps ps avss 3.4f
+cpa pa avss 3.4f
+xstrobeh strobe avdd avss strobe_load
+xstrobel strobe avdd avss strobe_load
+.ends stage_phase_load
+
+* the strobe input of one ratio_comparator: its tail and four precharge devices, and its wire
+.subckt strobe_load clk avdd avss
+xtail avss clk avss avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xprea avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpreb avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpredra avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpredrb avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwclk clk avss 3f
+.ends strobe_load
 
 * the locked settling row binds the extracted ratio_core, so its figure error_mv is printed only once the core is
 * drawn and extracted; until then the schematic prints error_schematic_mv, which the project's own row holds
+
+* only the part of ratio_analog that the stage-1 residue sees is simulated, wired as in ratio_analog: ota12 with
+* stages 1 and 2, stage 3's input network as their load, and the bias, ladder and clock
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -36,8 +62,70 @@ rinit init_pin init 50
 rzero zero 0 50
 rhold zero_hold 0 50
 
-xanalog inp inn refp refn vcm clk run sleep init zero zero_hold
-+ d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l f1 f2 f3 clk_logic avdd 0 dvdd 0 ratio_analog
+* bias, ladder and clock
+xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
+xsleepb sleep 0 0 avdd avdd sleepb sky130_fd_sc_hd__inv_2
+xladder refp refn t1 t3 t5 t7 sleep sleepb 0 ratio_ladder
+xinitb init 0 0 avdd avdd initb sky130_fd_sc_hd__inv_2
+xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic avdd 0 dvdd 0 ratio_clock
+
+* stages 1 and 2 around ota12; the core stays on one line so that its drawn netlist can take its place
+xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
++ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd zero zero_hold d1h d1l
++ avdd 0 ratio_stage
+xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
++ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even 0 0 d2h d2l
++ avdd 0 ratio_stage
+xc12 i12p i12n o12p o12n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
+
+* stage 3's input network: its switches, comparators and capacitor array
+* ota34 is only a load here, so the amplify side of stage 3 rests at the common modes it would hold
+xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn vcmi vcmi vcm vcm
++ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d3h d3l
++ avdd 0 ratio_stage
+xc3sp1 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sp2 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fp1 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fp2 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sn1 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sn2 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fn1 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fn2 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cp3bsp s3bsp 0 3f
+cp3bfp s3bfp 0 3f
+cp3bsn s3bsn 0 3f
+cp3bfn s3bfn 0 3f
+cw3sp s3sump 0 4f
+cw3sn s3sumn 0 4f
+
+* stages 4 and 5 and the flash are left out, but not their loads on the lines that ota12 shares with them: ota34
+* and ota5 on the bias lines, and every gate they hang on the phases and strobes. Without these loads the errors
+* at -40 C rose by half at 10 MS/s and by 0.6 mV at 20 MS/s.
+xota34 vcmi vcmi o34p o34n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
+xota5 vcmi vcmi o5p o5n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
+xidlep o5p vcm phi1 phi1b avdd 0 ratio_switch w=2
+xidlen o5n vcm phi1 phi1b avdd 0 ratio_switch w=2
+xload4 phi2 phi2e phi2eb phi1 phi1b cmp_even vcm vcmi avdd 0 stage_phase_load
+xload5 phi1 phi1e phi1eb phi2 phi2b cmp_odd vcm vcmi avdd 0 stage_phase_load
+xflash1 cmp_even avdd 0 strobe_load
+xflash2 cmp_even avdd 0 strobe_load
+xflash3 cmp_even avdd 0 strobe_load
+* stage 4's sampling array and stage 3's feedback unit on ota34, stage 5's on ota5
+co34p o34p 0 212f
+co34n o34n 0 212f
+co5p o5p 0 210f
+co5n o5n 0 210f
+
+* decoupling and long nets, as in ratio_analog
+xdrefp1 refp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdrefn1 refn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdvcm1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cwo12p o12p 0 12f
+cwo12n o12n 0 12f
+cwrefp refp 0 40f
+cwrefn refn 0 40f
+cwvcm vcm 0 40f
+cwvcmi vcmi 0 30f
 
 * the logic's inputs as load on the raw bits
 cd1h d1h 0 5f
@@ -46,16 +134,9 @@ cd2h d2h 0 5f
 cd2l d2l 0 5f
 cd3h d3h 0 5f
 cd3l d3l 0 5f
-cd4h d4h 0 5f
-cd4l d4l 0 5f
-cd5h d5h 0 5f
-cd5l d5l 0 5f
-cf1 f1 0 5f
-cf2 f2 0 5f
-cf3 f3 0 5f
 cclk clk_logic 0 5f
 
-.save v(xanalog.phi2e) v(xanalog.o12p) v(xanalog.o12n)
+.save v(phi2e) v(o12p) v(o12n)
 * the residue is read to well under a millivolt, so the tolerance is tighter than elsewhere
 .options reltol=1e-4
 .tran 0.5n {settle_end}
@@ -64,6 +145,6 @@ cclk clk_logic 0 5f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.txt v(xanalog.phi2e) v(xanalog.o12p) v(xanalog.o12n)
+wrdata settle.txt v(phi2e) v(o12p) v(o12n)
 .endc
 .end

@@ -13,8 +13,8 @@ import numpy as np
 
 from . import waves
 
-PHASE = "xanalog.phi2e"
-RESIDUE = ("xanalog.o12p", "xanalog.o12n")
+PHASE = "phi2e"
+RESIDUE = ("o12p", "o12n")
 # the end of a stretched phase is read this long before its fall, clear of the switching
 MARGIN = 0.5e-9
 

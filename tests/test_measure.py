@@ -210,7 +210,7 @@ def settling_record(path, tau=5e-9, step=0.5, period=100e-9):
     normal = period / 2 - 3e-9
     phase = np.where(((time > rise1) & (time < rise1 + normal)) | ((time > rise2) & (time < rise2 + 300e-9)), 1.8, 0.0)
     residue = np.where(time > rise2, step * (1 - np.exp(-(time - rise2) / tau)), 0.0)
-    return write(path, ["time", "v(xanalog.phi2e)", "v(xanalog.o12p)", "v(xanalog.o12n)"],
+    return write(path, ["time", "v(phi2e)", "v(o12p)", "v(o12n)"],
                  [time, phase, 0.9 + residue / 2, 0.9 - residue / 2])
 
 
@@ -232,7 +232,7 @@ def test_settling_names_its_rate(tmp_path, capsys):
 def test_settling_without_stretch_fails(tmp_path):
     time = np.arange(0, 1e-6, 1e-9)
     phase = np.where((time % 100e-9) < 47e-9, 1.8, 0.0)
-    path = write(tmp_path / "s.txt", ["time", "v(xanalog.phi2e)", "v(xanalog.o12p)", "v(xanalog.o12n)"],
+    path = write(tmp_path / "s.txt", ["time", "v(phi2e)", "v(o12p)", "v(o12n)"],
                  [time, phase, time * 0 + 0.9, time * 0 + 0.9])
     with pytest.raises(waves.WaveError):
         settle.errors(waves.read(path))
