@@ -1,7 +1,8 @@
 .subckt ratio_logic clk rst_n pd wc0 wc1 wc2 wc3 d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l f1 f2 f3 code0 code1 code2 code3 code4 code5 code6 valid sleep init run zero zero_hold z0 z1 z2 z3 z4 z5 z6 dvdd dvss
 
-* input pins, each a flop input and its wire
-cin_clk clk dvss 5f
+* the clock keeps its buffer, whose delay sets when the control outputs switch against the phases; the other
+* input pins are each a flop input and its wire
+xin_clk clk dvss dvss dvdd dvdd clk_buf sky130_fd_sc_hd__buf_2
 cin_rst_n rst_n dvss 5f
 cin_pd pd dvss 5f
 cin_wc0 wc0 dvss 5f
@@ -25,7 +26,7 @@ cin_f3 f3 dvss 5f
 * bridges and logic
 * equal thresholds at dvdd/2 keep the bridge from ever reporting an unknown level
 * the 300 ps model delay stands in for the clock tree and clock-to-output delay of the placed logic
-aadc [ clk rst_n pd wc0 wc1 wc2 wc3 d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l f1 f2 f3 ] [ clk_in rst_n_in pd_in
+aadc [ clk_buf rst_n pd wc0 wc1 wc2 wc3 d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l f1 f2 f3 ] [ clk_in rst_n_in pd_in
 + wc0_in wc1_in wc2_in wc3_in d1h_in d1l_in d2h_in d2l_in d3h_in d3l_in d4h_in d4l_in d5h_in d5l_in f1_in f2_in
 + f3_in ] ratio_logic_adc
 acontrol [ clk_in rst_n_in pd_in wc0_in wc1_in wc2_in wc3_in d1h_in d1l_in d2h_in d2l_in d3h_in d3l_in d4h_in

@@ -157,13 +157,14 @@ bridge list. It is compiled with::
 
    iverilog -g2012 -s ratio_ctrl_cosim -o build/ratio_ctrl.vvp rtl/ratio_ctrl_cosim.sv rtl/ratio_ctrl.sv
 
-The subcircuit ``ratio_logic`` in ``benches/ratio_logic.inc`` loads each
-input pin with 5 fF (a flop input and its wire), which the bridge reads
-directly. A sky130_fd_sc_hd__buf_2 on dvdd follows the bridge only on the
-outputs that the analog part sees (sleep, init, run, zero and zero_hold). The
-codes, valid and the zero code are read at their bridges, because no circuit
-listens to them and each buffer costs twelve transistors in every
-whole-circuit simulation. The input bridges switch at dvdd/2, and the d_cosim
+The subcircuit ``ratio_logic`` in ``benches/ratio_logic.inc`` keeps a
+sky130_fd_sc_hd__buf_2 on dvdd in front of the clock bridge, whose delay sets
+when the control outputs switch against the phases. Every other input pin is
+loaded with 5 fF (a flop input and its wire) and read by its bridge directly.
+A buf_2 follows the bridge only on the outputs that the analog part sees
+(sleep, init, run, zero and zero_hold). The codes, valid and the zero code are
+read at their bridges, because no circuit listens to them and each buffer
+costs twelve transistors in every whole-circuit simulation. The input bridges switch at dvdd/2, and the d_cosim
 model delay of 300 ps stands in for the clock tree and clock-to-output delay
 of the placed logic. ``tests/cases/logic_cosim.sp`` runs the wake-up through this
 subcircuit with fixed raw bits.
