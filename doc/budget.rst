@@ -94,7 +94,7 @@ figures are from the CI run of commit 2328996 with eight simulations side by sid
    * - dc
      - 13 (11 at typical)
      - 8.0, 9.5 (slow_cold)
-     - 5.8
+     - 5.7
      - 6.1 (slow_cold)
      - 76
    * - settle
@@ -160,7 +160,7 @@ Each changed bench was compared with commit 7126129 at one corner, both run as a
      - 6.4170 bit, 0.48945 mW, zero code 62; 2 of 70 codes differ by 1 LSB
    * - dc, typical
      - wake 1.0452 and 1.0752 us, zero code 64, offset 0 LSB, 0.47009 mA
-     - the same codes at all 43 samples, 0.47039 mA
+     - the same figures, 0.47054 mA; the same codes at all 43 samples in a run before the clock buffer was kept
    * - dc, slow_cold
      - wake 1.6 and 2.1745 us, zero codes 62 and 66, offset 1.875 and 2.125 LSB, 0.29502 mA
      - the same figures, 1 of 43 codes differs, 0.29493 mA
