@@ -6,9 +6,24 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all rtl stimulus layout plot convert test check bench crossings clean
+.PHONY: all deps rtl stimulus layout plot convert test check bench crossings clean
 
 all: rtl stimulus layout
+
+# packages that the commands use, on a fresh machine too: system tools from apt where missing (as root), then the
+# Python packages; pip's cache is off so that an empty or unwritable HOME does no harm
+APT_TOOLS := make patch
+deps:
+	@missing=""; \
+	for tool in $(APT_TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || missing="$$missing python3-pip"; \
+	if [ -n "$$missing" ]; then \
+		echo "installing$$missing"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
+	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check \
+		--root-user-action=ignore -r requirements.txt
 
 rtl: build/ratio_ctrl.vvp
 
@@ -29,7 +44,7 @@ benches/settle_stimulus.inc: tools/settle_stimulus.py
 	$(PYTHON) tools/settle_stimulus.py $@
 
 # the whole converter at one corner on the sine, with its codes and a plot of the record
-convert: all
+convert: deps all
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 	$(PYTHON) -m measure.convert --codes --plot build/convert_$(CORNER).png \
 		build/signoff/ratio_pipe.sim.convert/spec/convert/$(CORNER)/convert.txt
@@ -38,14 +53,18 @@ convert: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole before any verdict is judged
 check: test
-	signoff run $(CONFIG) | tee build/signoff.log
+	(signoff run signoff/ratio_core.toml || true) | tee build/signoff_core.log
+	(signoff run $(CONFIG) || true) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending | sed 's/^/    /'
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for log in build/signoff_core.log build/signoff.log; do \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: $$(tail -n 1 $$log)"; exit 1; }; \
+	done
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: all

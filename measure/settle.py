@@ -13,8 +13,8 @@ import numpy as np
 
 from . import waves
 
-PHASE = "xanalog.phi2e"
-RESIDUE = ("xanalog.o12p", "xanalog.o12n")
+PHASE = "phi2e"
+RESIDUE = ("o12p", "o12n")
 # the end of a stretched phase is read this long before its fall, clear of the switching
 MARGIN = 0.5e-9
 
@@ -45,7 +45,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = Path(args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.txt")
     for period, error, final in errors(waves.read(path)):
-        name = "error_20msps_schematic_mv" if period < 75e-9 else "error_schematic_mv"
+        name = "error_20msps_mv" if period < 75e-9 else "error_mv"
         print(f"residue_v = {final:.5f}")
         print(f"{name} = {error * 1e3:.4f}")
     return 0
