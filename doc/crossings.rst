@@ -67,3 +67,9 @@ The stage-5 phase margin is lowest at ss_cold_passives_low, 66.8 degrees
 against 71.4 degrees at slow_cold. The comparator is fastest with low passives
 at the slow process, 0.721 ns against 0.818 ns at slow_cold, and it meets 1 ns
 with room at every crossing.
+
+The gain miss at ss_hot and ff_hot_low_supply stays listed. One attempt at it
+(19 % less bias current and longer cascode-bias resistors, 61.4 dB at ss_hot)
+is recorded in the design failures, where the reason it was not taken is given.
+These runs predate the drawn core and the OTA balance switches, and the settle,
+convert and dc benches have not been run at the crossings.

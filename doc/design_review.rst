@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reading and hand calculation only. The table keeps
 each finding with its failing case, its severity, the fix taken and the run that covers it. A second
-reading of the plan and the specification later added S1. Where the covering run is not built yet the
+reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
+the CI budget added L1 to L7. Where the covering run is not built yet the
 entry says so, and the item stands on the pending list (signoff/pending).
 
 .. list-table::
@@ -45,10 +46,11 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Serious
      - Stage 1's decoder holds Cs at vcm while zero_hold is high, and the logic takes d1 = 0 for the
        zero sample.
-     - dc holds +0.3 V through one wake-up and -0.3 V through the other, and prints the offset after
-       each, at every corner and over ten seeds. It holds at typical and fast_hot and over the seeds, but at
-       slow_cold the zero code still moves with the held input (62 and 66), which misses the wake-up row
-       there. That case is open and listed.
+     - dc holds +0.3 V through one wake-up and -0.3 V through the other, and prints the zero code and
+       the offset after each, at every corner and over ten seeds. The zero code at slow_cold first moved
+       with the held input (62 and 66) through two races between the zero lines and the delayed phases,
+       described in the design failures. Since the fix both wake-ups give the same zero code at every
+       corner and seed run.
    * - R5
      - The wake-up budget had no cycles for the pd synchroniser and relied on CMFB charge held through
        power-down, which leaks away at the fast corner.
@@ -69,9 +71,10 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Minor
      - The flash thresholds are mirrored to -375, -125 and +125 mV with (b - 2) in the code, and the
        narrower upper tolerance (+94 mV for stages 1 to 4, +62 mV for stage 5) is stated.
-     - The comparator bench prints its delay at every corner, held by the project's row
-       comparator_decision, which is open at slow_cold and fast_hot where its measures found no edge. The
-       offset against these tolerances over seeds is not built yet.
+     - The comparator_offset bench prints the trip point of a stage comparator and a flash comparator
+       over ten seeds and the three corners, held to -125 and +94 mV (stages 1 to 4) and -187 and +62 mV
+       (stage 5) by the project's rows. The comparator bench's delay is held to 1 ns by
+       comparator_decision at every corner.
    * - R8
      - The SR latch holds the previous bit, so a decoder waiting for the decision drives the stale bit
        and a late decision costs a step of up to 0.5 V.
@@ -84,12 +87,14 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Three wake cycles at 20 MS/s give only 0.15 us of init.
      - Minor
      - wake_cycles is an input, set with the clock rate.
-     - The Icarus self-check of the logic runs two settings. dc at 20 MS/s is not built yet.
+     - The Icarus self-check of the logic runs two settings. dc at 20 MS/s is not built yet and is
+       listed.
    * - R10
      - At the plan's own rate the benches came to about 41 minutes of CI on 8 cores.
      - Minor
      - The ten seeds run at typical only and the dc bench is kept short.
-     - .ci/run prints its wall time, and the README lists each bench's run time.
+     - .ci/run prints its wall time and the CPU minutes of the whole of make check, and the README
+       lists each bench's share.
    * - R11
      - The folded cascode loses 6 to 11 dB hot, and at 1.62 V the output peak leaves 0.47 V for the
        two PMOS devices.
@@ -107,8 +112,54 @@ entry says so, and the item stands on the pending list (signoff/pending).
        figure of 1.8 mV would clear the row, and wiring that raises the drawn core's error to 2.4 mV
        would go unseen.
      - Serious
-     - The settle bench prints the schematic figure as error_schematic_mv, held to 2 mV by the project's
-       row stage1_settling_schematic. error_mv, the locked row's figure, is to be printed only from the
-       extracted ratio_core at slow_cold at -40 and 85 C, so the locked row stays on the pending list until
-       the core is drawn.
-     - settle at the slow corner at -40 and 85 C (schematic). The extracted run is not built yet.
+     - Until the core was drawn the settle bench printed the schematic figure under its own name, held
+       by a project row. With ratio_core drawn, the settle bench simulates its extracted netlist and
+       prints error_mv, the locked row's figure.
+     - settle at the slow corner at -40 and 85 C, on the extracted ratio_core.
+   * - L1
+     - The kit's KLayout device generators need gdsfactory, so a layout script built on them stops at
+       import in a fresh clone.
+     - Serious
+     - layout/ratio_core.py draws its MOSFET finger rows and MIM halves with klayout.db alone.
+     - make layout in every CI run, before signoff run of signoff/ratio_core.toml.
+   * - L2
+     - LVT implant over the NMOS switches alone extracts the PMOS switches as standard devices, and an
+       implant over one small gate breaks the 0.38 um minimum width.
+     - Serious
+     - One LVTN shape covers all 39 low-threshold switches of both kinds and the channel between their
+       rows, clear of the standard devices.
+     - drc (KLayout and Magic) and lvs of signoff/ratio_core.toml.
+   * - L3
+     - Paths into the core through a bench's own subcircuits are not renamed to the extracted netlist, so
+       the stability bench's CMFB probes would land on floating nodes.
+     - Serious
+     - The stability bench places every ratio_core at top level, one line each, and its cases take the
+       core's nets as ports.
+     - stability at every corner on the extracted core.
+   * - L4
+     - At the measured rates the CI budget could not hold 190 CPU-minutes once the core is extracted.
+     - Serious
+     - The harness keeps only the buffers whose outputs the analog sees, the whole-circuit transients may
+       step up to 5 ns, and settle simulates ota12's stages with the loads they share instead of the
+       whole analog part. The profile and cuts are described in the CI budget note.
+     - .ci/run prints the CPU minutes of make check.
+   * - L5
+     - Summing-node trunks crossing the other stage's units couple one stage's DAC level into the other.
+     - Minor
+     - The p and n blocks are mirror images, stage a's bottom plates use the outer channel and stage b's
+       the inner one, and the trunks leave over the dummy ring.
+     - lvs, and the extracted coupling reported in the layout note. The mdac row on the extracted core
+       still misses (listed).
+   * - L6
+     - The core's summing pins and OTA inputs are separate nets joined by switches in ratio_stage, and the
+       wire through the switch had no estimate once the core's own were removed.
+     - Minor
+     - The routes end at labelled pins beside the OTA inputs, and ratio_stage carries 2 fF on each of
+       sump, sumn, otap and otan.
+     - lvs of signoff/ratio_core.toml, and every whole-circuit bench.
+   * - L7
+     - With its estimates removed, ratio_ota standing alone would be simulated with no wiring.
+     - Minor
+     - circuits/ratio_ota_wired.sp keeps the port estimates where ratio_ota stands alone (the replica and
+       swing cases of stability, startup).
+     - stability and startup at every corner.

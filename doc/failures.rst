@@ -108,3 +108,77 @@ low-threshold switches that conduct only while both phases are low, in the non-o
 around the OTA is open. The same case then gave an error of 0 lsb after either sign at typical, slow_cold and
 fast_hot. The convert bench ends its record with this case, and the project's row overrange_recovery holds the
 first code after each sign to 1 lsb at every corner.
+
+Comparator decisions lost to the simulator's tolerance
+------------------------------------------------------
+
+The comparator bench found no output edge in its decision windows at slow_cold and fast_hot, so
+comparator_decision had no figure there. At ngspice's default reltol of 1e-3 the imbalance that a 10 mV
+overdrive puts into the latch is below the accuracy of the solution, and decisions came out at random: two of
+three were wrong at slow_cold, where the hysteresis read -10.7 mV, and the ramp found no trip point at fast_hot.
+With reltol 1e-4, or the default with a 20 ps step limit, every decision was right, and reltol 1e-5 agreed
+within 3 ps and 0.1 mV. The comparator bench now runs at reltol 1e-4 and gives 0.470, 0.818 and 0.363 ns at
+typical, slow_cold and fast_hot (schematic). The whole-converter benches stay at the default tolerances, so a
+decision there within about 10 mV of a threshold may be resolved wrongly. Redundancy absorbs that in the
+stages, and 10 mV is 0.04 of a flash LSB.
+
+Layout coupling into the OTA inputs
+-----------------------------------
+
+The first drawing of ratio_core put the inp spine beside the cmfb spine, with the input tracks nearest their
+rows, so output and CMFB stubs crossed them. Extraction gave 5.2 fF from inp to cmfb and 1.4 fF from inp to
+outp, a 1.4 % extra feedback capacitance. The inputs now sit farthest from their rows in every half-channel and
+on the outermost spines next to a rail, which gives 0.34 fF and 0.13 fF.
+
+Summing bars over the other stage's plates
+------------------------------------------
+
+The first array routing put the bottom-plate lines of both stages in each channel, so stage a's row-4 summing
+bar crossed stage b's lines (0.34 fF). Stage a's plates now go to the outer channel and stage b's to the inner
+one, which leaves 0.11 fF.
+
+Floating dummy gates
+--------------------
+
+Dummy poly left unconnected gave ten capacitor-only nodes in the extracted netlist. Each dummy gate is now
+contacted to its row's rail.
+
+A planted fault that lost its target
+------------------------------------
+
+The first planted circuit fault typed the folding-node wire load of ratio_ota in picofarads. Drawing the core
+removed that estimate from the schematic, so the patch no longer applied. It was replaced by an NMOS cascode
+drawn at l=0.15 instead of 1 um in ratio_ota, which the project's row ota_gain catches through the stand-alone
+OTA of the stability bench (53.5 dB at slow_cold, -40 C, in a project copy).
+
+Settle bench without its shared loads
+-------------------------------------
+
+Cut down to ota12 and its two stages alone, the settle bench gave 0.106 mV and 13.8 mV at slow_cold, -40 C,
+against 0.070 and 13.2 mV from the whole analog part. ota12 shares its bias lines with the other two OTAs, and
+the phases and strobes with every stage, so without those loads the bias lines were lighter and the phase
+edges faster. ota34 and ota5 are back as bias-line loads, with the gates of stages 4 and 5 and the flash on the
+phases and strobes, and the bench then gave 0.055 mV and 13.4 mV (schematic).
+
+The logic's clock buffer
+------------------------
+
+Dropping the buffer on the logic's clock input along with the others changed 4 of the 64 sine codes at
+slow_cold by 1 LSB (ENOB 6.51 to 6.30 bit), because its delay sets when the control outputs switch against the
+phases. That buffer was kept. The two flips that remain (6.42 bit) are within the resolution of the default
+tolerances.
+
+OTA gain at the crossings (open)
+--------------------------------
+
+With its outputs at +-0.25 V the OTA gives 58.8 dB at ss, 85 C, 1.62 V with typical passives and 59.2 dB at ff,
+85 C, 1.62 V, against the 60 dB of the project's row, where the slow_cold corner at 85 C gives 60.7 dB. The
+constant-gm bias sets its current through a res_high_po resistor, so typical resistors give more current than
+the high ones of slow_cold, and at 1.62 V the top sources and the sinks are then within 20 mV of leaving
+saturation (operating point of the stand-alone OTA at ss_hot). The first attempt raised the bias resistor from
+l=27 to l=30 (19 % less current) and the two cascode-bias resistors from l=64 to l=88, which gave 61.4 dB at
+ss_hot and at least 61.9 dB at the other crossings and corners (schematic). On the extracted core the stage-5
+case of the stability bench then fell to 30 to 38 degrees at typical, with a notch in its loop gain near
+10 MHz. The notch comes with the OTA balance switches in the bench's copy of the stage switches: without them
+the same bias gave 83.5 degrees, and with them the old bias gave 66 degrees. Until that notch is understood
+the bias change is not taken, the bench's copy leaves the balance switches out, and both items are listed.
