@@ -1,16 +1,15 @@
 convert: whole converter on a 64-sample coherent sine at 29/64 of 10 MS/s
 .include harness.inc
 
-* 0.48 V differential peak, 4.53125 MHz, over the 64 samples from 0.8 us
-vsine sine 0 sin(0 0.24 4.53125meg)
-vwindow window 0 pwl(0 1 7175n 1 7176n 0)
-
-* then overrange of each sign, 0.7 V differential for two samples, each followed by a level inside the range of
-* the other sign (24 lsb), so the first code after it shows what the shared ota remembers
+* 0.48 V differential peak, 4.53125 MHz, over the 64 samples from 0.8 us, then overrange of each sign: 0.7 V
+* differential for two samples, each followed by a level inside the range of the other sign (24 lsb), so the
+* first code after it shows what the shared ota remembers
+* the sources depend on time and on the overrange steps alone: a product of two node voltages here made the
+* operating point fail at slow_cold
 vover over 0 pwl(0 0 7175n 0 7176n 0.35 7375n 0.35 7376n -0.09375 7475n -0.09375 7476n -0.35
 + 7675n -0.35 7676n 0.09375 7775n 0.09375 7776n 0)
-bsrcp srcp 0 v = 0.9 + v(window)*v(sine) + v(over)
-bsrcn srcn 0 v = 0.9 - v(window)*v(sine) - v(over)
+bsrcp srcp 0 v = 0.9 + (time < 7.175u ? 0.24*sin(2*pi*4.53125meg*time) : 0) + v(over)
+bsrcn srcn 0 v = 0.9 - (time < 7.175u ? 0.24*sin(2*pi*4.53125meg*time) : 0) - v(over)
 
 * awake from 0.125 us
 vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0)

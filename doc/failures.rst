@@ -182,3 +182,12 @@ case of the stability bench then fell to 30 to 38 degrees at typical, with a not
 10 MHz. The notch comes with the OTA balance switches in the bench's copy of the stage switches: without them
 the same bias gave 83.5 degrees, and with them the old bias gave 66 degrees. Until that notch is understood
 the bias change is not taken, the bench's copy leaves the balance switches out, and both items are listed.
+
+Operating point of the convert bench at slow_cold
+-------------------------------------------------
+
+The first convert bench with the overrange case built its input from the product of a window source and a sine
+source in a behavioural source. At slow_cold, with the extracted core and signoff's HSPICE-compatible parsing,
+the operating point then failed in gmin stepping, source stepping and the transient start alike, and the run
+gave no figure. The same deck with plain sine sources converged. The input is now a function of time and of
+the overrange steps alone, and that deck converged at slow_cold.
