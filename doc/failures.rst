@@ -126,16 +126,16 @@ Layout coupling into the OTA inputs
 -----------------------------------
 
 The first drawing of ratio_core put the inp spine beside the cmfb spine, with the input tracks nearest their
-rows, so output and CMFB stubs crossed them. Extraction gave 5.2 fF from inp to cmfb and 1.4 fF from inp to
+rows, so output and CMFB stubs crossed them. ``signoff extract`` of that drawing gave 5.2 fF from inp to cmfb and 1.4 fF from inp to
 outp, a 1.4 % extra feedback capacitance. The inputs now sit farthest from their rows in every half-channel and
-on the outermost spines next to a rail, which gives 0.34 fF and 0.13 fF.
+on the outermost spines next to a rail, and the same extraction of the final drawing gives 0.34 fF and 0.13 fF.
 
 Summing bars over the other stage's plates
 ------------------------------------------
 
 The first array routing put the bottom-plate lines of both stages in each channel, so stage a's row-4 summing
-bar crossed stage b's lines (0.34 fF). Stage a's plates now go to the outer channel and stage b's to the inner
-one, which leaves 0.11 fF.
+bar crossed stage b's lines (0.34 fF in its extracted netlist). Stage a's plates now go to the outer channel and
+stage b's to the inner one, which leaves 0.11 fF in the extracted netlist of the final drawing.
 
 Floating dummy gates
 --------------------
@@ -164,7 +164,7 @@ The logic's clock buffer
 ------------------------
 
 Dropping the buffer on the logic's clock input along with the others changed 4 of the 64 sine codes at
-slow_cold by 1 LSB (ENOB 6.51 to 6.30 bit), because its delay sets when the control outputs switch against the
+slow_cold by 1 LSB (ENOB 6.51 to 6.30 bit, ``signoff sim`` of convert at slow_cold, schematic), because its delay sets when the control outputs switch against the
 phases. That buffer was kept. The two flips that remain (6.42 bit) are within the resolution of the default
 tolerances.
 
