@@ -189,10 +189,10 @@ def tops():
 def switches(prefix, w, l, clocks):
     """The refresh and init switches of one kind, p side left, shared nets in the middle, n side mirrored."""
     phase1, phase2, init = clocks
-    p_side = [("rap", phase1, "outap", "vcm"), ("cap", phase2, "outap", "outp"),
+    # the input's switch takes the end of the row, so its track to the spine passes no other stub
+    p_side = [("iip", init, "inp", "vcmi"), ("rap", phase1, "outap", "vcm"), ("cap", phase2, "outap", "outp"),
               ("rbp", phase2, "outbp", "vcm"), ("cbp", phase1, "outbp", "outp"),
-              ("iop", init, "outp", "vcm"), ("iip", init, "inp", "vcmi"),
-              ("iap", init, "outap", "vcm"), ("ibp", init, "outbp", "vcm")]
+              ("iop", init, "outp", "vcm"), ("iap", init, "outap", "vcm"), ("ibp", init, "outbp", "vcm")]
     units = [(prefix + name, w, l, [gate], [d, s], False) for name, gate, d, s in p_side]
     if prefix == "n":
         middle = [("racn", phase1, "cmfba", "vbcm"), ("cacn", phase2, "cmfba", "cmfb"),
@@ -250,13 +250,30 @@ RANK = {"inn": 0, "inp": 1, "vcm": 2, "vcmi": 2, "vbcm": 2, "vbn": 2, "vbnc": 2,
         "avss": 2, "avdd": 2}
 
 
+# in the switch rows the inputs take the track nearest their row instead, on met1 under a rail shield,
+# since their switches stand at the row ends and no other stub reaches that far
+NEAR = {"nl_sd", "pl_sd"}
+INPUTS = {"inp": 5, "inn": 4}
+
+
 def channel(y, lower, upper):
     y += 0.8
     for (name, nets), far_top in ((lower, True), (upper, False)):
         halves[name] = {}
-        for net in sorted(nets, key=lambda n: RANK.get(n, 3), reverse=far_top):
-            halves[name][net] = y
+        rank = (lambda n: INPUTS.get(n, RANK.get(n, 3))) if name in NEAR else (lambda n: RANK.get(n, 3))
+        shared = None
+        for net in sorted(nets, key=rank, reverse=far_top):
             track_x[(name, net)] = []
+            if name in NEAR and net in INPUTS and shared is not None:
+                halves[name][net] = shared        # the two inputs' tracks lie at opposite ends of one line
+                continue
+            if name in NEAR and net in INPUTS and not far_top:
+                y += TRACK                          # an empty track between the inputs and the others
+            halves[name][net] = y
+            if name in NEAR and net in INPUTS:
+                shared = y
+                if far_top:
+                    y += TRACK
             y += TRACK
     return y + 0.1
 
@@ -266,7 +283,8 @@ def connect(terms, gate_half, sd_half):
         half = gate_half if kind == "gate" else sd_half
         yt = halves[half][net]
         rect("met1", x - 0.13, min(y, yt), x + 0.13, max(y, yt), net)
-        via1(x, yt, net)
+        if not (half in NEAR and net in INPUTS):
+            via1(x, yt, net)
         track_x[(half, net)].append(x)
 
 
@@ -323,6 +341,11 @@ def dummy_tie(column, xcap, ycap, level):
 # array by row (1 is the top row) and column of the p block; the n block is its mirror image
 TABLE = {(1, 1): "a_s", (1, 2): "a_f", (2, 1): "b_f", (2, 2): "b_s",
          (3, 1): "b_s", (3, 2): "b_f", (4, 1): "a_f", (4, 2): "a_s"}
+
+
+# the summing-node bar of each half lies along the edge of its plate away from the other stage's rows,
+# since the bar's edges fringe onto the bottom plates around it
+BAR_SHIFT = {1: CAP / 2 - 0.6, 2: -(CAP / 2 - 0.6), 3: CAP / 2 - 0.6, 4: -(CAP / 2 - 0.6)}
 
 
 def array(base):
@@ -385,9 +408,10 @@ def array(base):
             stubs[net].append(vy)
 
             # top plate: the same met4 bar over every active half
+            yb = yc + BAR_SHIFT[number]
             for dx in (-0.3, 0.3):
-                via3(xcap + CAP / 2 + dx, yc, sum_net, lower=False)
-            rect("met4", xcap - 0.3, yc - 0.25, xcap + CAP + 0.3, yc + 0.25, sum_net)
+                via3(xcap + CAP / 2 + dx, yb, sum_net, lower=False)
+            rect("met4", xcap - 0.3, yb - 0.25, xcap + CAP + 0.3, yb + 0.25, sum_net)
 
     # lines down past the sheet, labelled as the pins
     pin_y = base - 1.0
@@ -396,11 +420,11 @@ def array(base):
         label("met1", net, x, pin_y + 0.2)
 
     # summing-node bars joined over the gaps and out to trunks over the dummies
-    trunk = {"a_sump": X_DUMMY + CAP - 1.0, "b_sump": AXIS - 1.2}
+    trunk = {"a_sump": X_DUMMY + 1.85, "b_sump": AXIS - 1.2}
     trunk["a_sumn"], trunk["b_sumn"] = mirror(trunk["a_sump"]), mirror(trunk["b_sump"])
     trunk_top = {}
     for number in range(1, 5):
-        yc = levels[5 - number] + CAP / 2
+        yc = levels[5 - number] + CAP / 2 + BAR_SHIFT[number]
         stage = TABLE[(number, 1)][0]
         for side, flip in (("p", lambda x: x), ("n", mirror)):
             net = "%s_sum%s" % (stage, side)
@@ -490,6 +514,20 @@ def build():
         if not xs:
             continue
         yt = halves[half][net]
+        if half in NEAR and net in INPUTS:
+            # met1 under the spines of the other nets, with a strip of the side's rail on met2 between them
+            xsp = spine_x[net]
+            rect("met1", min(xs + [xsp]) - 0.13, yt - 0.13, max(xs + [xsp]) + 0.13, yt + 0.13, net)
+            via1(xsp, yt, net)
+            via2(xsp, yt, net)
+            spine_ys[net].append(yt)
+            inward = 1 if xsp < AXIS else -1
+            first, last = xsp + inward * 0.45, (max(xs) + 0.2) if inward > 0 else (min(xs) - 0.2)
+            rail = "avss" if inward > 0 else "avdd"
+            rect("met2", first, yt - 0.2, last, yt + 0.2, rail)
+            via2(spine_x[rail], yt, rail)
+            spine_ys[rail].append(yt)
+            continue
         if net in spine_x:
             xs = xs + [spine_x[net]]
             via2(spine_x[net], yt, net)
@@ -512,6 +550,10 @@ def build():
     rect("met2", spine_x["avss"], base + 0.1, 0.25, base + 0.4, "avss")
     via2(spine_x["avss"], base + 0.25, "avss")
     spine_ys["avss"].append(base + 0.25)
+
+    # each side's rail spine runs the whole length of the input spine beside it, as a shield
+    for rail, net in (("avss", "inp"), ("avdd", "inn")):
+        spine_ys[rail] += [min(spine_ys[net]), max(spine_ys[net])]
 
     for net, ys in spine_ys.items():
         x = spine_x[net]
