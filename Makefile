@@ -67,7 +67,7 @@ check: test
 	done
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
-crossings: all
+crossings: all layout
 	signoff sim sweeps/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
 
 clean:

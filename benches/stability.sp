@@ -31,6 +31,14 @@ xdpm bsp refn avss avdd avdd avss ratio_switch w=2
 xdnp bsn refn avss avdd avdd avss ratio_switch w=2
 xdn0 bsn vcm aon aonb avdd avss ratio_switch w=2
 xdnm bsn refp avss avdd avdd avss ratio_switch w=2
+xbin_na otap sonb bin_n avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbin_nb bin_n aonb otan avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbin_pa otap son bin_p avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbin_pb bin_p aon otan avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbout_na outp sonb bout_n avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbout_nb bout_n aonb outn avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbout_pa outp son bout_p avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbout_pb bout_p aon outn avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends stage_switches
 
 * comparators and wiring on a shared ota output
@@ -209,6 +217,15 @@ cswn swon avss 355f
 
 .control
 set num_threads=1
+
+* one experiment at a time: the cases share the bias lines, and the drawn core is not exactly
+* symmetric, so the common-mode drive of one case would reach the others as a differential signal
+alter @icmcp[acmag] = 0
+alter @icmcn[acmag] = 0
+alter @icmhp[acmag] = 0
+alter @icmhn[acmag] = 0
+alter @vswp[acmag] = 0
+alter @vswn[acmag] = 0
 ac dec 20 1k 10g
 
 * differential loop gain, returned over injected
@@ -251,7 +268,30 @@ meas ac gain_db find aoldb at=1k
 meas ac fu when aoldb=0
 let ugf_mhz = fu / 1e6
 
+echo "pm_ota12_stage1_deg = $&pm_ota12_stage1_deg"
+echo "pm_ota12_stage2_deg = $&pm_ota12_stage2_deg"
+echo "pm_ota34_stage3_deg = $&pm_ota34_stage3_deg"
+echo "pm_ota34_stage4_deg = $&pm_ota34_stage4_deg"
+echo "pm_ota5_stage5_deg = $&pm_ota5_stage5_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_ugf_stage1_mhz = $&loop_ugf_stage1_mhz"
+
 * common-mode loop gain from the two output impedances
+alter @v1p[acmag] = 0
+alter @v1n[acmag] = 0
+alter @v2p[acmag] = 0
+alter @v2n[acmag] = 0
+alter @v3p[acmag] = 0
+alter @v3n[acmag] = 0
+alter @v4p[acmag] = 0
+alter @v4n[acmag] = 0
+alter @v5p[acmag] = 0
+alter @v5n[acmag] = 0
+alter @icmcp[acmag] = 0.5
+alter @icmcn[acmag] = 0.5
+alter @icmhp[acmag] = 0.5
+alter @icmhn[acmag] = 0.5
+ac dec 20 1k 10g
 let zcm_closed = (v(ocp) + v(ocn)) / 2
 let zcm_held = (v(ohp) + v(ohn)) / 2
 let lgcm = zcm_held / zcm_closed - 1
@@ -260,19 +300,18 @@ let lgcmph = 180 / pi * cph(lgcm)
 meas ac fcm when lgcmdb=0
 meas ac phcm find lgcmph at=fcm
 let pm_cmfb_deg = 180 + phcm
+echo "pm_cmfb_deg = $&pm_cmfb_deg"
 
 * gain at vcm +-0.25 v a side
+alter @icmcp[acmag] = 0
+alter @icmcn[acmag] = 0
+alter @icmhp[acmag] = 0
+alter @icmhn[acmag] = 0
+alter @vswp[acmag] = 0.5
+alter @vswn[acmag] = 0.5
+ac dec 20 1k 10k
 let asw = (v(swop) - v(swon)) / (v(swip) - v(swin))
 let aswdb = db(asw)
 meas ac gain_swing_db find aswdb at=1k
-
-echo "pm_ota12_stage1_deg = $&pm_ota12_stage1_deg"
-echo "pm_ota12_stage2_deg = $&pm_ota12_stage2_deg"
-echo "pm_ota34_stage3_deg = $&pm_ota34_stage3_deg"
-echo "pm_ota34_stage4_deg = $&pm_ota34_stage4_deg"
-echo "pm_ota5_stage5_deg = $&pm_ota5_stage5_deg"
-echo "pm_cmfb_deg = $&pm_cmfb_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "loop_ugf_stage1_mhz = $&loop_ugf_stage1_mhz"
 .endc
 .end

@@ -5,15 +5,15 @@
 xslp sleepb sleep avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsln sleepb sleep avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* beta multiplier, 10 ua a side
-xcp1 ng pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit, 10 ua
+* beta multiplier, 8.5 ua a side at typical
+xcp1 ng pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit, 8.5 ua
 xcp2 pg pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xcp1
-xcn1 ng ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 10 ua
+xcn1 ng ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 8.5 ua
 xcn2a pg ng rs avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 units
 xcn2b pg ng rs avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn2c pg ng rs avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn2d pg ng rs avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs rs avss avss sky130_fd_pr__res_high_po w=1 l=27 $ 8.8 kohm, 10 ua at typical
+xrs rs avss avss sky130_fd_pr__res_high_po w=1 l=30 $ 9.8 kohm, 8.5 ua at typical, for headroom at 1.62 v and 85 c
 
 * start-up, pulls pg down until ng rises
 xsup pg start avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,15 +39,15 @@ xdbp dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * nmos cascode bias, sink vds set by i*r
 xpnc vbnc pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit
 xdnc vbnc vbnc snc avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density
-xrnc snc avss avss sky130_fd_pr__res_high_po w=1 l=64 $ about 2.3 r, 0.2 v across the sinks
+xrnc snc avss avss sky130_fd_pr__res_high_po w=1 l=88 $ about 2.3 r at the lower current, 0.22 v across the sinks
 
 * pmos cascode bias, top source vsd set by i*r
 xnpc vbpc ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 xdpc vbpc vbpc spc avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ota pmos cascode density
-xrpc avdd spc avss sky130_fd_pr__res_high_po w=1 l=64 $ about 2.3 r, 0.2 v across the top sources
+xrpc avdd spc avss sky130_fd_pr__res_high_po w=1 l=88 $ about 2.3 r at the lower current, 0.22 v across the top sources
 
 * vcmi, an input-pair vgs above i*r for the tail
-xpcmi vcmi pg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pmos units, 20 ua
+xpcmi vcmi pg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pmos units, 17 ua
 xdcmi vcmi vcmi scmi avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ota input density
 xrcmi scmi avss avss sky130_fd_pr__res_high_po w=1 l=52 $ about 0.3 v across the tail
 xccmi vcmi avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pf, holds vcmi while summing nodes recharge

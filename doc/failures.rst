@@ -168,20 +168,62 @@ slow_cold by 1 LSB (ENOB 6.51 to 6.30 bit, ``signoff sim`` of convert at slow_co
 phases. That buffer was kept. The two flips that remain (6.42 bit) are within the resolution of the default
 tolerances.
 
-OTA gain at the crossings (open)
---------------------------------
+OTA gain at the crossings
+-------------------------
 
-With its outputs at +-0.25 V the OTA gives 58.8 dB at ss, 85 C, 1.62 V with typical passives and 59.2 dB at ff,
-85 C, 1.62 V, against the 60 dB of the project's row, where the slow_cold corner at 85 C gives 60.7 dB. The
+With its outputs at +-0.25 V the OTA gave 58.8 dB at ss, 85 C, 1.62 V with typical passives and 59.2 dB at ff,
+85 C, 1.62 V, against the 60 dB of the project's row, where the slow_cold corner at 85 C gave 60.7 dB. The
 constant-gm bias sets its current through a res_high_po resistor, so typical resistors give more current than
-the high ones of slow_cold, and at 1.62 V the top sources and the sinks are then within 20 mV of leaving
-saturation (operating point of the stand-alone OTA at ss_hot). The first attempt raised the bias resistor from
-l=27 to l=30 (19 % less current) and the two cascode-bias resistors from l=64 to l=88, which gave 61.4 dB at
-ss_hot and at least 61.9 dB at the other crossings and corners (schematic). On the extracted core the stage-5
-case of the stability bench then fell to 30 to 38 degrees at typical, with a notch in its loop gain near
-10 MHz. The notch comes with the OTA balance switches in the bench's copy of the stage switches: without them
-the same bias gave 83.5 degrees, and with them the old bias gave 66 degrees. Until that notch is understood
-the bias change is not taken, the bench's copy leaves the balance switches out, and both items are listed.
+the high ones of slow_cold, and at 1.62 V the top sources and the sinks were then within 20 mV of leaving
+saturation (operating point of the stand-alone OTA at ss_hot). The bias resistor went from l=27 to l=30 (19 %
+less current, 8.5 uA a unit at typical) and the two cascode-bias resistors from l=64 to l=88. The first try of
+this change seemed to break the stage-5 loop of the stability bench on the extracted core, which was an error
+of the bench (next note). With the bench mended the same change gives 61.7 dB at ss_hot and 62.1 dB at
+ff_hot_low_supply (``signoff sim sweeps/crossings.toml stability``, schematic core), and on the extracted core
+64.1 dB at slow_cold, 85 C, with at least 72 deg of phase margin in every loop at the three corners.
+
+Stability bench with every experiment at once
+---------------------------------------------
+
+The stability bench ran one AC analysis with all its sources on: the five differential loop drives, the
+current injected into the outputs of the common-mode loop test and the drive of the gain-at-swing case. The
+cases share the bias lines. On the schematic, which is exactly symmetric, the common-mode drive cancels in each
+differential return, but the drawn core is not exactly symmetric, so part of it came back as a differential
+signal. The phase margins then moved with any change of layout coupling: 81, 62 and 81 deg for stages 1, 2
+and 5 at slow_cold, -40 C, on one drawing, 57, 53 and 41 deg on the next, and a notch near 10 MHz in the
+stage-5 loop once the OTA balance switches were in the bench. An earlier layout note read this as margin added
+by the coupling of the common-mode network. The bench now runs one analysis for the loops, one for the
+common-mode loop and one for the gain at swing, with the other sources set to zero. On the same extracted core
+the loops then give 83.6, 83.8 and 71.7 deg, stages 1 and 2 agree within 0.3 deg, and the balance switches
+are back in the bench's copy of the stage switches without a notch. With only stage 1's drive on, stage 1's
+margin changed by less than 0.001 deg, so the five loops can share one analysis.
+
+Summing-node coupling in the drawn core
+---------------------------------------
+
+The first drawing of ratio_core missed the project's mdac_gain_error row, 0.69, 0.66 and 0.91 % at typical,
+slow_cold and fast_hot against 0.5 %. Coupling that the extraction adds to the Cf side of stage a and not to
+its Cs side lowers the gain. Runs of the fast_hot mdac deck with classes of extracted capacitors removed
+traced 0.26 % to the OTA inputs beside the refresh-set nodes (the input stubs of the init switches crossed
+their tracks), 0.33 % to the input tracks crossing the output spines and stage b's plates, and 0.12 % to the
+fringe of stage a's summing bars onto stage b's plates. The input init switches now take the ends of their
+rows, their tracks run nearest the row on met1 under a strip of the side's rail, and each rail spine runs the
+whole length of the input spine beside it, which gave 0.51 % at fast_hot. Each summing bar then moved to the
+plate edge away from the other stage's rows and stage a's trunks to the outer edge of the dummy column, which
+gave 0.28, 0.31 and 0.43 % (0.21 to 0.29 % with the later bias). Two other tries were dropped. An init
+switch of one standard NMOS beside the input pair barely conducts, because vcmi sits at 0.96 V at slow_cold
+and 1.17 V at fast_hot. Avss strips on met3 between the rows of the two stages, and avss shields on met2 over
+the bottom-plate lines, changed the extracted coupling by less than 0.003 fF, and the strips would break the
+1.34 um spacing of capm.11.
+
+Common-mode nets in the margins
+-------------------------------
+
+The first drawing ran cmfb and cmfbb on spines in the left margin and cmfba in the right one, next to the
+output spines. The extracted netlist then gave 4.34 fF from outp to cmfbb against 0.24 fF from outn, and 1.99
+fF from outp to cmfb against 0.45 fF from outn, so the common-mode sense saw part of the differential output.
+The three nets now rise near the axis, where what they cross is mirrored, and the same pairs give 0.36 and 0.26
+fF, and 0.46 and 0.46 fF.
 
 Operating point of the convert bench at slow_cold
 -------------------------------------------------

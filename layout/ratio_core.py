@@ -230,6 +230,10 @@ ORDER = ("avss avdd inp inn vbn vbnc cmfb cmfba cmfbb tail sinkp sinkn foldp fol
          "outbp outbn vcm vcmi vbcm vbp vbpc phi1 phi2 init phi1b phi2b initb").split()
 
 
+# the common-mode nets rise on the axis, where what they cross is mirrored, so that they see both outputs alike
+MIDDLE = {"cmfb": AXIS, "cmfba": AXIS - 1.0, "cmfbb": AXIS + 1.0}
+
+
 def nets_of(devices, kind, rail):
     found = set()
     for device in devices:
@@ -498,12 +502,14 @@ def build():
         if xs:
             used.setdefault(net, []).append(half)
     spine_nets = [net for net in ORDER if len(used.get(net, [])) > 1 or net in ("avss", "avdd")]
-    left_side = {"avss", "inp", "foldp", "outp", "outap", "outbp", "vcm", "cmfb", "cmfbb"}
+    left_side = {"avss", "inp", "foldp", "outp", "outap", "outbp", "vcm"}
     lo = min(r[0] for r in (nl_ring, pl_ring, p_ring, n_ring))
     hi = max(r[2] for r in (nl_ring, pl_ring, p_ring, n_ring))
     lo, hi = min(lo, 0) - 1.0, max(hi, SHEET_RIGHT) + 1.0
-    spine_x = {}
+    spine_x = dict(MIDDLE)
     for net in sorted(spine_nets, key=lambda n: RANK.get(n, 3), reverse=True):
+        if net in MIDDLE:
+            continue
         if net in left_side:
             spine_x[net] = lo - 1.0 * len([n for n in spine_x if n in left_side])
         else:
