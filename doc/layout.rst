@@ -29,9 +29,9 @@ From the top of the cell down:
    * - top sources and PMOS cascodes
      - one row in an n-well tap ring, gates down
    * - low-threshold PMOS switches
-     - 16 devices in an n-well tap ring
+     - 16 devices in an n-well tap ring, the input init switches at its two ends
    * - low-threshold NMOS switches
-     - 23 devices in a p+ tap ring
+     - 23 devices in a p+ tap ring, the input init switches at its two ends
    * - common-mode capacitors
      - the six 3 um x 3 um MIM capacitors of the CMFB
 
@@ -39,10 +39,12 @@ Each row takes its gates to the channel on one side and its sources and drains t
 on the other. Every channel is split into two halves, one for each neighbouring row, so that
 stubs from two rows never meet. A net that is used in more than one half-channel, and each rail,
 runs on a met3 spine in the margin, p-side nets on the left and n-side nets on the right. The
-OTA inputs sit farthest from their row in every half-channel and on the outermost spines, next
-to a rail, so that no other stub crosses them. The first draw put the inp spine beside the cmfb
-spine and the inputs nearest their rows, which gave 5.2 fF from inp to cmfb and 1.4 fF from inp
-to outp.
+OTA inputs take the outermost spines, and each side's rail spine runs beside the input spine over
+its whole length. In the gate channel of the input pair the inputs sit farthest from the row. In
+the switch rows the input init switches stand at the row ends, and their tracks run nearest the
+row on met1, under a met2 strip of the side's rail where they pass the other spines, with an empty
+track between them and the next net. The common-mode nets cmfb, cmfba and cmfbb rise on met3 near
+the axis, where what they cross is mirrored, so they see the two outputs alike.
 
 Capacitor array
 ---------------
@@ -58,10 +60,11 @@ and full-width met4 bar. Stage a's halves (rows
 and stage b's halves (rows 2 and 3) to the channel next to the middle dummy column. The bottom
 plates are joined on met1 lines in those channels, and a half whose channel is on the far side
 reaches it on met2 under its neighbour's plate, which is its own stage's. The summing-node bars
-therefore cross only lines of their own stage. The trunks run over the dummy columns, stage a
-over the outer ones and stage b over the middle one, and end at labelled pins below the array,
-beside the OTA inputs. The summing-node and input switches are in ratio_stage, so the core's
-sump and inp ports stay separate nets.
+therefore cross only lines of their own stage. Each bar lies along the plate edge away from the
+other stage's rows, since a bar's edges fringe onto the bottom plates around it. The trunks run
+over the dummy columns, stage a over the outer edge of the outer ones and stage b over the middle
+one, and end at labelled pins below the array, beside the OTA inputs. The summing-node and input
+switches are in ratio_stage, so the core's sump and inp ports stay separate nets.
 
 OTA rows
 --------
@@ -80,7 +83,8 @@ Extracted netlist
 
 LVS merges the fingers of the pair and the cascodes. The extracted netlist holds 77 MOSFETs and
 48 MIM capacitors (16 halves, 26 dummies shorted to avss and 6 CMFB capacitors). Wiring
-capacitance from ``signoff extract signoff/ratio_core.toml``, total to all nets:
+capacitance from ``signoff run signoff/ratio_core.toml`` on the drawing of commit 3a7ab28, total to
+all nets:
 
 .. list-table::
    :header-rows: 1
@@ -89,37 +93,33 @@ capacitance from ``signoff extract signoff/ratio_core.toml``, total to all nets:
      - p side (fF)
      - n side (fF)
    * - OTA input (inp, inn)
-     - 20.8
-     - 17.3
+     - 18.7
+     - 18.7
    * - summing node, stage a
-     - 13.2
-     - 13.2
+     - 14.5
+     - 14.6
    * - summing node, stage b
-     - 10.4
-     - 10.4
+     - 9.4
+     - 9.4
    * - OTA output
+     - 29.1
      - 30.9
-     - 29.0
    * - folding node
-     - 32.0
-     - 29.8
+     - 31.8
+     - 30.6
 
-Cs and Cf of a stage see 1.90 fF and 1.92 fF of extra coupling from their own summing node.
-Stage a's summing node couples 0.39 fF to stage b's through the neighbouring capacitor edges
-and 0.11 fF to stage b's bottom plates.
+Cs and Cf of stage a see 1.614 fF and 1.608 fF of extra coupling from their own summing node.
+Stage a's summing node couples 0.03 fF to each of stage b's bottom plates, and each OTA input
+couples at most 0.065 fF to an output or a refresh-set node.
 
 Results
 -------
 
-``signoff run signoff/ratio_core.toml`` on 2026-12-21 gave no DRC error in the KLayout deck or
-in Magic's full rules, an LVS match (97 devices and 43 nets after merging), and caught the
-planted fault in LVS. Its mdac row missed at every corner.
-
-The figures below come from the extracted core, one ``signoff sim`` run per bench and corner
-(``signoff sim signoff/ratio_pipe.toml stability --corner CORNER --samples 0``, and the same for
-settle and for mdac in signoff/ratio_core.toml). The schematic column is the converter's
-schematic with the former wire estimates: stability and startup at typical from the same
-commands on the parent commit, the other corners from the CI run recorded in the README.
+``signoff run signoff/ratio_core.toml`` on the drawing of commit 3a7ab28 gave no DRC error in the
+KLayout deck or in Magic's full rules, an LVS match, the planted fault caught in LVS, and
+SIGNOFF PASS. The figures below come from the extracted core, one run per bench and corner on
+that commit: the mdac row from that sign-off run, and the margins from ``signoff sim
+signoff/ratio_pipe.toml stability --corner CORNER --samples 0`` (the worse of -40 and 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -128,78 +128,36 @@ commands on the parent commit, the other corners from the CI run recorded in the
      - typical
      - slow_cold
      - fast_hot
-     - schematic
    * - mdac.gain_error_pct (limit 0.5)
-     - 0.69
-     - 0.66
-     - 0.91
-     - 0.14 at typical, no wire loads
+     - 0.21
+     - 0.21
+     - 0.29
    * - stability.pm_ota12_stage1_deg
-     - 83.4
-     - 89.5
-     - 81.0
-     - 80.3 at typical, 78.8 at fast_hot
+     - 79.8
+     - 83.7
+     - 78.6
    * - stability.pm_ota12_stage2_deg
-     - 79.1
-     - 75.4
-     - 79.1
-     - 80.3 at typical, 78.8 at fast_hot
+     - 79.9
+     - 83.9
+     - 78.6
    * - stability.pm_ota5_stage5_deg
-     - 81.8
-     - 88.6
-     - 79.1
-     - 73.6 at typical, 71.4 at slow_cold
+     - 74.5
+     - 72.3
+     - 74.2
    * - stability.pm_cmfb_deg
-     - 89.2
-     - 89.5
-     - 89.2
-     - 89.0 at typical, 88.7 at fast_hot
-   * - stability.loop_ugf_stage1_mhz
-     - 41.1
-     - 29.6
-     - 54.7
-     - 50.9 at typical
-   * - settle, stage-1 error at 10 MS/s (mV, limit 2)
-     -
-     - 0.26 at -40 C, 0.34 at 85 C
-     -
-     - 0.070 at -40 C, 0.026 at 85 C
-   * - settle, stage-1 error at 20 MS/s (mV, stretch 2)
-     -
-     - 19.9 at -40 C, 8.7 at 85 C
-     -
-     - 13.2 at -40 C
-   * - startup.settle_us
-     - 0.037
-     -
-     -
-     - 0.037 at typical
+     - 88.9
+     - 90.1
+     - 88.8
 
-The settle bench still names its figures error_schematic_mv and error_20msps_schematic_mv,
-although these runs simulated the extracted core. With every core placed at its top level, the
-stability bench gives the former figures on the former schematic within 0.01 deg and 0.01 dB
-(80.34 deg for the shared cases at typical), so its figures keep their meaning. Startup uses ratio_ota alone and does not see the drawn core.
-
-The mdac bench gives 0.14 % on the schematic at typical, which has no wire loads. On the extracted
-core the error grows by about 0.30 % because stage b's plates and outp add 0.26 fF more to the Cf
-side than Cs's bottom plate adds to Cs, and by about 0.25 % from the summing-node wiring, mostly
-the input route down to the init switches in the low-threshold rows. These shares come from the
-typical mdac deck run in ngspice with only those capacitors kept.
-
-The phase margins depend on the coupling around the CMFB network. In the slow_cold stability
-deck of the extracted core, run in ngspice with its netlist edited, the two shared loops of one
-core give 81.9 deg each with no wiring capacitance, and 65.7 and 64.6 deg with every wiring
-capacitance except those that touch the CMFB nodes, against 89.5 and 75.4 deg with all of them.
-The coupling of the CMFB network therefore adds margin and makes the stage-1 and stage-2 loops
-differ by 14 deg, since the two refresh sets, switched onto the outputs in opposite phases, are
-not drawn alike. Without that coupling the margin at slow_cold would be about 65 deg.
+The mdac bench gives 0.14 to 0.18 % on the schematic, from the OTA's finite gain alone. The drawn
+core adds coupling to Cf that Cs does not see, and the design failures record how the first
+drawing's 0.9 % at fast_hot was traced to the input tracks and the summing bars. The stage-1 and
+stage-2 loops of one core agree within 0.3 deg, as the two phases load the OTA alike.
 
 Open points
 -----------
 
-- The mdac row misses 0.5 % at every corner. Moving the input init switches beside the pair
-  would shorten the input route, which carries most of the summing-node wiring.
 - The folding and output nodes carry about 30 fF of wiring each, ten times the former estimate,
   mostly in the met1 and li over the 10 um top sources and the tracks that span the interleaved
-  row.
-- The p-side input carries 3.4 fF more wiring than the n side, from the longer left-hand spines.
+  row. It lowers the non-dominant poles and slows settling, which the stretch row at 20 MS/s
+  feels first.
