@@ -32,7 +32,11 @@ xccm vbcm vbnc dcm avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xdcm dcm vbcm avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the cmfb sinks
 
 * top source bias, cascoded like the ota folding node
-xnbp vbp ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+* the current is copied from the vbn unit, not from ng. The two sides of the beta multiplier's mirror differ by
+* up to 12 % in a mismatch sample, and the cmfb units take three times any error between top and tail, which put
+* the output common mode 150 mV low and the stage comparators beyond the redundancy.
+xcnbp vbp vbnc dnbp avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density
+xnbp dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=1.94 l=1 ad=0.56 as=0.56 pd=4.46 ps=4.46 $ 3 % under a unit, the common mode of the ng copy, where the gain at swing is met
 xcbp vbp vbpc dbp avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ota pmos cascode density
 xdbp dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the ota top sources
 

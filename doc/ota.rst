@@ -49,15 +49,23 @@ ratio_bias is a beta multiplier (K = 4, 8.8 kohm res_high_po) with a start-up
 device that pulls the PMOS gate down until the NMOS gate rises. Each output is
 a separate branch of one unit. vbn and vbcm come from NMOS units under a
 cascode on vbnc, and vbp from a PMOS unit under a cascode on vbpc, so that the
-units see the same drain voltages as the OTA's sinks and top sources. vbnc and
-vbpc are a cascode-density diode on top of a res_high_po drop of about 0.2 V,
-which sets the drain-source voltage of the sinks and top sources. vcmi is an
+units see the same drain voltages as the OTA's sinks and top sources. The
+current of the vbp branch is copied from vbn by a cascoded NMOS unit, so the
+top sources and the tail follow one reference. The two sides of the beta
+multiplier's mirror differ by up to 12 % in a mismatch sample, and a copy taken
+from ng turned such an error into three times as much current error in the
+cmfb units, which moves the output common mode. That copying device is 3 %
+narrower than a unit, which keeps the common mode where the older copy from ng
+put it and the gain at swing is met.
+
+vbnc and vbpc are a cascode-density diode on top of a res_high_po drop of about
+0.2 V, which sets the drain-source voltage of the sinks and top sources. vcmi is an
 input-pair-density diode at two units above a 0.3 V resistor drop, so it
 tracks the input pair's Vgs and leaves the tail about 0.3 V. It is decoupled
 by a 1.9 pF MIM capacitor. In power-down (sleep high) the core gates and every
 output are clamped to the rail that turns its mirror off (vbn, vbnc, vbcm and
 vcmi to avss, vbp and vbpc to avdd), and the start-up pull-up is gated off.
-The bias draws 86.5 uA at typical, of which 20 uA feed vcmi.
+The bias draws 87.0 uA at typical, of which 20 uA feed vcmi.
 
 Sizes
 -----
@@ -109,6 +117,11 @@ touch the gain path. The first cut, at four units and with standard-threshold
 switches, had 2.8 degrees at slow_cold (see the design failures), and four
 units left the stage-1 residue 3.7 mV from its final value at -40 C in the
 settle bench.
+
+The vbp branch copied from vbn raised gain_swing_db at slow_cold, 85 C from
+60.7 to 61.2 dB (63.5 dB at -40 C), and left every phase margin at 62.3
+degrees or more at the three corners (``signoff sim`` of stability, which
+reports it as the schematic).
 
 The start-up time is measured on the PMOS mirror that feeds vbn, from sleep
 falling and from the end of a 1 us supply ramp. A current already inside 1%
