@@ -55,8 +55,9 @@ top sources and the tail follow one reference. The two sides of the beta
 multiplier's mirror differ by up to 12 % in a mismatch sample, and a copy taken
 from ng turned such an error into three times as much current error in the
 cmfb units, which moves the output common mode. That copying device is 3 %
-narrower than a unit, which keeps the common mode where the older copy from ng
-put it and the gain at swing is met.
+narrower than a unit, which keeps the common mode within 10 mV below where the
+older copy from ng put it. The gain at swing falls by about 0.15 dB for every
+millivolt the common mode rises at ss, 85 C.
 
 vbnc and vbpc are a cascode-density diode on top of a res_high_po drop of about
 0.2 V, which sets the drain-source voltage of the sinks and top sources. vcmi is an
