@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation only. The table keeps
 each finding with its failing case, its severity, the fix taken and the run that covers it. A second
 reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
-the CI budget added L1 to L7. Where the covering run is not built yet the
+the CI budget added L1 to L7. The tracing of a mismatch sample added M1. Where the covering run is not built yet the
 entry says so, and the item stands on the pending list (signoff/pending).
 
 .. list-table::
@@ -163,3 +163,13 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - circuits/ratio_ota_wired.sp keeps the port estimates where ratio_ota stands alone (the replica and
        swing cases of stability, startup).
      - stability and startup at every corner.
+   * - M1
+     - The stage comparators compare the residue with ladder taps at 0.9 V, and their trip point grows as the
+       residue's common mode falls (136 mV at 0.90 V, 176 mV at 0.85 V, 241 mV at 0.80 V). A mismatch sample
+       whose OTA output common mode fell to 0.7 V put stages 3 and 4 beyond their redundancy.
+     - Serious
+     - vbp is copied from the vbn unit, so a mismatch in the beta multiplier's mirror no longer moves the
+       output common mode (one-sigma spread 14 mV instead of 29 mV). The comparator's dependence on the
+       common mode is open: at typical the residue sits 50 to 70 mV below the taps and uses about 50 mV
+       of the 125 mV stage redundancy.
+     - dc over ten seeds at typical, and convert at the three corners.

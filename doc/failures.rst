@@ -233,3 +233,24 @@ source in a behavioural source. At slow_cold, with the extracted core and signof
 the operating point then failed in gmin stepping, source stepping and the transient start alike, and the run
 gave no figure. The same deck with plain sine sources converged. The input is now a function of time and of
 the overrange steps alone, and that deck converged at slow_cold.
+
+Output common mode of a mismatch sample
+---------------------------------------
+
+Mismatch seed 4 of the dc bench at typical gave code 99 with +0.3 V held through the first wake-up, against an
+ideal 102.4, so that wake-up never came within 1 LSB. A run of that sample with the stage outputs, decisions,
+taps and bias lines saved showed every OTA output common mode at 0.69 to 0.72 V, against 0.85 V without
+mismatch. The stage comparators compare the residue with ladder taps at a 0.9 V common mode, and their
+threshold grows as the residue's common mode falls, from 136 mV at 0.90 V to 176 mV at 0.85 V, 241 mV at 0.80 V
+and 438 mV at 0.70 V (comparator alone, typical, no mismatch, at reltol 1e-4). Stage 3 (180 mV) and stage 4
+(355 mV) therefore decided 0, beyond the redundancy, and the 0.86 V stage-5 residue saturated the flash. The
+cause was in ratio_bias. The top sources were copied from ng and the tail and sinks from pg, and in this
+sample the two sides of the beta multiplier's mirror differed by 12 %. The cmfb units take three times any
+error between top and tail, and cmfb settled 120 mV below vbcm. The vbp branch is now copied from the vbn unit
+through a cascode on vbnc, 3 % under a unit, which keeps the nominal common mode. In hand runs of the dc deck
+at typical on commit ec0a6fe (before the bias resistors were changed) seed 4 then gave 103 and 25 against
+102.4 and 25.6, with wake-ups of 1.045 and 1.075 us. In a dc analysis of the bias with one OTA over 30 seeds,
+the spread of the common mode fell from 29 to 14 mV (one sigma). The comparator's dependence on the residue's
+common mode remains. At typical the residue sits 50 to 70 mV below the taps, which moves the trip points by
+about 50 mV of the 125 mV stage redundancy, and it is listed in the review table.
+

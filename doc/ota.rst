@@ -45,7 +45,7 @@ phases. While init is high the outputs go to vcm, the inputs to vcmi, and cmfb
 and both refresh sets to vbcm and vcm, through their own switches so that
 this also works with the phase clocks stopped.
 
-ratio_bias is a beta multiplier (K = 4, 8.8 kohm res_high_po) with a start-up
+ratio_bias is a beta multiplier (K = 4, 9.8 kohm res_high_po) with a start-up
 device that pulls the PMOS gate down until the NMOS gate rises. Each output is
 a separate branch of one unit. vbn and vbcm come from NMOS units under a
 cascode on vbnc, and vbp from a PMOS unit under a cascode on vbpc, so that the
@@ -56,17 +56,17 @@ multiplier's mirror differ by up to 12 % in a mismatch sample, and a copy taken
 from ng turned such an error into three times as much current error in the
 cmfb units, which moves the output common mode. That copying device is 3 %
 narrower than a unit, which keeps the common mode within 10 mV below where the
-older copy from ng put it. The gain at swing falls by about 0.15 dB for every
-millivolt the common mode rises at ss, 85 C.
+older copy from ng put it, since the gain at swing at ss, 85 C falls as the
+common mode rises.
 
 vbnc and vbpc are a cascode-density diode on top of a res_high_po drop of about
-0.2 V, which sets the drain-source voltage of the sinks and top sources. vcmi is an
+0.22 V, which sets the drain-source voltage of the sinks and top sources. vcmi is an
 input-pair-density diode at two units above a 0.3 V resistor drop, so it
 tracks the input pair's Vgs and leaves the tail about 0.3 V. It is decoupled
 by a 1.9 pF MIM capacitor. In power-down (sleep high) the core gates and every
 output are clamped to the rail that turns its mirror off (vbn, vbnc, vbcm and
 vcmi to avss, vbp and vbpc to avdd), and the start-up pull-up is gated off.
-The bias draws 87.0 uA at typical, of which 20 uA feed vcmi.
+The bias draws 74.4 uA at typical (startup bench), of which 17 uA feed vcmi.
 
 Sizes
 -----
