@@ -26,8 +26,8 @@ Results
 -------
 
 Every figure is without mismatch, from one run of ``make crossings`` on
-2026-12-21 with the circuits, layout and benches of commit 3a7ab28, which took
-8 minutes on two cores.
+2026-12-21 with the circuits, layout and benches of commit c0823bd, which took
+10 minutes on two cores beside a CI run.
 
 ======================== ============= ======= =========== ============= ===========
 figure                   ss_cold       ss_hot  ff_hot      ff_hot        limit
@@ -43,13 +43,13 @@ flash_offset_mv          19.68         19.19   21.44       22.80
 cin_ff                   4.66          4.66    4.75        4.74
 clock.gap_ns             2.34          2.25    1.60        1.15          at least 1
 clock.min_pulse_ns       46.1          46.4    47.4        48.2
-startup.settle_us        0.049         0.050   0.043       0.023         at most 1
-pm_ota12_stage1_deg      79.8          81.2    80.4        80.4          at least 60
-pm_ota12_stage2_deg      80.1          81.4    80.5        80.5          at least 60
-pm_ota5_stage5_deg       68.4          73.0    74.6        77.0          at least 60
-pm_cmfb_deg              87.2          88.9    89.6        87.7          at least 60
-gain_swing_db            67.2          61.6    62.1        70.4          at least 60
-pd.avdd_ua               0.0058        0.012   0.026       0.027         at most 2
+startup.settle_us        0.051         0.051   0.046       0.038         at most 1
+pm_ota12_stage1_deg      80.1          81.1    80.2        79.9          at least 60
+pm_ota12_stage2_deg      80.4          81.3    80.3        79.9          at least 60
+pm_ota5_stage5_deg       68.8          72.9    74.5        76.4          at least 60
+pm_cmfb_deg              86.9          89.0    89.6        87.8          at least 60
+gain_swing_db            66.5          62.2    62.9        71.9          at least 60
+pd.avdd_ua               0.0012        0.012   0.026       0.027         at most 2
 ======================== ============= ======= =========== ============= ===========
 
 stage_offset_mv, flash_offset_mv and cin_ff are figures of the
@@ -57,7 +57,7 @@ comparator_offset bench. The phase margins of ota34 in stages 3 and 4 equal
 those of ota12 in stages 1 and 2 at every crossing.
 
 Every row is met at the four crossings. The OTA gain with the outputs at
-+-0.25 V is lowest at ss_hot, 61.6 dB against 60 dB. The constant-gm bias sets
++-0.25 V is lowest at ss_hot, 62.2 dB against 60 dB. The constant-gm bias sets
 its current through a resistor, so the typical resistors at ss_hot give more
 current than the high ones of slow_cold, and the folded cascode has less
 headroom there at 1.62 V. The first run of the crossings, on commit 45d1744,
@@ -65,6 +65,6 @@ gave 58.8 dB at ss_hot and 59.2 dB at ff_hot_low_supply, and the bias was
 changed for them (19 % less current and longer cascode-bias resistors), as the
 design failures record.
 
-The stage-5 phase margin is lowest at ss_cold_passives_low, 68.4 degrees. With
+The stage-5 phase margin is lowest at ss_cold_passives_low, 68.8 degrees. With
 low passives the slow comparator decides in 0.721 ns, faster than the 0.818 ns
 of slow_cold, and it meets 1 ns with room at every crossing.
