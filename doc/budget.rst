@@ -183,3 +183,11 @@ into a phase, where the residue still moves by 2.6 mV/ns, and a step limit of 2 
 the 0.19 and 0.44 mV between the two builds are near its resolution. The pd figure is an average of
 displacement currents whose spikes are a thousand times larger, and it moved by 1.3 % with the harness change
 alone.
+
+Current use
+-----------
+
+In the CI run of commit 1143bc5, with the extracted core in every bench that includes it, its own
+configuration, the comparator offset bench over ten seeds and both planted faults, ``make check`` took 1493 s
+and 136.7 CPU-minutes. The stability bench now runs three AC analyses instead of one, about 1 minute a run.
+The README lists each bench's share.

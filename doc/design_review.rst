@@ -149,7 +149,7 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - The p and n blocks are mirror images, stage a's bottom plates use the outer channel and stage b's
        the inner one, and the trunks leave over the dummy ring.
      - lvs, the extracted coupling reported in the layout note, and the mdac row of
-       signoff/ratio_core.toml on the extracted core (0.21 to 0.29 %).
+       signoff/ratio_core.toml on the extracted core (0.20 to 0.27 % in CI).
    * - L6
      - The core's summing pins and OTA inputs are separate nets joined by switches in ratio_stage, and the
        wire through the switch had no estimate once the core's own were removed.

@@ -210,7 +210,7 @@ fringe of stage a's summing bars onto stage b's plates. The input init switches 
 rows, their tracks run nearest the row on met1 under a strip of the side's rail, and each rail spine runs the
 whole length of the input spine beside it, which gave 0.51 % at fast_hot. Each summing bar then moved to the
 plate edge away from the other stage's rows and stage a's trunks to the outer edge of the dummy column, which
-gave 0.28, 0.31 and 0.43 % (0.21 to 0.29 % with the later bias). Two other tries were dropped. An init
+gave 0.28, 0.31 and 0.43 % (0.20 to 0.27 % with the later bias, in the CI run of commit 1143bc5). Two other tries were dropped. An init
 switch of one standard NMOS beside the input pair barely conducts, because vcmi sits at 0.96 V at slow_cold
 and 1.17 V at fast_hot. Avss strips on met3 between the rows of the two stages, and avss shields on met2 over
 the bottom-plate lines, changed the extracted coupling by less than 0.003 fF, and the strips would break the

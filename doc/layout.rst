@@ -83,7 +83,8 @@ Extracted netlist
 
 LVS merges the fingers of the pair and the cascodes. The extracted netlist holds 77 MOSFETs and
 48 MIM capacitors (16 halves, 26 dummies shorted to avss and 6 CMFB capacitors). Wiring
-capacitance from ``signoff run signoff/ratio_core.toml`` on the drawing of commit 3a7ab28, total to
+capacitance from ``signoff run signoff/ratio_core.toml`` on the drawing of commit 3a7ab28 (the drawing
+has not changed since), total to
 all nets:
 
 .. list-table::
@@ -115,11 +116,11 @@ couples at most 0.065 fF to an output or a refresh-set node.
 Results
 -------
 
-``signoff run signoff/ratio_core.toml`` on the drawing of commit 3a7ab28 gave no DRC error in the
+``signoff run signoff/ratio_core.toml`` in the CI run of commit 1143bc5 gave no DRC error in the
 KLayout deck or in Magic's full rules, an LVS match, the planted fault caught in LVS, and
-SIGNOFF PASS. The figures below come from the extracted core, one run per bench and corner on
-that commit: the mdac row from that sign-off run, and the margins from ``signoff sim
-signoff/ratio_pipe.toml stability --corner CORNER --samples 0`` (the worse of -40 and 85 C).
+SIGNOFF PASS. The figures below come from the extracted core in that CI run: the mdac row from
+signoff/ratio_core.toml, and the margins from the stability bench of signoff/ratio_pipe.toml
+(the worse of -40 and 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +130,25 @@ signoff/ratio_pipe.toml stability --corner CORNER --samples 0`` (the worse of -4
      - slow_cold
      - fast_hot
    * - mdac.gain_error_pct (limit 0.5)
+     - 0.20
      - 0.21
-     - 0.21
-     - 0.29
+     - 0.27
    * - stability.pm_ota12_stage1_deg
-     - 79.8
-     - 83.7
-     - 78.6
+     - 79.5
+     - 83.8
+     - 78.1
    * - stability.pm_ota12_stage2_deg
-     - 79.9
-     - 83.9
-     - 78.6
+     - 79.5
+     - 84.0
+     - 78.2
    * - stability.pm_ota5_stage5_deg
-     - 74.5
-     - 72.3
      - 74.2
+     - 72.5
+     - 73.7
    * - stability.pm_cmfb_deg
      - 88.9
-     - 90.1
-     - 88.8
+     - 89.9
+     - 88.9
 
 The mdac bench gives 0.14 to 0.18 % on the schematic, from the OTA's finite gain alone. The drawn
 core adds coupling to Cf that Cs does not see, and the design failures record how the first

@@ -9,7 +9,7 @@ sample differ from a normal conversion of a zero input.
 
 The dc bench holds +0.3 V at the input through its first wake-up and -0.3 V through its second, then steps the
 input in quarter-LSB steps over two LSB around zero. The table gives what it printed in the CI run of commit
-9984030 (extracted ratio_core, the other blocks from their schematics), for both wake-ups of each run.
+1143bc5 (extracted ratio_core, the other blocks from their schematics), for both wake-ups of each run.
 
 .. list-table::
    :header-rows: 1
@@ -28,51 +28,54 @@ input in quarter-LSB steps over two LSB around zero. The table gives what it pri
      - 0.000
    * - fast_hot
      - 64, 64
-     - -2.0
-     - 0.250
+     - 0.0
+     - 0.000
    * - seed 1
      - 65, 65
      - 8.8
      - 0.125
    * - seed 2
-     - 65, 65
-     - 4.9
-     - 0.375
+     - 63, 63
+     - -5.9
+     - 0.250
    * - seed 3
-     - 64, 64
-     - 3.9
-     - 0.500
+     - 63, 63
+     - -8.8
+     - 0.125
    * - seed 4
-     - 64, 64
-     - 1.0
+     - 63, 63
+     - -8.8
      - 0.125
    * - seed 5
      - 65, 65
-     - 7.8
-     - 0.000
+     - 4.9
+     - 0.375
    * - seed 6
-     - 66, 66
-     - 15.6
-     - 0.000
+     - 65, 65
+     - 9.8
+     - 0.250
    * - seed 7
      - 64, 64
-     - -2.9
-     - 0.375
+     - 2.0
+     - 0.250
    * - seed 8
-     - 64, 64
-     - -2.9
-     - 0.375
+     - 63, 63
+     - -5.9
+     - 0.250
    * - seed 9
-     - 62, 62
-     - -18.6
-     - 0.375
+     - 65, 65
+     - 7.8
+     - 0.000
    * - seed 10
-     - 66, 66
-     - 12.7
-     - 0.375
+     - 64, 64
+     - -1.0
+     - 0.125
 
-The zero code is the same for both held inputs in every run, so the zero sample no longer depends on the
-input. No residual exceeds half an LSB, the rounding of the transfer itself. The residual is measured from
-the eight quarter-LSB steps, which resolve an eighth of an LSB, so 0.5 LSB in seed 3 does not show a difference
-between the zero sample and a normal conversion. A search for such a difference (the zero-switch path against
-the input switches, their charge injection, the source impedance) was therefore not made.
+The zero code is the same for both held inputs in every run, so the zero sample does not depend on the
+input. No residual exceeds half an LSB, the rounding of the transfer itself; the largest is 0.375 LSB in
+seed 5. The residual is measured from the eight quarter-LSB steps, which resolve an eighth of an LSB, so it
+does not show a difference between the zero sample and a normal conversion, and a search for one (the
+zero-switch path against the input switches, their charge injection, the source impedance) was not made.
+
+Every wake-up of these runs came within 1 LSB of its held input at its first or second code: at 1.045 us and
+1.075 us after the release for the two wake-ups, and at 1.145 us for the first wake-up of seed 1.

@@ -88,46 +88,33 @@ switches                0.42/0.15 n,   CMFB and init only, not in the
 Results
 -------
 
-The figures below are from ``signoff sim signoff/ratio_pipe.toml stability``
-and ``startup`` on the schematic, at the corners named. The stability bench
-breaks each OTA's loop at its input, drives the input on vcmi and returns the
-summing nodes into a replica OTA, with the real ratio_core capacitors,
-ratio_switch widths and the next stage as load. Comparator inputs are
-modelled as 8 fF each. The common-mode loop gain is the ratio of the output
-common-mode impedance with cmfb held at AC ground to that with the loop
-closed. gain_swing_db is taken with the outputs at vcm +0.25 V and
-vcm -0.25 V (one polarity only).
+The figures below are from the stability bench in the CI run of commit 1143bc5, on the extracted
+ratio_core, at the worse of -40 and 85 C for each corner. The bench breaks each OTA's loop at its input,
+drives the input on vcmi and returns the summing nodes into a replica OTA, with the real capacitor array,
+ratio_switch widths, the balance switches, and the next stage's capacitors and comparators (in reset) as
+load. Each of its three experiments runs in its own AC analysis. The common-mode loop gain is the ratio of
+the output common-mode impedance with cmfb held at AC ground to that with the loop closed. gain_swing_db is
+taken with the outputs at vcm +0.25 V and vcm -0.25 V (one polarity only), at slow_cold, -40 and 85 C.
 
-======================  =======  =========  ========  ==========  ==========
-figure                  typical  slow_cold  fast_hot  slow, -40C  slow, 85 C
-======================  =======  =========  ========  ==========  ==========
-pm_ota12_stage1_deg     80.3     84.5       78.8      84.5        83.5
-pm_ota5_stage5_deg      73.6     71.4       73.3      71.4        74.2
-pm_cmfb_deg             89.0     90.8       88.7      90.8        89.6
-gain_db                 66.4     65.5       65.6      65.5        63.9
-gain_swing_db           65.1     63.9       63.6      63.9        60.7
-loop_ugf_stage1_mhz     50.9     39.4       67.0      39.4        40.0
-======================  =======  =========  ========  ==========  ==========
+======================  =======  =========  ========
+figure                  typical  slow_cold  fast_hot
+======================  =======  =========  ========
+pm_ota12_stage1_deg     79.5     83.8       78.1
+pm_ota12_stage2_deg     79.5     84.0       78.2
+pm_ota5_stage5_deg      74.2     72.5       73.7
+pm_cmfb_deg             88.9     89.9       88.9
+gain_swing_db                    64.8
+======================  =======  =========  ========
 
-The four stage 1 to 4 cases print the same phase margin, because their loads
-are built alike. These figures are for the second cut: ratio_switch on
-low-threshold devices, with the summing-node and Cf switches at w=2, the
-OTA at six tail units, and its own CMFB and init switches on low-threshold
-devices too. gain_db is from the run before that last change, which does not
-touch the gain path. The first cut, at four units and with standard-threshold
-switches, had 2.8 degrees at slow_cold (see the design failures), and four
-units left the stage-1 residue 3.7 mV from its final value at -40 C in the
-settle bench.
-
-The vbp branch copied from vbn raised gain_swing_db at slow_cold, 85 C from
-60.7 to 61.2 dB (63.5 dB at -40 C), and left every phase margin at 62.3
-degrees or more at the three corners (``signoff sim`` of stability, which
-reports it as the schematic).
+gain_swing_db is 64.8 dB at 85 C and 68.9 dB at -40 C. The four stage 1 to 4 cases print the same margins,
+because their loads are built alike. The first cut, at four tail units and with standard-threshold switches,
+had 2.8 degrees at slow_cold (see the design failures), and four units left the stage-1 residue 3.7 mV from
+its final value at -40 C in the settle bench.
 
 The start-up time is measured on the PMOS mirror that feeds vbn, from sleep
 falling and from the end of a 1 us supply ramp. A current already inside 1%
-when the ramp ends counts as zero. With the first cut's OTAs as load it was
-0.024, 0.032 and 0.018 us at typical, slow_cold and fast_hot, and 0.037 us at
-typical with the second cut. The bias supply current still drifts by about
-4 uA for 2 us after a release, although every bias node and branch current has
-settled. That drift is not explained yet.
+when the ramp ends counts as zero. In the CI run of commit 1143bc5 it was
+0.040, 0.061 and 0.033 us at typical, slow_cold and fast_hot. In runs of the
+second cut the bias supply current drifted by about 4 uA for 2 us after a
+release, although every bias node and branch current had settled. That drift
+was not explained, and it has not been looked at since.

@@ -27,7 +27,7 @@ The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one 
 ## Results
 
 Every figure below comes from `.ci/run` (which runs `make check`, and so `signoff run` on both configurations) on a
-clean clone of commit 9984030 on 2026-12-21, simulated in ngspice at the corners of the specification: typical
+clean clone of commit 1143bc5 on 2026-12-21, simulated in ngspice at the corners of the specification: typical
 (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The whole-converter rows ran
 with the logic under d_cosim. ratio_core (one OTA with its eight capacitors) is drawn, and every bench that
 includes it simulated its extracted netlist, with the other blocks from their schematics; signoff's own table
@@ -35,39 +35,42 @@ labels such rows "on the schematic". No figure comes from the model, which does 
 
 | row | limit | figure (worst) | corner | view |
 |---|---|---|---|---|
-| sine_typical (convert.enob_bits) | >= 6.0 bit | 6.77 bit | typical | extracted core |
-| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.19 bit (6.95 at fast_hot) | slow_cold | extracted core |
-| active_power (convert.power_mw) | <= 6 mW | 0.87 mW | typical | extracted core |
+| sine_typical (convert.enob_bits) | >= 6.0 bit | 7.05 bit | typical | extracted core |
+| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.94 bit (6.99 at fast_hot) | slow_cold | extracted core |
+| active_power (convert.power_mw) | <= 6 mW | 0.75 mW | typical | extracted core |
 | wakeup (dc.wake_us) | <= 1.5 us | 1.075 us | slow_cold | extracted core |
-| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.5 LSB | typical, seed 3 | extracted core |
-| offset_before_zero (dc.raw_offset_mv, reported) | none | -18.6 to +15.6 mV | typical, 10 seeds | extracted core |
-| powerdown_current (pd.avdd_ua) | <= 2 uA | 0.026 uA | fast_hot | extracted core |
-| phase_margin_ota12_stage1, ota34_stage3 | >= 60 deg | 81.1 deg | fast_hot | extracted core |
-| phase_margin_ota12_stage2, ota34_stage4 | >= 60 deg | 75.1 deg | slow_cold | extracted core |
-| phase_margin_ota5_stage5 | >= 60 deg | 79.2 deg | fast_hot | extracted core |
-| bias_startup (startup.settle_us) | <= 1 us | 0.055 us | slow_cold | schematic |
-| stage1_settling (settle.error_mv) | <= 2 mV | 0.121 mV (0.052 mV at 85 C) | slow_cold, -40 C | extracted core |
-| stage1_settling_20msps (stretch) | <= 2 mV | missed: 14.9 mV (7.1 mV at 85 C) | slow_cold, -40 C | extracted core |
-| overrange_recovery (project's row) | <= 1 LSB | 1 LSB | all three | extracted core |
-| ota_gain (project's row) | >= 60 dB | 60.7 dB (64.0 dB at -40 C) | slow_cold, 85 C | schematic |
-| cmfb_phase_margin (project's row) | >= 60 deg | 89.2 deg | fast_hot | extracted core |
+| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.375 LSB | typical, seed 5 | extracted core |
+| offset_before_zero (dc.raw_offset_mv, reported) | none | -8.8 to +9.8 mV | typical, 10 seeds | extracted core |
+| powerdown_current (pd.avdd_ua) | <= 2 uA | 0.027 uA | fast_hot | extracted core |
+| phase_margin_ota12_stage1, ota34_stage3 | >= 60 deg | 78.1 deg | fast_hot | extracted core |
+| phase_margin_ota12_stage2, ota34_stage4 | >= 60 deg | 78.2 deg | fast_hot | extracted core |
+| phase_margin_ota5_stage5 | >= 60 deg | 72.5 deg | slow_cold | extracted core |
+| bias_startup (startup.settle_us) | <= 1 us | 0.061 us | slow_cold | schematic |
+| stage1_settling (settle.error_mv) | <= 2 mV | 0.164 mV (0.037 mV at 85 C) | slow_cold, -40 C | extracted core |
+| stage1_settling_20msps (stretch) | <= 2 mV | missed: 23.6 mV | slow_cold, -40 C | extracted core |
+| overrange_recovery (project's row) | <= 1 LSB | 1 LSB (0 at typical and fast_hot) | slow_cold | extracted core |
+| ota_gain (project's row) | >= 60 dB | 64.8 dB (68.9 dB at -40 C) | slow_cold, 85 C | extracted core |
+| cmfb_phase_margin (project's row) | >= 60 deg | 88.9 deg | fast_hot | extracted core |
 | comparator_decision (project's row) | <= 1 ns | 0.818 ns (0.363 ns at fast_hot) | slow_cold | schematic |
 | clock_gap (project's row) | >= 1 ns | 1.15 ns (2.34 ns at slow_cold) | fast_hot | schematic |
 | comparator_offset_stages_1_to_4, _stage_5 (project's rows) | -125 to +94 mV, -187 to +62 mV | -6.5 to +16.8 mV | typical, 10 seeds | schematic |
-| ratio_core drc, lvs | 0 errors, match | 0 errors, match (97 devices) | | layout |
-| mdac_gain_error (ratio_core's row) | <= 0.5 % | missed: 0.91 % (0.66 % at slow_cold) | fast_hot | extracted core |
+| ratio_core drc, lvs | 0 errors, match | 0 errors, match | | layout |
+| mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.27 % (0.20 % at typical) | fast_hot | extracted core |
 | model_enob, model_agreement | >= 6.0 bit, <= 1 LSB | not built: no model yet | | pending |
 | logic_bench, logic_reset, logic slack and routing | 0 failures, 0 unknowns, slack >= 0, 0 violations | not built: no logic bench or flow yet | | pending |
 
-Both planted faults were caught in the same run: the NMOS cascode of ratio_ota drawn at l=0.15 (ota_gain) and a
-half of stage a's Cf joined to its Cs bottom plate in the layout script (lvs). The record below is the
-convert bench's at typical in the same run: 64 corrected codes of a 4.53 MHz sine, 0.48 V differential peak.
+ratio_core signed off (SIGNOFF PASS), and the converter's configuration ended in SIGNOFF OPEN, every failing item
+being on the pending list. Both planted faults were caught in the same run: the NMOS cascode of ratio_ota drawn
+at l=0.15 (ota_gain) and a half of stage a's Cf joined to its Cs bottom plate in the layout script (lvs). At the
+four crossings of the ranges every block's row is met on the design of commit c0823bd, whose circuits and layout
+are those of 1143bc5 (doc/crossings.rst). The record below is the convert bench's at typical in the same CI run:
+64 corrected codes of a 4.53 MHz sine, 0.48 V differential peak.
 
 ![codes of the sine record at typical](doc/convert_typical.png)
 
-The open items, with the reason for each, are in signoff/pending. The mismatch seeds are not judged against the
-wake-up row, which names no seeds, but in seed 4 the +0.3 V input held through the first wake-up gave code 99
-against 102.4, so that wake-up never came within 1 LSB of ideal. It is listed there too.
+The open items, with the reason for each, are in signoff/pending. The stage comparators' trip points move with
+the common mode of the residue, which sits 50 to 70 mV below the ladder taps at typical, and about 50 mV of the
+125 mV stage redundancy goes to it. That is open in the review table (M1).
 
 ## Views
 
@@ -114,20 +117,20 @@ The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp an
 ## Bench run times
 
 From the same CI run, on this machine's 8 cores with up to eight simulations side by side, one thread each. The
-whole of `make check` took 1777 s and 159 CPU-minutes (user and system time of every child, as `.ci/run`
+whole of `make check` took 1493 s and 136.7 CPU-minutes (user and system time of every child, as `.ci/run`
 prints it), within the 190 CPU-minutes that a 2-core machine can finish in 120 minutes. The per-run minutes
 are wall times of one single-threaded simulation, from its deck to the end of its log.
 
 | bench | what it simulates | runs | longest run (min) | total (min) |
 |---|---|---|---|---|
-| convert | 8.2 us of the whole converter with the logic | 3 | 16.8 (slow_cold) | 44.6 |
-| dc | 4.3 us of the whole converter with the logic | 13 (3 corners, 10 seeds) | 7.2 (slow_cold) | 80.1 |
-| settle | 3.35 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 9.6 (-40 C) | 18.1 |
-| stability | ac analyses of the five sharing cases, the common-mode loop and the gain at swing | 5, and the fault's reruns | 0.9 | 3.7 |
-| comparator | comparators and ladder, at reltol 1e-4 | 3 | 1.4 | 4.0 |
-| clock | clock block | 3 | 1.2 | 3.3 |
-| comparator_offset | bisection of two comparators' trip points | 10 seeds | 0.3 | 2.5 |
-| startup | bias with three OTAs, release and supply ramp | 3 | 0.4 | 0.9 |
+| convert | 8.2 us of the whole converter with the logic | 3 | 13.6 (slow_cold) | 35.9 |
+| dc | 4.3 us of the whole converter with the logic | 13 (3 corners, 10 seeds) | 6.0 (slow_cold) | 70.4 |
+| settle | 3.35 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 8.0 (-40 C) | 15.2 |
+| stability | three ac analyses: the five sharing cases, the common-mode loop, the gain at swing | 5, and the fault's reruns | 1.1 | 4.7 |
+| comparator | comparators and ladder, at reltol 1e-4 | 3 | 1.1 | 3.0 |
+| clock | clock block | 3 | 0.9 | 2.6 |
+| comparator_offset | bisection of two comparators' trip points | 10 seeds | 0.2 | 1.9 |
+| startup | bias with three OTAs, release and supply ramp | 3 | 0.3 | 0.9 |
 | pd | 1.5 us of the whole converter in power-down | 1 (fast_hot) | 0.7 | 0.7 |
 
 The whole-converter benches run at ngspice's default tolerances with a step limit of 5 ns. Looser tolerances
