@@ -190,7 +190,8 @@ current injected into the outputs of the common-mode loop test and the drive of 
 cases share the bias lines. On the schematic, which is exactly symmetric, the common-mode drive cancels in each
 differential return, but the drawn core is not exactly symmetric, so part of it came back as a differential
 signal. The phase margins then moved with any change of layout coupling: 81, 62 and 81 deg for stages 1, 2
-and 5 at slow_cold, -40 C, on one drawing, 57, 53 and 41 deg on the next, and a notch near 10 MHz in the
+and 5 at slow_cold, -40 C, on one drawing, 57, 53 and 41 deg on the next (``signoff sim`` of the stability
+bench, extracted core), and a notch near 10 MHz in the
 stage-5 loop once the OTA balance switches were in the bench. An earlier layout note read this as margin added
 by the coupling of the common-mode network. The bench now runs one analysis for the loops, one for the
 common-mode loop and one for the gain at swing, with the other sources set to zero. On the same extracted core
@@ -203,7 +204,7 @@ Summing-node coupling in the drawn core
 
 The first drawing of ratio_core missed the project's mdac_gain_error row, 0.69, 0.66 and 0.91 % at typical,
 slow_cold and fast_hot against 0.5 %. Coupling that the extraction adds to the Cf side of stage a and not to
-its Cs side lowers the gain. Runs of the fast_hot mdac deck with classes of extracted capacitors removed
+its Cs side lowers the gain. Runs of the fast_hot mdac deck on the extracted core, with classes of its capacitors removed,
 traced 0.26 % to the OTA inputs beside the refresh-set nodes (the input stubs of the init switches crossed
 their tracks), 0.33 % to the input tracks crossing the output spines and stage b's plates, and 0.12 % to the
 fringe of stage a's summing bars onto stage b's plates. The input init switches now take the ends of their
