@@ -255,3 +255,12 @@ the spread of the common mode fell from 29 to 14 mV (one sigma). The comparator'
 common mode remains. At typical the residue sits 50 to 70 mV below the taps, which moves the trip points by
 about 50 mV of the 125 mV stage redundancy, and it is listed in the review table.
 
+
+A planted fault against a changed comment
+-----------------------------------------
+
+The CI run of commit c0823bd ended in SIGNOFF FAIL on its faults check alone. The patch of the planted cascode
+fault carried the NMOS cascodes' comment of 30 uA as context, and the lower bias current had changed it to
+25 uA, so the patch no longer applied to the copy. The patch was made again from the current file. In a patched
+copy ota_gain gave 57.7 dB at slow_cold, -40 C (``signoff sim`` of the stability bench, extracted core), against
+60 dB, and the CI run of commit 1143bc5 caught the fault.

@@ -6,11 +6,11 @@ Design
 
 ratio_ota is a fully differential folded cascode with an NMOS input pair and
 switched-capacitor common-mode feedback. Every current in it is a whole number of
-bias units of 10 uA, each drawn as its own device so that the OTA matches the
+bias units of 8.5 uA at typical, each drawn as its own device so that the OTA matches the
 units in ratio_bias. The tail carries six units, each top source six units,
 and each output branch three units, of which one sits on vbn and two on the
-common-mode control node (cmfb). By design it draws 120 uA from avdd, the two
-top sources of 60 uA.
+common-mode control node (cmfb). By design it draws 102 uA from avdd at typical,
+the two top sources of 51 uA.
 
 Note that inp drains into the outp branch, so outp falls as inp rises. The
 stages connect each summing node to the OTA input of the same sign and each Cf
@@ -74,7 +74,7 @@ Sizes
 ======================  =============  ====================================
 device                  W/L (um)       reason
 ======================  =============  ====================================
-input pair              12/0.5         30 uA at the first cut's density
+input pair              12/0.5         25 uA at the first cut's density
 tail                    6 x 2/1        six bias units, slewing at -40 C
 top sources             6 x 10/1       six units, long for output resistance
 PMOS cascodes           30/1           three units at the vbpc diode density
@@ -82,7 +82,7 @@ NMOS cascodes           12/1           three units at the vbnc diode density
 sinks                   3 x 2/1        one unit on vbn, two on cmfb
 CMFB capacitors         3/3 MIM        19 fF, half the budgeted CMFB load
 switches                0.42/0.15 n,   CMFB and init only, not in the
-                        0.84/0.15 p    signal path
+                        0.84/0.35 p    signal path, low threshold
 ======================  =============  ====================================
 
 Results
