@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot convert test check bench crossings clean
+.PHONY: all deps rtl stimulus layout plot convert test check bench crossings rate20 clean
 
 all: rtl stimulus layout
 
@@ -69,6 +69,10 @@ check: test
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: all layout
 	signoff sim sweeps/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
+
+# the dc bench at 20 MS/s with wake_cycles = 6, at the three corners, outside CI (doc/rate20.rst)
+rate20: all layout
+	signoff sim sweeps/rate20.toml dc --samples 0 -j 3 | tee build/rate20.log
 
 clean:
 	rm -rf build

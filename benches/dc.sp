@@ -20,6 +20,7 @@ vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0 325n 0 326n {dvdd} 355n {dvdd} 35
 
 .save v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) i(vavdd)
++ v(sleep) v(init) v(zero) v(xanalog.vbn)
 
 * analog figure beside the codes, so each mismatch sample shows its own draw
 .meas tran iavdd avg i(vavdd) from=3.1u to=4.2u
@@ -30,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 * steps up to 5 ns: the default limit of one tstep held nearly half of all time points at 1 ns
 tran 1n 4.3u 0 5n
-wrdata dc.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn)
+wrdata dc.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) v(sleep) v(init) v(zero) v(xanalog.vbn)
 * with .meas cards in the deck, batch mode runs the analysis again after this section unless it quits here,
 * and the logic under d_cosim can't serve a second run
 quit

@@ -26,8 +26,9 @@ rrefn refn_board refn 50
 vvcm vcm_board 0 0.9
 rvcm vcm_board vcm 50
 
-* 10 MHz clock with 1 ns edges
-vclk clk_board 0 pulse(0 {dvdd} 0 1n 1n 49n 100n)
+* 10 MHz clock with 1 ns edges; a sweep at another rate sets period and the wake bits as corner parameters
+.param period=100n
+vclk clk_board 0 pulse(0 {dvdd} 0 1n 1n {period/2-1n} {period})
 rclk clk_board clk 50
 
 * input through 50 ohm a side
@@ -35,13 +36,18 @@ rinp srcp inp 50
 rinn srcn inn 50
 
 * control pins; wake_cycles = 3
+.param wake0=1 wake1=1 wake2=0 wake3=0
 rpd pd_board pd 50
 vrst rst_board 0 pwl(0 0 30n 0 31n {dvdd})
 rrst rst_board rst_n 50
-rwc0 wc0 dvdd 1k
-rwc1 wc1 dvdd 1k
-rwc2 wc2 0 1k
-rwc3 wc3 0 1k
+vwc0 wake0_pin 0 {wake0*dvdd}
+rwc0 wake0_pin wc0 1k
+vwc1 wake1_pin 0 {wake1*dvdd}
+rwc1 wake1_pin wc1 1k
+vwc2 wake2_pin 0 {wake2*dvdd}
+rwc2 wake2_pin wc2 1k
+vwc3 wake3_pin 0 {wake3*dvdd}
+rwc3 wake3_pin wc3 1k
 
 xanalog inp inn refp refn vcm clk run sleep init zero zero_hold
 + d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l f1 f2 f3 clk_logic avdd 0 dvdd 0 ratio_analog

@@ -1,0 +1,58 @@
+"""Plot the first wake-up of a dc bench record: pd, sleep, init, zero, valid, the bias line and the codes."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import waves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", help="dc.txt of a dc bench run")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="")
+    parser.add_argument("--until", type=float, default=1.9e-6, help="end of the plot (s)")
+    args = parser.parse_args(argv)
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    record = waves.read(args.file)
+    shown = record.time <= args.until
+    time_us = record.time[shown] * 1e6
+    supply = float(np.max(record["pd_board"]))
+    lines = [("pd", "pd_board"), ("sleep", "sleep"), ("init", "init"), ("zero", "zero"), ("valid", "valid")]
+
+    figure, (logic, analog) = pyplot.subplots(2, 1, figsize=(7, 4.2), dpi=72, sharex=True,
+                                              gridspec_kw={"height_ratios": [3, 2]})
+    for row, (label, name) in enumerate(lines):
+        level = record[name][shown] / supply
+        logic.plot(time_us, level * 0.7 - row, linewidth=1)
+        logic.text(-0.02, 0.35 - row, label, ha="right", va="center", transform=logic.get_yaxis_transform())
+    logic.set_yticks([])
+    logic.set_ylim(-len(lines) + 0.1, 1)
+    logic.grid(axis="x", alpha=0.3)
+    if args.title:
+        logic.set_title(args.title, fontsize=9)
+
+    codes = [sample for sample in waves.codes(record) if sample.valid and sample.time <= args.until]
+    analog.plot(time_us, record["xanalog.vbn"][shown], color="tab:gray", linewidth=1, label="vbn (V)")
+    analog.set_ylabel("vbn (V)")
+    other = analog.twinx()
+    other.plot([sample.time * 1e6 for sample in codes], [sample.code for sample in codes], "o", markersize=3,
+               color="tab:blue", label="code")
+    other.set_ylabel("valid code")
+    other.set_ylim(-4, 131)
+    analog.set_xlabel("time (us)")
+    analog.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(args.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
