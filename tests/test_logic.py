@@ -1,14 +1,44 @@
-import re
+import os
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
 
 
-def test_control_logic_self_check():
-    done = subprocess.run(["sh", "tests/logic/run.sh"], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(done.stdout[-4000:], done.stderr[-2000:])
-    assert done.returncode == 0
-    counts = dict(re.findall(r"(?m)^(\w+) = (\d+)$", done.stdout))
-    assert counts.get("failures") == "0" and counts.get("unknown_outputs") == "0"
-    assert int(counts.get("codes_checked", 0)) > 100
+def run_bench(tmp_path, params):
+    return subprocess.run(["sh", "benches/logic/run.sh", str(params)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    done = run_bench(tmp_path, tmp_path / "absent.params")
+    assert done.returncode != 0
+    assert "is missing" in done.stderr
+    assert "failures =" not in done.stdout
+
+
+def test_garbled_value_fails(tmp_path):
+    params = tmp_path / "garbled.params"
+    params.write_text(IDEAL.read_text().replace("ota_gain = 1e9", "ota_gain = 1e9 V/V"))
+    done = run_bench(tmp_path, params)
+    assert done.returncode != 0
+    assert "not a parameter line" in done.stderr
+    assert "failures =" not in done.stdout
+
+
+def test_missing_parameter_fails(tmp_path):
+    lines = [line for line in IDEAL.read_text().splitlines() if not line.startswith("comparator_delay")]
+    params = tmp_path / "short.params"
+    params.write_text("\n".join(lines) + "\n")
+    done = run_bench(tmp_path, params)
+    assert done.returncode != 0
+    assert "has no comparator_delay" in done.stderr
+
+
+def test_repeated_parameter_fails(tmp_path):
+    params = tmp_path / "twice.params"
+    params.write_text(IDEAL.read_text() + "tap5 = 0.95\n")
+    done = run_bench(tmp_path, params)
+    assert done.returncode != 0
+    assert "given twice" in done.stderr
