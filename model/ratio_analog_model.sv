@@ -1,0 +1,274 @@
+`timescale 1ns / 1ps
+
+// Real-number model of ratio_analog: five 1.5-bit stages, the 2-bit flash and the sampling around them.
+// Every value comes from the parameter file named by +params=PATH, in SI units, one `name = value` a line.
+module ratio_analog_model (
+    input  real  inp,
+    input  real  inn,
+    input  logic clk,
+    input  logic run,
+    input  logic sleep,
+    input  logic init,
+    input  logic zero,
+    input  logic zero_hold,
+    output logic d1h,
+    output logic d1l,
+    output logic d2h,
+    output logic d2l,
+    output logic d3h,
+    output logic d3l,
+    output logic d4h,
+    output logic d4l,
+    output logic d5h,
+    output logic d5l,
+    output logic f1,
+    output logic f2,
+    output logic f3
+);
+
+  // parameter file
+  localparam int COUNT = 20;
+  localparam int OTA_GAIN = 0, OTA_SLEW = 1, LOOP_TAU = 2, CS_A = 3, CF_A = 4, CS_B = 5, CF_B = 6, CIN = 7,
+                 AMPLIFY_TIME = 8, SAMPLE_DELAY = 9, COMPARATOR_DELAY = 10, TAP1 = 11, TAP3 = 12, TAP5 = 13,
+                 TAP7 = 14, REFP = 15, REFN = 16, STAGE_OFFSET = 17, FLASH_OFFSET = 18, NOISE_RMS = 19;
+
+  real value[COUNT];
+  bit  given[COUNT];
+
+  function automatic string name_of(int index);
+    case (index)
+      OTA_GAIN:         return "ota_gain";
+      OTA_SLEW:         return "ota_slew";
+      LOOP_TAU:         return "loop_tau";
+      CS_A:             return "cs_a";
+      CF_A:             return "cf_a";
+      CS_B:             return "cs_b";
+      CF_B:             return "cf_b";
+      CIN:              return "cin";
+      AMPLIFY_TIME:     return "amplify_time";
+      SAMPLE_DELAY:     return "sample_delay";
+      COMPARATOR_DELAY: return "comparator_delay";
+      TAP1:             return "tap1";
+      TAP3:             return "tap3";
+      TAP5:             return "tap5";
+      TAP7:             return "tap7";
+      REFP:             return "refp";
+      REFN:             return "refn";
+      STAGE_OFFSET:     return "stage_offset";
+      FLASH_OFFSET:     return "flash_offset";
+      NOISE_RMS:        return "noise_rms";
+      default:          return "";
+    endcase
+  endfunction
+
+  function automatic int index_of(string name);
+    for (int index = 0; index < COUNT; index++)
+      if (name_of(index) == name) return index;
+    return -1;
+  endfunction
+
+  // Icarus has no string case and no getc, so each line is split by hand at '#' and '='
+  task automatic read_params(string path);
+    int    file, count, at, cut, index, line_number;
+    string line, name, text, rest;
+    real   number;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "ratio_analog_model: cannot open the parameter file %s", path);
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      cut = line.len();
+      for (at = 0; at < line.len(); at++)
+        if (line[at] == "#") begin
+          cut = at;
+          break;
+        end
+      if (cut == 0) continue;
+      line = line.substr(0, cut - 1);
+      if ($sscanf(line, "%s", text) < 1) continue;
+
+      cut = -1;
+      for (at = 0; at < line.len(); at++)
+        if (line[at] == "=") begin
+          cut = at;
+          break;
+        end
+      if (cut < 1 || cut == line.len() - 1)
+        $fatal(1, "ratio_analog_model: %s line %0d is not 'name = value': %s", path, line_number, line);
+      text  = line.substr(0, cut - 1);
+      count = $sscanf(text, "%s %s", name, rest);
+      if (count != 1) $fatal(1, "ratio_analog_model: %s line %0d has no single name", path, line_number);
+      text  = line.substr(cut + 1, line.len() - 1);
+      count = $sscanf(text, "%g %s", number, rest);
+      if (count != 1)
+        $fatal(1, "ratio_analog_model: %s line %0d: the value of %s is not a number", path, line_number, name);
+
+      index = index_of(name);
+      if (index >= 0) begin
+        value[index] = number;
+        given[index] = 1'b1;
+      end
+    end
+    $fclose(file);
+
+    for (index = 0; index < COUNT; index++)
+      if (!given[index]) $fatal(1, "ratio_analog_model: %s gives no %s", path, name_of(index));
+  endtask
+
+  // circuit quantities
+  real gain, slew, tau, cs[1:5], cf[1:5], beta[1:5], amplify_time, sample_delay, comparator_delay;
+  real stage_threshold, stage_offset, flash_threshold[1:3], flash_offset, vref, noise_rms;
+  integer seed;
+
+  initial begin
+    string path;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "ratio_analog_model: no +params=PATH given");
+    read_params(path);
+    if (!$value$plusargs("noise_seed=%d", seed)) seed = 1;
+
+    gain = value[OTA_GAIN];
+    slew = value[OTA_SLEW];
+    tau = value[LOOP_TAU];
+    amplify_time = value[AMPLIFY_TIME];
+    sample_delay = value[SAMPLE_DELAY];
+    comparator_delay = value[COMPARATOR_DELAY];
+    if (gain <= 0 || slew <= 0 || tau <= 0 || amplify_time <= 0 || sample_delay < 0 || comparator_delay < 0)
+      $fatal(1, "ratio_analog_model: gain, slew, tau and times must be positive");
+
+    // stages 1, 3, 5 are side a of their core, 2 and 4 side b
+    for (int stage = 1; stage <= 5; stage++) begin
+      cs[stage] = stage % 2 ? value[CS_A] : value[CS_B];
+      cf[stage] = stage % 2 ? value[CF_A] : value[CF_B];
+      if (cs[stage] <= 0 || cf[stage] <= 0 || value[CIN] < 0)
+        $fatal(1, "ratio_analog_model: capacitors must be positive");
+      beta[stage] = cf[stage] / (cs[stage] + cf[stage] + value[CIN]);
+    end
+
+    stage_threshold = value[TAP5] - value[TAP3];
+    stage_offset = value[STAGE_OFFSET];
+    flash_threshold[1] = value[TAP1] - value[TAP7];
+    flash_threshold[2] = value[TAP3] - value[TAP5];
+    flash_threshold[3] = value[TAP5] - value[TAP3];
+    flash_offset = value[FLASH_OFFSET];
+    vref = value[REFP] - value[REFN];
+    noise_rms = value[NOISE_RMS];
+  end
+
+  // residue of one stage after the amplify phase
+  // the outputs start from zero, since the balance switches short them in the gap before
+  function automatic real residue(int stage, real vin, int d);
+    real final_value, step, error, slew_time;
+
+    final_value = (1.0 - 1.0 / (gain * beta[stage])) * ((1.0 + cs[stage] / cf[stage]) * vin
+                  - d * (cs[stage] / cf[stage]) * vref);
+    step = final_value < 0 ? -final_value : final_value;
+
+    // slewing until the remaining step is slew * tau, then linear settling
+    slew_time = step > slew * tau ? (step - slew * tau) / slew : 0.0;
+    if (amplify_time <= slew_time) error = step - slew * amplify_time;
+    else error = (step - slew * slew_time) * $exp(-(amplify_time - slew_time) / tau);
+    return final_value < 0 ? final_value + error : final_value - error;
+  endfunction
+
+  // the two comparators give a thermometer pair: +1 is (1, 1), 0 is (0, 1), -1 is (0, 0)
+  function automatic int decide(real vin);
+    return (vin > stage_threshold + stage_offset) + (vin > -stage_threshold + stage_offset) - 1;
+  endfunction
+
+  function automatic logic [1:0] pair(int digit);
+    return {digit > 0, digit >= 0};
+  endfunction
+
+  function automatic real gaussian(real rms);
+    return rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // pipeline state: what each stage holds and what its amplifier drives at the end of its amplify phase
+  real held[1:5], amplified[1:5];
+  int  digit[1:5];
+  logic phase1_on, phase2_on;
+  logic [1:3] flash;
+
+  initial begin
+    for (int stage = 1; stage <= 5; stage++) begin
+      held[stage] = 0.0;
+      amplified[stage] = 0.0;
+      digit[stage] = 0;
+    end
+    flash = 3'b110;
+    phase1_on = 1'b0;
+    phase2_on = 1'b0;
+    {d1h, d2h, d3h, d4h, d5h} = '0;
+    {d1l, d2l, d3l, d4l, d5l} = '1;
+    {f1, f2, f3} = 3'b110;
+  end
+
+  // run gate
+  // run changes on the rising edge; the clock gates pass phi1 only after a whole low phase of run, and phi2
+  // from the next falling edge, so the value before each edge decides that edge's phase
+  always @(posedge clk) phase1_on = run;
+  always @(negedge clk) phase2_on = run;
+
+  // odd stages hold at the end of phi1 and their comparators latch there; stage 1 amplifies in the phi2 after
+  always @(negedge clk) begin
+    if (phase1_on) begin
+      #(sample_delay * 1e9);
+      odd_stages();
+    end
+  end
+
+  // even stages and the flash at the end of phi2
+  always @(posedge clk) begin
+    if (phase2_on) begin
+      #(sample_delay * 1e9);
+      even_stages();
+    end
+  end
+
+  task automatic odd_stages();
+    real input_now;
+
+    input_now = inp - inn;
+
+    // stage 1: zero samples 0 V on the capacitors, while its comparators still see the live input
+    held[1] = (zero ? 0.0 : input_now) + gaussian(noise_rms);
+    digit[1] = decide(input_now);
+    held[3] = amplified[2];
+    digit[3] = decide(held[3]);
+    held[5] = amplified[4];
+    digit[5] = decide(held[5]);
+
+    // the bias is off in sleep, and init holds every ota output at vcm
+    amplified[1] = sleep || init ? 0.0 : residue(1, held[1], zero_hold ? 0 : digit[1]);
+    amplified[3] = sleep || init ? 0.0 : residue(3, held[3], digit[3]);
+    amplified[5] = sleep || init ? 0.0 : residue(5, held[5], digit[5]);
+
+    {d1h, d1l} <= #(comparator_delay * 1e9) pair(digit[1]);
+    {d3h, d3l} <= #(comparator_delay * 1e9) pair(digit[3]);
+    {d5h, d5l} <= #(comparator_delay * 1e9) pair(digit[5]);
+  endtask
+
+  task automatic even_stages();
+    real input_now;
+
+    // flash on ota5's outputs
+    input_now = amplified[5];
+    for (int index = 1; index <= 3; index++)
+      flash[index] = input_now > flash_threshold[index] + flash_offset;
+
+    held[2] = amplified[1];
+    digit[2] = decide(held[2]);
+    held[4] = amplified[3];
+    digit[4] = decide(held[4]);
+
+    amplified[2] = sleep || init ? 0.0 : residue(2, held[2], digit[2]);
+    amplified[4] = sleep || init ? 0.0 : residue(4, held[4], digit[4]);
+
+    {d2h, d2l} <= #(comparator_delay * 1e9) pair(digit[2]);
+    {d4h, d4l} <= #(comparator_delay * 1e9) pair(digit[4]);
+    {f1, f2, f3} <= #(comparator_delay * 1e9) flash;
+  endtask
+
+endmodule
