@@ -27,10 +27,11 @@ module ratio_analog_model (
 );
 
   // parameter file
-  localparam int COUNT = 20;
+  localparam int COUNT = 21;
   localparam int OTA_GAIN = 0, OTA_SLEW = 1, LOOP_TAU = 2, CS_A = 3, CF_A = 4, CS_B = 5, CF_B = 6, CIN = 7,
                  AMPLIFY_TIME = 8, SAMPLE_DELAY = 9, COMPARATOR_DELAY = 10, TAP1 = 11, TAP3 = 12, TAP5 = 13,
-                 TAP7 = 14, REFP = 15, REFN = 16, STAGE_OFFSET = 17, FLASH_OFFSET = 18, NOISE_RMS = 19;
+                 TAP7 = 14, REFP = 15, REFN = 16, STAGE_OFFSET = 17, FLASH_OFFSET = 18, NOISE_RMS = 19,
+                 INPUT_TAU = 20;
 
   real value[COUNT];
   bit  given[COUNT];
@@ -57,6 +58,7 @@ module ratio_analog_model (
       STAGE_OFFSET:     return "stage_offset";
       FLASH_OFFSET:     return "flash_offset";
       NOISE_RMS:        return "noise_rms";
+      INPUT_TAU:        return "input_tau";
       default:          return "";
     endcase
   endfunction
@@ -117,7 +119,7 @@ module ratio_analog_model (
   endtask
 
   // circuit quantities
-  real gain, slew, tau, cs[1:5], cf[1:5], beta[1:5], amplify_time, sample_delay, comparator_delay;
+  real gain, slew, tau, cs[1:5], cf[1:5], beta[1:5], amplify_time, sample_delay, comparator_delay, input_tau;
   real stage_threshold, stage_offset, flash_threshold[1:3], flash_offset, vref, noise_rms;
   integer seed;
 
@@ -134,7 +136,9 @@ module ratio_analog_model (
     amplify_time = value[AMPLIFY_TIME];
     sample_delay = value[SAMPLE_DELAY];
     comparator_delay = value[COMPARATOR_DELAY];
-    if (gain <= 0 || slew <= 0 || tau <= 0 || amplify_time <= 0 || sample_delay < 0 || comparator_delay < 0)
+    input_tau = value[INPUT_TAU];
+    if (gain <= 0 || slew <= 0 || tau <= 0 || amplify_time <= 0 || sample_delay < 0 || comparator_delay < 0
+        || input_tau < 0)
       $fatal(1, "ratio_analog_model: gain, slew, tau and times must be positive");
 
     // stages 1, 3, 5 are side a of their core, 2 and 4 side b
@@ -155,6 +159,38 @@ module ratio_analog_model (
     vref = value[REFP] - value[REFN];
     noise_rms = value[NOISE_RMS];
   end
+
+  // input history
+  // The input is taken as piecewise linear between the values it was given, like a pwl source. In track the
+  // input network (switch resistance on the sampling capacitors) lags the pin by input_tau, which for any
+  // input slow against it is a delay, so stage 1 holds the input of input_tau before its hold instant.
+  localparam int DEPTH = 1024;
+  real past_time[DEPTH], past_value[DEPTH];
+  int newest = 0, filled = 0;
+
+  always @(inp, inn) begin
+    if (filled == 0 || past_time[newest] != $realtime) begin
+      newest = (newest + 1) % DEPTH;
+      if (filled < DEPTH) filled++;
+    end
+    past_time[newest] = $realtime;
+    past_value[newest] = inp - inn;
+  end
+
+  function automatic real input_at(real when);
+    int later, earlier;
+
+    if (filled == 0) $fatal(1, "ratio_analog_model: the input was never driven");
+    later = newest;
+    for (int step = 1; step < filled; step++) begin
+      earlier = (later + DEPTH - 1) % DEPTH;
+      if (past_time[earlier] <= when)
+        return past_value[earlier] + (past_value[later] - past_value[earlier])
+               * (when - past_time[earlier]) / (past_time[later] - past_time[earlier]);
+      later = earlier;
+    end
+    return past_value[later];
+  endfunction
 
   // residue of one stage after the amplify phase
   // the outputs start from zero, since the balance switches short them in the gap before
@@ -230,11 +266,11 @@ module ratio_analog_model (
   task automatic odd_stages();
     real input_now;
 
-    input_now = inp - inn;
+    input_now = input_at($realtime - input_tau * 1e9);
 
     // stage 1: zero samples 0 V on the capacitors, while its comparators still see the live input
     held[1] = (zero ? 0.0 : input_now) + gaussian(noise_rms);
-    digit[1] = decide(input_now);
+    digit[1] = decide(inp - inn);
     held[3] = amplified[2];
     digit[3] = decide(held[3]);
     held[5] = amplified[4];

@@ -18,7 +18,7 @@ module ratio_model_tb;
   // stimulus settings
   string kind, out_path;
   int samples, cycles;
-  real amplitude;
+  real amplitude, step;
 
   initial begin
     if (!$value$plusargs("input=%s", kind)) kind = "sine";
@@ -28,7 +28,8 @@ module ratio_model_tb;
     if (!$value$plusargs("amplitude=%g", amplitude)) amplitude = 0.48;
     if (kind != "sine" && kind != "convert" && kind != "ramp")
       $fatal(1, "ratio_model_tb: +input=%s is none of sine, convert, ramp", kind);
-    if (samples < 1) $fatal(1, "ratio_model_tb: +samples must be positive");
+    if (!$value$plusargs("step=%g", step)) step = kind == "ramp" ? 10.0 : 1.0;
+    if (samples < 1 || step <= 0.0) $fatal(1, "ratio_model_tb: +samples and +step must be positive");
   end
 
   // the convert bench's overrange steps, a side, as its pwl source gives them
@@ -59,20 +60,14 @@ module ratio_model_tb;
     return -amplitude + 2.0 * amplitude * (time_ns - first) / (samples * PERIOD);
   endfunction
 
-  // The model reads the input only at the instant stage 1 holds it, sample_delay after the falling edge, so
-  // the input is set 10 ps ahead to its value at that instant rather than stepped on a fine grid.
-  localparam real LEAD = 0.01;
-
-  task automatic set_input(real time_ns);
-    inp = VCM + 0.5 * input_at(time_ns);
-    inn = VCM - 0.5 * input_at(time_ns);
-  endtask
-
-  initial set_input(0.0);
-
-  always @(negedge clk) begin
-    #(top.analog.sample_delay * 1e9 > LEAD ? top.analog.sample_delay * 1e9 - LEAD : 0.0);
-    set_input($realtime + LEAD);
+  // input on a grid of step ns, which the model joins up as a pwl source
+  initial begin
+    #0;
+    forever begin
+      inp = VCM + 0.5 * input_at($realtime);
+      inn = VCM - 0.5 * input_at($realtime);
+      #(step);
+    end
   end
 
   // board: clock through 50 % at 0.5 ns, reset released at 30.5 ns, awake from 125.5 ns
