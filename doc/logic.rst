@@ -139,16 +139,79 @@ down the pipeline.
 Verification
 ------------
 
-``tests/logic/run.sh`` compiles and runs the Icarus testbench
-``tests/logic/ratio_ctrl_tb.sv``. The testbench models the pipeline stage by
-stage, makes each raw bit unknown around its latch edge and settles it between
-2 ns before and 30 ns after that edge, and checks every valid code against the
-ideal quantiser with the offset removed. It also checks the wake-up sequence
-at ``wake_cycles`` of 0, 1, 3 and 6, the zero sample with +0.3 V and -0.3 V at
-the input, short ``pd`` pulses during conversion and during ``init``,
-clipping at both ends, the edge on which each output moves, and unknown
-outputs from reset on. It prints ``failures`` and ``unknown_outputs`` and
-exits non-zero on any failure.
+The logic bench, ``benches/logic/run.sh``, runs ``ratio_ctrl`` in Icarus in the
+testbench ``benches/logic/ratio_logic_tb.sv``, which is built twice. In the
+first build the raw bits come from ``ratio_analog_model`` on the ideal
+parameter set ``tests/cases/model_ideal.params`` (high gain, instant settling,
+exact taps and capacitors, no offset and no noise). In the second the
+testbench computes the bits itself from the same pipeline arithmetic, adds an
+input-referred offset that changes at every power-down (0.1 to 20.3 LSB of
+either sign), and moves each group's bits around its edges. Every valid code
+is checked against the ideal transfer clip(floor(vin / LSB + 64.5), 0, 127),
+less the ideal code of the last zero sample plus 64, and ``zero_code`` against
+that zero sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Checked
+   * - reset
+     - ``rst_n`` low from time 0 with ``pd`` high, released after 3.3 cycles
+     - no output unknown at any clock edge or output change from the end of
+       reset on (``unknown_outputs``), power-down outputs after reset
+   * - burst
+     - 400 samples after the first wake-up, inputs spread over +-0.55 V
+     - every code, latency of four cycles from the sample to its code
+   * - raw bits near the edges
+     - bench-driven bits settle 48 ns before to 49 ns after their latch edge
+       (-48, -2, 0, 0.5, 3, 10, 30, 45 and 49 ns), unknown for 1 ns before;
+       the model at ``comparator_delay`` of 0.1, 1, 5, 20, 35 and 45 ns with
+       ``sample_delay`` of 2 ns
+     - every code; the legal window runs from just after a group's previous
+       capture edge to just before its own, 50 ns either side of its latch edge
+   * - bits outside the window
+     - bench-driven bits settling 1 ns after their own capture edge, and the
+       model at ``comparator_delay`` of 49 ns
+     - the run must fail, otherwise the bench counts a failure
+   * - ``pd`` pulses
+     - 20, 30 and 200 ns, starting 7 to 93 ns after a rising edge, 18 during
+       bursts and 18 during wake-ups (synchroniser release, first and last
+       ``init`` cycle, zero sample, the zero sample in the pipeline, the cycle
+       before ``valid``)
+     - ``run`` and ``valid`` fall at the next rising edge and ``sleep`` one
+       cycle later, the wake-up restarts at the third rising edge after ``pd``
+       falls, and ``valid`` returns only after a new zero sample
+   * - ``wake_cycles``
+     - 3 and 6, and 0 and 1 on the overrange bursts
+     - ``init`` lasts exactly ``wake_cycles`` cycles (one for 0 and 1), the
+       zero sample follows, and ``valid`` rises five cycles after it
+   * - overrange
+     - +-0.51 V and +-0.7 V, with an offset of 0.4 LSB
+     - codes clip at 0 and 127, at least 20 of each
+   * - output edges
+     - every case
+     - every output moves on a rising edge, and ``zero_hold`` falls on a
+       falling edge
+
+A monitor runs beside the cases and accepts ``valid`` only after ``init`` of
+exactly ``wake_cycles`` cycles and a zero sample, both since the last ``pd``
+pulse, however short. The model has no offset on the ideal set, and its bits
+always settle after their latch edge, so a stale zero code and bits that settle
+ahead of the rising edge are seen in the bench-driven build alone.
+
+The model carries the last segment of its input forward in time, as it would
+a piecewise-linear source. The testbench steps the differential input 5 ns
+after each rising edge and moves the common mode by 1 mV a nanosecond later,
+so the model sees a flat input at its hold instant.
+
+The script compiles into ``$SIGNOFF_DIR`` (``build/logic`` outside signoff),
+prints one line per run and then the totals ``codes_checked``,
+``unknown_outputs`` and ``failures`` (which include the unknown outputs). It
+exits non-zero when the model or the parameter file is missing, when a
+parameter is missing or repeated or a line is not ``name = number``, and on any
+compile or run error. ``tests/test_logic.py`` checks those exits.
 
 Co-simulation
 -------------

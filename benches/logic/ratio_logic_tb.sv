@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// The raw bits come from ratio_analog_model, or from the testbench itself when BENCH_BITS is defined.
-// The bench-driven bits carry a known input-referred offset and move at chosen times around their edges.
 module ratio_logic_tb;
 
   localparam real PERIOD = 100.0;
@@ -16,6 +14,7 @@ module ratio_logic_tb;
   wire  [6:0] zero_code;
   wire        valid, sleep, init, run, zero, zero_hold;
 
+  // raw bits from the testbench, or from the model
 `ifdef BENCH_BITS
   localparam bit MODEL = 1'b0;
   logic d1h = 1'bx, d1l = 1'bx, d2h = 1'bx, d2l = 1'bx, d3h = 1'bx, d3l = 1'bx;
@@ -24,10 +23,11 @@ module ratio_logic_tb;
 `else
   localparam bit MODEL = 1'b1;
   wire  d1h, d1l, d2h, d2l, d3h, d3l, d4h, d4l, d5h, d5l, f1, f2, f3;
-  real  vin = 0.0;
+  real  inp = 0.9;
+  real  inn = 0.9;
 
   ratio_analog_model analog (
-      .clk, .run, .sleep, .init, .zero, .zero_hold, .vin,
+      .inp, .inn, .clk, .run, .sleep, .init, .zero, .zero_hold,
       .d1h, .d1l, .d2h, .d2l, .d3h, .d3l, .d4h, .d4l, .d5h, .d5l, .f1, .f2, .f3);
 `endif
 
@@ -94,10 +94,15 @@ module ratio_logic_tb;
   endfunction
 
 `ifndef BENCH_BITS
-  // the model holds its input at the end of phi1, well after the input has moved
+  // the model holds its input at the end of phi1, well after the input has moved;
+  // it carries the input's last segment forward, so a common-mode step 1 ns later makes the segment flat
   always @(posedge clk) begin
     #5;
-    vin = input_v[cycle];
+    inp = 0.9 + input_v[cycle] / 2.0;
+    inn = 0.9 - input_v[cycle] / 2.0;
+    #1;
+    inp = inp + ((cycle % 2) ? 1e-3 : -1e-3);
+    inn = inn + ((cycle % 2) ? 1e-3 : -1e-3);
   end
 `endif
 
@@ -107,10 +112,9 @@ module ratio_logic_tb;
   end
 
   // bench-driven raw bits
-  // Each group's bits go unknown and then settle at a time from the table, relative to the group's own latch
-  // edge, which is the other group's capture edge. The legal window runs from just after the group's previous
-  // capture edge (-50 ns) to just before its own capture edge (+50 ns). With +late_bits every group settles
-  // 1 ns after its own capture edge, outside the window, and the codes must go wrong.
+  // each group's bits go unknown and then settle at a time from the table, relative to its latch edge (the
+  // other group's capture edge); the legal window reaches 50 ns either side, to the group's own capture edges.
+  // +late_bits settles every group 1 ns after its own capture edge, and the codes must go wrong
 `ifdef BENCH_BITS
   real settle [9] = '{-48.0, -2.0, 0.0, 0.5, 3.0, 10.0, 30.0, 45.0, 49.0};
   bit  late_bits = 1'b0;

@@ -31,7 +31,7 @@ plusargs=$(awk '
     END { exit bad }' "$params") || fail "$params does not parse"
 
 for name in ota_gain ota_slew loop_tau cs_a cf_a cs_b cf_b cin amplify_time sample_delay comparator_delay \
-        tap1 tap3 tap5 tap7 refp refn stage_offset flash_offset noise_rms; do
+        tap1 tap3 tap5 tap7 refp refn stage_offset flash_offset noise_rms input_tau; do
     case " $plusargs" in
         *" +$name="*) ;;
         *) fail "$params has no $name" ;;
