@@ -15,8 +15,8 @@ fail() {
 
 [ -f "$params" ] || fail "$params is missing"
 
-# parameter file to plusargs, one name = number a line; any other line stops the bench
-plusargs=$(awk '
+# one name = number a line; any other line stops the bench, before the model reads the file itself
+parsed=$(awk '
     { sub(/#.*/, "") }
     /^[ \t]*$/ { next }
     /^[ \t]*[a-z][a-z0-9_]*[ \t]*=[ \t]*[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?[ \t]*$/ {
@@ -32,7 +32,7 @@ plusargs=$(awk '
 
 for name in ota_gain ota_slew loop_tau cs_a cf_a cs_b cf_b cin amplify_time sample_delay comparator_delay \
         tap1 tap3 tap5 tap7 refp refn stage_offset flash_offset noise_rms input_tau; do
-    case " $plusargs" in
+    case " $parsed" in
         *" +$name="*) ;;
         *) fail "$params has no $name" ;;
     esac
@@ -77,23 +77,21 @@ simulate() {
 }
 
 # model on the given parameters
-simulate counted model model +params="$params" $plusargs
+simulate counted model model +params="$params"
 
 # comparator delay swept through the capture window: a group's bits settle sample_delay + comparator_delay
 # after its latch edge, and must do so before its own capture edge half a period (50 ns) later
-sample_delay=$(echo "$plusargs" | tr ' ' '\n' | sed -n 's/^+sample_delay=//p')
+sample_delay=$(echo "$parsed" | tr ' ' '\n' | sed -n 's/^+sample_delay=//p')
 for delay in 0.1e-9 5e-9 20e-9 35e-9 45e-9; do
     swept="$run_dir/comparator_delay_$delay.params"
     sed "s/^[ \t]*comparator_delay[ \t]*=.*/comparator_delay = $delay/" "$params" > "$swept"
     margin=$(awk -v s="$sample_delay" -v d="$delay" 'BEGIN { print (s + d < 49e-9) ? "inside" : "outside" }')
     [ "$margin" = inside ] || fail "comparator_delay $delay with sample_delay $sample_delay leaves the capture window"
-    simulate counted "model_comparator_delay_$delay" model +params="$swept" \
-        $(echo "$plusargs" | sed "s/+comparator_delay=[^ ]*/+comparator_delay=$delay/")
+    simulate counted "model_comparator_delay_$delay" model +params="$swept"
 done
 late_delay=$(awk -v s="$sample_delay" 'BEGIN { printf "%.4g", 51e-9 - s }')
 sed "s/^[ \t]*comparator_delay[ \t]*=.*/comparator_delay = $late_delay/" "$params" > "$run_dir/comparator_delay_late.params"
-simulate late model_comparator_delay_late model +params="$run_dir/comparator_delay_late.params" \
-    $(echo "$plusargs" | sed "s/+comparator_delay=[^ ]*/+comparator_delay=$late_delay/")
+simulate late model_comparator_delay_late model +params="$run_dir/comparator_delay_late.params"
 
 # bench-driven bits with an offset, settling across the whole window, then outside it
 simulate counted bits bits
