@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot convert test check bench crossings clean
+.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings clean
 
 all: rtl stimulus layout
 
@@ -39,6 +39,15 @@ layout:
 
 plot: layout
 	klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py
+
+# ratio_ctrl through the kit's OpenROAD flow into build/flow, as the flow bench runs it; make flow-plot redraws
+# doc/ratio_ctrl_layout.png from that run
+flow:
+	sh flow/run.sh
+
+flow-plot:
+	klayout -zz -rd gds=build/flow/results/sky130hd/ratio_ctrl/base/6_final.gds -rd png=doc/ratio_ctrl_layout.png \
+		-r flow/plot.py
 
 benches/settle_stimulus.inc: tools/settle_stimulus.py
 	$(PYTHON) tools/settle_stimulus.py $@
