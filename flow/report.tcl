@@ -3,6 +3,7 @@ set results $::env(RATIO_RESULTS)
 
 # design at one corner
 foreach library $::env(RATIO_LIBRARY) {
+    puts "library $library"
     read_liberty $library
 }
 read_db $results/6_final.odb

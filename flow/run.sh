@@ -23,6 +23,15 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" 
     exit 1
 fi
 
+# layout rules of the GDS, front and back end, on one thread
+(cd "$run" && klayout -b -rd input="$results/6_final.gds" -rd top_cell=ratio_ctrl -rd report="$run/layout_drc.lyrdb" \
+    -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" \
+    >"$run/layout_drc.log" 2>&1) || {
+    tail -n 20 "$run/layout_drc.log"
+    echo "KLayout DRC failed" >&2
+    exit 1
+}
+
 # timing, one corner loaded at a time
 for corner in slow fast; do
     library=$(setting "$(echo $corner | tr a-z A-Z)_LIB_FILES")
@@ -38,4 +47,4 @@ done
 cd "$root"
 python3 -m measure.flow --timing "$run/timing_slow.log" "$run/timing_fast.log" \
     --route-log "$run/logs/sky130hd/ratio_ctrl/base/5_2_route.log" --drc "$reports/5_route_drc.rpt" \
-    --antenna "$run/timing_slow.log"
+    --antenna "$run/timing_slow.log" --layout-drc "$run/layout_drc.lyrdb"

@@ -4,6 +4,8 @@ import argparse
 import math
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from pathlib import Path
 
 
@@ -68,6 +70,18 @@ def antenna_violations(text, where="antenna report"):
     return found["net"][0] + found["pin"][0]
 
 
+def layout_violations(text, where="layout DRC report"):
+    """Violations by rule from a KLayout report database."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{where}: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise ReportError(f"{where}: not a KLayout report database")
+    return Counter(item.findtext("category", "?").strip("'") for item in items.findall("item"))
+
+
 def worst(corners):
     """Worst setup and hold slack over (corner, setup, hold) triples."""
     if not corners:
@@ -81,6 +95,7 @@ def main(argv=None):
     parser.add_argument("--route-log", required=True, help="the detailed router's log")
     parser.add_argument("--drc", required=True, help="the detailed router's violation report")
     parser.add_argument("--antenna", required=True, help="the log that holds check_antennas")
+    parser.add_argument("--layout-drc", required=True, help="KLayout's report on the GDS")
     args = parser.parse_args(argv)
     try:
         corners = [timing(read(path), path) for path in args.timing]
@@ -89,6 +104,7 @@ def main(argv=None):
             raise ReportError(f"a corner was timed twice: {' '.join(names)}")
         routing = route_violations(read(args.route_log), read(args.drc))
         antennas = antenna_violations(read(args.antenna), args.antenna)
+        layout = layout_violations(read(args.layout_drc), args.layout_drc)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -101,6 +117,9 @@ def main(argv=None):
     print(f"drc_violations = {routing}")
     print(f"antenna_violations = {antennas}")
     print(f"route_violations = {routing + antennas}")
+    for rule, count in sorted(layout.items()):
+        print(f"layout rule {rule}: {count}")
+    print(f"layout_drc_violations = {sum(layout.values())}")
     return 0
 
 

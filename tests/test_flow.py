@@ -36,6 +36,18 @@ violation type: Metal Spacing
 \tbbox = ( 1.0, 2.0 ) - ( 1.1, 2.1 ) on Layer met2
 """
 
+LAYOUT = """\
+<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>ratio_ctrl</top-cell>
+ <items>
+  <item><category>'npc.2'</category><cell>ratio_ctrl</cell></item>
+  <item><category>'m1.2'</category><cell>ratio_ctrl</cell></item>
+  <item><category>'npc.2'</category><cell>ratio_ctrl</cell></item>
+ </items>
+</report-database>
+"""
+
 
 def test_one_corner():
     assert flow.timing(SLOW) == ("slow", 8.2428, 0.4890)
@@ -53,6 +65,8 @@ def test_violations_counted():
     assert flow.route_violations(ROUTE_LOG.replace("= 4.", "= 0."), DRC) == 2
     assert flow.route_violations(ROUTE_LOG.replace("= 4.", "= 0."), "") == 0
     assert flow.antenna_violations(SLOW) == 5
+    assert flow.layout_violations(LAYOUT) == {"npc.2": 2, "m1.2": 1}
+    assert not flow.layout_violations(LAYOUT.replace("  <item>", "  <!--").replace("</item>", "-->"))
 
 
 @pytest.mark.parametrize("text", [
@@ -74,19 +88,25 @@ def test_garbled_violations_fail():
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n", "")
     with pytest.raises(flow.ReportError):
         flow.antenna_violations(FAST)
+    with pytest.raises(flow.ReportError):
+        flow.layout_violations(LAYOUT[:-40])
+    with pytest.raises(flow.ReportError):
+        flow.layout_violations(LAYOUT.replace("items>", "things>"))
 
 
 def test_command_prints_worst_and_fails_on_missing_report(tmp_path, capsys):
-    files = {name: tmp_path / name for name in ("slow.log", "fast.log", "route.log", "drc.rpt")}
-    for (name, path), text in zip(files.items(), (SLOW, FAST, ROUTE_LOG, DRC)):
+    files = {name: tmp_path / name for name in ("slow.log", "fast.log", "route.log", "drc.rpt", "layout.lyrdb")}
+    for (name, path), text in zip(files.items(), (SLOW, FAST, ROUTE_LOG, DRC, LAYOUT)):
         path.write_text(text)
     arguments = ["--timing", str(files["slow.log"]), str(files["fast.log"]), "--route-log", str(files["route.log"]),
-                 "--drc", str(files["drc.rpt"]), "--antenna", str(files["slow.log"])]
+                 "--drc", str(files["drc.rpt"]), "--antenna", str(files["slow.log"]),
+                 "--layout-drc", str(files["layout.lyrdb"])]
     assert flow.main(arguments) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["setup_slack_ns"] == "8.2428"
     assert printed["hold_slack_ns"] == "-0.1107"
     assert printed["route_violations"] == "9"
+    assert printed["layout_drc_violations"] == "3"
 
     files["drc.rpt"].unlink()
     assert flow.main(arguments) == 1
