@@ -28,7 +28,7 @@ set_input_delay -clock clk -max 10 $even_bits
 set_input_delay -clock clk -min 1 $even_bits
 
 # asynchronous inputs
-# pd sets the synchroniser and rst_n clears every register without regard to the clock, and wake_cycles is
+# pd sets the synchroniser and rst_n resets every register without regard to the clock, and wake_cycles is
 # held while the macro is awake, so each keeps only an upper bound on its delay
 set_max_delay 10 -ignore_clock_latency -from [get_ports pd]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
