@@ -53,13 +53,17 @@ def wakes(record, samples):
 
 
 def steps(record, inside, period):
-    """Inputs (lsb) and codes of the quarter-lsb steps around zero after the last wake-up."""
+    """Inputs (lsb) and codes of the quarter-lsb steps around zero after the last wake-up, one code a step.
+
+    Above 10 MS/s a step lasts more than one sample, and the last one is held to the end of the record, so only
+    the first code of each step is kept.
+    """
     inputs, codes = [], []
     for sample in inside:
         if not sample.valid:
             continue
         level = float(input_lsb(record, sample.time - LATENCY * period))
-        if abs(level) <= 1.01 and abs(level * 4 - round(level * 4)) < 0.02:
+        if abs(level) <= 1.01 and abs(level * 4 - round(level * 4)) < 0.02 and round(level * 4) / 4 not in inputs:
             inputs.append(round(level * 4) / 4)
             codes.append(sample.code)
     return inputs, codes

@@ -150,16 +150,17 @@ def test_offset_refuses_bad_steps(inputs, codes):
         static.offset_lsb(inputs, codes)
 
 
-def dc_record(path, offset_lsb=0.4, zero_codes=(64, 63), wake=1.2e-6):
+def dc_record(path, offset_lsb=0.4, zero_codes=(64, 63), wake=1.2e-6, period=100e-9):
     """A converter with a given offset after two wake-ups, as the dc bench drives it."""
-    period, step = 100e-9, 1e-9
+    step = 1e-9
     time = np.arange(0, 4.3e-6, step)
     lsb = 1 / 128
     pd = np.where((time < 125e-9) | ((time > 325e-9) & (time < 355e-9)) | ((time > 1955e-9) & (time < 2125e-9)), 1.8, 0.0)
     differential = np.where(time < 2.0e-6, 0.3, -0.3)
     for index in range(8):
-        start = 3076e-9 + index * period
-        differential = np.where((time >= start) & (time < start + period), (index - 4) / 4 * lsb, differential)
+        start = 3076e-9 + index * 100e-9
+        end = start + 100e-9 if index < 7 else time[-1] + 1
+        differential = np.where((time >= start) & (time < end), (index - 4) / 4 * lsb, differential)
     releases, ends = [356e-9, 2126e-9], [1955e-9, 4.3e-6]
     cycle = np.floor(time / period).astype(int)
     clock = np.where((time % period) < period / 2, 1.8, 0.0)
@@ -170,7 +171,7 @@ def dc_record(path, offset_lsb=0.4, zero_codes=(64, 63), wake=1.2e-6):
         first = np.ceil((release + wake) / period) * period
         awake = (time >= first) & (time < end)
         valid[awake] = 1.8
-        taken = (cycle - 4) * period + 50e-9
+        taken = (cycle - 4) * period + period / 2
         ideal = np.floor(np.interp(taken, time, differential) / lsb + offset_lsb + 0.5) + 64
         code = np.where(awake, np.clip(ideal - (zero_code - 64), 0, 127), code)
         zero = np.where(time >= release, zero_code, zero)
@@ -206,6 +207,13 @@ def test_dc_bench_offsets_after_each_wake(tmp_path, capsys):
     assert [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("wake_us")][1] > 1.3
     dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=0.4, zero_codes=(63, 64)))])
     assert printed(capsys, "offset_lsb") == pytest.approx([1.4, 0.4], abs=0.13)
+
+
+@pytest.mark.parametrize("offset", [0.4, -0.4])
+def test_dc_bench_at_20_msps_takes_one_code_a_step(tmp_path, capsys, offset):
+    # two codes a step, and the last step held to the end of the record
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, zero_codes=(64, 64), period=50e-9))])
+    assert printed(capsys, "raw_offset_mv") == pytest.approx([offset * 1000 / 128], abs=0.13 * 1000 / 128)
 
 
 def test_dc_bench_without_wake_fails(tmp_path):
