@@ -23,23 +23,26 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Serious
      - The logic captures stages 1, 3 and 5 on the rising edge of its clock and stages 2, 4 and the
        flash on the falling edge, half a period after each group's latch, then aligns them.
-     - convert and dc at every corner in CI. The logic bench case that moves raw bits close to each
-       edge is not built yet.
+     - convert and dc at every corner in CI, and the logic bench, whose bench-driven bits settle from
+       48 ns before to 49 ns after their latch edge and whose model sweeps comparator_delay from 0.1 to
+       45 ns. Bits settling after their own capture edge must make the bench fail, and do. The planted
+       fault that captures stage 2 on the rising edge is caught by logic_bench.
    * - R2
      - The model and the transistors each round the offset to a whole LSB, so a small model error
        becomes a 2 LSB difference when their zero codes differ.
      - Serious
      - For the agreement figure the model subtracts the transistor run's zero code, and reports its
        own beside it. The logic makes the zero code observable (zero_code) for this.
-     - convert.model_error_lsb at every corner. Not built yet: the model is pending.
+     - convert.model_error_lsb at every corner, which prints the model's own zero code beside it.
    * - R3
      - A 30 ns pd pulse during wake-up collapses the bias while the logic has not seen it, and a wrong
        offset is subtracted with valid high.
      - Serious
      - The analog blocks never see pd. The logic stops the switch clocks, then raises sleep, and its
        pd synchroniser is set asynchronously so any pulse restarts the wake-up.
-     - dc, which pulses pd for 30 ns during its first wake-up, at every corner and ten seeds. The
-       logic bench case is not built yet.
+     - dc, which pulses pd for 30 ns during its first wake-up, at every corner and ten seeds, and the
+       logic bench, with pulses of 20, 30 and 200 ns at six phases during bursts and six points of a
+       wake-up.
    * - R4
      - During the zero sample stage 1's comparators still see the live input. At +0.3 V the zero code
        is off by one LSB and a -0.4 LSB offset ends at -1.4 LSB.
@@ -64,7 +67,8 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Serious
      - The model takes the sampling delay at each corner from a block simulation of ratio_clock and the
        stage-1 input network.
-     - convert.model_error_lsb at every corner. Not built yet: the model is pending.
+     - convert.model_error_lsb at every corner. The block simulations give the delay from the clock pin
+       to phi1e (sample_delay) and the lag of the tracking input network (input_tau).
    * - R7
      - With the flash at -125, +125 and +375 mV code 0 is never reached and a stage-4 comparator
        offset of -110 mV costs 0.68 LSB.
@@ -87,8 +91,8 @@ entry says so, and the item stands on the pending list (signoff/pending).
      - Three wake cycles at 20 MS/s give only 0.15 us of init.
      - Minor
      - wake_cycles is an input, set with the clock rate.
-     - The Icarus self-check of the logic runs two settings. dc at 20 MS/s is not built yet and is
-       listed.
+     - The logic bench runs wake_cycles of 3 and 6 (and 0 and 1). ``make rate20`` runs dc at 20 MS/s
+       with wake_cycles = 6 at the three corners, outside CI (doc/rate20.rst).
    * - R10
      - At the plan's own rate the benches came to about 41 minutes of CI on 8 cores.
      - Minor
