@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot convert test check bench crossings clean
+.PHONY: all deps rtl stimulus layout plot convert test check bench crossings linearity clean
 
 all: rtl stimulus layout
 
@@ -69,6 +69,23 @@ check: test
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: all layout
 	signoff sim sweeps/crossings.toml comparator comparator_offset clock startup stability pd -j 2 | tee build/crossings.log
+
+# the model on a ramp histogram at each corner, from the model bench's parameter files, into doc/linearity.rst;
+# LINEARITY_PARAMS=DIR takes DIR/params_CORNER.txt instead of running the block simulations
+LINEARITY_CORNERS := typical slow_cold fast_hot
+LINEARITY_PARAMS ?=
+MODEL_RUNS := build/signoff/ratio_pipe.sim.model/spec/model
+
+linearity: all
+	@if [ -n "$(LINEARITY_PARAMS)" ]; then \
+		source="The parameter files are $(LINEARITY_PARAMS)/params_CORNER.txt, not block simulations."; \
+		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(LINEARITY_PARAMS)/params_$(corner).txt)"; \
+	else \
+		signoff sim $(CONFIG) model --samples 0 || true; \
+		source="The parameter files come from the block simulations of the model bench at each corner."; \
+		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)"; \
+	fi; \
+	$(PYTHON) -m measure.linearity --doc doc/linearity.rst --plot doc/linearity.png --source "$$source" $$pairs
 
 clean:
 	rm -rf build

@@ -123,6 +123,7 @@ def run_model(params, workdir, kind="sine", samples=RECORD, cycles=CYCLES, ampli
     (the convert bench's own input) or ramp (from -amplitude to +amplitude over the record).
     """
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     binary = binary or compile_model(workdir)
     out = workdir / f"codes_{kind}.txt"
     if out.exists():

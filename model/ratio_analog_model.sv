@@ -164,7 +164,7 @@ module ratio_analog_model (
   // The input is taken as piecewise linear between the values it was given, like a pwl source. In track the
   // input network (switch resistance on the sampling capacitors) lags the pin by input_tau, which for any
   // input slow against it is a delay, so stage 1 holds the input of input_tau before its hold instant.
-  localparam int DEPTH = 1024;
+  localparam int DEPTH = 4096;
   real past_time[DEPTH], past_value[DEPTH];
   int newest = 0, filled = 0;
 
@@ -189,6 +189,7 @@ module ratio_analog_model (
                * (when - past_time[earlier]) / (past_time[later] - past_time[earlier]);
       later = earlier;
     end
+    if (filled == DEPTH) $fatal(1, "ratio_analog_model: the input history is too short, drive the input less often");
     return past_value[later];
   endfunction
 
@@ -226,6 +227,8 @@ module ratio_analog_model (
   int  digit[1:5];
   logic phase1_on, phase2_on;
   logic [1:3] flash;
+  real hold_time, hold_noise;
+  logic hold_zero;
 
   initial begin
     for (int stage = 1; stage <= 5; stage++) begin
@@ -236,6 +239,9 @@ module ratio_analog_model (
     flash = 3'b110;
     phase1_on = 1'b0;
     phase2_on = 1'b0;
+    hold_time = 0.0;
+    hold_noise = 0.0;
+    hold_zero = 1'b0;
     {d1h, d2h, d3h, d4h, d5h} = '0;
     {d1l, d2l, d3l, d4l, d5l} = '1;
     {f1, f2, f3} = 3'b110;
@@ -247,7 +253,7 @@ module ratio_analog_model (
   always @(posedge clk) phase1_on = run;
   always @(negedge clk) phase2_on = run;
 
-  // odd stages hold at the end of phi1 and their comparators latch there; stage 1 amplifies in the phi2 after
+  // end of phi1: odd stages hold and their comparators latch, even stages end their amplify phase
   always @(negedge clk) begin
     if (phase1_on) begin
       #(sample_delay * 1e9);
@@ -255,7 +261,7 @@ module ratio_analog_model (
     end
   end
 
-  // even stages and the flash at the end of phi2
+  // end of phi2: even stages and the flash
   always @(posedge clk) begin
     if (phase2_on) begin
       #(sample_delay * 1e9);
@@ -263,23 +269,30 @@ module ratio_analog_model (
     end
   end
 
+  // the bias is off in sleep, and init holds every ota output at vcm; stage 1's dac stays at vcm under zero_hold
+  task automatic amplify(int stage);
+    int dac;
+
+    dac = stage == 1 && zero_hold ? 0 : digit[stage];
+    amplified[stage] = sleep || init ? 0.0 : residue(stage, held[stage], dac);
+  endtask
+
   task automatic odd_stages();
-    real input_now;
+    amplify(2);
+    amplify(4);
 
-    input_now = input_at($realtime - input_tau * 1e9);
-
-    // stage 1: zero samples 0 V on the capacitors, while its comparators still see the live input
-    held[1] = (zero ? 0.0 : input_now) + gaussian(noise_rms);
+    // Stage 1's held value is taken from the input history at the end of phi2, once the input beyond the
+    // hold instant is known, so that it is interpolated rather than extrapolated. The zero sample puts 0 V
+    // on the capacitors, while the comparators still see the live input.
+    hold_time = $realtime - input_tau * 1e9;
+    hold_zero = zero;
+    hold_noise = gaussian(noise_rms);
     digit[1] = decide(inp - inn);
+
     held[3] = amplified[2];
     digit[3] = decide(held[3]);
     held[5] = amplified[4];
     digit[5] = decide(held[5]);
-
-    // the bias is off in sleep, and init holds every ota output at vcm
-    amplified[1] = sleep || init ? 0.0 : residue(1, held[1], zero_hold ? 0 : digit[1]);
-    amplified[3] = sleep || init ? 0.0 : residue(3, held[3], digit[3]);
-    amplified[5] = sleep || init ? 0.0 : residue(5, held[5], digit[5]);
 
     {d1h, d1l} <= #(comparator_delay * 1e9) pair(digit[1]);
     {d3h, d3l} <= #(comparator_delay * 1e9) pair(digit[3]);
@@ -287,20 +300,19 @@ module ratio_analog_model (
   endtask
 
   task automatic even_stages();
-    real input_now;
+    held[1] = (hold_zero ? 0.0 : input_at(hold_time)) + hold_noise;
+    amplify(1);
+    amplify(3);
+    amplify(5);
 
     // flash on ota5's outputs
-    input_now = amplified[5];
     for (int index = 1; index <= 3; index++)
-      flash[index] = input_now > flash_threshold[index] + flash_offset;
+      flash[index] = amplified[5] > flash_threshold[index] + flash_offset;
 
     held[2] = amplified[1];
     digit[2] = decide(held[2]);
     held[4] = amplified[3];
     digit[4] = decide(held[4]);
-
-    amplified[2] = sleep || init ? 0.0 : residue(2, held[2], digit[2]);
-    amplified[4] = sleep || init ? 0.0 : residue(4, held[4], digit[4]);
 
     {d2h, d2l} <= #(comparator_delay * 1e9) pair(digit[2]);
     {d4h, d4l} <= #(comparator_delay * 1e9) pair(digit[4]);
