@@ -235,7 +235,6 @@ def main(argv=None):
         values = read_params(params)
         binary = compile_model(workdir)
         record = run_model(params, workdir, binary=binary).record(RECORD)
-        print(f"params = {params}")
         print(f"noise_rms_mv = {values['noise_rms'] * 1e3:.4f}")
         print(f"zero_code = {record.zero_code[0]}")
         print(f"enob_fit_bits = {fit_enob(record.code, CYCLES):.4f}")

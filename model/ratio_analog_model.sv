@@ -198,8 +198,9 @@ module ratio_analog_model (
   function automatic real residue(int stage, real vin, int d);
     real final_value, step, error, slew_time;
 
-    final_value = (1.0 - 1.0 / (gain * beta[stage])) * ((1.0 + cs[stage] / cf[stage]) * vin
-                  - d * (cs[stage] / cf[stage]) * vref);
+    // the closed loop's exact factor, 1 - 1/(A beta) to first order, so that a low gain is not overstated
+    final_value = ((1.0 + cs[stage] / cf[stage]) * vin - d * (cs[stage] / cf[stage]) * vref)
+                  / (1.0 + 1.0 / (gain * beta[stage]));
     step = final_value < 0 ? -final_value : final_value;
 
     // slewing until the remaining step is slew * tau, then linear settling
