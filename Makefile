@@ -82,11 +82,13 @@ MODEL_RUNS := build/signoff/ratio_pipe.sim.model/spec/model
 
 linearity: all
 	@if [ -n "$(LINEARITY_PARAMS)" ]; then \
-		source="The parameter files are $(LINEARITY_PARAMS)/params_CORNER.txt, not block simulations."; \
+		source="The parameters are those of $(LINEARITY_PARAMS)/params_CORNER.txt, not of block simulations."; \
 		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(LINEARITY_PARAMS)/params_$(corner).txt)"; \
 	else \
 		signoff sim $(CONFIG) model --samples 0 || true; \
-		source="The parameter files come from the block simulations of the model bench at each corner."; \
+		source="The parameters come from the block simulations of the model bench at each corner, on the extracted \
+			ratio_core, made by make linearity on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/linearity.*' || \
+			echo ' with changes not yet committed')."; \
 		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)"; \
 	fi; \
 	$(PYTHON) -m measure.linearity --doc doc/linearity.rst --plot doc/linearity.png --source "$$source" $$pairs
