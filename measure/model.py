@@ -134,7 +134,7 @@ def run_model(params, workdir, kind="sine", samples=RECORD, cycles=CYCLES, ampli
         command.append(f"+noise_seed={seed}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
     log = result.stdout + result.stderr
-    # vvp exits 0 after $fatal in some versions, so its message counts as a failure too
+    # a $fatal message or a runtime error counts as a failure whatever the exit code
     if result.returncode or "FATAL" in log.upper() or "ERROR" in log.upper():
         raise ModelError(f"the model's simulation failed:\n{log}")
     return read_codes(out)

@@ -1,0 +1,132 @@
+Model of the analog part
+========================
+
+Design
+------
+
+model/ratio_analog_model.sv is a real-number SystemVerilog model of ratio_analog for Icarus (``iverilog
+-g2012``). It has the digital ports of ratio_analog and the input as two reals, and it runs under the real
+ratio_ctrl. Every circuit value comes from a parameter file at run time, named by ``+params=PATH``, one ``name =
+value`` a line in SI units. measure/model_params.py writes that file from block simulations at a corner. The
+model has no default values, and it stops with $fatal when a name is missing, a value does not parse or a time
+or capacitor is not positive.
+
+Each stage holds its input, decides with its two comparators and amplifies its residue
+
+::
+
+   residue = ((1 + cs/cf) vin - d (cs/cf) (refp - refn)) / (1 + 1/(ota_gain beta))
+   beta    = cf / (cs + cf + cin)
+
+which is (1 + cs/cf)(1 - 1/(A beta)) vin - d (cs/cf) Vref to first order. Stages 1, 3 and 5 take side a of
+the core (cs_a, cf_a), stages 2 and 4 side b. The output starts from zero, since the balance switches short it
+in the gap, slews at ota_slew until the remaining step is ota_slew times loop_tau, and then settles with
+loop_tau for the rest of amplify_time. What is left of the step when amplify_time ends is the settling error.
+The stage comparators trip at +-(tap5 - tap3) + stage_offset, the flash comparators at tap1 - tap7, tap3 - tap5
+and tap5 - tap3, each plus flash_offset.
+
+Ports
+-----
+
+=============================  =========  ==============================================================
+port                           direction  use
+=============================  =========  ==============================================================
+inp, inn                       in, real   input, volts at the pins, taken as a pwl source between values
+clk, run                       in         sampling clock and the phase gate
+sleep, init                    in         bias off, and every OTA output at vcm
+zero, zero_hold                in         stage 1 samples 0 V, and its DAC stays at vcm
+d1h, d1l ... d5h, d5l          out        raw bits of the stage comparators, a thermometer pair each
+f1, f2, f3                     out        raw bits of the flash
+=============================  =========  ==============================================================
+
+Timing
+------
+
+The events follow the transistors' clock block. Odd stages sample in phi1 (clk high) and amplify in phi2, even
+stages the other way round, and each comparator latches when its stage's early sampling phase falls.
+
+====================================================  ================================================
+event                                                 time
+====================================================  ================================================
+stages 1, 3 and 5 hold, their comparators latch       clk falls + sample_delay, where phi1 ran
+stages 2 and 4 hold, the flash latches                clk rises + sample_delay, where phi2 ran
+raw bits change, then hold for a cycle                comparator_delay after the latch
+input that stage 1 holds                              the pins at its hold instant less input_tau
+====================================================  ================================================
+
+A phase runs only where run was high at the clock edge before it, as the clock gates pass it. During the zero
+sample stage 1 holds 0 V, while its comparators still see the pins. zero_hold is read at the end of the
+amplify phase, so the DAC of the sample that follows the zero sample is not held. The sampled noise is a
+Gaussian of noise_rms added to stage 1's held input, from $dist_normal with seed 1 (``+noise_seed=N`` sets
+another).
+
+The input network lags the pins by input_tau while it tracks, which for any input slow against it is a delay.
+Stage 1's held value is therefore taken from the input's history, at the end of the following phi2, so that it
+is interpolated between the values that the testbench gave rather than extrapolated.
+
+Testbench
+---------
+
+model/ratio_model_top.sv connects the model to rtl/ratio_ctrl.sv as the transistor benches connect the
+macro, and model/ratio_model_tb.sv drives it as the board does: the clock through 50 % at 0.5 ns with a 100 ns
+period, rst_n released at 30.5 ns, pd low from 125.5 ns and wake_cycles at 3. It writes one line a cycle
+(cycle, valid, code, zero code, and ratio_ctrl's raw code read before the edge that outputs it) until it has
+the requested number of valid codes.
+
+=================  ===========  ====================================================================
+plusarg            default      meaning
+=================  ===========  ====================================================================
++params=PATH                    parameter file, read by the model
++out=PATH                       file of codes
++input=KIND        sine         sine, convert (the convert bench's own input), or ramp
++samples=N         1024         valid codes to collect
++cycles=M          509          input periods in the sine record
++amplitude=V       0.48         differential peak of the sine, or the end of the ramp
++step=NS           1 (ramp 10)  spacing of the input values
+=================  ===========  ====================================================================
+
+The model bench (``python3 -m measure.model``) runs the block simulations, compiles and runs the model on a
+1024-sample coherent sine of 509 cycles at 0.48 V differential peak (4.97 MHz), and prints enob_bits from the
+FFT, enob_fit_bits from a four-parameter sine fit (IEEE 1241), noise_rms_mv and the zero code. An ideal 7-bit
+converter gives 6.93 bits on this record. ``--params FILE`` skips the block simulations, and ``--convert
+FILE`` also prints the agreement with a convert bench waveform file. The agreement function lines the model's
+codes up with the bench's 64 record codes by clock cycle and corrects the model's raw codes with the bench's
+zero code before comparing.
+
+Results
+-------
+
+The model bench at each corner, from ``signoff sim signoff/ratio_pipe.toml model --samples 0`` on commit
+bbfca15 with the extracted ratio_core.
+
+=====================  =======  =========  ========
+figure                 typical  slow_cold  fast_hot
+=====================  =======  =========  ========
+enob_bits              6.910    6.915      6.902
+enob_fit_bits          6.911    6.916      6.902
+noise_rms_mv           0.403    0.337      0.482
+zero code              64       64         64
+ota_gain               3536     2336       2348
+ota_slew (V/us)        107      62         171
+loop_tau (ns)          2.22     3.68       2.13
+sample_delay (ns)      0.68     1.18       0.56
+input_tau (ns)         0.51     2.18       0.24
+=====================  =======  =========  ========
+
+Against the convert bench at typical (``signoff sim signoff/ratio_pipe.toml convert --corner typical`` on the
+circuits of commit 8a6836c, extracted core), the model's codes differ by at most 1 LSB (16 of the 64 codes by
+one) and its zero code is 64, as is the transistors'. Its sine fits best 0.1 ns after the falling clock edge,
+the transistors' 0.05 ns before it. A convert waveform of an earlier circuit at slow_cold agrees within 1 LSB
+with the slow_cold parameter file.
+
+At slow_cold input_tau is larger than sample_delay, so stage 1 holds the pins as they were 1.0 ns before the
+clock falls. The earlier slow_cold record fits an ideal converter best at exactly that instant (0.43 LSB rms),
+and a model that held the input at sample_delay after the edge differed from it by up to 4 LSB.
+
+DNL and INL on a ramp are in the linearity page. The planted fault tests/faults/nmos_cascode_finger.patch
+(NMOS cascodes drawn with 1 um fingers) gave an enob_bits of 4.24 at slow_cold (ota_gain 291, loop_tau 24.6
+ns), 6.79 at typical and 6.40 at fast_hot, in a patched copy with the layout rebuilt.
+
+The model leaves out the OTA's output swing limit, comparator metastability and kickback, and the lag of
+stage 1's comparator inputs. One gain, slew rate and time constant, measured on stage 1 into stage 2, serve
+every stage, and the noise is the converter's total, added at stage 1.
