@@ -6,19 +6,15 @@ import math
 import os
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import convert, spectrum, waves
+from . import convert, model_params, spectrum, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/ratio_model_tb.sv", "model/ratio_model_top.sv", "model/ratio_analog_model.sv",
            "rtl/ratio_ctrl.sv"]
-PARAMETERS = ("ota_gain", "ota_slew", "loop_tau", "cs_a", "cf_a", "cs_b", "cf_b", "cin", "amplify_time",
-              "sample_delay", "comparator_delay", "tap1", "tap3", "tap5", "tap7", "refp", "refn", "stage_offset",
-              "flash_offset", "noise_rms", "input_tau")
 
 RECORD = 1024
 CYCLES = 509
@@ -34,29 +30,11 @@ class ModelError(RuntimeError):
 
 
 def read_params(path):
-    """Parameters as a dict of floats, with every name of PARAMETERS present."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} does not exist")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, equals, text = (part.strip() for part in line.partition("="))
-        if not equals or not name or len(name.split()) != 1:
-            raise ModelError(f"{path} line {number} is not 'name = value': {line}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path} line {number}: the value of {name} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path} line {number}: {name} is not finite")
-        values[name] = value
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise ModelError(f"{path} gives no {', '.join(missing)}")
-    return values
+    """Parameters as a dict of floats, with every name that the model reads present."""
+    try:
+        return model_params.read(path)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
 
 
 def write_params(values, path):

@@ -54,7 +54,7 @@ module ratio_model_tb;
     if (kind == "sine")
       return amplitude * $sin(2.0 * PI * cycles * time_ns / (samples * PERIOD) + 0.3);
 
-    // ramp from -amplitude to +amplitude over the samples after the first valid code
+    // ramp from -amplitude to +amplitude, starting near the hold instant of the first valid code
     first = 800.0;
     if (time_ns < first) return -amplitude;
     return -amplitude + 2.0 * amplitude * (time_ns - first) / (samples * PERIOD);

@@ -258,3 +258,17 @@ def test_codes_file_must_be_whole(tmp_path):
     path.write_text("# header only\n")
     with pytest.raises(model.ModelError):
         model.read_codes(path)
+
+
+def test_bench_prints_its_figures(tmp_path, capsys):
+    assert model.main(["--params", str(params(tmp_path)), "--workdir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["enob_bits"]) == pytest.approx(6.93, abs=0.02)
+    assert float(printed["noise_rms_mv"]) == 0 and printed["zero_code"] == "64"
+
+
+def test_linearity_page_records_a_failed_corner(tmp_path):
+    corner = linearity.run_corner("slow_cold", tmp_path / "none.txt", tmp_path)
+    assert corner.failure
+    page = linearity.report([corner], "", None)
+    assert "slow_cold   failed" in page and "none.txt" in page
