@@ -113,15 +113,25 @@ sample_delay (ns)      0.68     1.18       0.56
 input_tau (ns)         0.51     2.18       0.24
 =====================  =======  =========  ========
 
-Against the convert bench at typical (``signoff sim signoff/ratio_pipe.toml convert --corner typical`` on the
-circuits of commit 8a6836c, extracted core), the model's codes differ by at most 1 LSB (16 of the 64 codes by
-one) and its zero code is 64, as is the transistors'. Its sine fits best 0.1 ns after the falling clock edge,
-the transistors' 0.05 ns before it. A convert waveform of an earlier circuit at slow_cold agrees within 1 LSB
-with the slow_cold parameter file.
+The agreement with the convert bench was measured on two runs of ``signoff sim signoff/ratio_pipe.toml convert
+--corner C`` with the extracted core, at typical on commit 8a6836c and at slow_cold on commit df9405b, whose
+circuits and layout are the same, each against the model bench's parameter file of the same corner. The codes of each record were also fitted with an ideal converter sampling
+at a shifted instant, to show where each side holds the input.
 
-At slow_cold input_tau is larger than sample_delay, so stage 1 holds the pins as they were 1.0 ns before the
-clock falls. The earlier slow_cold record fits an ideal converter best at exactly that instant (0.43 LSB rms),
-and a model that held the input at sample_delay after the edge differed from it by up to 4 LSB.
+==============================  =======  =========
+figure                          typical  slow_cold
+==============================  =======  =========
+model_error_lsb                 1        1
+codes that differ, of 64        16       10
+zero code, model and bench      64, 64   64, 64
+best hold instant, model (ns)   +0.10    -1.00
+best hold instant, bench (ns)   -0.05    -0.95
+==============================  =======  =========
+
+The hold instants are from the falling clock edge at the pin. At slow_cold input_tau is larger than
+sample_delay, so stage 1 holds the pins as they were 1.0 ns before the clock falls, and the bench agrees. A
+model that held the input at sample_delay after the edge, with no lag, differed from a slow_cold record of an
+earlier circuit by 4 LSB.
 
 DNL and INL on a ramp are in the linearity page. The planted fault tests/faults/nmos_cascode_finger.patch
 (NMOS cascodes drawn with 1 um fingers) gave an enob_bits of 4.24 at slow_cold (ota_gain 291, loop_tau 24.6
