@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 clean
+.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 linearity clean
 
 all: rtl stimulus layout
 
@@ -82,6 +82,25 @@ crossings: all layout
 # the dc bench at 20 MS/s with wake_cycles = 6, at the three corners, outside CI (doc/rate20.rst)
 rate20: all layout
 	signoff sim sweeps/rate20.toml dc --samples 0 -j 3 | tee build/rate20.log
+
+# the model on a ramp histogram at each corner, from the model bench's parameter files, into doc/linearity.rst;
+# LINEARITY_PARAMS=DIR takes DIR/params_CORNER.txt instead of running the block simulations
+LINEARITY_CORNERS := typical slow_cold fast_hot
+LINEARITY_PARAMS ?=
+MODEL_RUNS := build/signoff/ratio_pipe.sim.model/spec/model
+
+linearity: all
+	@if [ -n "$(LINEARITY_PARAMS)" ]; then \
+		source="The parameters are those of $(LINEARITY_PARAMS)/params_CORNER.txt, not of block simulations."; \
+		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(LINEARITY_PARAMS)/params_$(corner).txt)"; \
+	else \
+		signoff sim $(CONFIG) model --samples 0 || true; \
+		source="The parameters come from the block simulations of the model bench at each corner, on the extracted \
+			ratio_core, made by make linearity on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/linearity.*' || \
+			echo ' with changes not yet committed')."; \
+		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)"; \
+	fi; \
+	$(PYTHON) -m measure.linearity --doc doc/linearity.rst --plot doc/linearity.png --source "$$source" $$pairs
 
 clean:
 	rm -rf build

@@ -6,19 +6,15 @@ import math
 import os
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import convert, spectrum, waves
+from . import convert, model_params, spectrum, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/ratio_model_tb.sv", "model/ratio_model_top.sv", "model/ratio_analog_model.sv",
            "rtl/ratio_ctrl.sv"]
-PARAMETERS = ("ota_gain", "ota_slew", "loop_tau", "cs_a", "cf_a", "cs_b", "cf_b", "cin", "amplify_time",
-              "sample_delay", "comparator_delay", "tap1", "tap3", "tap5", "tap7", "refp", "refn", "stage_offset",
-              "flash_offset", "noise_rms", "input_tau")
 
 RECORD = 1024
 CYCLES = 509
@@ -34,29 +30,11 @@ class ModelError(RuntimeError):
 
 
 def read_params(path):
-    """Parameters as a dict of floats, with every name of PARAMETERS present."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} does not exist")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, equals, text = (part.strip() for part in line.partition("="))
-        if not equals or not name or len(name.split()) != 1:
-            raise ModelError(f"{path} line {number} is not 'name = value': {line}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path} line {number}: the value of {name} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path} line {number}: {name} is not finite")
-        values[name] = value
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise ModelError(f"{path} gives no {', '.join(missing)}")
-    return values
+    """Parameters as a dict of floats, with every name that the model reads present."""
+    try:
+        return model_params.read(path)
+    except model_params.ParameterError as error:
+        raise ModelError(str(error)) from None
 
 
 def write_params(values, path):
@@ -123,6 +101,7 @@ def run_model(params, workdir, kind="sine", samples=RECORD, cycles=CYCLES, ampli
     (the convert bench's own input) or ramp (from -amplitude to +amplitude over the record).
     """
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     binary = binary or compile_model(workdir)
     out = workdir / f"codes_{kind}.txt"
     if out.exists():
@@ -133,7 +112,7 @@ def run_model(params, workdir, kind="sine", samples=RECORD, cycles=CYCLES, ampli
         command.append(f"+noise_seed={seed}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
     log = result.stdout + result.stderr
-    # vvp exits 0 after $fatal in some versions, so its message counts as a failure too
+    # a $fatal message or a runtime error counts as a failure whatever the exit code
     if result.returncode or "FATAL" in log.upper() or "ERROR" in log.upper():
         raise ModelError(f"the model's simulation failed:\n{log}")
     return read_codes(out)
@@ -234,7 +213,6 @@ def main(argv=None):
         values = read_params(params)
         binary = compile_model(workdir)
         record = run_model(params, workdir, binary=binary).record(RECORD)
-        print(f"params = {params}")
         print(f"noise_rms_mv = {values['noise_rms'] * 1e3:.4f}")
         print(f"zero_code = {record.zero_code[0]}")
         print(f"enob_fit_bits = {fit_enob(record.code, CYCLES):.4f}")
