@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 linearity clean
+.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 linearity plots clean
 
 all: rtl stimulus layout
 
@@ -70,7 +70,7 @@ check: test
 	(signoff run signoff/ratio_core.toml || true) | tee build/signoff_core.log
 	(signoff run $(CONFIG) || true) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
-	@grep -Ev '^\s*(#|$$)' signoff/pending | sed 's/^/    /'
+	@grep -Ev '^\s*(#|$$)' signoff/pending | sed 's/^/    /' || echo "    none"
 	@for log in build/signoff_core.log build/signoff.log; do \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
@@ -101,6 +101,14 @@ linearity: all
 		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)"; \
 	fi; \
 	$(PYTHON) -m measure.linearity --doc doc/linearity.rst --plot doc/linearity.png --source "$$source" $$pairs
+
+# the datasheet's plots: the model's spectrum from the parameter files of the last model bench runs (make
+# linearity leaves them), and the first wake-up of a dc bench record (WAKEUP, by default the last dc run at typical)
+WAKEUP ?= build/signoff/ratio_pipe.sim.dc/spec/dc/typical/dc.txt
+plots:
+	$(PYTHON) -m tools.plot_spectrum doc/model_spectrum.png \
+		$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)
+	$(PYTHON) -m tools.plot_wakeup $(WAKEUP) doc/wakeup.png
 
 clean:
 	rm -rf build

@@ -264,3 +264,30 @@ fault carried the NMOS cascodes' comment of 30 uA as context, and the lower bias
 25 uA, so the patch no longer applied to the copy. The patch was made again from the current file. In a patched
 copy ota_gain gave 57.7 dB at slow_cold, -40 C (``signoff sim`` of the stability bench, extracted core), against
 60 dB, and the CI run of commit 1143bc5 caught the fault.
+
+
+The model's hold instant
+------------------------
+
+The first model held stage 1's input at sample_delay after the falling clock edge, the delay from the clock pin
+to phi1e. Against the convert bench's record of an earlier circuit at slow_cold it was 4 LSB off near the zero
+crossings. While it tracks, the input network lags the pins by its own time constant, the switch resistance
+on the sampling capacitors, which is 2.2 ns at slow_cold against a sample_delay of 1.2 ns. Stage 1 therefore
+holds the pins as they were 1.0 ns before the clock falls. The model now takes the input as it was input_tau
+before its hold instant, with input_tau from a block simulation of stage 1 tracking. Fitting an ideal converter
+to each record then put the model's hold instant within 0.05 ns of the transistors', and the agreement came to
+1 LSB at typical and slow_cold (measure.model on hand convert runs, extracted core).
+
+
+Capacitors as the loop sees them
+--------------------------------
+
+The block simulation of the model first took cs and cf from the current into a summing pin with one bottom
+plate driven at a time, and the ota's own pins held by its init switches. Fitted to the closed-loop gain of the
+same core, the summing node then needed 535 fF of other capacitance, five times what its devices and wiring
+could hold, because the loop's gain error of 0.20 % was far above 1/(A beta). The missing gain lay in coupling
+that a single-ended test puts on the wrong side. The summing node couples to the opposite side's plates and
+to the ota's output wiring, and in the loop both carry the output, so they act as feedback capacitance. The
+deck now drives each capacitor's plates differentially, with the other stage's plates and the ota outputs where
+the loop puts them, and the fit gives 160 fF at typical (``signoff sim`` of the model's block simulations,
+extracted core).

@@ -25,6 +25,38 @@ loop_tau for the rest of amplify_time. What is left of the step when amplify_tim
 The stage comparators trip at +-(tap5 - tap3) + stage_offset, the flash comparators at tap1 - tap7, tap3 - tap5
 and tap5 - tap3, each plus flash_offset.
 
+Parameters
+----------
+
+measure/model_params.py runs five short decks with the models and corner that signoff gives (its header) and the
+cells of the bench that calls it (its netlist, with ratio_core extracted), and writes the parameter file. The
+model bench and the convert bench each run them at their own corner, since benches share no results. Together
+they take about 40 CPU-seconds a corner.
+
+===========================  ===================================================================================
+deck                         parameters
+===========================  ===================================================================================
+benches/model/timing.sp      ratio_clock with its phase loads: sample_delay (clk pin falling to phi1e falling)
+                             and amplify_time (phi2 rising to phi2e falling); the ladder on the board's
+                             references: tap1 to tap7, refp, refn; a stage comparator on the odd strobe at
+                             10 mV overdrive: comparator_delay, the slower of a rising and a falling decision
+benches/model/input.sp       stage 1 tracking, on the extracted core: input_tau, the phase lag at 4.53 MHz of the
+                             voltage across the sampling capacitors
+benches/model/mdac.sp        stage a of the extracted core amplifying into stage b: ota_gain and the closed-loop
+                             gain at 10 kHz, cs and cf of each side driven differentially with the ota's pins
+                             where the loop puts them, then cin from the closed-loop gain; ota_slew on a 1 V
+                             residue step, loop_tau from the tail of a 50 mV one
+benches/model/noise.sp       the same loop in ``.noise`` (with the sparse solver, since KLU breaks it): the output
+                             noise of the amplify phase
+benches/comparator_offset.sp trip points of a stage and a flash comparator by bisection: stage_offset and
+                             flash_offset against tap5 - tap3
+===========================  ===================================================================================
+
+noise_rms is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. It adds the kT/C noise that stage 1 samples on cs + cf a side, 2kT/(cs + cf) differential, to the
+amplify phase's output noise from ``.noise`` divided by the stage gain (cs + cf)/cf, and counts each later stage
+at a quarter of the stage before it, a factor of 4/3 in all. It comes to 0.3 to 0.5 mV, a twentieth of an LSB.
+
 Ports
 -----
 

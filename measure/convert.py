@@ -57,11 +57,29 @@ def plot(chosen, path):
     figure.savefig(path)
 
 
+def model_agreement(folder, netlist):
+    """Model error (lsb) against this run's record, and the model's own zero code.
+
+    The model's parameters come from block simulations with the models and corner of this very run, whose header
+    is taken from the deck that signoff composed, and with its netlist, so the core is the extracted one.
+    """
+    from . import model, model_params
+
+    folder = Path(folder)
+    header = model_params.header_of(folder / "run.sp", folder / "model_header.spice")
+    values = model_params.extract(header, netlist, folder)
+    params = folder / "model_params.txt"
+    model_params.write(values, params, f"corner of {folder / 'run.sp'}")
+    return model.agreement(folder / "convert.txt", params, folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default: convert.txt in $SIGNOFF_DIR)")
     parser.add_argument("--codes", action="store_true", help="print the record's codes")
     parser.add_argument("--plot", help="write a PNG of the record here")
+    parser.add_argument("--model", action="store_true",
+                        help="compare the real-number model with the record (needs the run folder of signoff)")
     args = parser.parse_args(argv)
     path = Path(args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "convert.txt")
     wave = waves.read(path)
@@ -76,6 +94,12 @@ def main(argv=None):
     print(f"overrange_high_error_lsb = {max(high, key=abs):.4f}")
     print(f"overrange_low_error_lsb = {max(low, key=abs):.4f}")
     print(f"overrange_error_lsb = {max(map(abs, high + low)):.4f}")
+    if args.model:
+        folder = Path(os.environ.get("SIGNOFF_DIR", path.parent))
+        netlist = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+        error, zero_code = model_agreement(folder, netlist)
+        print(f"model_zero_code = {zero_code}")
+        print(f"model_error_lsb = {error:.4f}")
     if args.plot:
         plot(chosen, args.plot)
     return 0

@@ -107,3 +107,13 @@ def test_compose_drops_the_netlist_cells_and_ends_with_the_header(tmp_path):
 
     netlist.write_text(".subckt ratio_core a b\nxota a b ratio_ota\n.ends\n")
     assert "xcore.xota.cmfb" in model_params.compose(deck, header, netlist)
+
+
+def test_convert_agreement_needs_the_run_folder_of_signoff(tmp_path):
+    from measure import convert
+
+    with pytest.raises((model_params.ParameterError, FileNotFoundError)):
+        convert.model_agreement(tmp_path, tmp_path / "cells.spice")
+    (tmp_path / "run.sp").write_text("* run at tt\nv1 a 0 1\n.include cells.spice\n.end\n")
+    with pytest.raises(model_params.ParameterError):
+        convert.model_agreement(tmp_path, tmp_path / "cells.spice")

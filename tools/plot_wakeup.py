@@ -39,6 +39,21 @@ def main(argv=None):
     if args.title:
         logic.set_title(args.title, fontsize=9)
 
+    # event times after the release, for the datasheet's timing table
+    half = supply / 2
+    release = waves.crossings(record.time, record["pd_board"], half, rising=False)
+    valid_rises = waves.crossings(record.time, record["valid"], half, rising=True)
+    if not len(release) or not len(valid_rises) or not np.any(release < valid_rises[0]):
+        raise SystemExit("the record has no release of pd followed by a valid code")
+    # the release that the first valid code follows; an earlier one may have been cut short by a pd pulse
+    start = release[release < valid_rises[0]][-1]
+    print(f"pd falls at {start * 1e6:.3f} us")
+    for label, name, rising in [("sleep falls", "sleep", False), ("init falls", "init", False),
+                                ("zero rises", "zero", True), ("valid rises", "valid", True)]:
+        edges = waves.crossings(record.time, record[name], half, rising=rising)
+        edges = edges[edges > start]
+        print(f"{label}: {(edges[0] - start) * 1e6:.3f} us after pd falls" if len(edges) else f"{label}: never")
+
     codes = [sample for sample in waves.codes(record) if sample.valid and sample.time <= args.until]
     analog.plot(time_us, record["xanalog.vbn"][shown], color="tab:gray", linewidth=1, label="vbn (V)")
     analog.set_ylabel("vbn (V)")
