@@ -134,12 +134,13 @@ figures are from the CI run of commit 2328996 with eight simulations side by sid
      - 2.2 (fast_hot)
      - 6
 
-With pytest and the RTL build, ``make check`` comes to about 150 CPU-minutes on this basis, against about 200
+With pytest and the RTL build, ``make check`` came to about 150 CPU-minutes on this basis, against about 200
 for the first build measured the same way (the CI run of the first build, with eight simulations side by side,
-counted about 235). The whole-circuit benches hold over three quarters of it, and dc's eleven runs at typical
-alone over 40 %. That leaves about 40 CPU-minutes under the 190 for what is not built yet: the extracted
+counted about 235). The whole-circuit benches held over three quarters of it, and dc's eleven runs at typical
+alone over 40 %. That left about 40 CPU-minutes under the 190 for what was still to be built: the extracted
 ratio_core in every bench that includes it and its own configuration, the comparator offset bench over ten
-seeds, and the reruns of the remaining planted faults. A planted fault on the settling row alone would rerun settle twice, about 18.
+seeds, and the reruns of the remaining planted faults. A planted fault on the settling row alone would rerun
+settle twice, about 18.
 
 Figures against the first build
 -------------------------------
@@ -187,7 +188,9 @@ alone.
 Current use
 -----------
 
-In the CI run of commit 1143bc5, with the extracted core in every bench that includes it, its own
-configuration, the comparator offset bench over ten seeds and both planted faults, ``make check`` took 1493 s
-and 136.7 CPU-minutes. The stability bench now runs three AC analyses instead of one, about 1 minute a run.
-The README lists each bench's share.
+In the CI run of commit abc1211, with the extracted core in every bench that includes it, its own
+configuration, the comparator offset bench over ten seeds, the model and its block simulations (in the model
+bench and again in convert's post script), the logic bench, the OpenROAD flow and all four planted faults,
+``make check`` took 1665 s and 135.0 CPU-minutes. The block simulations of the model take about 40 CPU-seconds a
+corner, the model bench about 35 s of wall time a corner, and the flow about 2 minutes of wall time on two
+threads (about 4 CPU-minutes). The README lists each bench's share.

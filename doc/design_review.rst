@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation only. The table keeps
 each finding with its failing case, its severity, the fix taken and the run that covers it. A second
 reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
-the CI budget added L1 to L7. The tracing of a mismatch sample added M1. Where the covering run is not built yet the
-entry says so, and the item stands on the pending list (signoff/pending).
+the CI budget added L1 to L7. The tracing of a mismatch sample added M1. Every entry now names the run that covers it,
+and M1 is the only one still open.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first whole circuit, with its cause and the fix taken. The
-figures come from schematic runs of the bench named.
+Each entry is a failure met while building the converter, its layout, its model or its benches, with its cause
+and the fix taken. Each figure names the bench that made it, and the entries from before ratio_core was drawn
+come from schematic runs.
 
 Mid-rail switches at the slow corner
 ------------------------------------

@@ -33,24 +33,24 @@ cells of the bench that calls it (its netlist, with ratio_core extracted), and w
 model bench and the convert bench each run them at their own corner, since benches share no results. Together
 they take about 40 CPU-seconds a corner.
 
-===========================  ===================================================================================
-deck                         parameters
-===========================  ===================================================================================
-benches/model/timing.sp      ratio_clock with its phase loads: sample_delay (clk pin falling to phi1e falling)
-                             and amplify_time (phi2 rising to phi2e falling); the ladder on the board's
-                             references: tap1 to tap7, refp, refn; a stage comparator on the odd strobe at
-                             10 mV overdrive: comparator_delay, the slower of a rising and a falling decision
-benches/model/input.sp       stage 1 tracking, on the extracted core: input_tau, the phase lag at 4.53 MHz of the
-                             voltage across the sampling capacitors
-benches/model/mdac.sp        stage a of the extracted core amplifying into stage b: ota_gain and the closed-loop
-                             gain at 10 kHz, cs and cf of each side driven differentially with the ota's pins
-                             where the loop puts them, then cin from the closed-loop gain; ota_slew on a 1 V
-                             residue step, loop_tau from the tail of a 50 mV one
-benches/model/noise.sp       the same loop in ``.noise`` (with the sparse solver, since KLU breaks it): the output
-                             noise of the amplify phase
-benches/comparator_offset.sp trip points of a stage and a flash comparator by bisection: stage_offset and
-                             flash_offset against tap5 - tap3
-===========================  ===================================================================================
+============================  ===================================================================================
+deck                          parameters
+============================  ===================================================================================
+benches/model/timing.sp       ratio_clock with its phase loads: sample_delay (clk pin falling to phi1e falling)
+                              and amplify_time (phi2 rising to phi2e falling); the ladder on the board's
+                              references: tap1 to tap7, refp, refn; a stage comparator on the odd strobe at
+                              10 mV overdrive: comparator_delay, the slower of a rising and a falling decision
+benches/model/input.sp        stage 1 tracking, on the extracted core: input_tau, the phase lag at 4.53 MHz of the
+                              voltage across the sampling capacitors
+benches/model/mdac.sp         stage a of the extracted core amplifying into stage b: ota_gain and the closed-loop
+                              gain at 10 kHz, cs and cf of each side driven differentially with the ota's pins
+                              where the loop puts them, then cin from the closed-loop gain; ota_slew on a 1 V
+                              residue step, loop_tau from the tail of a 50 mV one
+benches/model/noise.sp        the same loop in ``.noise`` (with the sparse solver, since KLU breaks it): the output
+                              noise of the amplify phase
+benches/comparator_offset.sp  trip points of a stage and a flash comparator by bisection: stage_offset and
+                              flash_offset against tap5 - tap3
+============================  ===================================================================================
 
 noise_rms is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
 transient. It adds the kT/C noise that stage 1 samples on cs + cf a side, 2kT/(cs + cf) differential, to the

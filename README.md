@@ -27,16 +27,20 @@ The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one 
 ## Results
 
 Every figure below comes from `.ci/run` (which runs `make check`, and so `signoff run` on both configurations) on a
-clean clone of commit 1143bc5 on 2026-12-21, simulated in ngspice at the corners of the specification: typical
+clean clone of commit abc1211 on 2026-12-21, simulated in ngspice at the corners of the specification: typical
 (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The whole-converter rows ran
 with the logic under d_cosim. ratio_core (one OTA with its eight capacitors) is drawn, and every bench that
 includes it simulated its extracted netlist, with the other blocks from their schematics; signoff's own table
-labels such rows "on the schematic". No figure comes from the model, which does not exist yet.
+labels such rows "on the schematic". The model's rows come from the real-number model, whose parameters the
+same run took from block simulations of the extracted core at each corner.
 
 | row | limit | figure (worst) | corner | view |
 |---|---|---|---|---|
 | sine_typical (convert.enob_bits) | >= 6.0 bit | 7.05 bit | typical | extracted core |
-| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.94 bit (6.99 at fast_hot) | slow_cold | extracted core |
+| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.87 bit (6.99 at fast_hot) | slow_cold | extracted core |
+| model_enob (model.enob_bits) | >= 6.0 bit | 6.90 bit (6.91 at typical and slow_cold) | fast_hot | model |
+| model_enob_stretch | >= 6.5 bit | 6.90 bit | fast_hot | model |
+| model_agreement (convert.model_error_lsb) | <= 1 LSB | 1 LSB at every corner, zero codes 64 on both sides | all | model against extracted core |
 | active_power (convert.power_mw) | <= 6 mW | 0.75 mW | typical | extracted core |
 | wakeup (dc.wake_us) | <= 1.5 us | 1.075 us | slow_cold | extracted core |
 | offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.375 LSB | typical, seed 5 | extracted core |
@@ -46,8 +50,13 @@ labels such rows "on the schematic". No figure comes from the model, which does 
 | phase_margin_ota12_stage2, ota34_stage4 | >= 60 deg | 78.2 deg | fast_hot | extracted core |
 | phase_margin_ota5_stage5 | >= 60 deg | 72.5 deg | slow_cold | extracted core |
 | bias_startup (startup.settle_us) | <= 1 us | 0.061 us | slow_cold | schematic |
-| stage1_settling (settle.error_mv) | <= 2 mV | 0.164 mV (0.037 mV at 85 C) | slow_cold, -40 C | extracted core |
+| stage1_settling (settle.error_mv) | <= 2 mV | 0.164 mV | slow_cold, -40 C | extracted core |
 | stage1_settling_20msps (stretch) | <= 2 mV | missed: 23.6 mV | slow_cold, -40 C | extracted core |
+| logic_bench (logic.failures) | 0 | 0, over 8022 checked codes | Icarus | logic with the model |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | Icarus | logic |
+| logic_setup_slack (flow.setup_slack_ns) | >= 0 ns | 8.24 ns | slow Liberty, 5 % derate | routed logic |
+| logic_hold_slack (flow.hold_slack_ns) | >= 0 ns | 0.21 ns | fast Liberty, 5 % derate | routed logic |
+| logic_route_violations (flow.route_violations) | 0 | 0 | | routed logic |
 | overrange_recovery (project's row) | <= 1 LSB | 1 LSB (0 at typical and fast_hot) | slow_cold | extracted core |
 | ota_gain (project's row) | >= 60 dB | 64.8 dB (68.9 dB at -40 C) | slow_cold, 85 C | extracted core |
 | cmfb_phase_margin (project's row) | >= 60 deg | 88.9 deg | fast_hot | extracted core |
@@ -56,32 +65,35 @@ labels such rows "on the schematic". No figure comes from the model, which does 
 | comparator_offset_stages_1_to_4, _stage_5 (project's rows) | -125 to +94 mV, -187 to +62 mV | -6.5 to +16.8 mV | typical, 10 seeds | schematic |
 | ratio_core drc, lvs | 0 errors, match | 0 errors, match | | layout |
 | mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.27 % (0.20 % at typical) | fast_hot | extracted core |
-| model_enob, model_agreement | >= 6.0 bit, <= 1 LSB | not built: no model yet | | pending |
-| logic_bench, logic_reset, logic slack and routing | 0 failures, 0 unknowns, slack >= 0, 0 violations | not built: no logic bench or flow yet | | pending |
 
-ratio_core signed off (SIGNOFF PASS), and the converter's configuration ended in SIGNOFF OPEN, every failing item
-being on the pending list. Both planted faults were caught in the same run: the NMOS cascode of ratio_ota drawn
-at l=0.15 (ota_gain) and a half of stage a's Cf joined to its Cs bottom plate in the layout script (lvs). At the
-four crossings of the ranges every block's row is met on the design of commit c0823bd, whose circuits and layout
-are those of 1143bc5 (doc/crossings.rst). The record below is the convert bench's at typical in the same CI run:
+Both configurations signed off (SIGNOFF PASS), and the pending list is empty. The four planted faults were caught
+in the same run: the NMOS cascode of ratio_ota's schematic at l=0.15 (ota_gain), the NMOS cascodes of the drawn
+OTA with 1 um fingers in place of 6 um (model_enob, through the block simulations of the extracted core), a half
+of stage a's Cf joined to its Cs bottom plate in the layout script (lvs), and the stage-2 raw bits captured on
+the rising edge of ratio_ctrl's clock (logic_bench). The model's DNL and INL, from `make linearity` on the same
+design, are at most 0.071 and 0.097 LSB (doc/linearity.rst). At 20 MS/s, from `make rate20`, every wake-up takes
+0.70 us and the offset after subtraction meets 1 LSB at typical and fast_hot, but reaches 3.1 LSB at slow_cold
+(doc/rate20.rst). At the four crossings of the ranges every block's row is met on commit c0823bd, whose circuits and layout
+are the present ones (doc/crossings.rst). The record below is the convert bench's at typical in the same CI run:
 64 corrected codes of a 4.53 MHz sine, 0.48 V differential peak.
 
 ![codes of the sine record at typical](doc/convert_typical.png)
 
-The open items, with the reason for each, are in signoff/pending. The stage comparators' trip points move with
-the common mode of the residue, which sits 50 to 70 mV below the ladder taps at typical, and about 50 mV of the
-125 mV stage redundancy goes to it. That is open in the review table (M1).
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the power-down and wake-up timing and
+the plots. The stage comparators' trip points move with the common mode of the residue, which sits 50 to 70 mV
+below the ladder taps at typical, and about 50 mV of the 125 mV stage redundancy goes to it. That is open in the
+review table (M1), and fails no row.
 
 ## Views
 
 | view | where | what checks it |
 |---|---|---|
 | schematics | circuits/, one block a file | every bench of signoff/ratio_pipe.toml at the three corners, and ten mismatch seeds where a row asks |
-| layout | ratio_core, drawn by layout/ratio_core.py into build/gds/ratio_core.gds | drc (KLayout and Magic) and lvs of signoff/ratio_core.toml |
-| extracted netlist | ratio_core, extracted by Magic through signoff | every bench that includes ratio_core, and the mdac row of signoff/ratio_core.toml |
-| logic | rtl/ratio_ctrl.sv | the Icarus self-check in pytest, and the whole-converter benches under d_cosim |
-| model | not built yet | listed |
-| datasheet | not written yet | listed |
+| layout | ratio_core, drawn by layout/ratio_core.py; ratio_ctrl, placed and routed by the OpenROAD flow (flow/) | drc (KLayout and Magic) and lvs of signoff/ratio_core.toml; the flow bench's routing, antenna and KLayout checks |
+| extracted netlist | ratio_core, extracted by Magic through signoff | every bench that includes ratio_core, the model's block simulations, and the mdac row of signoff/ratio_core.toml |
+| model | model/ratio_analog_model.sv, a real-number model of ratio_analog with parameters from block simulations at each corner | the model bench (ENOB on a 1024-sample sine) and the convert bench (agreement with the transistors); DNL and INL by make linearity |
+| logic | rtl/ratio_ctrl.sv | the logic bench in Icarus with its reset test, the whole-converter benches under d_cosim, and the flow bench's timing at the slow and fast corners |
+| datasheet | doc/datasheet.rst | written from the CI run named in it |
 
 ![layout of ratio_core](doc/ratio_core.png)
 
@@ -93,6 +105,10 @@ make convert    # the whole converter at typical on the 64-sample sine: codes, E
 make check      # tests, then signoff run on signoff/ratio_core.toml and signoff/ratio_pipe.toml
 make layout     # draws ratio_core into build/gds/ratio_core.gds; make plot redraws doc/ratio_core.png
 make crossings  # the short benches at the four crossings of the ranges, outside CI (doc/crossings.rst)
+make rate20     # the dc bench at 20 MS/s at the three corners, outside CI (doc/rate20.rst)
+make linearity  # the model's DNL and INL at the three corners into doc/linearity.rst
+make flow       # ratio_ctrl through the OpenROAD flow into build/flow; make flow-plot redraws its layout plot
+make plots      # the datasheet's plots of the model's spectrum and of a dc bench wake-up
 ```
 
 `make check` is the project's test command and the one that CI (`.ci/run`) runs. It needs the tool `signoff`, the machine's sign-off command, which judges every bench against the specification's locked limits and checks the drawn core in DRC and LVS. The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which `make check` prints. `make check` fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. `make bench BENCH=settle CORNER=slow_cold` runs one bench at one corner while designing.
@@ -106,32 +122,37 @@ The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp an
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the layout script of ratio_core and the script of its plot |
 | rtl/ | ratio_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the board around the macro (harness.inc) |
+| model/ | the real-number model of ratio_analog, its top with ratio_ctrl, and its testbench |
+| benches/ | ngspice decks, one a bench, and the board around the macro (harness.inc); benches/model holds the model's block simulations, benches/logic the logic bench |
+| flow/ | configuration, constraints and scripts of ratio_ctrl's OpenROAD flow |
 | measure/ | measurement code for the benches' post scripts |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the configuration of the crossing runs, outside CI |
-| tests/ | pytest tests of the measurement code and the logic self-check, logic testbench, planted faults |
-| tools/ | generators of committed files (the settle bench's stimulus) |
-| doc/ | design notes, the review table, design failures, the layout, the crossings and the CI budget |
+| sweeps/ | configurations of the runs outside CI: the crossings and 20 MS/s |
+| tests/ | pytest tests of the measurement code and the bench scripts' input checks, test cases, planted faults |
+| tools/ | generators of committed files (the settle bench's stimulus, the datasheet's plots) |
+| doc/ | the datasheet, design notes, the review table, design failures, the layout, the model, the logic, linearity, the crossings, 20 MS/s and the CI budget |
 
 ## Bench run times
 
 From the same CI run, on this machine's 8 cores with up to eight simulations side by side, one thread each. The
-whole of `make check` took 1493 s and 136.7 CPU-minutes (user and system time of every child, as `.ci/run`
+whole of `make check` took 1665 s and 135.0 CPU-minutes (user and system time of every child, as `.ci/run`
 prints it), within the 190 CPU-minutes that a 2-core machine can finish in 120 minutes. The per-run minutes
-are wall times of one single-threaded simulation, from its deck to the end of its log.
+are wall times of one run, from its deck to the end of its last log.
 
 | bench | what it simulates | runs | longest run (min) | total (min) |
 |---|---|---|---|---|
-| convert | 8.2 us of the whole converter with the logic | 3 | 13.6 (slow_cold) | 35.9 |
-| dc | 4.3 us of the whole converter with the logic | 13 (3 corners, 10 seeds) | 6.0 (slow_cold) | 70.4 |
-| settle | 3.35 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 8.0 (-40 C) | 15.2 |
-| stability | three ac analyses: the five sharing cases, the common-mode loop, the gain at swing | 5, and the fault's reruns | 1.1 | 4.7 |
-| comparator | comparators and ladder, at reltol 1e-4 | 3 | 1.1 | 3.0 |
-| clock | clock block | 3 | 0.9 | 2.6 |
-| comparator_offset | bisection of two comparators' trip points | 10 seeds | 0.2 | 1.9 |
-| startup | bias with three OTAs, release and supply ramp | 3 | 0.3 | 0.9 |
-| pd | 1.5 us of the whole converter in power-down | 1 (fast_hot) | 0.7 | 0.7 |
+| convert | 8.2 us of the whole converter with the logic, then the model's block simulations and the model | 3 | 15.7 (slow_cold) | 39.9 |
+| dc | 4.3 us of the whole converter with the logic | 13 (3 corners, 10 seeds) | 6.0 (slow_cold) | 62.4 |
+| settle | 3.35 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 7.5 (-40 C) | 14.2 |
+| stability | three ac analyses: the five sharing cases, the common-mode loop, the gain at swing | 5, and the fault's reruns | 0.9 | 3.6 |
+| comparator | comparators and ladder, at reltol 1e-4 | 3 | 0.9 | 2.4 |
+| flow | ratio_ctrl through the OpenROAD flow on two threads, then timing at two corners | 1 | 2.0 | 2.0 |
+| clock | clock block | 3 | 0.7 | 2.0 |
+| model | five block simulations, then the model on 1024 samples in Icarus | 3, and the fault's reruns | 0.6 | 1.7 |
+| comparator_offset | bisection of two comparators' trip points | 10 seeds | 0.2 | 1.5 |
+| startup | bias with three OTAs, release and supply ramp | 3 | 0.2 | 0.7 |
+| pd | 1.5 us of the whole converter in power-down | 1 (fast_hot) | 0.6 | 0.6 |
+| logic | the logic bench's runs in Icarus | 1, and the fault's rerun | 0.05 | 0.05 |
 
 The whole-converter benches run at ngspice's default tolerances with a step limit of 5 ns. Looser tolerances
 halved their run time but lost clock strobes in some mismatch samples (see the design failures). The settle
