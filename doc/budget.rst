@@ -197,6 +197,6 @@ threads (about 4 CPU-minutes). The README lists each bench's share.
 
 A second CI run, of commit 8c5e190, whose benches are those of abc1211, gave every figure the same but took
 1898 s and 171.9 CPU-minutes. Each run was 20 to 35 % slower (dc 83.6 minutes in all against 62.4, settle 19.8
-against 14.2), although nothing else ran on the machine beside it, so the CPU time of the same work varies by
+against 14.2), with no other work of the project beside it, so the CPU time of the same work varies by
 about a quarter from run to run here. At the top of that spread ``make check`` keeps about 18 CPU-minutes of the
 190.
