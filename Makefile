@@ -47,7 +47,7 @@ flow:
 
 flow-plot:
 	klayout -zz -rd gds=build/flow/results/sky130hd/ratio_ctrl/base/6_final.gds -rd png=doc/ratio_ctrl_layout.png \
-		-r flow/plot.py
+		-rd width=900 -rd height=900 -r layout/plot.py
 
 benches/settle_stimulus.inc: tools/settle_stimulus.py
 	$(PYTHON) tools/settle_stimulus.py $@

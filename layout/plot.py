@@ -1,4 +1,4 @@
-# klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py
+# klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png [-rd width=900 -rd height=1400] -r layout/plot.py
 import os
 
 import pya
@@ -12,4 +12,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 1400)
+view.save_image(png, int(globals().get("width", 900)), int(globals().get("height", 1400)))
