@@ -66,7 +66,8 @@ same run took from block simulations of the extracted core at each corner.
 | ratio_core drc, lvs | 0 errors, match | 0 errors, match | | layout |
 | mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.27 % (0.20 % at typical) | fast_hot | extracted core |
 
-Both configurations signed off (SIGNOFF PASS), and the pending list is empty. The four planted faults were caught
+Both configurations signed off (SIGNOFF PASS). The pending list holds only the stretch figures that are not met,
+which gate nothing: the settling and the offset at 20 MS/s. The four planted faults were caught
 in the same run: the NMOS cascode of ratio_ota's schematic at l=0.15 (ota_gain), the NMOS cascodes of the drawn
 OTA with 1 um fingers in place of 6 um (model_enob, through the block simulations of the extracted core), a half
 of stage a's Cf joined to its Cs bottom plate in the layout script (lvs), and the stage-2 raw bits captured on
