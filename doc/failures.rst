@@ -292,3 +292,23 @@ to the ota's output wiring, and in the loop both carry the output, so they act a
 deck now drives each capacitor's plates differentially, with the other stage's plates and the ota outputs where
 the loop puts them, and the fit gives 160 fF at typical (``signoff sim`` of the model's block simulations,
 extracted core).
+
+
+The model's input carried forward
+---------------------------------
+
+The first model read stage 1's input at its hold instant by carrying the last segment of the input forward,
+as a piecewise-linear source would. The logic bench steps its input 5 ns after each rising edge and then holds
+it, so the model extended the step's slope past its end and held a wrong value. A run of the logic bench on
+the ideal parameter set counted 950 failures. The testbench now moves the common mode by 1 mV a nanosecond after each
+step, which gives the model a flat segment, and the model takes stage 1's held value from its input history at
+the end of the following phi2, when the input beyond the hold instant is known, so it interpolates.
+
+
+One code a step at 20 MS/s
+--------------------------
+
+The dc bench's offset first failed to read at 20 MS/s (``make rate20``), with "offset needs inputs at quarter-LSB
+steps over whole LSB". At 50 ns a step of 100 ns gives two codes, and the last step is held to the end of the
+record, so the list of inputs held 0.75 LSB six times. The offset now takes the first code of each step, which
+at 10 MS/s is the only one, and a test at 20 MS/s with a held last step covers it.

@@ -201,10 +201,13 @@ pulse, however short. The model has no offset on the ideal set, and its bits
 always settle after their latch edge, so a stale zero code and bits that settle
 ahead of the rising edge are seen in the bench-driven build alone.
 
-The model carries the last segment of its input forward in time, as it would
-a piecewise-linear source. The testbench steps the differential input 5 ns
-after each rising edge and moves the common mode by 1 mV a nanosecond later,
-so the model sees a flat input at its hold instant.
+The testbench steps the differential input 5 ns after each rising edge and
+moves the common mode by 1 mV a nanosecond later, so the input is flat at the
+hold instant. The first model carried the last segment of its input forward in
+time and took a step held after it at the wrong value (see the design
+failures). The model now reads stage 1's held value from its input history
+once the input beyond the hold instant is known, and the common-mode move is
+kept in the testbench.
 
 The script compiles into ``$SIGNOFF_DIR`` (``build/logic`` outside signoff),
 prints one line per run and then the totals ``codes_checked``,
