@@ -42,23 +42,35 @@ def record(samples):
 
 
 def plot(chosen, path):
+    """The record folded onto one period of its sine, beside its spectrum."""
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6, 3), dpi=72)
-    axes.plot(range(len(chosen)), [sample.code for sample in chosen], "o-", markersize=3, linewidth=0.8)
-    axes.set_xlabel("sample")
-    axes.set_ylabel("output code")
-    axes.set_ylim(-4, 131)
-    axes.grid(alpha=0.3)
+    codes = np.array([sample.code for sample in chosen])
+    phase = spectrum.folded_phase(len(codes), CYCLES)
+    order = np.argsort(phase)
+    figure, (folded, spectral) = pyplot.subplots(1, 2, figsize=(8, 3), dpi=72)
+    folded.plot(phase[order], codes[order], "o-", markersize=3, linewidth=0.8)
+    folded.set_xlabel("phase of the input sine (periods)")
+    folded.set_ylabel("output code")
+    folded.set_ylim(-4, 131)
+    folded.grid(alpha=0.3)
+    bins = np.arange(1, len(codes) // 2 + 1) / len(codes)
+    spectral.plot(bins, spectrum.power_dbfs(codes), linewidth=0.8)
+    spectral.set_xlabel("frequency / fs")
+    spectral.set_ylabel("dBFS")
+    spectral.set_xlim(0, 0.5)
+    spectral.set_ylim(-80, 5)
+    spectral.set_title(f"ENOB {spectrum.enob(codes, CYCLES):.2f} bit", fontsize=9)
+    spectral.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
 
 
-def model_agreement(folder, netlist):
-    """Model error (lsb) against this run's record, and the model's own zero code.
+def model_agreement(folder, netlist, chosen):
+    """Model error (lsb) against this run's record (chosen), and the model's own zero code.
 
     The model's parameters come from block simulations with the models and corner of this very run, whose header
     is taken from the deck that signoff composed, and with its netlist, so the core is the extracted one.
@@ -70,7 +82,7 @@ def model_agreement(folder, netlist):
     values = model_params.extract(header, netlist, folder)
     params = folder / "model_params.txt"
     model_params.write(values, params, f"corner of {folder / 'run.sp'}")
-    return model.agreement(folder / "convert.txt", params, folder)
+    return model.agreement(chosen, params, folder)
 
 
 def main(argv=None):
@@ -97,7 +109,7 @@ def main(argv=None):
     if args.model:
         folder = Path(os.environ.get("SIGNOFF_DIR", path.parent))
         netlist = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
-        error, zero_code = model_agreement(folder, netlist)
+        error, zero_code = model_agreement(folder, netlist, chosen)
         print(f"model_zero_code = {zero_code}")
         print(f"model_error_lsb = {error:.4f}")
     if args.plot:

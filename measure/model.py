@@ -1,4 +1,4 @@
-"""ENOB of the real-number model of ratio_analog, and its agreement with the convert bench."""
+"""ENOB of the real-number model of ratio_analog, and its agreement with a transistor record."""
 
 import argparse
 import dataclasses
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import convert, model_params, spectrum, waves
+from . import model_params, spectrum, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/ratio_model_tb.sv", "model/ratio_model_top.sv", "model/ratio_analog_model.sv",
@@ -159,19 +159,20 @@ def cycle_of(times):
     return np.rint((np.asarray(times, dtype=float) - FIRST_EDGE) / PERIOD).astype(int)
 
 
-def agreement(wave_path, params, workdir):
-    """Largest difference (lsb) between the model's and the transistors' 64 record codes, and the model's zero code.
+def agreement(chosen, params, workdir):
+    """Largest difference (lsb) between the model's codes and a transistor record, and the model's own zero code.
 
-    The model's codes are taken from its raw codes corrected with the transistor run's zero code, so that two
-    zero codes rounded on either side of half an lsb don't count as a model error.
+    chosen is the transistor record, as samples of waves.codes. The model's codes are taken from its raw codes
+    corrected with the transistor run's zero code, so that two zero codes rounded on either side of half an lsb
+    don't count as a model error.
     """
-    samples = waves.codes(waves.read(wave_path))
-    chosen = convert.record(samples)
+    if not chosen:
+        raise ModelError("the transistor record is empty")
     transistor_zero = chosen[0].zero_code
     cycles = cycle_of([sample.issued for sample in chosen])
     last = int(cycles[-1])
 
-    model = run_model(params, workdir, kind="convert", samples=convert.RECORD + 16)
+    model = run_model(params, workdir, kind="convert", samples=len(chosen) + 16)
     if model.cycle[-1] < last:
         raise ModelError(f"the model's record ends at cycle {model.cycle[-1]}, before the bench's {last}")
     errors = []
@@ -203,7 +204,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="a parameter file, in place of the block simulations")
     parser.add_argument("--workdir", help="where the model runs (default: $SIGNOFF_DIR, else build/model)")
-    parser.add_argument("--convert", help="a convert bench waveform file: print the agreement with it too")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -217,10 +217,6 @@ def main(argv=None):
         print(f"zero_code = {record.zero_code[0]}")
         print(f"enob_fit_bits = {fit_enob(record.code, CYCLES):.4f}")
         print(f"enob_bits = {spectrum.enob(record.code, CYCLES):.4f}")
-        if args.convert:
-            error, zero = agreement(args.convert, params, workdir)
-            print(f"model_zero_code = {zero}")
-            print(f"model_error_lsb = {error:.4f}")
     except (ModelError, waves.WaveError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

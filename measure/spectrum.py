@@ -35,3 +35,17 @@ def sinad_db(record, cycles):
 
 def enob(record, cycles):
     return (sinad_db(record, cycles) - 1.76) / 6.02
+
+
+def power_dbfs(codes):
+    """One-sided power spectrum in dB against a full-scale sine of the 7-bit code range, dc left out."""
+    values = np.asarray(codes, dtype=float) - 63.5
+    amplitude = np.abs(np.fft.rfft(values)) / len(values) * 2
+    return 20 * np.log10(np.maximum(amplitude[1:], 1e-9) / 64)
+
+
+def folded_phase(count, cycles):
+    """Phase of each sample of a coherent record within one period of its sine, in periods from 0 to 1."""
+    if count < 1 or math.gcd(cycles, count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} samples is not a coherent record")
+    return (np.arange(count) * cycles % count) / count

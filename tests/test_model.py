@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import linearity, model, spectrum, waves
+from measure import convert, linearity, model, spectrum, waves
 
 IDEAL = {
     "ota_gain": 1e12, "ota_slew": 1e15, "loop_tau": 1e-15, "cs_a": 100e-15, "cf_a": 100e-15,
@@ -218,17 +218,21 @@ def bench_file(path, codes, zero_code):
     return path
 
 
+def bench_record(path):
+    return convert.record(waves.codes(waves.read(path)))
+
+
 def test_agreement_with_itself_and_with_changed_codes(tmp_path, binary):
     path = params(tmp_path)
     own = model.run_model(path, tmp_path / "own", kind="convert", samples=80, binary=binary)
-    assert model.agreement(bench_file(tmp_path / "same.txt", own, 64), path, tmp_path / "a") == (0.0, 64)
+    assert model.agreement(bench_record(bench_file(tmp_path / "same.txt", own, 64)), path, tmp_path / "a") == (0.0, 64)
 
     first = int(np.nonzero(own.valid)[0][0])
     for step_one, step_two in ((1, -2), (-2, 1)):
         changed = model.Codes(own.cycle, own.valid, own.code.copy(), own.zero_code, own.raw_code)
         changed.code[first + 3] = np.clip(changed.code[first + 3] + step_one, 0, 127)
         changed.code[first + 9] = np.clip(changed.code[first + 9] + step_two, 0, 127)
-        error, _ = model.agreement(bench_file(tmp_path / "changed.txt", changed, 64), path, tmp_path / "b")
+        error, _ = model.agreement(bench_record(bench_file(tmp_path / "changed.txt", changed, 64)), path, tmp_path / "b")
         assert error == 2.0
 
 
@@ -236,18 +240,20 @@ def test_agreement_takes_the_bench_zero_code(tmp_path, binary):
     path = params(tmp_path)
     own = model.run_model(path, tmp_path / "own", kind="convert", samples=80, binary=binary)
     shifted = model.Codes(own.cycle, own.valid, np.clip(own.code - 1, 0, 127), own.zero_code, own.raw_code)
-    error, zero = model.agreement(bench_file(tmp_path / "shifted.txt", shifted, 65), path, tmp_path / "a")
+    error, zero = model.agreement(bench_record(bench_file(tmp_path / "shifted.txt", shifted, 65)), path, tmp_path / "a")
     assert (error, zero) == (0.0, 64)
 
 
-def test_agreement_fails_on_a_missing_or_garbled_waveform(tmp_path):
+def test_agreement_fails_on_a_missing_garbled_or_empty_record(tmp_path):
     path = params(tmp_path)
     with pytest.raises(waves.WaveError):
-        model.agreement(tmp_path / "none.txt", path, tmp_path)
+        bench_record(tmp_path / "none.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(clk_logic)\n0 0\n1e-9 high\n")
     with pytest.raises(waves.WaveError):
-        model.agreement(garbled, path, tmp_path)
+        bench_record(garbled)
+    with pytest.raises(model.ModelError):
+        model.agreement([], path, tmp_path)
 
 
 def test_codes_file_must_be_whole(tmp_path):

@@ -113,7 +113,7 @@ def test_convert_agreement_needs_the_run_folder_of_signoff(tmp_path):
     from measure import convert
 
     with pytest.raises((model_params.ParameterError, FileNotFoundError)):
-        convert.model_agreement(tmp_path, tmp_path / "cells.spice")
+        convert.model_agreement(tmp_path, tmp_path / "cells.spice", [])
     (tmp_path / "run.sp").write_text("* run at tt\nv1 a 0 1\n.include cells.spice\n.end\n")
     with pytest.raises(model_params.ParameterError):
-        convert.model_agreement(tmp_path, tmp_path / "cells.spice")
+        convert.model_agreement(tmp_path, tmp_path / "cells.spice", [])

@@ -10,13 +10,6 @@ import numpy as np
 from measure import model, spectrum
 
 
-def power_dbfs(codes):
-    """One-sided power spectrum in dB against a full-scale sine of the 7-bit code range, dc left out."""
-    values = np.asarray(codes, dtype=float) - 63.5
-    amplitude = np.abs(np.fft.rfft(values)) / len(values) * 2
-    return 20 * np.log10(np.maximum(amplitude[1:], 1e-9) / 64)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("png")
@@ -38,7 +31,7 @@ def main(argv=None):
             codes = model.run_model(path, workdir, binary=binary).record(model.RECORD).code
             enob = spectrum.enob(codes, model.CYCLES)
             bins = np.arange(1, len(codes) // 2 + 1) / len(codes)
-            axes.plot(bins, power_dbfs(codes), linewidth=0.7, label=f"{corner}, ENOB {enob:.2f} bit")
+            axes.plot(bins, spectrum.power_dbfs(codes), linewidth=0.7, label=f"{corner}, ENOB {enob:.2f} bit")
     axes.set_xlabel("frequency / fs")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-110, 5)
