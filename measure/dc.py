@@ -12,7 +12,7 @@ from . import static, waves
 LSB = 1.0 / 128
 LATENCY = 4
 # a release followed by power-down this soon was cut short on purpose, and has no wake-up of its own
-INTERRUPTED = 1.5e-6
+INTERRUPTED = 0.6e-6
 
 
 def input_lsb(record, times):
@@ -69,6 +69,25 @@ def steps(record, inside, period):
     return inputs, codes
 
 
+def held_input(record, release, wake):
+    """Differential input (V) held through a wake-up, read halfway between release and the first good code."""
+    return float(record.at("srcp", release + wake / 2) - record.at("srcn", release + wake / 2))
+
+
+def residue_common_modes(record, start, end):
+    """Mean common mode of each ota's outputs less that of the stage taps (V), over start to end."""
+    shown = (record.time >= start) & (record.time <= end)
+    if np.count_nonzero(shown) < 2:
+        raise waves.WaveError(f"the record has no points from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    time = record.time[shown]
+    taps = 0.5 * (record["t3"][shown] + record["t5"][shown])
+    found = {}
+    for ota in ("o12", "o34", "o5"):
+        common = 0.5 * (record[ota + "p"][shown] + record[ota + "n"][shown])
+        found[ota] = float(np.trapezoid(common - taps, time) / (time[-1] - time[0]))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default: dc.txt in $SIGNOFF_DIR)")
@@ -77,14 +96,18 @@ def main(argv=None):
     record = waves.read(path)
     samples = waves.codes(record)
     found, period = wakes(record, samples)
-    inputs, codes = steps(record, found[-1][3], period)
+    release, wake, zero_code, inside = found[-1]
+    inputs, codes = steps(record, inside, period)
     corrected = static.offset_lsb(inputs, codes)
-    raw = corrected + found[-1][2] - static.MID_CODE
-    for release, wake, zero_code, _ in found:
-        print(f"zero_code = {zero_code}")
-        print(f"wake_us = {wake * 1e6:.4f}")
-        print(f"offset_lsb = {abs(raw - (zero_code - static.MID_CODE)):.4f}")
+    raw = corrected + zero_code - static.MID_CODE
+    print(f"held_input_v = {held_input(record, release, wake):.4f}")
+    print(f"zero_code = {zero_code}")
+    print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"offset_lsb = {abs(corrected):.4f}")
     print(f"raw_offset_mv = {raw * LSB * 1e3:.4f}")
+    if "o12p" in record.columns:
+        for ota, common in residue_common_modes(record, release + wake, record.time[-1]).items():
+            print(f"residue_cm_{ota}_mv = {common * 1e3:.2f}")
     return 0
 
 

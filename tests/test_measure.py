@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import convert, dc, settle, spectrum, static, waves
+from measure import convert, dc, pd, settle, spectrum, static, waves
 
 COUNT, CYCLES = 64, 29
 
@@ -150,26 +150,36 @@ def test_offset_refuses_bad_steps(inputs, codes):
         static.offset_lsb(inputs, codes)
 
 
-def dc_record(path, offset_lsb=0.4, zero_codes=(64, 63), wake=1.2e-6, period=100e-9):
-    """A converter with a given offset after two wake-ups, as the dc bench drives it."""
+def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes, offset_lsb=0.4, wake=1.2e-6,
+                     period=100e-9, stop=2.4e-6):
+    """Codes of a converter with a given offset, as the dc and pd benches drive it.
+
+    pd_high lists the intervals of power-down, held the (start, end, volts) of each held input, and quarter-lsb
+    steps of one period each start at steps_from. Each complete wake-up (release, end) gives valid codes from
+    wake after its release, corrected with its own zero code.
+    """
     step = 1e-9
-    time = np.arange(0, 4.3e-6, step)
+    time = np.arange(0, stop, step)
     lsb = 1 / 128
-    pd = np.where((time < 125e-9) | ((time > 325e-9) & (time < 355e-9)) | ((time > 1955e-9) & (time < 2125e-9)), 1.8, 0.0)
-    differential = np.where(time < 2.0e-6, 0.3, -0.3)
-    for index in range(8):
-        start = 3076e-9 + index * 100e-9
-        end = start + 100e-9 if index < 7 else time[-1] + 1
-        differential = np.where((time >= start) & (time < end), (index - 4) / 4 * lsb, differential)
-    releases, ends = [356e-9, 2126e-9], [1955e-9, 4.3e-6]
+    pd = np.zeros(len(time))
+    for low, high in pd_high:
+        pd = np.where((time > low) & (time < high), 1.8, pd)
+    differential = np.zeros(len(time))
+    for low, high, value in held:
+        differential = np.where((time >= low) & (time < high), value, differential)
+    if steps_from is not None:
+        for index in range(8):
+            begin = steps_from + index * period
+            finish = begin + period if index < 7 else time[-1] + 1
+            differential = np.where((time >= begin) & (time < finish), (index - 4) / 4 * lsb, differential)
     cycle = np.floor(time / period).astype(int)
     clock = np.where((time % period) < period / 2, 1.8, 0.0)
     valid = np.zeros(len(time))
     code = np.full(len(time), 64)
     zero = np.full(len(time), 64)
-    for release, end, zero_code in zip(releases, ends, zero_codes):
+    for release, finish, zero_code in zip(releases, ends, zero_codes):
         first = np.ceil((release + wake) / period) * period
-        awake = (time >= first) & (time < end)
+        awake = (time >= first) & (time < finish)
         valid[awake] = 1.8
         taken = (cycle - 4) * period + period / 2
         ideal = np.floor(np.interp(taken, time, differential) / lsb + offset_lsb + 0.5) + 64
@@ -183,42 +193,106 @@ def dc_record(path, offset_lsb=0.4, zero_codes=(64, 63), wake=1.2e-6, period=100
     return write(path, names, columns)
 
 
+def dc_record(path, held=0.3, zero_code=64, offset_lsb=0.4, wake=1.05e-6, period=100e-9):
+    """One wake-up with an input held through it, then the quarter-lsb steps, as the dc bench drives it."""
+    return converter_record(path, [(0, 125e-9)], [(0, 0.875e-6, held)], 0.876e-6, [126e-9], [9], [zero_code],
+                            offset_lsb, wake, period, stop=2.1e-6)
+
+
+def pd_record(path, zero_codes=(64, 64), held=(0.3, -0.3), wake=1.05e-6, pulse=True):
+    """A wake-up cut by a pulse, a burst, power-down and a second wake-up, as the pd bench drives them."""
+    high = [(0, 125e-9), (1655e-9, 2655e-9)] + ([(325e-9, 355e-9)] if pulse else [])
+    return converter_record(path, high, [(0, 1.9e-6, held[0]), (1.9e-6, 9, held[1])], None,
+                            [356e-9, 2656e-9], [1655e-9, 9], zero_codes, 0.2, wake, stop=4.0e-6)
+
+
 def printed(capsys, name):
     return [float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith(name + " ")]
 
 
-def test_dc_bench_wake_times(tmp_path, capsys):
-    dc.main([str(dc_record(tmp_path / "dc.txt", zero_codes=(64, 64)))])
-    assert printed(capsys, "wake_us") == pytest.approx([1.244, 1.274], abs=0.01)
+def test_dc_bench_wake_time(tmp_path, capsys):
+    dc.main([str(dc_record(tmp_path / "dc.txt"))])
+    assert printed(capsys, "wake_us") == pytest.approx([1.074], abs=0.01)
+
+
+@pytest.mark.parametrize("held", [0.3, -0.3])
+def test_dc_bench_reads_the_held_input(tmp_path, capsys, held):
+    dc.main([str(dc_record(tmp_path / "dc.txt", held=held))])
+    assert printed(capsys, "held_input_v") == pytest.approx([held], abs=1e-3)
 
 
 @pytest.mark.parametrize("offset", [0.4, -0.4])
 def test_dc_bench_raw_offset(tmp_path, capsys, offset):
-    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, zero_codes=(64, 64)))])
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset))])
     assert printed(capsys, "raw_offset_mv") == pytest.approx([offset * 1000 / 128], abs=0.13 * 1000 / 128)
 
 
-def test_dc_bench_offsets_after_each_wake(tmp_path, capsys):
-    # zero codes in both orders: each wake-up's offset is the raw one less its own correction
-    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=0.4, zero_codes=(64, 63)))])
+@pytest.mark.parametrize("zero_code, after", [(64, 0.4), (63, 1.4), (65, 0.6)])
+def test_dc_bench_offset_after_its_zero_code(tmp_path, capsys, zero_code, after):
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=0.4, zero_code=zero_code))])
     out = capsys.readouterr().out
-    assert [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("offset_lsb")] == pytest.approx([0.4, 1.4], abs=0.13)
-    # 1.4 lsb off at -0.3 V, the second wake-up counts only from the first step that lands within 1 lsb
-    assert [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("wake_us")][1] > 1.3
-    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=0.4, zero_codes=(63, 64)))])
-    assert printed(capsys, "offset_lsb") == pytest.approx([1.4, 0.4], abs=0.13)
+    offsets = [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("offset_lsb")]
+    raws = [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("raw_offset_mv")]
+    assert offsets == pytest.approx([after], abs=0.13)
+    assert raws == pytest.approx([0.4 * 1000 / 128], abs=0.13 * 1000 / 128)
 
 
 @pytest.mark.parametrize("offset", [0.4, -0.4])
 def test_dc_bench_at_20_msps_takes_one_code_a_step(tmp_path, capsys, offset):
     # two codes a step, and the last step held to the end of the record
-    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, zero_codes=(64, 64), period=50e-9))])
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, wake=0.7e-6, period=50e-9))])
     assert printed(capsys, "raw_offset_mv") == pytest.approx([offset * 1000 / 128], abs=0.13 * 1000 / 128)
 
 
 def test_dc_bench_without_wake_fails(tmp_path):
     with pytest.raises(ValueError):
         dc.main([str(dc_record(tmp_path / "dc.txt", wake=9e-6))])
+
+
+def test_residue_common_mode_against_the_taps():
+    time = np.linspace(0, 1e-6, 101)
+    columns = {"t3": np.full(101, 0.775), "t5": np.full(101, 1.025)}
+    for ota, shift in (("o12", -0.05), ("o34", 0.02), ("o5", 0.0)):
+        swing = 0.2 * np.sin(2 * np.pi * 5 * time / 1e-6)
+        columns[ota + "p"] = 0.9 + shift + swing
+        columns[ota + "n"] = 0.9 + shift - swing
+    found = dc.residue_common_modes(waves.Waves(time, columns), 0, 1e-6)
+    assert found == pytest.approx({"o12": -0.05, "o34": 0.02, "o5": 0.0}, abs=1e-4)
+    with pytest.raises(waves.WaveError):
+        dc.residue_common_modes(waves.Waves(time, columns), 2e-6, 3e-6)
+
+
+# the pd bench's wake-ups
+
+@pytest.mark.parametrize("zero_codes, shift", [((64, 64), 0), ((65, 63), 2), ((63, 65), 2), ((64, 63), 1)])
+def test_pd_bench_zero_shift(tmp_path, capsys, zero_codes, shift):
+    pd.main([str(pd_record(tmp_path / "pd.txt", zero_codes=zero_codes))])
+    out = capsys.readouterr().out
+    assert f"zero_shift_lsb = {shift}" in out.split("\n")
+    assert [int(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("zero_code")] == list(zero_codes)
+
+
+def test_pd_bench_skips_the_wake_up_cut_by_the_pulse(tmp_path, capsys):
+    pd.main([str(pd_record(tmp_path / "pd.txt", wake=1.0e-6))])
+    wakes = printed(capsys, "wake_us")
+    assert wakes == pytest.approx([1.044, 1.044], abs=0.01)
+    pd.main([str(pd_record(tmp_path / "pd.txt", wake=1.1e-6))])
+    assert printed(capsys, "wake_us") == pytest.approx([1.144, 1.144], abs=0.01)
+
+
+@pytest.mark.parametrize("held", [(0.3, 0.3), (-0.3, -0.3)])
+def test_pd_bench_needs_opposite_inputs(tmp_path, held):
+    with pytest.raises(waves.WaveError):
+        pd.main([str(pd_record(tmp_path / "pd.txt", held=held))])
+
+
+def test_pd_bench_needs_two_wake_ups(tmp_path):
+    record = tmp_path / "pd.txt"
+    converter_record(record, [(0, 125e-9)], [(0, 9, 0.3)], None, [126e-9], [9], [64], stop=4.0e-6)
+    with pytest.raises(waves.WaveError):
+        pd.main([str(record)])
+    with pytest.raises(waves.WaveError):
+        pd.main([str(tmp_path / "none.txt")])
 
 
 # settling
@@ -287,3 +361,22 @@ def test_overrange_errors_keep_their_sign(levels):
 def test_overrange_needs_both_signs():
     with pytest.raises(waves.WaveError):
         convert.overrange_errors(*overrange_case([0, 90, -24, 0, 0], {1: 0, -1: 0}))
+
+
+# the convert plot's folded record and spectrum
+
+def test_folded_phase_of_a_coherent_record():
+    phase = spectrum.folded_phase(COUNT, CYCLES)
+    assert phase[1] == pytest.approx(CYCLES / COUNT)
+    assert phase[3] == pytest.approx((3 * CYCLES % COUNT) / COUNT)
+    assert np.sort(phase) == pytest.approx(np.arange(COUNT) / COUNT)
+    with pytest.raises(ValueError):
+        spectrum.folded_phase(64, 32)
+
+
+@pytest.mark.parametrize("amplitude, level", [(63.5, 0.0), (31.75, -6.02)])
+def test_power_of_a_known_tone(amplitude, level):
+    codes = 63.5 + amplitude * np.sin(2 * np.pi * CYCLES * np.arange(COUNT) / COUNT)
+    power = spectrum.power_dbfs(codes)
+    assert int(np.argmax(power)) + 1 == CYCLES
+    assert power[CYCLES - 1] == pytest.approx(level - 20 * math.log10(64 / 63.5), abs=0.01)

@@ -11,13 +11,12 @@ EDGE = 1e-9
 STRETCH = 250e-9
 WAKE_CYCLES = 6
 # (period, previous input, input under test), differential volts
+# the cases that set the figures: the full-scale fall at -40 C, the step to a stage-1 threshold at 85 C, and the
+# full-scale rise at 20 MS/s; their mirror images gave figures up to 11 % lower and were dropped to save time
 CASES = [
-    (100e-9, -0.49, 0.49),
     (100e-9, 0.49, -0.49),
     (100e-9, -0.49, 0.125),
-    (100e-9, 0.49, -0.125),
     (50e-9, -0.49, 0.49),
-    (50e-9, 0.49, -0.49),
 ]
 
 
