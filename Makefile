@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 linearity plots clean
+.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 ramp linearity plots clean
 
 all: rtl stimulus layout
 
@@ -83,7 +83,18 @@ crossings: all layout
 rate20: all layout
 	signoff sim sweeps/rate20.toml dc --samples 0 -j 3 | tee build/rate20.log
 
-# the model on a ramp histogram at each corner, from the model bench's parameter files, into doc/linearity.rst;
+# a slow ramp through the whole converter at typical, in eight segments side by side, outside CI; its DNL, INL and
+# missing codes go into doc/linearity_ramp.inc beside the model's (RAMP_TITLE names the section)
+RAMP_RUNS := build/signoff/ramp.sim.ramp/spec/ramp
+RAMP_TITLE ?= Transistors at typical
+ramp: all layout
+	signoff sim sweeps/ramp.toml ramp --samples 0 -j 8 | tee build/ramp.log || true
+	$(PYTHON) -m measure.ramp --doc doc/linearity_ramp.inc --plot doc/linearity_ramp.png --title "$(RAMP_TITLE)" \
+		--source "One run of make ramp on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches layout || \
+			echo ' with changes not yet committed'), with ratio_core extracted and the other blocks from their schematics." \
+		$(RAMP_RUNS)/typical_segment*/ramp.txt
+
+# the model on a ramp histogram at each corner, from the model bench's parameter files, into doc/linearity_model.inc;
 # LINEARITY_PARAMS=DIR takes DIR/params_CORNER.txt instead of running the block simulations
 LINEARITY_CORNERS := typical slow_cold fast_hot
 LINEARITY_PARAMS ?=
@@ -96,11 +107,11 @@ linearity: all
 	else \
 		signoff sim $(CONFIG) model --samples 0 || true; \
 		source="The parameters come from the block simulations of the model bench at each corner, on the extracted \
-			ratio_core, made by make linearity on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/linearity.*' || \
+			ratio_core, made by make linearity on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/linearity*' || \
 			echo ' with changes not yet committed')."; \
 		pairs="$(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/model_params.txt)"; \
 	fi; \
-	$(PYTHON) -m measure.linearity --doc doc/linearity.rst --plot doc/linearity.png --source "$$source" $$pairs
+	$(PYTHON) -m measure.linearity --doc doc/linearity_model.inc --plot doc/linearity.png --source "$$source" $$pairs
 
 # the datasheet's plots: the model's spectrum from the parameter files of the last model bench runs (make
 # linearity leaves them), and the first wake-up of a dc bench record (WAKEUP, by default the last dc run at typical)
