@@ -24,7 +24,7 @@ xsleepb sleep_drive avss avss avdd avdd sleepb sky130_fd_sc_hd__inv_2
 xsleep sleepb avss avss avdd avdd sleep sky130_fd_sc_hd__inv_2
 
 * ladder, taps discharged at the start
-xladder refp refn t1 t3 t5 t7 sleep sleepb avss ratio_ladder
+xladder refp refn t1 t3 t4 t5 t7 sleep sleepb avss ratio_ladder
 cwt1 t1 avss 40f
 cwt3 t3 avss 60f
 cwt5 t5 avss 60f

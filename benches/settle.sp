@@ -62,7 +62,7 @@ rhold zero_hold 0 50
 * bias, ladder and clock
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
 xsleepb sleep 0 0 avdd avdd sleepb sky130_fd_sc_hd__inv_2
-xladder refp refn t1 t3 t5 t7 sleep sleepb 0 ratio_ladder
+xladder refp refn t1 t3 t4 t5 t7 sleep sleepb 0 ratio_ladder
 xinitb init 0 0 avdd avdd initb sky130_fd_sc_hd__inv_2
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic avdd 0 dvdd 0 ratio_clock
 
@@ -73,7 +73,7 @@ xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
 xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
 + refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even 0 0 d2h d2l
 + avdd 0 ratio_stage
-xc12 i12p i12n o12p o12n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
+xc12 i12p i12n o12p o12n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
 
 * stage 3's input network: its switches, comparators and capacitor array
 * ota34 is only a load here, so the amplify side of stage 3 rests at the common modes it would hold
@@ -98,10 +98,10 @@ cw3sn s3sumn 0 4f
 * stages 4 and 5 and the flash are left out, but not their loads on the lines that ota12 shares with them: ota34
 * and ota5 on the bias lines, and every gate they hang on the phases and strobes. Without these loads the errors
 * at -40 C rose by half at 10 MS/s and by 0.6 mV at 20 MS/s.
-xota34 vcmi vcmi o34p o34n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
-xota5 vcmi vcmi o5p o5n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
-xidlep o5p vcm phi1 phi1b avdd 0 ratio_switch w=2
-xidlen o5n vcm phi1 phi1b avdd 0 ratio_switch w=2
+xota34 vcmi vcmi o34p o34n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
+xota5 vcmi vcmi o5p o5n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
+xidlep o5p t4 phi1 phi1b avdd 0 ratio_switch w=2
+xidlen o5n t4 phi1 phi1b avdd 0 ratio_switch w=2
 xload4 phi2 phi2e phi2eb phi1 phi1b cmp_even vcm vcmi avdd 0 stage_phase_load
 xload5 phi1 phi1e phi1eb phi2 phi2b cmp_odd vcm vcmi avdd 0 stage_phase_load
 xflash1 cmp_even avdd 0 strobe_load

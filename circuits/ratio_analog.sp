@@ -5,10 +5,12 @@
 * bias, ladder and clock
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd avss ratio_bias
 xsleepb sleep avss avss avdd avdd sleepb sky130_fd_sc_hd__inv_2
-xladder refp refn t1 t3 t5 t7 sleep sleepb avss ratio_ladder
+xladder refp refn t1 t3 t4 t5 t7 sleep sleepb avss ratio_ladder
 xinitb init avss avss avdd avdd initb sky130_fd_sc_hd__inv_2
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic
 + avdd avss dvdd dvss ratio_clock
+
+* the otas take their output common mode from the ladder mid-point, where the comparators expect it
 
 * stage 1 and 2 around ota12
 xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
@@ -17,7 +19,7 @@ xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
 xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
 + refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even avss avss d2h d2l
 + avdd avss ratio_stage
-xc12 i12p i12n o12p o12n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
+xc12 i12p i12n o12p o12n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
 + avdd avss s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
 
 * stage 3 and 4 around ota34
@@ -27,19 +29,19 @@ xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn i34p i34n o34p o34n
 xs4 o34p o34n s4bsp s4bfp s4bsn s4bfn s4sump s4sumn i34p i34n o34p o34n
 + refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even avss avss d4h d4l
 + avdd avss ratio_stage
-xc34 i34p i34n o34p o34n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
+xc34 i34p i34n o34p o34n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
 + avdd avss s3bsp s3bfp s3bsn s3bfn s3sump s3sumn s4bsp s4bfp s4bsn s4bfn s4sump s4sumn ratio_core
 
 * stage 5 around ota5; its second array is the dummy load that stands for a next stage
 xs5 o34p o34n s5bsp s5bfp s5bsn s5bfn s5sump s5sumn i5p i5n o5p o5n
 + refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd avss avss d5h d5l
 + avdd avss ratio_stage
-xc5 i5p i5n o5p o5n vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
+xc5 i5p i5n o5p o5n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
 + avdd avss s5bsp s5bfp s5bsn s5bfn s5sump s5sumn o5p o5p o5n o5n vcmi vcmi ratio_core
 
-* ota5 idles at vcm while stage 5 samples
-xidlep o5p vcm phi1 phi1b avdd avss ratio_switch w=2
-xidlen o5n vcm phi1 phi1b avdd avss ratio_switch w=2
+* ota5 idles at the ladder mid-point while stage 5 samples
+xidlep o5p t4 phi1 phi1b avdd avss ratio_switch w=2
+xidlen o5n t4 phi1 phi1b avdd avss ratio_switch w=2
 
 * flash on the ota5 outputs, latched at the end of phi2
 xflash o5p o5n t1 t3 t5 t7 cmp_even f1 f2 f3 avdd avss ratio_flash

@@ -1,5 +1,5 @@
 * ratio_ladder: res_high_po threshold ladder, open at both ends in power-down
-.subckt ratio_ladder refp refn t1 t3 t5 t7 sleep sleepb avss
+.subckt ratio_ladder refp refn t1 t3 t4 t5 t7 sleep sleepb avss
 
 * end switches
 * n-well on refp, 40 ohm at ss cold
@@ -20,6 +20,7 @@ xr1 t1 bottom avss sky130_fd_pr__res_high_po w=2.85 l=17
 * tap decoupling against kickback
 xc7 t7 avss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 xc5 t5 avss sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
+xc4 t4 avss sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7 $ mid-point, the common-mode level of the three otas
 xc3 t3 avss sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
 xc1 t1 avss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 

@@ -34,7 +34,7 @@ vrefn refn_board 0 0.65
 rrefn refn_board refn 50
 vsleep sleep 0 0
 vsleepb sleepb 0 {vdd}
-xladder refp refn t1 t3 t5 t7 sleep sleepb avss ratio_ladder
+xladder refp refn t1 t3 t4 t5 t7 sleep sleepb avss ratio_ladder
 cwt1 t1 avss 40f
 cwt3 t3 avss 60f
 cwt5 t5 avss 60f
