@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import convert, dc, settle, spectrum, static, waves
+from measure import convert, dc, residue_cm, settle, spectrum, static, waves
 
 COUNT, CYCLES = 64, 29
 
@@ -255,6 +255,74 @@ def test_settling_without_stretch_fails(tmp_path):
                  [time, phase, time * 0 + 0.9, time * 0 + 0.9])
     with pytest.raises(waves.WaveError):
         settle.errors(waves.read(path))
+
+
+# residue common mode
+
+def common_mode_record(path, errors, init_end=200e-9, taps=0.895, period=100e-9, end=None, kick=0.0):
+    """Phases of a running clock after init, with the residue common mode at taps + errors[k] in phase k after init.
+
+    The common mode jumps 100 mV at each phase's fall, so a reading taken after the edge is off by 100 mV.
+    """
+    time = np.arange(0, end or init_end + len(errors) * period / 2 - 1e-9, 0.1e-9)
+    position = time % period
+    phi1 = np.where((position > 2e-9) & (position < 47e-9), 1.8, 0.0)
+    phi2 = np.where((position > 52e-9) & (position < 97e-9), 1.8, 0.0)
+    init = np.where(time < init_end, 1.8, 0.0)
+    index = np.floor((time - init_end) / (period / 2)).astype(int)
+    error = np.where(index >= 0, np.array([0.0] + list(errors) + [0.0] * 4)[np.clip(index + 1, 0, None)], 0.0)
+    error = error + np.where(position % (period / 2) > 47.2e-9, 0.1, 0.0)
+    difference = 0.3 * np.sin(2e7 * time)
+    tap = taps + np.where((position % (period / 2) > 46e-9) & (position % (period / 2) < 47.5e-9), kick, 0.0)
+    return write(path, ["time", "v(phi1e)", "v(phi2e)", "v(init)", "v(o12p)", "v(o12n)", "v(t3)", "v(t5)"],
+                 [time, phi1, phi2, init, taps + error + difference / 2, taps + error - difference / 2,
+                  tap - 0.0625, tap + 0.0625])
+
+
+def test_common_mode_error_of_known_levels(tmp_path):
+    errors = [0.05, 0.05, -0.004, -0.006, -0.005, 0.002]
+    found = residue_cm.errors(waves.read(common_mode_record(tmp_path / "c.txt", errors)))
+    assert [item[3] for item in found] == pytest.approx(errors[residue_cm.SKIP:], abs=1e-4)
+    assert [item[0] for item in found] == ["phi1e", "phi2e", "phi1e", "phi2e"]
+    assert found[0][2] == pytest.approx(0.895 - 0.004, abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([0, 0, -0.008, 0.012, 0.003], 0.012),
+    ([0, 0, 0.012, -0.008, 0.003], 0.012),
+    ([0, 0, 0.003, -0.015, 0.012], -0.015),
+])
+def test_common_mode_worst_either_order_and_sign(tmp_path, capsys, errors, worst):
+    path = common_mode_record(tmp_path / "c.txt", errors)
+    assert residue_cm.worst(residue_cm.errors(waves.read(path)))[3] == pytest.approx(worst, abs=1e-4)
+    residue_cm.main([str(path)])
+    assert f"residue_cm_error_mv = {worst * 1e3:.3f}" in capsys.readouterr().out
+
+
+def test_common_mode_ignores_kickback_on_the_taps(tmp_path):
+    # an instantaneous reading at the phase end would be 40 mV off
+    path = common_mode_record(tmp_path / "c.txt", [0, 0, 0.005, -0.005], kick=0.04)
+    found = residue_cm.errors(waves.read(path))
+    assert [item[3] for item in found] == pytest.approx([0.005, -0.005], abs=1.5e-3)
+
+
+def test_common_mode_without_taps_fails(tmp_path):
+    time = np.arange(0, 1e-6, 1e-9)
+    path = write(tmp_path / "c.txt", ["time", "v(phi1e)", "v(phi2e)", "v(init)", "v(o12p)", "v(o12n)"],
+                 [time, time * 0, time * 0, time * 0, time * 0 + 0.9, time * 0 + 0.9])
+    with pytest.raises(waves.WaveError):
+        residue_cm.errors(waves.read(path))
+
+
+def test_common_mode_with_init_held_fails(tmp_path):
+    path = common_mode_record(tmp_path / "c.txt", [0.0] * 4, init_end=2e-6, end=1e-6)
+    with pytest.raises(waves.WaveError):
+        residue_cm.errors(waves.read(path))
+
+
+def test_common_mode_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        residue_cm.main([str(tmp_path / "none.txt")])
 
 
 # overrange recovery
