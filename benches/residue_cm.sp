@@ -55,7 +55,7 @@ vclk clk_board 0 pwl(0n 0 1n {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd}
 + 450n {dvdd} 451n 0 500n 0 501n {dvdd} 550n {dvdd} 551n 0
 + 600n 0 601n {dvdd} 650n {dvdd} 651n 0 700n 0 701n {dvdd}
 + 750n {dvdd} 751n 0 800n 0 801n {dvdd} 850n {dvdd} 851n 0
-+ 900n 0 901n {dvdd} 950n {dvdd} 951n 0 1000n 0)
++ 900n 0)
 vsrcp srcp 0 pwl(0n 0.900000 575n 0.900000 576n 1.145000 675n 1.145000 676n 0.655000 775n 0.655000
 + 776n 0.962500 875n 0.962500 876n 0.837500)
 vsrcn srcn 0 pwl(0n 0.900000 575n 0.900000 576n 0.655000 675n 0.655000 676n 1.145000 775n 1.145000
@@ -146,7 +146,7 @@ cd3l d3l 0 5f
 cclk clk_logic 0 5f
 
 .save v(phi1e) v(phi2e) v(init) v(o12p) v(o12n) v(t3) v(t5)
-.tran 2n 960n
+.tran 5n 900n
 
 .control
 set wr_singlescale

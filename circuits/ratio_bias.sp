@@ -26,19 +26,33 @@ xpbn vbn pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58
 xcbn vbn vbnc dbn avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density
 xdbn dbn vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the ota tail and sinks
 
-* cmfb reference, nominal sink current at vbcm
-xpcm vbcm pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit
+* cmfb reference, a half-scale replica of one ota output branch
+* three top units less two vbn units (half the tail share and the fixed sink of a branch) leave what the cmfb
+* units must sink, and one cmfb unit takes it as a diode. vbcm is then the gate voltage at which the ota balances
+* with its outputs at the refresh level, whatever the ratio of top to tail current, so the sc loop starts from
+* init at its own equilibrium.
+xrtopa rfold vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the ota top sources
+xrtopb rfold vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrtopc rfold vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcp vbcm vbpc rfold avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ota pmos cascode density
+xrin rfold vcmi rtail avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ota input density, gives the tail's vds
+xrtaila rtail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the ota tail
+xrtailb rtail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccm vbcm vbnc dcm avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density
 xdcm dcm vbcm avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the cmfb sinks
 
 * top source bias, cascoded like the ota folding node
-* the current is copied from the vbn unit, not from ng. The two sides of the beta multiplier's mirror differ by
-* up to 12 % in a mismatch sample, and the cmfb units take three times any error between top and tail, which put
-* the output common mode 150 mV low and the stage comparators beyond the redundancy.
-xcnbp vbp vbnc dnbp avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota nmos cascode density
-xnbp dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=1.94 l=1 ad=0.56 as=0.56 pd=4.46 ps=4.46 $ 3 % under a unit, the common mode of the ng copy, where the gain at swing is met
-xcbp vbp vbpc dbp avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ota pmos cascode density
-xdbp dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the ota top sources
+* the current is copied from the vbn unit, not from ng, so the top sources and the tail follow one reference. The
+* branch carries three units because vbp drives 3 pF of top-source gates, which one unit slewed for 0.35 us at ss,
+* -40 C, past the end of init.
+xcnbp vbp vbnc dnbp avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ota nmos cascode density
+xnbpa dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the ota tail
+xnbpb dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpc dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbp vbp vbpc dbp avdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ ota pmos cascode density
+xdbpa dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the ota top sources
+xdbpb dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpc dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nmos cascode bias, sink vds set by i*r
 xpnc vbnc pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit
@@ -46,9 +60,12 @@ xdnc vbnc vbnc snc avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xrnc snc avss avss sky130_fd_pr__res_high_po w=1 l=88 $ about 2.3 r at the lower current, 0.22 v across the sinks
 
 * pmos cascode bias, top source vsd set by i*r
-xnpc vbpc ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-xdpc vbpc vbpc spc avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ota pmos cascode density
-xrpc avdd spc avss sky130_fd_pr__res_high_po w=1 l=88 $ about 2.3 r at the lower current, 0.22 v across the top sources
+* three units, since vbpc drives 1.5 pf of cascode gates and must settle with vbp
+xnpca vbpc ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+xnpcb vbpc ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpcc vbpc ng avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpc vbpc vbpc spc avdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ ota pmos cascode density
+xrpc avdd spc avss sky130_fd_pr__res_high_po w=3 l=88 $ about 2.3 r at the lower current, 0.22 v across the top sources
 
 * vcmi, an input-pair vgs above i*r for the tail
 xpcmi vcmi pg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pmos units, 17 ua

@@ -312,3 +312,39 @@ The dc bench's offset first failed to read at 20 MS/s (``make rate20``), with "o
 steps over whole LSB". At 50 ns a step of 100 ns gives two codes, and the last step is held to the end of the
 record, so the list of inputs held 0.75 LSB six times. The offset now takes the first code of each step, which
 at 10 MS/s is the only one, and a test at 20 MS/s with a held last step covers it.
+
+
+Output common mode off the refresh level
+----------------------------------------
+
+With the refresh and init level moved to the ladder mid-point (t4), the residue_cm bench still put the ota12
+residue's common mode 17 to 23 mV below the taps at typical, 17 to 24 mV at fast_hot and 25 to 85 mV at
+slow_cold (schematic bias, extracted core). Over ten mismatch seeds at typical the worst reading lay between
+-107.6 and +20.5 mV. The loop had two systematic errors.
+
+The switched-capacitor loop holds the sense capacitors at the refresh level less vbcm, so the outputs move one
+for one with the difference between vbcm and the gate voltage at which the cmfb units balance the branch. vbcm
+was the gate voltage of one sink unit at one PMOS-mirror unit of current, but the cmfb units carry what is left
+of the top sources after half the tail and the fixed sink. The top branch was copied 3 % under a unit, and the
+tail sits at 0.3 V against the 0.22 V of the bias unit. In the running loop the cmfb node sat 12 to 13 mV below
+vbcm at typical and 15 to 16 mV at fast_hot. Since init parks the cmfb node at vbcm, the loop also started each
+wake-up away from its balance, and the refresh takes out only part of an error each phase. At typical a further
+16 mV decayed to 8 mV over the five phases read. vbcm now comes from a half-scale replica of one output branch:
+three top units on vbp under a vbpc cascode, less two vbn units under an input-pair device at vcmi, with the rest
+into one cmfb unit wired as a diode. The copy of vbp is a whole unit again, since nothing needs the trim. The
+cmfb node then sat within 1.3 mV of vbcm at all three corners (at typical and fast_hot in runs made before the
+vbpc change below).
+
+At slow_cold the bias had not settled when init ended. vbp drives 3 pF of top-source gates and vbpc 1.5 pF of
+cascode gates, and with one unit each they slewed for 0.35 us after the wake-up, so the loop started far from
+its balance. The first reading was 107 mV below vcm and the fifth still 30 mV. Both branches now carry three
+units, and vbp and vbpc settle by 0.27 us at slow_cold. During that time the OTAs, held in init, pull t4 up to
+1.10 V through the init switches. It is back within 4 mV of its settled level when init ends.
+
+The residue_cm bench first read the residue at the fall of the late phase. That took the step of the top-plate
+switches, which open on the early phase 1 to 2 ns before, and showed 2 to 9 mV of error that the residue never
+holds when it is sampled. The bench now reads just before the early phase falls. Charge injection of the
+refresh switches is small there: the common mode stands within 3 mV of its ideal relation to the cmfb node at
+typical and slow_cold. At fast_hot about 7 mV is left by the init switches on the cmfb nodes, and it decays
+over the first cycles after init. After both fixes the bench gives 2.85, -3.49 and 9.09 mV at typical,
+slow_cold and fast_hot, and the seeds at typical lie between -13.7 and +13.1 mV.
