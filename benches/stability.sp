@@ -160,7 +160,9 @@ v5p d5p vcmi dc 0 ac 0.5
 v5n d5n vcmi dc 0 ac 0.5 180
 
 * switched-capacitor cmfb has no dc path; in each ota the control node is
-* given its settled level, vbcm plus the output common-mode error, through 100 megohm
+* given its settled level, vbcm plus the output common-mode error, through 100 megohm.
+* vbcm comes from a replica of the output branch, so this level puts the outputs at vcm, where the
+* residue_cm bench finds the running loop to within a few millivolts.
 .subckt cm_level outp outn cmfb vcm vbcm
 bcm level 0 v = (v(outp) + v(outn)) / 2 + v(vbcm) - v(vcm)
 rcm level cmfb 1e8
@@ -217,6 +219,11 @@ cswn swon avss 355f
 
 .control
 set num_threads=1
+
+* output common mode of the swing case, against the refresh level
+op
+let swing_cm_mv = 1000 * ((v(swop) + v(swon)) / 2 - v(vcm))
+echo "swing_cm_mv = $&swing_cm_mv"
 
 * one experiment at a time: the cases share the bias lines, and the drawn core is not exactly
 * symmetric, so the common-mode drive of one case would reach the others as a differential signal
