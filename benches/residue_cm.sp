@@ -108,8 +108,7 @@ cw3sp s3sump 0 4f
 cw3sn s3sumn 0 4f
 
 * stages 4 and 5 and the flash are left out, but not their loads on the lines that ota12 shares with them: ota34
-* and ota5 on the bias lines, and every gate they hang on the phases and strobes. Without these loads the errors
-* at -40 C rose by half at 10 MS/s and by 0.6 mV at 20 MS/s.
+* and ota5 on the bias lines and on t4, and every gate they hang on the phases and strobes
 xota34 vcmi vcmi o34p o34n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
 xota5 vcmi vcmi o5p o5n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
 xidlep o5p t4 phi1 phi1b avdd 0 ratio_switch w=2

@@ -63,7 +63,8 @@ tracks the input pair's Vgs and leaves the tail about 0.3 V. It is decoupled
 by a 1.9 pF MIM capacitor. In power-down (sleep high) the core gates and every
 output are clamped to the rail that turns its mirror off (vbn, vbnc, vbcm and
 vcmi to avss, vbp and vbpc to avdd), and the start-up pull-up is gated off.
-The bias draws 74.4 uA at typical (startup bench), of which 17 uA feed vcmi.
+The bias draws 124.3 uA at typical (startup bench at commit 7a341ea), of which 17 uA feed vcmi and 25.5 uA the
+vbcm replica.
 
 Output common mode
 ------------------
@@ -167,8 +168,11 @@ its final value at -40 C in the settle bench.
 
 The start-up time is measured on the PMOS mirror that feeds vbn, from sleep
 falling and from the end of a 1 us supply ramp. A current already inside 1%
-when the ramp ends counts as zero. In the CI run of commit 1143bc5 it was
-0.040, 0.061 and 0.033 us at typical, slow_cold and fast_hot. In runs of the
+when the ramp ends counts as zero. In ``signoff sim`` runs at commit 7a341ea
+(schematic) it was 0.047, 0.072 and 0.037 us at typical, slow_cold and
+fast_hot, against 0.040, 0.061 and 0.033 us in the CI run of commit 1143bc5
+before the vbp and vbpc branches were widened. This figure does not see vbp
+and vbpc, which settle by 0.27 us at slow_cold in the residue_cm bench. In runs of the
 second cut the bias supply current drifted by about 4 uA for 2 us after a
 release, although every bias node and branch current had settled. That drift
 was not explained, and it has not been looked at since.
