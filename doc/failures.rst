@@ -338,7 +338,7 @@ vbpc change below).
 At slow_cold the bias had not settled when init ended. vbp drives 3 pF of top-source gates and vbpc 1.5 pF of
 cascode gates, and with one unit each they slewed for 0.35 us after the wake-up, so the loop started far from
 its balance. The first reading was 107 mV below vcm and the fifth still 30 mV. Both branches now carry three
-units, and vbp and vbpc settle by 0.27 us at slow_cold. During that time the OTAs, held in init, pull t4 up to
+units, and vbp and vbpc settle 0.17 us after the wake-up at slow_cold. During that time the OTAs, held in init, pull t4 up to
 1.10 V through the init switches. It is back within 4 mV of its settled level when init ends.
 
 The residue_cm bench first read the residue at the fall of the late phase. That took the step of the top-plate

@@ -172,7 +172,7 @@ when the ramp ends counts as zero. In ``signoff sim`` runs at commit 7a341ea
 (schematic) it was 0.047, 0.072 and 0.037 us at typical, slow_cold and
 fast_hot, against 0.040, 0.061 and 0.033 us in the CI run of commit 1143bc5
 before the vbp and vbpc branches were widened. This figure does not see vbp
-and vbpc, which settle by 0.27 us at slow_cold in the residue_cm bench. In runs of the
+and vbpc, which settle 0.17 us after the release at slow_cold in the residue_cm bench. In runs of the
 second cut the bias supply current drifted by about 4 uA for 2 us after a
 release, although every bias node and branch current had settled. That drift
 was not explained, and it has not been looked at since.
