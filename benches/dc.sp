@@ -31,7 +31,7 @@ vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0)
 + v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) i(vavdd)
 + v(sleep) v(init) v(zero) v(xanalog.vbn)
 + v(xanalog.o12p) v(xanalog.o12n) v(xanalog.o34p) v(xanalog.o34n) v(xanalog.o5p) v(xanalog.o5n)
-+ v(xanalog.t3) v(xanalog.t5)
++ v(xanalog.t3) v(xanalog.t5) v(xanalog.phi1e) v(xanalog.phi2e)
 
 * analog figure beside the codes, so each mismatch sample shows its own draw
 .meas tran iavdd avg i(vavdd) from=1.2u to=2.0u
@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 * steps up to 5 ns: the default limit of one tstep held nearly half of all time points at 1 ns
 tran 1n 2.1u 0 5n
-wrdata dc.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) v(sleep) v(init) v(zero) v(xanalog.vbn) v(xanalog.o12p) v(xanalog.o12n) v(xanalog.o34p) v(xanalog.o34n) v(xanalog.o5p) v(xanalog.o5n) v(xanalog.t3) v(xanalog.t5)
+wrdata dc.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) v(sleep) v(init) v(zero) v(xanalog.vbn) v(xanalog.o12p) v(xanalog.o12n) v(xanalog.o34p) v(xanalog.o34n) v(xanalog.o5p) v(xanalog.o5n) v(xanalog.t3) v(xanalog.t5) v(xanalog.phi1e) v(xanalog.phi2e)
 * with .meas cards in the deck, batch mode runs the analysis again after this section unless it quits here,
 * and the logic under d_cosim can't serve a second run
 quit

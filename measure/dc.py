@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import static, waves
+from . import residue_cm, static, waves
 
 LSB = 1.0 / 128
 LATENCY = 4
@@ -74,17 +74,16 @@ def held_input(record, release, wake):
     return float(record.at("srcp", release + wake / 2) - record.at("srcn", release + wake / 2))
 
 
-def residue_common_modes(record, start, end):
-    """Mean common mode of each ota's outputs less that of the stage taps (V), over start to end."""
-    shown = (record.time >= start) & (record.time <= end)
-    if np.count_nonzero(shown) < 2:
-        raise waves.WaveError(f"the record has no points from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    time = record.time[shown]
-    taps = 0.5 * (record["t3"][shown] + record["t5"][shown])
+def residue_common_modes(record):
+    """Worst residue common mode less that of the stage taps (V) of each ota, at the ends of its amplify phases."""
+    phases = ("xanalog.phi1e", "xanalog.phi2e")
+    taps = ("xanalog.t3", "xanalog.t5")
     found = {}
     for ota in ("o12", "o34", "o5"):
-        common = 0.5 * (record[ota + "p"][shown] + record[ota + "n"][shown])
-        found[ota] = float(np.trapezoid(common - taps, time) / (time[-1] - time[0]))
+        pair = (f"xanalog.{ota}p", f"xanalog.{ota}n")
+        # ota5 idles at the taps' mid-point in phi1 and amplifies only in phi2
+        own = phases[1:] if ota == "o5" else phases
+        found[ota] = residue_cm.worst(residue_cm.errors(record, pair, own, taps))[3]
     return found
 
 
@@ -105,9 +104,8 @@ def main(argv=None):
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"offset_lsb = {abs(corrected):.4f}")
     print(f"raw_offset_mv = {raw * LSB * 1e3:.4f}")
-    if "o12p" in record.columns:
-        for ota, common in residue_common_modes(record, release + wake, record.time[-1]).items():
-            print(f"residue_cm_{ota}_mv = {common * 1e3:.2f}")
+    for ota, common in residue_common_modes(record).items():
+        print(f"residue_cm_{ota}_mv = {common * 1e3:.2f}")
     return 0
 
 

@@ -34,26 +34,26 @@ def pulses(record, name):
     return [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
 
 
-def init_end(record):
-    init = record["init"]
+def init_end(record, name="init"):
+    init = record[name]
     falls = waves.crossings(record.time, init, 0.5 * float(np.max(init)), rising=False)
     if init[0] < 0.5 * float(np.max(init)) or len(falls) != 1:
         raise waves.WaveError("init does not start high and fall once")
     return falls[0]
 
 
-def errors(record):
+def errors(record, residue_pair=RESIDUE, phases=PHASES, taps_pair=TAPS, init="init"):
     """(phase name, time, residue common mode, error in volts) at the end of each amplify phase after init."""
-    start = init_end(record)
-    phases = sorted((fall, rise, name) for name in PHASES for rise, fall in pulses(record, name) if rise > start)
+    start = init_end(record, init)
+    phases = sorted((fall, rise, name) for name in phases for rise, fall in pulses(record, name) if rise > start)
     phases = phases[SKIP:]
     if not phases:
         raise waves.WaveError("no complete phase after init")
-    taps = 0.5 * (record[TAPS[0]] + record[TAPS[1]])
+    taps = 0.5 * (record[taps_pair[0]] + record[taps_pair[1]])
     found = []
     for fall, rise, name in phases:
         time = fall - MARGIN
-        residue = 0.5 * (record.at(RESIDUE[0], time) + record.at(RESIDUE[1], time))
+        residue = 0.5 * (record.at(residue_pair[0], time) + record.at(residue_pair[1], time))
         inside = (record.time >= rise) & (record.time <= time)
         if np.count_nonzero(inside) < 2:
             raise waves.WaveError(f"{name} at {time:.4g} s has too few points to average the taps")

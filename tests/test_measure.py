@@ -150,8 +150,23 @@ def test_offset_refuses_bad_steps(inputs, codes):
         static.offset_lsb(inputs, codes)
 
 
+def analog_columns(time, period=100e-9, shifts=None, init_end=0.7e-6):
+    """The dc bench's analog nodes: early phases, init, the stage taps, and each ota's outputs shifted in common mode."""
+    shifts = shifts or {"o12": -0.004, "o34": 0.003, "o5": 0.002}
+    phase = (time % period) / period
+    columns = {"xanalog.phi1e": np.where((phase > 0.02) & (phase < 0.48), 1.8, 0.0),
+               "xanalog.phi2e": np.where((phase > 0.52) & (phase < 0.98), 1.8, 0.0),
+               "init": np.where(time < init_end, 1.8, 0.0),
+               "xanalog.t3": np.full(len(time), 0.775), "xanalog.t5": np.full(len(time), 1.025)}
+    swing = 0.2 * np.sin(2 * np.pi * time / (7 * period))
+    for ota, shift in shifts.items():
+        columns[f"xanalog.{ota}p"] = 0.9 + shift + swing
+        columns[f"xanalog.{ota}n"] = 0.9 + shift - swing
+    return columns
+
+
 def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes, offset_lsb=0.4, wake=1.2e-6,
-                     period=100e-9, stop=2.4e-6):
+                     period=100e-9, stop=2.4e-6, analog=False):
     """Codes of a converter with a given offset, as the dc and pd benches drive it.
 
     pd_high lists the intervals of power-down, held the (start, end, volts) of each held input, and quarter-lsb
@@ -190,13 +205,17 @@ def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes
     for bit in range(7):
         names += [f"v(code{bit})", f"v(z{bit})"]
         columns += [((code.astype(int) >> bit) & 1) * 1.8, ((zero.astype(int) >> bit) & 1) * 1.8]
+    if analog:
+        for name, values in analog_columns(time, period).items():
+            names.append(f"v({name})")
+            columns.append(values)
     return write(path, names, columns)
 
 
 def dc_record(path, held=0.3, zero_code=64, offset_lsb=0.4, wake=1.05e-6, period=100e-9):
     """One wake-up with an input held through it, then the quarter-lsb steps, as the dc bench drives it."""
     return converter_record(path, [(0, 125e-9)], [(0, 0.875e-6, held)], 0.876e-6, [126e-9], [9], [zero_code],
-                            offset_lsb, wake, period, stop=2.1e-6)
+                            offset_lsb, wake, period, stop=2.1e-6, analog=True)
 
 
 def pd_record(path, zero_codes=(64, 64), held=(0.3, -0.3), wake=1.05e-6, pulse=True):
@@ -249,17 +268,24 @@ def test_dc_bench_without_wake_fails(tmp_path):
         dc.main([str(dc_record(tmp_path / "dc.txt", wake=9e-6))])
 
 
-def test_residue_common_mode_against_the_taps():
-    time = np.linspace(0, 1e-6, 101)
-    columns = {"t3": np.full(101, 0.775), "t5": np.full(101, 1.025)}
-    for ota, shift in (("o12", -0.05), ("o34", 0.02), ("o5", 0.0)):
-        swing = 0.2 * np.sin(2 * np.pi * 5 * time / 1e-6)
-        columns[ota + "p"] = 0.9 + shift + swing
-        columns[ota + "n"] = 0.9 + shift - swing
-    found = dc.residue_common_modes(waves.Waves(time, columns), 0, 1e-6)
-    assert found == pytest.approx({"o12": -0.05, "o34": 0.02, "o5": 0.0}, abs=1e-4)
+@pytest.mark.parametrize("shifts", [{"o12": -0.05, "o34": 0.02, "o5": 0.0}, {"o12": 0.03, "o34": -0.06, "o5": 0.01}])
+def test_residue_common_mode_against_the_taps(shifts):
+    time = np.arange(0, 2e-6, 0.5e-9)
+    found = dc.residue_common_modes(waves.Waves(time, analog_columns(time, shifts=shifts)))
+    assert found == pytest.approx(shifts, abs=1e-4)
+
+
+def test_dc_bench_prints_each_residue_common_mode(tmp_path, capsys):
+    dc.main([str(dc_record(tmp_path / "dc.txt"))])
+    assert printed(capsys, "residue_cm_o34_mv") == pytest.approx([3.0], abs=0.05)
+
+
+def test_residue_common_mode_needs_the_phases():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    columns = analog_columns(time)
+    del columns["xanalog.phi2e"]
     with pytest.raises(waves.WaveError):
-        dc.residue_common_modes(waves.Waves(time, columns), 2e-6, 3e-6)
+        dc.residue_common_modes(waves.Waves(time, columns))
 
 
 # the pd bench's wake-ups
