@@ -4,8 +4,8 @@ dc: wake-up and offset of the whole converter, with the input held away from zer
 
 * held input of +-0.3 V through the wake-up, its sign drawn from the run's seed
 * a gaussian draw, since the uniform one came out positive for eight of the first ten seeds. The behavioural
-* source only sets the level; pwl and controlled sources drive the input, since a behavioural source there took
-* twice the simulation time.
+* source only sets the level, and pwl and controlled sources drive the input: a behavioural input fed from the
+* seeded source made the run over three times slower.
 vheld held 0 dc 0 trrandom(2 10u 0 1 0)
 vgate gate 0 pwl(0 0 5n 0 6n 1 875n 1 876n 0)
 bhold hold 0 v = v(gate) * (v(held) < 0 ? -0.15 : 0.15)

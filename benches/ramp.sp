@@ -2,7 +2,6 @@ ramp: one segment of a slow ramp through the whole converter, an eighth of an ls
 .include harness.inc
 
 * held at the segment's start through the wake-up, then a straight ramp to its end
-* pwl sources, since behavioural ones driving the input network took about twice the simulation time
 .param ramp_begin = 0.9u
 .param ramp_time = {(ramp_to - ramp_from) * 128 * 8 * period}
 vsrcp srcp 0 pwl(0 {0.9 + ramp_from / 2} {ramp_begin} {0.9 + ramp_from / 2}

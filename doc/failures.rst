@@ -348,3 +348,15 @@ refresh switches is small there: the common mode stands within 3 mV of its ideal
 typical and slow_cold. At fast_hot about 7 mV is left by the init switches on the cmfb nodes, and it decays
 over the first cycles after init. After both fixes the bench gives 2.85, -3.49 and 9.09 mV at typical,
 slow_cold and fast_hot, and the seeds at typical lie between -13.7 and +13.1 mV.
+
+A seeded input that slowed the dc bench
+---------------------------------------
+
+The dc bench draws the sign of its held input from the run's seed, through a trrandom source. In its first form
+a behavioural source added that level and the offset steps and drove the input network directly, and the run
+took over three times as long as the same deck with pwl sources: its first 0.3 us took more than 350 CPU-seconds
+where the pwl deck took 109 s, and it was stopped there. A behavioural input with the convert bench's own
+expression cost nothing extra in the same test (95 s against 95 s for a sine source), so the expression alone was
+not the cause. The cause was not traced further. The behavioural source now only sets the held level on a node of
+its own, with a 1 ns edge, and pwl sources and voltage-controlled sources drive the input. The full dc run at
+typical then matched the old bench's figures (zero code 64, wake-up 1.0752 us, offset 0 LSB).
