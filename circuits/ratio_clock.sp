@@ -36,10 +36,8 @@ xgap2c gap2d dvss dvss dvdd dvdd back2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ three 
 * shortens a strobe to a runt
 xarm_odd ck run_in dvss dvss dvdd dvdd arm_odd sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop
 xarm_even ckb run_in dvss dvss dvdd dvdd arm_even sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop
-xkeep_odd arm_odd early1 arm_odd dvss dvss dvdd dvdd keep_odd sky130_fd_sc_hd__dlrtp_1 $ smallest kit latch
-xkeep_even arm_even early2 arm_even dvss dvss dvdd dvdd keep_even sky130_fd_sc_hd__dlrtp_1 $ smallest kit latch
-xstrobe_odd early1 keep_odd dvss dvss dvdd dvdd strobe_odd sky130_fd_sc_hd__nor2b_1 $ drives one buffer
-xstrobe_even early2 keep_even dvss dvss dvdd dvdd strobe_even sky130_fd_sc_hd__nor2b_1 $ drives one buffer
+xkeep_odd arm_odd phi1e arm_odd dvss dvss dvdd dvdd keep_odd sky130_fd_sc_hd__dlrtp_1 $ smallest kit latch
+xkeep_even arm_even phi2e arm_even dvss dvss dvdd dvdd keep_even sky130_fd_sc_hd__dlrtp_1 $ smallest kit latch
 
 * phase drivers on avdd
 * plain transistor pairs sized as the kit's inverters, one device a side, so the
@@ -79,9 +77,15 @@ xpre2eb_p early2_p early2_n avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=
 xdrv2eb_n phi2eb early2_p avss avss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ inv_4 size, 0.3 ns edge, 100 fF
 xdrv2eb_p phi2eb early2_p avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* strobe drivers on avdd
-xdrv_odd strobe_odd avss avss avdd avdd cmp_odd sky130_fd_sc_hd__buf_2 $ 50 fF strobe load
-xdrv_even strobe_even avss avss avdd avdd cmp_even sky130_fd_sc_hd__buf_2 $ 50 fF strobe load
+* strobes on avdd
+* each strobe is gated by both top-plate drives of its stages, so it starts only once phi1e has fallen and
+* phi1eb has risen, and two gates later, whatever the corner and the load on the phases
+xstrobe_odd phi1e phi1eb keep_odd avss avss avdd avdd strobe_odd sky130_fd_sc_hd__and3b_1 $ drives one buffer
+xstrobe_even phi2e phi2eb keep_even avss avss avdd avdd strobe_even sky130_fd_sc_hd__and3b_1 $ drives one buffer
+xdelay_odd strobe_odd avss avss avdd avdd strobe_odd_late sky130_fd_sc_hd__clkdlybuf4s25_1 $ margin past the top plate
+xdelay_even strobe_even avss avss avdd avdd strobe_even_late sky130_fd_sc_hd__clkdlybuf4s25_1 $ margin past the top plate
+xdrv_odd strobe_odd_late avss avss avdd avdd cmp_odd sky130_fd_sc_hd__clkbuf_4 $ six comparators, 125 fF
+xdrv_even strobe_even_late avss avss avdd avdd cmp_even sky130_fd_sc_hd__clkbuf_4 $ seven comparators, 140 fF
 
 * wire loads
 cw_late1 late1 dvss 5f $ route to drivers
