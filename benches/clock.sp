@@ -1,5 +1,8 @@
 clock
+.include ../circuits/ratio_switch.sp
+.include ../circuits/ratio_bias.sp
 .include ../circuits/ratio_clock.sp
+.include clock_loads.inc
 
 .param vdd=1.8 dvdd=1.8
 .param period=100n
@@ -20,23 +23,35 @@ rrun run_source run 50
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic
 + avdd 0 dvdd 0 ratio_clock
 
-* switch and comparator loads
-cphi1 phi1 0 300f
-cphi1b phi1b 0 300f
-cphi2 phi2 0 300f
-cphi2b phi2b 0 300f
-cphi1e phi1e 0 100f
-cphi1eb phi1eb 0 100f
-cphi2e phi2e 0 100f
-cphi2eb phi2eb 0 100f
-ccmp_odd cmp_odd 0 50f
-ccmp_even cmp_even 0 50f
+* every gate of the converter on the phases and strobes, around the real vcmi
+vvcm vcm_board 0 0.9
+rvcm vcm_board vcm 50
+vsleep sleep 0 0
+xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
+xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd 0 converter_gates
 cclk_logic clk_logic 0 50f
+
+* one top-plate switch and one comparator tail on a swept gate, for the levels at which they turn off and on
+* each switch passes 1 mV at vcmi with its other device held off
+vsweep sweep 0 0
+vnmos_drop vcmi nmos_end 1m
+xnmos_test vcmi nmos_end sweep avdd avdd 0 ratio_switch w=2
+vpmos_drop vcmi pmos_end 1m
+xpmos_test vcmi pmos_end 0 sweep avdd 0 ratio_switch w=2
+vtail_drain tail_drain 0 0.9
+xtail_test tail_drain sweep 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vsweep 0 2 5m
+wrdata levels.txt v(avdd) v(vcmi) i(vnmos_drop) i(vpmos_drop) i(vtail_drain)
+destroy all
+
 save avdd clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic vavdd#branch vdvdd#branch
 tran 0.1n 1.8u
+wrdata strobe.txt v(phi1) v(phi2) v(phi1e) v(phi1eb) v(phi2e) v(phi2eb) v(cmp_odd) v(cmp_even)
 
 let half = mean(v(avdd)) / 2
 let full = 2 * half
