@@ -2,6 +2,9 @@ model parameters: clock phases, ladder taps and comparator delay
 .include ../../circuits/ratio_clock.sp
 .include ../../circuits/ratio_ladder.sp
 .include ../../circuits/ratio_comparator.sp
+.include ../../circuits/ratio_switch.sp
+.include ../../circuits/ratio_bias.sp
+.include ../clock_loads.inc
 .param vdd=1.8 dvdd=1.8
 
 vavdd avdd 0 {vdd}
@@ -15,16 +18,12 @@ vrun run 0 {dvdd}
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic
 + avdd avss dvdd avss ratio_clock
 
-* switch and comparator loads, as in the clock bench
-cphi1 phi1 avss 300f
-cphi1b phi1b avss 300f
-cphi2 phi2 avss 300f
-cphi2b phi2b avss 300f
-cphi1e phi1e avss 100f
-cphi1eb phi1eb avss 100f
-cphi2e phi2e avss 100f
-cphi2eb phi2eb avss 100f
-ccmp_even cmp_even avss 50f
+* every gate of the converter on the phases and strobes, as in the clock bench, less the comparator below
+vvcm vcm_board 0 0.9
+rvcm vcm_board vcm 50
+xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd avss ratio_bias
+xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd avss converter_gates
++ odd_comparators=5
 cclk_logic clk_logic avss 50f
 
 * ladder on the board's references
@@ -64,8 +63,9 @@ meas tran sample_delay trig v(clk) val=$&dhalf fall=1 td=240n targ v(phi1e) val=
 meas tran amplify_time trig v(phi2) val=$&half rise=1 td=240n targ v(phi2e) val=$&half fall=1 td=240n
 
 * rising decision of the third cycle, then the falling one
-meas tran delay_rise trig v(cmp_odd) val=$&half rise=1 td=200n targ v(outp) val=$&half rise=1 td=200n
-meas tran delay_fall trig v(cmp_odd) val=$&half rise=1 td=300n targ v(outp) val=$&half fall=1 td=300n
+* timed from the sampling instant, where the model latches, so the strobe's own delay is part of it
+meas tran delay_rise trig v(phi1e) val=$&half fall=1 td=200n targ v(outp) val=$&half rise=1 td=200n
+meas tran delay_fall trig v(phi1e) val=$&half fall=1 td=300n targ v(outp) val=$&half fall=1 td=300n
 let comparator_delay = (delay_rise + delay_fall + abs(delay_rise - delay_fall)) / 2
 
 meas tran refp_level avg v(refp) from=380n to=420n
