@@ -24,10 +24,12 @@ xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even 
 + avdd 0 dvdd 0 ratio_clock
 
 * every gate of the converter on the phases and strobes, around the real vcmi
+* the bias and the swept devices below have a supply of their own, so that the power is the clock's
+vbias bias_avdd 0 {vdd}
 vvcm vcm_board 0 0.9
 rvcm vcm_board vcm 50
 vsleep sleep 0 0
-xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
+xbias vbn vbp vbnc vbpc vbcm vcmi sleep bias_avdd 0 ratio_bias
 xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd 0 converter_gates
 cclk_logic clk_logic 0 50f
 
@@ -35,9 +37,9 @@ cclk_logic clk_logic 0 50f
 * each switch passes 1 mV at vcmi with its other device held off
 vsweep sweep 0 0
 vnmos_drop vcmi nmos_end 1m
-xnmos_test vcmi nmos_end sweep avdd avdd 0 ratio_switch w=2
+xnmos_test vcmi nmos_end sweep bias_avdd bias_avdd 0 ratio_switch w=2
 vpmos_drop vcmi pmos_end 1m
-xpmos_test vcmi pmos_end 0 sweep avdd 0 ratio_switch w=2
+xpmos_test vcmi pmos_end 0 sweep bias_avdd 0 ratio_switch w=2
 vtail_drain tail_drain 0 0.9
 xtail_test tail_drain sweep 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
