@@ -81,6 +81,110 @@ Note that ready and the output that changes rise through the same kind of gate
 from the same edge, so they arrive within a few ps of each other. A decoder
 that gates on ready can see the previous bit for that long.
 
+Strobe timing
+-------------
+
+A stage samples when its top-plate switch opens at the fall of its early phase,
+so its comparators must not kick the summing node before then. ratio_clock
+builds each strobe from the two gate drives of the top-plate switches it
+serves: cmp_odd from phi1e and phi1eb (stages 1, 3 and 5), and cmp_even from
+phi2e and phi2eb (stages 2 and 4, and the flash). An and3b passes the strobe
+enable only while phi1e is low and phi1eb is high, and a clkdlybuf4s25 and the
+clkbuf_4 driver follow it. The strobe therefore starts only after both drives
+have crossed mid-supply, at every corner and whatever the load on the phases.
+The enable latch is transparent while phi1e (phi2e) is high, when that same
+input already holds the and3b off, so a change of run still cannot cut a strobe
+short.
+
+The clock bench loads every phase and strobe with the gates that ratio_analog
+hangs on it (benches/clock_loads.inc), plus 20 fF for each line across the
+macro. The loads in the table are the charge that a step from 0 to 1.8 V draws,
+divided by 1.8 V, from a separate run of those loads alone at typical. The
+bench used 300 fF on each late phase, 100 fF on each early phase and 50 fF on
+each strobe before.
+
+======== ========= ======== ========= ======== =========
+line     load (fF) line     load (fF) line     load (fF)
+======== ========= ======== ========= ======== =========
+phi1     67        phi1e    30        cmp_odd  96
+phi1b    74        phi1eb   45        cmp_even 109
+phi2     71        phi2e    27
+phi2b    82        phi2eb   37
+======== ========= ======== ========= ======== =========
+
+The bench also sweeps the gate of one top-plate switch, with both ends at
+vcmi, and of one comparator tail. A device counts as off, or as conducting, at
+a thousandth of its current fully on. The NMOS of the switch is off below vcmi
+plus its threshold and the PMOS above vcmi less its threshold, so at fast_hot,
+where vcmi is 1.08 V, phi1eb must pass 1.01 V before the switch is open.
+
+=================== ===================================================
+figure              definition
+=================== ===================================================
+nmos_off_v          gate voltage below which the switch NMOS is off
+pmos_off_v          gate voltage above which the switch PMOS is off
+tail_on_v           gate voltage above which a comparator tail conducts
+strobe_margin_ns    from the later of the two switch devices turning off
+                    to the strobe reaching tail_on_v, worst over both
+                    strobes and every cycle (odd_margin_ns,
+                    even_margin_ns for each)
+decision_window_ns  from the strobe reaching tail_on_v to the next
+                    amplify phase at avdd/2, the shortest
+=================== ===================================================
+
+The project row strobe_after_top_plate holds strobe_margin_ns at 0.3 ns or
+more at every corner. Schematic figures from ``signoff sim
+signoff/ratio_pipe.toml clock --corner CORNER`` on commit 63a7fbf:
+
+=================== ========= ========= =========
+figure              typical   slow_cold fast_hot
+=================== ========= ========= =========
+vcmi_v              0.991     0.925     1.081
+nmos_off_v          1.468     1.420     1.457
+pmos_off_v          0.715     0.434     1.008
+tail_on_v           0.568     0.659     0.478
+strobe_margin_ns    0.508     0.955     0.362
+decision_window_ns  1.695     2.752     1.271
+gap_ns              1.320     2.242     1.046
+=================== ========= ========= =========
+
+With the strobe taken from the early phase through a nor2b and a buf_2, as
+in the ratio_clock of commit 009ec65, and the same bench and loads, the margin
+was 0.11 ns at typical and the decision window 2.20 ns. The later strobe costs the decision about 0.5 ns of that window.
+The DAC waits for both decisions, so the amplify phase loses nothing while the
+window is longer than the decision, and the narrowest window, at fast_hot, is
+3.5 times that corner's decision time of 0.363 ns (comparator bench). The
+non-overlap gap is a separate interval. It came down by about 0.1 ns at
+typical, because early1 and early2 no longer drive the strobe gate and the
+enable latch.
+
+benches/kickback.sp shows what reaches the sampled charge. It runs ota12 with
+stages 1 and 2 (the extracted core), stage 3's input network, and the gates of
+stages 4 and 5, ota34, ota5 and the flash on the phases and strobes, with
+0.2 V held at the input. The same 312 ns are simulated twice, first with stage 2's
+comparators on cmp_even and then with their strobe pin held low (1 ohm to
+cmp_even in the first run, to avss in the second). At each opening of stage 2's
+top plate after init (near 206 and 306 ns) the bench reads s2sump - s2sumn in
+both runs. kick_sampled_mv is the strobed reading less the held one,
+sampled_kick_mv its largest magnitude, and kick_after_mv the largest difference
+within 3 ns after the opening, where the kick lands on the open node. The
+former clock (commit 009ec65) was run once, at fast_hot, for comparison.
+Figures from ``signoff sim signoff/ratio_pipe.toml kickback --corner CORNER``
+on commit 63a7fbf, with the extracted core:
+
+=================== ========= ========= ========= ================
+figure              typical   slow_cold fast_hot  fast_hot, former
+                                                  clock
+=================== ========= ========= ========= ================
+sampled_kick_mv     0.007     0.002     0.066     2.64
+kick_after_mv       6.1       7.3       5.8       9.6
+=================== ========= ========= ========= ================
+
+With the former clock the waveforms of that run put the strobe at the tails
+0.14 ns before the top plate was open, and 2.6 mV of kickback was sampled on
+stage 2's summing node, which is about 0.2 LSB at the converter input. With the strobe
+after the opening, what is sampled is below 0.1 mV at every corner.
+
 Ladder
 ------
 

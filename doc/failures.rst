@@ -312,3 +312,27 @@ The dc bench's offset first failed to read at 20 MS/s (``make rate20``), with "o
 steps over whole LSB". At 50 ns a step of 100 ns gives two codes, and the last step is held to the end of the
 record, so the list of inputs held 0.75 LSB six times. The offset now takes the first code of each step, which
 at 10 MS/s is the only one, and a test at 20 MS/s with a held last step covers it.
+
+
+Strobes racing the top plate
+----------------------------
+
+The comparator strobes came from the early phase's falling edge through a nor2b and a buf_2, and the PMOS drive
+of the top-plate switches (phi1eb, phi2eb) from the same edge through three inverters. With every gate of the
+converter on the phases and strobes, the clock bench found the odd tails conducting only 0.11 ns after the top
+plate had opened at typical, where a device counts as off at a thousandth of its current fully on. A strobe that
+lands first puts the comparators' kickback into the sampled charge. Each strobe now passes an and3b on both drives
+of its stages' top-plate switches and a clkdlybuf4s25, so it cannot start before the switch is open, and the
+margin is 0.36 ns at fast_hot and 0.51 ns at typical (clock bench, schematic).
+
+
+Load copies that loaded nothing
+-------------------------------
+
+The first converter loads of the clock bench stood for the copies of a stage with m on a subcircuit instance.
+ngspice multiplied the wire capacitors but not the kit's transistors, whose subcircuits take the multiplier as a
+parameter and drop it, so six comparators loaded the odd strobe like one with six wires. In a separate run of
+the loads alone at typical, a step from 0 to 1.8 V drew the charge of 28 fF from six copies where one comparator's
+devices alone take 10 fF. With those loads the strobe margin at fast_hot read 0.34 ns. Each group of copies is
+now one device of the summed width, area and perimeter, and the same step gives 96 fF on cmp_odd and 109 fF on
+cmp_even.
