@@ -79,13 +79,13 @@ xdrv2eb_p phi2eb early2_p avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.
 
 * strobes on avdd
 * each strobe is gated by both top-plate drives of its stages, so it starts only once phi1e has fallen and
-* phi1eb has risen, and two gates later, whatever the corner and the load on the phases
+* phi1eb has risen, and then passes a delay cell and its driver, whatever the corner and the load on the phases
 xstrobe_odd phi1e phi1eb keep_odd avss avss avdd avdd strobe_odd sky130_fd_sc_hd__and3b_1 $ drives one buffer
 xstrobe_even phi2e phi2eb keep_even avss avss avdd avdd strobe_even sky130_fd_sc_hd__and3b_1 $ drives one buffer
 xdelay_odd strobe_odd avss avss avdd avdd strobe_odd_late sky130_fd_sc_hd__clkdlybuf4s25_1 $ margin past the top plate
 xdelay_even strobe_even avss avss avdd avdd strobe_even_late sky130_fd_sc_hd__clkdlybuf4s25_1 $ margin past the top plate
-xdrv_odd strobe_odd_late avss avss avdd avdd cmp_odd sky130_fd_sc_hd__clkbuf_4 $ six comparators, 125 fF
-xdrv_even strobe_even_late avss avss avdd avdd cmp_even sky130_fd_sc_hd__clkbuf_4 $ seven comparators, 140 fF
+xdrv_odd strobe_odd_late avss avss avdd avdd cmp_odd sky130_fd_sc_hd__clkbuf_4 $ six comparators, 96 fF with the line
+xdrv_even strobe_even_late avss avss avdd avdd cmp_even sky130_fd_sc_hd__clkbuf_4 $ seven comparators, 109 fF with the line
 
 * wire loads
 cw_late1 late1 dvss 5f $ route to drivers
