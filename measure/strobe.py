@@ -13,10 +13,11 @@ from . import waves
 # a device counts as off, or as not yet conducting, below this fraction of its current fully on
 FRACTION = 1e-3
 
-# early phase (top-plate NMOS gate), its complement (PMOS gate), the strobe, and the amplify phase that follows
+# early phase (top-plate NMOS gate), its complement (PMOS gate), the strobe, the amplify phase that follows, and
+# the late phase whose end lets the balance switches short the ota outputs that the comparators read
 STROBES = {
-    "odd": ("phi1e", "phi1eb", "cmp_odd", "phi2"),
-    "even": ("phi2e", "phi2eb", "cmp_even", "phi1"),
+    "odd": ("phi1e", "phi1eb", "cmp_odd", "phi2", "phi1"),
+    "even": ("phi2e", "phi2eb", "cmp_even", "phi1", "phi2"),
 }
 
 # a strobe and the top-plate edges it follows belong to one cycle when they are this close
@@ -99,28 +100,30 @@ def margins(record, found, early, early_b, strobe):
     return np.array(result)
 
 
-def decision_windows(record, found, strobe, amplify):
-    """Time from each strobe to the amplify phase that follows it at half supply, where one follows."""
+def decision_windows(record, found, strobe, phase, rising=True):
+    """Time from each strobe to the next edge of phase at half supply, where one follows."""
     fires = waves.crossings(record.time, record[strobe], found.tail_on, rising=True)
-    half = 0.5 * float(np.max(record[amplify]))
-    starts = waves.crossings(record.time, record[amplify], half, rising=True)
-    windows = [starts[starts > fire][0] - fire for fire in fires if np.any((starts > fire) & (starts < fire + PAIRING))]
+    half = 0.5 * float(np.max(record[phase]))
+    edges = waves.crossings(record.time, record[phase], half, rising)
+    windows = [edges[edges > fire][0] - fire for fire in fires if np.any((edges > fire) & (edges < fire + PAIRING))]
     if len(windows) < MINIMUM_STROBES:
-        raise waves.WaveError(f"{amplify} follows {strobe} {len(windows)} times, fewer than {MINIMUM_STROBES}")
+        raise waves.WaveError(f"{phase} follows {strobe} {len(windows)} times, fewer than {MINIMUM_STROBES}")
     return np.array(windows)
 
 
 def figures(record, found):
     printed = {"vcmi_v": found.vcmi, "nmos_off_v": found.nmos_off, "pmos_off_v": found.pmos_off,
                "tail_on_v": found.tail_on}
-    worst, window = np.inf, np.inf
-    for name, (early, early_b, strobe, amplify) in STROBES.items():
+    worst, window, hold = np.inf, np.inf, np.inf
+    for name, (early, early_b, strobe, amplify, late) in STROBES.items():
         margin = float(np.min(margins(record, found, early, early_b, strobe)))
         printed[f"{name}_margin_ns"] = margin * 1e9
         worst = min(worst, margin)
         window = min(window, float(np.min(decision_windows(record, found, strobe, amplify))))
+        hold = min(hold, float(np.min(decision_windows(record, found, strobe, late, rising=False))))
     printed["strobe_margin_ns"] = worst * 1e9
     printed["decision_window_ns"] = window * 1e9
+    printed["input_hold_ns"] = hold * 1e9
     return printed
 
 

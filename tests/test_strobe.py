@@ -69,24 +69,30 @@ PERIOD = 100e-9
 TIME = np.arange(0, 6 * PERIOD, 10e-12)
 
 
-def ramp(start, rising, edge=0.3e-9):
-    """0 to VDD (or back) over edge from start, once a period."""
+def ramp(start, rising, width=PERIOD / 2, edge=0.3e-9):
+    """0 to VDD (or back) over edge from start, and back after width, once a period."""
     phase = (TIME - start) % PERIOD
-    up = np.clip(phase / edge, 0, 1) * VDD
-    down = np.clip((phase - PERIOD / 2) / edge, 0, 1) * VDD
-    wave = up - down
+    wave = (np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1)) * VDD
     return wave if rising else VDD - wave
 
 
 def record(odd, even):
-    """odd and even give (phase fall, complement rise, strobe rise) as offsets in a period."""
-    columns = {}
-    for (early, early_b, fire, amplify), (fall, rise, strobe_rise) in zip(strobe.STROBES.values(), (odd, even)):
-        columns[early] = ramp(fall, rising=False)
-        columns[early_b] = ramp(rise, rising=True)
-        columns[fire] = ramp(strobe_rise, rising=True)
-        columns[amplify] = ramp(strobe_rise + 2e-9, rising=True)
-    return waves.Waves(TIME, columns)
+    """odd and even give (phase fall, complement rise, strobe rise), even's half a period later.
+
+    After the odd strobe's start, phi1 falls 1.5 ns later and phi2 rises 2 ns later. After the even strobe's
+    start, phi1 rises 1 ns later and phi2 falls 3 ns later.
+    """
+    half = PERIOD / 2
+    return waves.Waves(TIME, {
+        "phi1e": ramp(odd[0], rising=False),
+        "phi1eb": ramp(odd[1], rising=True),
+        "cmp_odd": ramp(odd[2], rising=True),
+        "phi2e": ramp(half + even[0], rising=False),
+        "phi2eb": ramp(half + even[1], rising=True),
+        "cmp_even": ramp(half + even[2], rising=True),
+        "phi1": ramp(half + even[2] + 1e-9, rising=True, width=odd[2] + 1.5e-9 + PERIOD - half - even[2] - 1e-9),
+        "phi2": ramp(odd[2] + 2e-9, rising=True, width=half + even[2] + 3e-9 - odd[2] - 2e-9),
+    })
 
 
 def test_margin_from_the_later_device():
@@ -121,7 +127,15 @@ def test_worst_over_both_strobes(order):
     assert printed["strobe_margin_ns"] == pytest.approx(near * 1e9, abs=0.002)
     assert printed["strobe_margin_ns"] == min(printed["odd_margin_ns"], printed["even_margin_ns"])
     assert printed["odd_margin_ns"] != pytest.approx(printed["even_margin_ns"], abs=0.1)
-    assert printed["decision_window_ns"] == pytest.approx(2 - 0.3 * 0.5 / 1.8 + 0.15, abs=0.01)
+
+
+def test_decision_window_and_input_hold():
+    # the strobe reaches the tail level 0.5/1.8 of its edge after it starts, a phase its half 0.15 ns after
+    same = (10e-9, 10.1e-9, 10.5e-9)
+    printed = strobe.figures(record(same, same), LEVELS)
+    lag = 0.3 * 0.5 / 1.8
+    assert printed["decision_window_ns"] == pytest.approx(1 + 0.15 - lag, abs=0.005)
+    assert printed["input_hold_ns"] == pytest.approx(1.5 + 0.15 - lag, abs=0.005)
 
 
 def test_strobe_far_from_any_top_plate_edge_fails():
