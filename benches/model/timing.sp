@@ -54,6 +54,9 @@ xseln outn ready avss avss avdd avdd seln sky130_fd_sc_hd__nand2_1
 .control
 set num_threads=1
 save avdd dvdd clk phi1e phi2 phi2e cmp_odd outp refp refn t1 t3 t5 t7
+* at ngspice's default tolerance the latch starts from a difference below its accuracy at 10 mV overdrive and
+* decides at random, as in the comparator bench
+option reltol=1e-4
 tran 0.05n 420n 0 0.2n
 let half = mean(v(avdd)) / 2
 let dhalf = mean(v(dvdd)) / 2
