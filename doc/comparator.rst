@@ -96,6 +96,12 @@ The enable latch is transparent while phi1e (phi2e) is high, when that same
 input already holds the and3b off, so a change of run still cannot cut a strobe
 short.
 
+The comparators of stages 2 to 5 and of the flash read ota outputs, and the
+balance switches short those outputs as soon as the late phase (phi1 for the
+odd strobe, phi2 for the even one) ends. The early phase therefore leads the
+late one through two clkdlybuf4s50 cells in place of one, which gives back most
+of the time that the later strobe takes from the decision before that end.
+
 The clock bench loads every phase and strobe with the gates that ratio_analog
 hangs on it (benches/clock_loads.inc), plus 20 fF for each line across the
 macro. The loads in the table are the charge that a step from 0 to 1.8 V draws,
@@ -130,11 +136,13 @@ strobe_margin_ns    from the later of the two switch devices turning off
                     even_margin_ns for each)
 decision_window_ns  from the strobe reaching tail_on_v to the next
                     amplify phase at avdd/2, the shortest
+input_hold_ns       from the strobe reaching tail_on_v to the end of the
+                    late phase at avdd/2, the shortest
 =================== ===================================================
 
 The project row strobe_after_top_plate holds strobe_margin_ns at 0.3 ns or
 more at every corner. Schematic figures from ``signoff sim
-signoff/ratio_pipe.toml clock --corner CORNER`` on commit 63a7fbf:
+signoff/ratio_pipe.toml clock --corner CORNER`` on commit 3aada5b:
 
 =================== ========= ========= =========
 figure              typical   slow_cold fast_hot
@@ -143,20 +151,25 @@ vcmi_v              0.991     0.925     1.081
 nmos_off_v          1.468     1.420     1.457
 pmos_off_v          0.715     0.434     1.008
 tail_on_v           0.568     0.659     0.478
-strobe_margin_ns    0.508     0.955     0.362
-decision_window_ns  1.695     2.752     1.271
-gap_ns              1.320     2.242     1.046
+strobe_margin_ns    0.535     0.963     0.371
+decision_window_ns  2.010     3.306     1.531
+input_hold_ns       0.428     0.641     0.289
+early_ns            1.049     1.709     0.785
+gap_ns              1.330     2.253     1.064
 =================== ========= ========= =========
 
-With the strobe taken from the early phase through a nor2b and a buf_2, as
-in the ratio_clock of commit 009ec65, and the same bench and loads, the margin
-was 0.11 ns at typical and the decision window 2.20 ns. The later strobe costs the decision about 0.5 ns of that window.
-The DAC waits for both decisions, so the amplify phase loses nothing while the
-window is longer than the decision, and the narrowest window, at fast_hot, is
-3.5 times that corner's decision time of 0.363 ns (comparator bench). The
-non-overlap gap is a separate interval. It came down by about 0.1 ns at
-typical, because early1 and early2 no longer drive the strobe gate and the
-enable latch.
+With the strobe taken from the early phase through a nor2b and a buf_2 and a
+lead of one delay cell, as in the ratio_clock of commit 009ec65, and the same
+bench and loads, the typical figures were 0.11 ns of margin, 2.20 ns of
+decision window and 0.53 ns of input hold. The later strobe alone left
+0.05 ns of input hold at fast_hot. The second delay cell of the lead costs the
+amplify phase 0.33 ns at typical, 0.49 ns at slow_cold and 0.25 ns at fast_hot
+(the growth of early_ns), and leaves the input hold still 0.1 ns shorter than
+before at typical and 0.07 ns shorter than the decision time at fast_hot
+(0.363 ns, comparator bench), which only the convert and dc benches can judge.
+The DAC waits for both decisions, so the amplify phase loses nothing more while
+the decision window is longer than the decision. The non-overlap gap is a
+separate interval, and it came down by about 0.1 ns.
 
 benches/kickback.sp shows what reaches the sampled charge. It runs ota12 with
 stages 1 and 2 (the extracted core), stage 3's input network, and the gates of
@@ -167,17 +180,18 @@ cmp_even in the first run, to avss in the second). At each opening of stage 2's
 top plate after init (near 206 and 306 ns) the bench reads s2sump - s2sumn in
 both runs. kick_sampled_mv is the strobed reading less the held one,
 sampled_kick_mv its largest magnitude, and kick_after_mv the largest difference
-within 3 ns after the opening, where the kick lands on the open node. The
+within 3 ns after the opening, where the kick lands on the open node (the
+largest of the cycles in the table). The
 former clock (commit 009ec65) was run once, at fast_hot, for comparison.
 Figures from ``signoff sim signoff/ratio_pipe.toml kickback --corner CORNER``
-on commit 63a7fbf, with the extracted core:
+on commit 3aada5b, with the extracted core:
 
 =================== ========= ========= ========= ================
 figure              typical   slow_cold fast_hot  fast_hot, former
                                                   clock
 =================== ========= ========= ========= ================
-sampled_kick_mv     0.007     0.002     0.066     2.64
-kick_after_mv       6.1       7.3       5.8       9.6
+sampled_kick_mv     0.002     0.003     0.037     2.64
+kick_after_mv       6.2       6.0       13.7      9.6
 =================== ========= ========= ========= ================
 
 With the former clock the waveforms of that run put the strobe at the tails

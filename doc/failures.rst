@@ -322,8 +322,11 @@ of the top-plate switches (phi1eb, phi2eb) from the same edge through three inve
 converter on the phases and strobes, the clock bench found the odd tails conducting only 0.11 ns after the top
 plate had opened at typical, where a device counts as off at a thousandth of its current fully on. A strobe that
 lands first puts the comparators' kickback into the sampled charge. Each strobe now passes an and3b on both drives
-of its stages' top-plate switches and a clkdlybuf4s25, so it cannot start before the switch is open, and the
-margin is 0.36 ns at fast_hot and 0.51 ns at typical (clock bench, schematic).
+of its stages' top-plate switches and a clkdlybuf4s25, so it cannot start before the switch is open. That
+first fix left the strobes only 0.05 ns at fast_hot (0.12 ns at typical) before the late phase ended and the
+balance switches began to short the ota outputs that the comparators read, against 0.53 ns at typical before.
+A second delay stage in each early phase's lead gave most of it back. The figures of the clock bench
+(schematic) are in the comparator document.
 
 
 Load copies that loaded nothing
