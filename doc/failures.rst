@@ -339,3 +339,13 @@ the loads alone at typical, a step from 0 to 1.8 V drew the charge of 28 fF from
 devices alone take 10 fF. With those loads the strobe margin at fast_hot read 0.34 ns. Each group of copies is
 now one device of the summed width, area and perimeter, and the same step gives 96 fF on cmp_odd and 109 fF on
 cmp_even.
+
+
+The model's comparator at the default tolerance
+-----------------------------------------------
+
+After the early phases' lead grew, the model's timing simulation stopped giving comparator_delay: its
+comparator, 10 mV past its threshold, decided 0 at every strobe, and the model bench failed at typical. The
+comparator's own systematic offset at typical is about 9 mV, and at ngspice's default reltol the latch then
+decides at random, as the comparator bench had shown. The deck now runs at reltol 1e-4, where every decision
+is right and comparator_delay is 1.07 ns from the fall of phi1e (model bench at typical, extracted core).
