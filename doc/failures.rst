@@ -360,3 +360,39 @@ expression cost nothing extra in the same test (95 s against 95 s for a sine sou
 not the cause. The cause was not traced further. The behavioural source now only sets the held level on a node of
 its own, with a 1 ns edge, and pwl sources and voltage-controlled sources drive the input. The full dc run at
 typical then matched the old bench's figures (zero code 64, wake-up 1.0752 us, offset 0 LSB).
+
+Strobes racing the top plate
+----------------------------
+
+The comparator strobes came from the early phase's falling edge through a nor2b and a buf_2, and the PMOS drive
+of the top-plate switches (phi1eb, phi2eb) from the same edge through three inverters. With every gate of the
+converter on the phases and strobes, the clock bench found the odd tails conducting only 0.11 ns after the top
+plate had opened at typical, where a device counts as off at a thousandth of its current fully on. A strobe that
+lands first puts the comparators' kickback into the sampled charge. Each strobe now passes an and3b on both drives
+of its stages' top-plate switches and a clkdlybuf4s25, so it cannot start before the switch is open. That
+first fix left the strobes only 0.05 ns at fast_hot (0.12 ns at typical) before the late phase ended and the
+balance switches began to short the ota outputs that the comparators read, against 0.53 ns at typical before.
+A second delay stage in each early phase's lead gave most of it back. The figures of the clock bench
+(schematic) are in the comparator document.
+
+
+Load copies that loaded nothing
+-------------------------------
+
+The first converter loads of the clock bench stood for the copies of a stage with m on a subcircuit instance.
+ngspice multiplied the wire capacitors but not the kit's transistors, whose subcircuits take the multiplier as a
+parameter and drop it, so six comparators loaded the odd strobe like one with six wires. In a separate run of
+the loads alone at typical, a step from 0 to 1.8 V drew the charge of 28 fF from six copies where one comparator's
+devices alone take 10 fF. With those loads the strobe margin at fast_hot read 0.34 ns. Each group of copies is
+now one device of the summed width, area and perimeter, and the same step gives 96 fF on cmp_odd and 109 fF on
+cmp_even.
+
+
+The model's comparator at the default tolerance
+-----------------------------------------------
+
+After the early phases' lead grew, the model's timing simulation stopped giving comparator_delay: its
+comparator, 10 mV past its threshold, decided 0 at every strobe, and the model bench failed at typical. The
+comparator's own systematic offset at typical is about 9 mV, and at ngspice's default reltol the latch then
+decides at random, as the comparator bench had shown. The deck now runs at reltol 1e-4, where every decision
+is right and comparator_delay is 1.07 ns from the fall of phi1e (model bench at typical, extracted core).
