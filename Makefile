@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/ratio_pipe.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 ramp linearity plots clean
+.PHONY: all deps rtl stimulus layout plot flow flow-plot convert test check bench crossings rate20 ramp kickback linearity plots clean
 
 all: rtl stimulus layout
 
@@ -82,6 +82,11 @@ crossings: all layout
 # the dc bench at 20 MS/s with wake_cycles = 6, at the three corners, outside CI (doc/rate20.rst)
 rate20: all layout
 	signoff sim sweeps/rate20.toml dc --samples 0 -j 3 | tee build/rate20.log
+
+# stage 2's summing node at its top plate's opening, with the strobes running and held, at the three corners,
+# outside CI (doc/comparator.rst)
+kickback: all layout
+	signoff sim sweeps/kickback.toml kickback --samples 0 -j 3 | tee build/kickback.log
 
 # a slow ramp through the whole converter at typical, in eight segments side by side, outside CI; its DNL, INL and
 # missing codes go into doc/linearity_ramp.inc beside the model's (RAMP_TITLE names the section)

@@ -182,9 +182,12 @@ both runs. kick_sampled_mv is the strobed reading less the held one,
 sampled_kick_mv its largest magnitude, and kick_after_mv the largest difference
 within 3 ns after the opening, where the kick lands on the open node (the
 largest of the cycles in the table). The
-former clock (commit 009ec65) was run once, at fast_hot, for comparison.
-Figures from ``signoff sim signoff/ratio_pipe.toml kickback --corner CORNER``
-on commit 3aada5b, with the extracted core:
+former clock (commit 009ec65) was run once, at fast_hot, for comparison. The
+bench runs outside CI (``make kickback``, sweeps/kickback.toml, with a bound of
+0.5 mV on sampled_kick_mv), since the clock bench's strobe_after_top_plate row
+holds the order of top plate and strobe at every corner in CI. Figures from
+``signoff sim signoff/ratio_pipe.toml kickback --corner CORNER`` on commit
+3aada5b, before the bench moved, with the extracted core:
 
 =================== ========= ========= ========= ================
 figure              typical   slow_cold fast_hot  fast_hot, former
