@@ -1,128 +1,256 @@
-ratio_comparator offset bench
+comparator offset on the residue of two closed-loop otas
+.include ../circuits/ratio_switch.sp
+.include ../circuits/ratio_ota.sp
 .include ../circuits/ratio_comparator.sp
 .include ../circuits/ratio_ladder.sp
+.include ../circuits/ratio_bias.sp
+.include ../circuits/ratio_stage.sp
 .include ../circuits/ratio_flash.sp
+.include ../circuits/ratio_core.sp
 
-.param period=40n
+* the same load on a strobe line as the input of one ratio_comparator
+.subckt strobe_load clk avdd avss
+xtail avss clk avss avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xprea avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpreb avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpredra avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpredrb avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwclk clk avss 3f
+.ends strobe_load
 
+* supplies and pins
 vavdd avdd 0 {vdd}
-vavss avss 0 0
+vrefp refp_board 0 1.15
+rrefp refp_board refp 50
+vrefn refn_board 0 0.65
+rrefn refn_board refn 50
+vvcm vcm_board 0 0.9
+rvcm vcm_board vcm 50
 
-* reference pins
-vrefp refp_pin 0 1.15
-vrefn refn_pin 0 0.65
-rrefp refp_pin refp 50
-rrefn refn_pin refn 50
+* awake from the operating point on, init until 100 ns
+vsleep sleep_pin 0 0
+rsleep sleep_pin sleep 50
+vinit init_pin 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rinit init_pin init 50
 
-* ladder awake from the operating point on
-vsleep sleep_drive 0 0
-xsleepb sleep_drive avss avss avdd avdd sleepb sky130_fd_sc_hd__inv_2
-xsleep sleepb avss avss avdd avdd sleep sky130_fd_sc_hd__inv_2
-xladder refp refn t1 t3 t5 t7 sleep sleepb avss ratio_ladder
-cwt1 t1 avss 40f
-cwt3 t3 avss 60f
-cwt5 t5 avss 60f
-cwt7 t7 avss 40f
+* bias and ladder
+xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
+xsleepb sleep 0 0 avdd avdd sleepb sky130_fd_sc_hd__inv_2
+xinitb init 0 0 avdd avdd initb sky130_fd_sc_hd__inv_2
+xladder refp refn t1 t3 t5 t7 sleep sleepb 0 ratio_ladder
 
-* two strobes a step, the second one is read
-vclk clk_drive 0 pulse(0 {vdd} 4.5n 1n 1n {period/2-1n} {period})
-xclk clk_drive avss avss avdd avdd clk sky130_fd_sc_hd__clkbuf_4
-cwclk clk avss 30f
+* common-mode reference of both ota loops
+* this is the vcm pin for now. Once the ladder has its mid-point tap, it becomes t4 on this line.
+rcmref vcm cmref 10
 
-* stage pair on the previous stage's output impedance and capacitors
-vstagep stagep_drive 0 0.9625
-vstagen stagen_drive 0 0.8375
-rstagep stagep_drive stagep 1k
-rstagen stagen_drive stagen 1k
-cstagep stagep avss 200f
-cstagen stagen avss 200f
-xhigh stagep stagen t5 t3 clk high_p high_n high_ready avdd avss ratio_comparator
-xlow stagep stagen t3 t5 clk low_p low_n low_ready avdd avss ratio_comparator
+* three cycles at 10 MHz, and the last phi2 is held
+vphi1 phi1_drive 0 pwl(0 0 1.5n 0 1.7n {vdd} 48.5n {vdd} 48.7n 0 101.5n 0 101.7n {vdd} 148.5n {vdd} 148.7n 0
++ 201.5n 0 201.7n {vdd} 248.5n {vdd} 248.7n 0)
+vphi1b phi1b_drive 0 pwl(0 {vdd} 1.5n {vdd} 1.7n 0 48.5n 0 48.7n {vdd} 101.5n {vdd} 101.7n 0 148.5n 0 148.7n {vdd}
++ 201.5n {vdd} 201.7n 0 248.5n 0 248.7n {vdd})
+vphi1e phi1e_drive 0 pwl(0 0 1.5n 0 1.7n {vdd} 48n {vdd} 48.2n 0 101.5n 0 101.7n {vdd} 148n {vdd} 148.2n 0
++ 201.5n 0 201.7n {vdd} 248n {vdd} 248.2n 0)
+vphi1eb phi1eb_drive 0 pwl(0 {vdd} 1.5n {vdd} 1.7n 0 48n 0 48.2n {vdd} 101.5n {vdd} 101.7n 0 148n 0 148.2n {vdd}
++ 201.5n {vdd} 201.7n 0 248n 0 248.2n {vdd})
+vphi2 phi2_drive 0 pwl(0 0 51.5n 0 51.7n {vdd} 98.5n {vdd} 98.7n 0 151.5n 0 151.7n {vdd} 198.5n {vdd} 198.7n 0
++ 251.5n 0 251.7n {vdd})
+vphi2b phi2b_drive 0 pwl(0 {vdd} 51.5n {vdd} 51.7n 0 98.5n 0 98.7n {vdd} 151.5n {vdd} 151.7n 0 198.5n 0 198.7n {vdd}
++ 251.5n {vdd} 251.7n 0)
+vphi2e phi2e_drive 0 pwl(0 0 51.5n 0 51.7n {vdd} 98n {vdd} 98.2n 0 151.5n 0 151.7n {vdd} 198n {vdd} 198.2n 0
++ 251.5n 0 251.7n {vdd})
+vphi2eb phi2eb_drive 0 pwl(0 {vdd} 51.5n {vdd} 51.7n 0 98n 0 98.2n {vdd} 151.5n {vdd} 151.7n 0 198n 0 198.2n {vdd}
++ 251.5n {vdd} 251.7n 0)
+xphi1 phi1_drive 0 0 avdd avdd phi1 sky130_fd_sc_hd__clkbuf_16
+xphi1b phi1b_drive 0 0 avdd avdd phi1b sky130_fd_sc_hd__clkbuf_16
+xphi1e phi1e_drive 0 0 avdd avdd phi1e sky130_fd_sc_hd__clkbuf_4
+xphi1eb phi1eb_drive 0 0 avdd avdd phi1eb sky130_fd_sc_hd__clkbuf_4
+xphi2 phi2_drive 0 0 avdd avdd phi2 sky130_fd_sc_hd__clkbuf_16
+xphi2b phi2b_drive 0 0 avdd avdd phi2b sky130_fd_sc_hd__clkbuf_16
+xphi2e phi2e_drive 0 0 avdd avdd phi2e sky130_fd_sc_hd__clkbuf_4
+xphi2eb phi2eb_drive 0 0 avdd avdd phi2eb sky130_fd_sc_hd__clkbuf_4
 
-* stage decoder gates as load
-xselp high_p high_ready avss avss avdd avdd selp sky130_fd_sc_hd__nand2_1
-xselm low_n low_ready avss avss avdd avdd selm sky130_fd_sc_hd__nand2_1
+* strobes, each from a buf_2 as in ratio_clock
+* the odd strobe follows phi1e and then stays high, which holds d = +1 in stages 1 and 5
+vodd odd_drive 0 pwl(0 {vdd} 1.8n {vdd} 2n 0 48.3n 0 48.5n {vdd} 101.8n {vdd} 102n 0 148.3n 0 148.5n {vdd}
++ 201.8n {vdd} 202n 0 248.3n 0 248.5n {vdd})
+* from the held phi2 on, one strobe every 38 ns, 30 ns after the slot starts
+veven even_drive 0 pulse(0 {vdd} 281.5n 0.2n 0.2n 7.8n 38n)
+xodd odd_drive 0 0 avdd avdd cmp_odd sky130_fd_sc_hd__buf_2
+xeven even_drive 0 0 avdd avdd cmp_even sky130_fd_sc_hd__buf_2
+* stage 4's pair, which is not simulated, on the even strobe
+xstrobe4h cmp_even avdd 0 strobe_load
+xstrobe4l cmp_even avdd 0 strobe_load
 
-* flash on ota5 and its dummy load
-vflashp flashp_drive 0 0.9625
-vflashn flashn_drive 0 0.8375
-rflashp flashp_drive flashp 1k
-rflashn flashn_drive flashn 1k
-cflashp flashp avss 200f
-cflashn flashn avss 200f
-xflash flashp flashn t1 t3 t5 t7 clk f1 f2 f3 avdd avss ratio_flash
-cwf1 f1 avss 5f
-cwf2 f2 avss 5f
-cwf3 f3 avss 5f
+* input of stages 1 and 5, +0.25 V
+vinp srcp 0 1.025
+vinn srcn 0 0.775
+rinp srcp inp 50
+rinn srcn inn 50
 
-* input capacitance in reset, on a copy of its own
-vcinp cinp 0 dc 0.9625 ac 1
-vcinn cinn 0 0.8375
-vcrefp crefp 0 0.9625
-vcrefn crefn 0 0.8375
-xcin cinp cinn crefp crefn avss cin_p cin_n cin_ready avdd avss ratio_comparator
+* the refp and refn of stages 1 and 5, each from a source and decoupling of its own, set by the search
+vdacap daca_board_p 0 1.15
+vdacan daca_board_n 0 0.65
+rdacap daca_board_p daca_p 50
+rdacan daca_board_n daca_n 50
+xdacap daca_p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdacan daca_n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+vdacbp dacb_board_p 0 1.15
+vdacbn dacb_board_n 0 0.65
+rdacbp dacb_board_p dacb_p 50
+rdacbn dacb_board_n dacb_n 50
+xdacbp dacb_p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdacbn dacb_n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* stage pair: stages 1 and 2 around ota12 as in ratio_analog, stage 2's comparators under test
+xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
++ daca_p daca_n vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d1h d1l
++ avdd 0 ratio_stage
+xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
++ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even 0 0 d2h d2l
++ avdd 0 ratio_stage
+xc12 i12p i12n o12p o12n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
+
+* stage 3's input network on o12, its amplify side at the common modes it would hold
+xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn vcmi vcmi vcm vcm
++ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d3h d3l
++ avdd 0 ratio_stage
+xc3sp1 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sp2 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fp1 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fp2 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sn1 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3sn2 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fn1 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc3fn2 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cp3bsp s3bsp 0 3f
+cp3bfp s3bfp 0 3f
+cp3bsn s3bsn 0 3f
+cp3bfn s3bfn 0 3f
+cw3sp s3sump 0 4f
+cw3sn s3sumn 0 4f
+
+* flash: stage 5 around ota5 with its dummy array, as in ratio_analog
+xs5 inp inn s5bsp s5bfp s5bsn s5bfn s5sump s5sumn i5p i5n o5p o5n
++ dacb_p dacb_n vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d5h d5l
++ avdd 0 ratio_stage
+xc5 i5p i5n o5p o5n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s5bsp s5bfp s5bsn s5bfn s5sump s5sumn o5p o5p o5n o5n vcmi vcmi ratio_core
+xidlep o5p vcm phi1 phi1b avdd 0 ratio_switch w=2
+xidlen o5n vcm phi1 phi1b avdd 0 ratio_switch w=2
+xflash o5p o5n t1 t3 t5 t7 cmp_even f1 f2 f3 avdd 0 ratio_flash
+
+* decoupling and long nets, as in ratio_analog
+xdrefp refp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdrefn refn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cwo12p o12p 0 12f
+cwo12n o12n 0 12f
+cwo5p o5p 0 10f
+cwo5n o5n 0 10f
+cwrefp refp 0 40f
+cwrefn refn 0 40f
+cwvcm vcm 0 40f
+cwvcmi vcmi 0 30f
+
+* the logic's inputs as load on the raw bits
+cd1h d1h 0 5f
+cd1l d1l 0 5f
+cd2h d2h 0 5f
+cd2l d2l 0 5f
+cd3h d3h 0 5f
+cd3l d3l 0 5f
+cd5h d5h 0 5f
+cd5l d5l 0 5f
+cf1 f1 0 5f
+cf2 f2 0 5f
+cf3 f3 0 5f
 
 .options reltol=1e-4
 
 .control
 set num_threads=1
-save v(avdd) v(high_p) v(f3) i(vcinp)
+set wr_singlescale
+set wr_vecnames
+save v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t1) v(t3) v(t5) v(t7)
 
-* reset state, strobe low
-op
-ac lin 1 10meg 10meg
-let cin_ff = abs(imag(i(vcinp))) / (2 * pi * 10e6) * 1e15
-print cin_ff
+* run to the end of the last cycle, where the search takes over
+let first = 251.5e-9
+let period = 38e-9
+let stop_time = first + 27 * period + 0.5e-9
+stop when time > $&first
+tran 1n $&stop_time
 
-* bisection of both thresholds at once, 12 steps over +-200 mV
-* the search state lives in the const plot, since every tran opens a plot of its own
+* bisection in residue (inp - inn at the comparator), window -200 to +128 mV around each threshold
+* ota12 serves its two comparators in turn, ota5 its three. The state lives in the const plot.
 setplot const
-let threshold = 0.125
-let stage_low = threshold - 0.2
-let stage_high = threshold + 0.2
-let flash_low = threshold - 0.2
-let flash_high = threshold + 0.2
-let steps = 0
-repeat 12
+let stage_threshold = vector(2)
+let stage_threshold[0] = 0.125
+let stage_threshold[1] = -0.125
+let flash_threshold = vector(3)
+let flash_threshold[0] = -0.375
+let flash_threshold[1] = -0.125
+let flash_threshold[2] = 0.125
+let stage_low = stage_threshold - 0.2
+let stage_high = stage_threshold + 0.128
+let flash_low = flash_threshold - 0.2
+let flash_high = flash_threshold + 0.128
+let stage_index = 0
+let flash_index = 0
+let slot_index = 0
+repeat 27
+  * stages 1 and 5 hold d = +1 on a 0.25 V input, so the residue is 0.5 V less refp - refn
   setplot const
-  let stage_mid = (stage_low + stage_high) / 2
-  let flash_mid = (flash_low + flash_high) / 2
-  let stagep_level = 0.9 + stage_mid / 2
-  let stagen_level = 0.9 - stage_mid / 2
-  let flashp_level = 0.9 + flash_mid / 2
-  let flashn_level = 0.9 - flash_mid / 2
-  alter vstagep dc = $&stagep_level
-  alter vstagen dc = $&stagen_level
-  alter vflashp dc = $&flashp_level
-  alter vflashn dc = $&flashn_level
-  tran 0.1n 56n 0 0.2n
-  meas tran stage_decision find v(high_p) at=54n
-  meas tran flash_decision find v(f3) at=54n
-  meas tran supply find v(avdd) at=54n
-  let stage_fired = stage_decision gt supply / 2
-  let flash_fired = flash_decision gt supply / 2
-  set stage_fired = $&stage_fired
-  set flash_fired = $&flash_fired
+  let stage_mid = (stage_low[stage_index] + stage_high[stage_index]) / 2
+  let flash_mid = (flash_low[flash_index] + flash_high[flash_index]) / 2
+  let daca_p_level = 0.9 + (0.5 - stage_mid) / 2
+  let daca_n_level = 0.9 - (0.5 - stage_mid) / 2
+  let dacb_p_level = 0.9 + (0.5 - flash_mid) / 2
+  let dacb_n_level = 0.9 - (0.5 - flash_mid) / 2
+  alter vdacap dc = $&daca_p_level
+  alter vdacan dc = $&daca_n_level
+  alter vdacbp dc = $&dacb_p_level
+  alter vdacbn dc = $&dacb_n_level
+
+  * on to just after this slot's strobe has fallen; the sr latches hold the decisions
+  let slot_index = slot_index + 1
+  let slot_end = first + slot_index * period + 0.2e-9
+  delete all
+  stop when time > $&slot_end
+  resume
+
   setplot const
-  if $stage_fired
-    let stage_high = stage_mid
-  else
-    let stage_low = stage_mid
+  let last = length(tran1.time) - 1
+  let half = tran1.v(avdd)[last] / 2
+  let stage_fired = tran1.v(d2h)[last] gt half
+  if stage_index = 1
+    let stage_fired = tran1.v(d2l)[last] gt half
   end
-  if $flash_fired
-    let flash_high = flash_mid
-  else
-    let flash_low = flash_mid
+  let flash_fired = tran1.v(f1)[last] gt half
+  if flash_index = 1
+    let flash_fired = tran1.v(f2)[last] gt half
   end
-  let steps = steps + 1
+  if flash_index = 2
+    let flash_fired = tran1.v(f3)[last] gt half
+  end
+  if stage_fired
+    let stage_high[stage_index] = stage_mid
+  else
+    let stage_low[stage_index] = stage_mid
+  end
+  if flash_fired
+    let flash_high[flash_index] = flash_mid
+  else
+    let flash_low[flash_index] = flash_mid
+  end
+  let stage_index = 1 - stage_index
+  let flash_index = flash_index + 1
+  if flash_index = 3
+    let flash_index = 0
+  end
 end
 
-* offsets, positive where the comparator trips above its threshold
-let stage_offset_mv = ((stage_low + stage_high) / 2 - threshold) * 1e3
-let flash_offset_mv = ((flash_low + flash_high) / 2 - threshold) * 1e3
-let flash_offset_lsb = flash_offset_mv / 250
-print stage_offset_mv
-print flash_offset_mv
-print flash_offset_lsb
+setplot tran1
+delete all
+resume
+wrdata comparator_offset.txt v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t1) v(t3) v(t5) v(t7)
 .endc
 .end

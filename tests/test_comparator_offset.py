@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from measure import comparator_offset, waves
+
+SUPPLY = 1.8
+SLOT = 38e-9
+NAMES = ["time", "v(avdd)", "v(cmp_even)", "v(o12p)", "v(o12n)", "v(o5p)", "v(o5n)",
+         "v(d2h)", "v(d2l)", "v(f1)", "v(f2)", "v(f3)", "v(t1)", "v(t3)", "v(t5)", "v(t7)"]
+
+
+def record(tmp_path, stage_residues, flash_residues, trips, common_mode=0.88):
+    """One slot a residue pair: the residue settles, the strobe rises at 30 ns and the latches follow it."""
+    time, rows = [], []
+    held = {name: 0.0 for name in ("d2h", "d2l", "f1", "f2", "f3")}
+    for index, (stage, flash) in enumerate(zip(stage_residues, flash_residues)):
+        start = index * SLOT
+        for offset in (0.5e-9, 29.0e-9, 29.9e-9, 30.1e-9, 31.0e-9, 37.5e-9, 37.9e-9):
+            strobe = SUPPLY if 30.0e-9 < offset < 37.7e-9 else 0.0
+            if offset > 30.5e-9 and offset < 31.5e-9:
+                for name, trip in trips.items():
+                    residue = stage if name.startswith("d2") else flash
+                    held[name] = SUPPLY if residue > trip else 0.0
+            time.append(start + offset)
+            rows.append([SUPPLY, strobe, common_mode + stage / 2, common_mode - stage / 2,
+                         common_mode + flash / 2, common_mode - flash / 2,
+                         held["d2h"], held["d2l"], held["f1"], held["f2"], held["f3"],
+                         0.7125, 0.8375, 0.9625, 1.0875])
+    data = np.column_stack([np.array(time), np.array(rows)])
+    path = tmp_path / "comparator_offset.txt"
+    lines = [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text(" ".join(NAMES) + "\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def bisect(threshold, trip, steps=12):
+    low, high, levels = threshold - 0.2, threshold + 0.128, []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        levels.append(middle)
+        if middle > trip:
+            high = middle
+        else:
+            low = middle
+    return levels
+
+
+def interleave(*searches):
+    return [level for group in zip(*searches) for level in group]
+
+
+TRIPS = {"d2h": 0.125 + 0.0168, "d2l": -0.125 - 0.0065, "f1": -0.375 + 0.030, "f2": -0.125 - 0.010,
+         "f3": 0.125 + 0.050}
+
+
+def known(tmp_path, trips=TRIPS):
+    stage = interleave(bisect(0.125, trips["d2h"], 18), bisect(-0.125, trips["d2l"], 18))
+    flash = interleave(bisect(-0.375, trips["f1"], 12), bisect(-0.125, trips["f2"], 12),
+                       bisect(0.125, trips["f3"], 12))
+    return record(tmp_path, stage, flash, trips)
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def test_known_trip_points_keep_their_sign(tmp_path, capsys):
+    comparator_offset.main([str(known(tmp_path))])
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["stage_offset_mv"] == pytest.approx([16.8, -6.5], abs=0.1)
+    assert figures["flash_low_error_mv"] == pytest.approx([30.0], abs=0.1)
+    assert figures["flash_mid_error_mv"] == pytest.approx([-10.0], abs=0.1)
+    # 50 mV is a fifth of a flash lsb
+    assert figures["flash_error_lsb"] == pytest.approx([0.12, -0.04, 0.2], abs=0.001)
+    assert figures["stage_cm_mv"] == pytest.approx([-20.0], abs=0.01)
+
+
+@pytest.mark.parametrize("high, low", [(0.030, -0.004), (0.004, -0.030)])
+def test_each_comparator_keeps_its_own_figure(tmp_path, high, low):
+    trips = dict(TRIPS, d2h=0.125 + high, d2l=-0.125 + low)
+    found = comparator_offset.errors(waves.read(known(tmp_path, trips)), comparator_offset.STAGE)
+    assert found["stage_high"] == pytest.approx(high, abs=1e-4)
+    assert found["stage_low"] == pytest.approx(low, abs=1e-4)
+
+
+def test_common_mode_against_the_taps(tmp_path):
+    path = record(tmp_path, [0.1, 0.2], [0.1, -0.1], {"d2h": 0.15, "d2l": -1, "f1": -1, "f2": -1, "f3": 0},
+                  common_mode=0.85)
+    assert comparator_offset.common_mode(waves.read(path), ("o12p", "o12n")) == pytest.approx(-0.05, abs=1e-6)
+
+
+def test_trip_point_outside_the_search_fails(tmp_path):
+    trips = dict(TRIPS, f3=0.5)
+    with pytest.raises(waves.WaveError, match="flash_high.*no residue"):
+        comparator_offset.main([str(known(tmp_path, trips))])
+
+
+def test_decisions_against_the_residue_fail():
+    with pytest.raises(waves.WaveError, match="stayed low"):
+        comparator_offset.trip_point([0.10, 0.12, 0.14], [True, False, False])
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(waves.WaveError):
+        comparator_offset.main([str(tmp_path / "absent.txt")])
+    path = known(tmp_path)
+    path.write_text(path.read_text().replace("v(f2)", "v(f9)"))
+    with pytest.raises(waves.WaveError, match="no vector f2"):
+        comparator_offset.main([str(path)])
+    path.write_text("time v(avdd)\n0 1.8\n1e-9 1.8\n")
+    with pytest.raises(waves.WaveError):
+        comparator_offset.main([str(path)])
