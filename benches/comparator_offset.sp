@@ -27,10 +27,10 @@ rrefn refn_board refn 50
 vvcm vcm_board 0 0.9
 rvcm vcm_board vcm 50
 
-* awake from the operating point on, init until 100 ns
+* awake from the operating point on, init until 50 ns
 vsleep sleep_pin 0 0
 rsleep sleep_pin sleep 50
-vinit init_pin 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vinit init_pin 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 rinit init_pin init 50
 
 * bias and ladder
@@ -44,6 +44,7 @@ xladder refp refn t1 t3 t5 t7 sleep sleepb 0 ratio_ladder
 rcmref vcm cmref 10
 
 * three cycles at 10 MHz, and the last phi2 is held
+* each phase comes from an inverter pair as in ratio_clock, driven by the source of its complement
 vphi1 phi1_drive 0 pwl(0 0 1.5n 0 1.7n {vdd} 48.5n {vdd} 48.7n 0 101.5n 0 101.7n {vdd} 148.5n {vdd} 148.7n 0
 + 201.5n 0 201.7n {vdd} 248.5n {vdd} 248.7n 0)
 vphi1b phi1b_drive 0 pwl(0 {vdd} 1.5n {vdd} 1.7n 0 48.5n 0 48.7n {vdd} 101.5n {vdd} 101.7n 0 148.5n 0 148.7n {vdd}
@@ -60,20 +61,28 @@ vphi2e phi2e_drive 0 pwl(0 0 51.5n 0 51.7n {vdd} 98n {vdd} 98.2n 0 151.5n 0 151.
 + 251.5n 0 251.7n {vdd})
 vphi2eb phi2eb_drive 0 pwl(0 {vdd} 51.5n {vdd} 51.7n 0 98n 0 98.2n {vdd} 151.5n {vdd} 151.7n 0 198n 0 198.2n {vdd}
 + 251.5n {vdd} 251.7n 0)
-xphi1 phi1_drive 0 0 avdd avdd phi1 sky130_fd_sc_hd__clkbuf_16
-xphi1b phi1b_drive 0 0 avdd avdd phi1b sky130_fd_sc_hd__clkbuf_16
-xphi1e phi1e_drive 0 0 avdd avdd phi1e sky130_fd_sc_hd__clkbuf_4
-xphi1eb phi1eb_drive 0 0 avdd avdd phi1eb sky130_fd_sc_hd__clkbuf_4
-xphi2 phi2_drive 0 0 avdd avdd phi2 sky130_fd_sc_hd__clkbuf_16
-xphi2b phi2b_drive 0 0 avdd avdd phi2b sky130_fd_sc_hd__clkbuf_16
-xphi2e phi2e_drive 0 0 avdd avdd phi2e sky130_fd_sc_hd__clkbuf_4
-xphi2eb phi2eb_drive 0 0 avdd avdd phi2eb sky130_fd_sc_hd__clkbuf_4
+xphi1_n phi1 phi1b_drive 0 0 sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.38 ps=21.38 $ inv_16 size
+xphi1_p phi1 phi1b_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xphi1b_n phi1b phi1_drive 0 0 sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.38 ps=21.38
+xphi1b_p phi1b phi1_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xphi2_n phi2 phi2b_drive 0 0 sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.38 ps=21.38
+xphi2_p phi2 phi2b_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xphi2b_n phi2b phi2_drive 0 0 sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.38 ps=21.38
+xphi2b_p phi2b phi2_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xphi1e_n phi1e phi1eb_drive 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ inv_4 size
+xphi1e_p phi1e phi1eb_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphi1eb_n phi1eb phi1e_drive 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xphi1eb_p phi1eb phi1e_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphi2e_n phi2e phi2eb_drive 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xphi2e_p phi2e phi2eb_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphi2eb_n phi2eb phi2e_drive 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xphi2eb_p phi2eb phi2e_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * strobes, each from a buf_2 as in ratio_clock
 * the odd strobe follows phi1e and then stays high, which holds d = +1 in stages 1 and 5
 vodd odd_drive 0 pwl(0 {vdd} 1.8n {vdd} 2n 0 48.3n 0 48.5n {vdd} 101.8n {vdd} 102n 0 148.3n 0 148.5n {vdd}
 + 201.8n {vdd} 202n 0 248.3n 0 248.5n {vdd})
-* from the held phi2 on, one strobe every 38 ns, 30 ns after the slot starts
+* from the held phi2 on, one strobe every 38 ns, 30 ns after each step of the search
 veven even_drive 0 pulse(0 {vdd} 281.5n 0.2n 0.2n 7.8n 38n)
 xodd odd_drive 0 0 avdd avdd cmp_odd sky130_fd_sc_hd__buf_2
 xeven even_drive 0 0 avdd avdd cmp_even sky130_fd_sc_hd__buf_2
@@ -88,16 +97,17 @@ rinp srcp inp 50
 rinn srcn inn 50
 
 * the refp and refn of stages 1 and 5, each from a source and decoupling of its own, set by the search
+* 1 kohm on 1 pF gives each step of the search a 1 ns edge
 vdacap daca_board_p 0 1.15
 vdacan daca_board_n 0 0.65
-rdacap daca_board_p daca_p 50
-rdacan daca_board_n daca_n 50
+rdacap daca_board_p daca_p 1k
+rdacan daca_board_n daca_n 1k
 xdacap daca_p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdacan daca_n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vdacbp dacb_board_p 0 1.15
 vdacbn dacb_board_n 0 0.65
-rdacbp dacb_board_p dacb_p 50
-rdacbn dacb_board_n dacb_n 50
+rdacbp dacb_board_p dacb_p 1k
+rdacbn dacb_board_n dacb_n 1k
 xdacbp dacb_p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdacbn dacb_n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -110,24 +120,10 @@ xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
 + avdd 0 ratio_stage
 xc12 i12p i12n o12p o12n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
 
-* stage 3's input network on o12, its amplify side at the common modes it would hold
-xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn vcmi vcmi vcm vcm
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d3h d3l
-+ avdd 0 ratio_stage
-xc3sp1 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3sp2 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3fp1 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3fp2 s3sump s3bfp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3sn1 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3sn2 s3sumn s3bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3fn1 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3fn2 s3sumn s3bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-cp3bsp s3bsp 0 3f
-cp3bfp s3bfp 0 3f
-cp3bsn s3bsn 0 3f
-cp3bfn s3bfn 0 3f
-cw3sp s3sump 0 4f
-cw3sn s3sumn 0 4f
+* stage 3's input network on o12 while stage 2 samples: its input switches are open and its comparators hold,
+* which leaves two comparator gates (4.6 fF each), two open switch ends (1.5 fF each) and 6 fF of wire a side
+cs3p o12p 0 18f
+cs3n o12n 0 18f
 
 * flash: stage 5 around ota5 with its dummy array, as in ratio_analog
 xs5 inp inn s5bsp s5bfp s5bsn s5bfn s5sump s5sumn i5p i5n o5p o5n
@@ -156,8 +152,6 @@ cd1h d1h 0 5f
 cd1l d1l 0 5f
 cd2h d2h 0 5f
 cd2l d2l 0 5f
-cd3h d3h 0 5f
-cd3l d3l 0 5f
 cd5h d5h 0 5f
 cd5l d5l 0 5f
 cf1 f1 0 5f
@@ -175,9 +169,9 @@ save v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2)
 * run to the end of the last cycle, where the search takes over
 let first = 251.5e-9
 let period = 38e-9
-let stop_time = first + 27 * period + 0.5e-9
+let stop_time = first + 24 * period + 0.5e-9
 stop when time > $&first
-tran 1n $&stop_time
+tran 2n $&stop_time
 
 * bisection in residue (inp - inn at the comparator), window -200 to +128 mV around each threshold
 * ota12 serves its two comparators in turn, ota5 its three. The state lives in the const plot.
@@ -196,7 +190,7 @@ let flash_high = flash_threshold + 0.128
 let stage_index = 0
 let flash_index = 0
 let slot_index = 0
-repeat 27
+repeat 24
   * stages 1 and 5 hold d = +1 on a 0.25 V input, so the residue is 0.5 V less refp - refn
   setplot const
   let stage_mid = (stage_low[stage_index] + stage_high[stage_index]) / 2
