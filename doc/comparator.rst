@@ -178,80 +178,129 @@ offset and 0.30 mV of hysteresis, so the figures above have converged.
 Offset over mismatch
 --------------------
 
-benches/comparator_offset.sp finds the trip point of two comparators with the
-kit's mismatch models: a stage comparator at +125 mV (refp = t5, refn = t3,
-with its partner at -125 mV on the same inputs and the decoder gates as load)
-and the flash's upper comparator (xcmp3 of ratio_flash, also at +125 mV). The
-ladder is awake from the operating point on, and its resistors draw their own
-mismatch, so the tap errors are part of the offset. Each input pair comes
-through 1 kohm with 200 fF per side. All comparators share one strobe from a
-clkbuf_4.
+benches/comparator_offset.sp finds the trip points of the comparators on the
+residue they really see, from a closed-loop OTA in its switched-capacitor
+feedback. Two cores are wired as in ratio_analog: ratio_core with stages 1 and
+2 around ota12, where stage 2's pair (xcmph at +125 mV on t5/t3, xcmpl at
+-125 mV on t3/t5) is under test, and ratio_core with stage 5 around ota5 and
+its dummy array, with ratio_flash on its output (thresholds -375, -125 and
++125 mV). ota12 also carries stage 3's open input network, estimated at 18 fF
+a side. Both cores are instantiated at top level, so signoff simulates the
+extracted core. The bias, the ladder (awake from the operating point on) and
+the kit's mismatch of every block are real, so tap errors are part of the
+offset. The common-mode reference of both OTA loops is the vcm pin, on one
+line of the deck (rcmref) that moves to the ladder's mid-point tap once it
+exists.
 
-The search is a bisection of twelve steps over 125 mV +- 200 mV, run on both
-comparators at once. Each step sets the inputs, strobes twice, and reads the
-second decision 10 ns after its strobe, so the taps carry the kickback of the
-strobe before. The resolution is 0.1 mV. A trip point outside the range comes
-out at the end of the range, which fails both rows. The two searches share the
-taps, so each comparator sits near its trip point while the other does. With
-the other input held at -200 mV instead, the typical figures moved by 0.1 mV
-(stage) and 0.2 mV (flash).
+Three clock cycles at 10 MHz run first, after 50 ns of init, so that each
+common-mode loop reaches the level it holds in operation. The phases come
+from inverter pairs sized as ratio_clock's drivers. The last phi2 is then held:
+stages 1 and 5 amplify with d = +1 (their input is +0.25 V), so the residue is
+0.5 V less the difference of their refp and refn ports, which come from two
+sources of their own through 1 kohm and 1 pF. The even strobe, from a buf_2 as
+in ratio_clock and loaded also with stage 4's pair, fires every 38 ns, 30 ns
+after each step of those sources. The odd strobe stays high, as it does in
+phi2.
 
-The offset is the differential input (inp - inn) at which outp fires, less the
-ideal 125 mV (a quarter of refp - refn at the pins). A positive offset is a
-late decision. Just below a late threshold the stage keeps d = 0 and its
-residue reaches +250 mV plus twice the offset. The flash, shifted half its own
-LSB downwards, takes up to +375 mV at stage 5's output without error, which
-leaves +62 mV of positive offset in stage 5 and +94 mV in stages 1 to 4. On
-the negative side the tolerances are -187 mV and -125 mV. The low comparator
-of a stage has the same bounds with the same sign, because a late decision
-there also pushes the residue up.
+ngspice stops after each strobe, reads the decisions and sets the next step of
+a bisection over -200 to +128 mV around each threshold. ota12 serves its two
+comparators in turn and ota5 its three, 24 steps in all, so a flash threshold
+gets eight steps and a stage threshold twelve. The post
+(``python3 -m measure.comparator_offset``) then reads, for every strobe, the
+residue at the comparator inputs 0.2 ns before the strobe rises and the held
+decision. The trip point is the midpoint of the highest residue that did not
+fire and the lowest that did, so the OTA's gain error and incomplete settling
+do not enter it. A trip point outside the search fails the run.
+
+The offset is the trip point less its ideal threshold (a quarter, three
+quarters of refp - refn at the pins), and a positive offset is a late decision
+for a rising residue. Just below a late threshold the stage keeps d = 0 and
+its residue reaches +250 mV plus twice the offset. The flash, shifted half its
+own LSB downwards, takes up to +375 mV at stage 5's output without error,
+which leaves +62 mV of positive offset in stage 5 and +94 mV in stages 1 to 4.
+On the negative side the tolerances are -187 mV and -125 mV. The low
+comparator of a stage has the same bounds with the same sign, because a late
+decision there also pushes the residue up.
+
+The flash has no redundancy behind it. Its LSB is 250 mV at ota5's output,
+which is one LSB of the converter at the input, so a flash threshold error of
+e flash LSB moves a code edge of the converter by e LSB. The offset after
+subtraction allows 1 LSB, of which half an LSB is the rounding of the zero
+conversion and 0.2 LSB is dynamic, which leaves 0.3 LSB for the two edges of
+code 64. Two neighbouring edges that move apart by 0.25 LSB each widen a code
+by half an LSB, the usual bound on DNL for a converter without missing codes.
+The flash row therefore holds every threshold within +-0.25 flash LSB.
 
 ================== ==========================================================
 figure             definition
 ================== ==========================================================
-stage_offset_mv    trip point of the stage comparator less 125 mV
-flash_offset_mv    trip point of the flash's upper comparator less 125 mV
-flash_offset_lsb   flash_offset_mv in LSB of the flash input (250 mV)
-cin_ff             capacitance at inp of one comparator in reset (strobe low),
-                   with the other three inputs held, from an ac analysis at
-                   10 MHz around the operating point
+stage_offset_mv    trip point less threshold of each stage comparator, both
+                   printed (stage_high_offset_mv, stage_low_offset_mv)
+flash_error_lsb    trip point less threshold of each flash comparator, in
+                   flash LSB, all three printed (flash_low_error_mv,
+                   flash_mid_error_mv, flash_high_error_mv in mV)
+stage_cm_mv        common mode of ota12's residue less that of t3 and t5,
+                   mean over the strobes
+flash_cm_mv        the same for ota5
 ================== ==========================================================
 
 The project rows comparator_offset_stages_1_to_4 (-125 to +94 mV) and
-comparator_offset_stage_5 (-187 to +62 mV) hold stage_offset_mv at every
-corner and over ten mismatch seeds at typical. The flash has no redundancy
-behind it, and its offset shifts its own code transitions by
-flash_offset_lsb, which is printed but has no row.
+comparator_offset_stage_5 (-187 to +62 mV) hold stage_offset_mv, and
+comparator_offset_flash (-0.25 to +0.25 LSB) holds flash_error_lsb, at every
+corner and over ten mismatch seeds at typical.
 
-Schematic figures from
-``signoff sim signoff/ratio_pipe.toml comparator_offset --corner CORNER --samples 0``
-at the three corners, and from ``--corner typical --samples 10`` for the seeds:
+Figures from ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner
+CORNER --samples 0`` at the three corners, and from ``--corner typical
+--samples 10`` for the seeds, on the extracted ratio_core with every other
+block from its schematic:
 
-================= ========= ========= ========= ===========================
-figure            typical   slow_cold fast_hot  typical, seeds 1 to 10
-================= ========= ========= ========= ===========================
-stage_offset_mv   9.13      10.99     6.88      -6.49 to +16.85, sigma 8.5
-flash_offset_mv   21.92     24.85     18.70     +7.96 to +35.50, sigma 9.4
-flash_offset_lsb  0.088     0.099     0.075     0.032 to 0.142
-cin_ff            4.63      4.66      4.74      4.63
-================= ========= ========= ========= ===========================
+==================== ========= ========= ========= ==========================
+figure               typical   slow_cold fast_hot  typical, seeds 1 to 10
+==================== ========= ========= ========= ==========================
+stage_high_offset_mv 24.6      38.9      17.8      -2.3 to +79.9
+stage_low_offset_mv  -23.6     -38.8     -17.5     -89.4 to +8.1
+flash_low_error_mv   -100.7    -85.5     -112.0    beyond -198.5 to -44.2
+flash_mid_error_mv   -31.5     -38.0     -30.2     -94.9 to -15.1
+flash_high_error_mv  33.9      42.0      31.3      -0.6 to +98.8
+flash_error_lsb      -0.403    -0.342    -0.448    beyond -0.794 to +0.395
+stage_cm_mv          -16.7     -15.6     -21.1     -70.6 to +17.0
+flash_cm_mv          -19.6     -17.1     -24.9     -79.3 to +8.1
+==================== ========= ========= ========= ==========================
 
-The worst stage offset, +16.85 mV in seed 3, leaves 45 mV of the +62 mV that
-stage 5 tolerates. The systematic part is +7 to +11 mV on the stage
-comparator and +19 to +25 mV on the flash, whose input carries the kickback of
-three comparators. In the seeds it is the flash that moves furthest, to
-0.14 of its LSB.
+In seed 10 the lowest flash comparator fired on every step of its search, so
+its figure is the edge of the search and the trip point lies lower still.
+
+Every threshold moves away from zero, and by more the lower the residue's
+common mode sits against the taps. A four-input StrongARM balances its signal
+pair against its reference pair, and with the signal pair lower its
+transconductance is lower, so it needs a larger difference in proportion to
+the threshold. The outer flash comparator therefore moves three times as far
+as the inner ones. Seed 10, whose residues sit 71 and 79 mV below the taps,
+gives the largest figures of the stage comparators (+79.9 and -89.4 mV), and
+seed 5, whose residues sit above the taps, the smallest.
+
+comparator_offset_stages_1_to_4 is met at every corner and seed.
+comparator_offset_stage_5 fails in seed 10 (+79.9 mV against +62 mV), and
+comparator_offset_flash fails at all three corners and in nine of the ten seeds,
+at its lowest threshold. Both are on the pending list. The bench with an ideal
+source at 0.9 V through 1 kohm had found +9.1 mV (stage) and +21.9 mV (flash,
++125 mV threshold) at typical, and -6.5 to +16.9 mV over the seeds.
+
+A run takes about 2.2 CPU-minutes (2 min 14 s of user time for each of the ten
+seeds, from ``--samples 10 -j 2``), most of it in the 24 decisions, each of
+which needs some 90 time steps for the strobe's two edges and the step of the
+search.
 
 Open items
 ----------
 
-The kickback of 20 to 40 mV on the inputs and taps is the main weakness. It
-comes from the channel charge of the input devices, which turn on from cut-off
-at every strobe, and it shifts the threshold of the stage comparator by 7 to
-11 mV and of the flash comparator by 19 to 25 mV in these testbenches, because
-the input recovers through 1 kohm in a fraction of a ns while the taps take
-several ns. The ten seeds give a sigma of 8.5 mV for the stage comparator,
-which is known only to about 25% from ten samples. With the systematic part,
-six sigma reaches the +62 mV that stage 5 tolerates. A smaller input area
-trades the kickback directly against the mismatch offset, so it was not
-changed.
+The residue's common mode decides the thresholds. With the OTA loops
+referred to the vcm pin, the flash's lowest threshold sits 0.34 to 0.45 flash
+LSB below its place at the corners, and further in the seeds. The OTA loops
+are to take the ladder's mid-point tap as their reference, which the bench
+follows by changing rcmref alone, and the rows are to be rerun then.
+
+The kickback of 20 to 40 mV on the inputs and taps comes from the channel
+charge of the input devices, which turn on from cut-off at every strobe. A
+smaller input area trades the kickback directly against the mismatch offset,
+so it was not changed.

@@ -312,3 +312,36 @@ The dc bench's offset first failed to read at 20 MS/s (``make rate20``), with "o
 steps over whole LSB". At 50 ns a step of 100 ns gives two codes, and the last step is held to the end of the
 record, so the list of inputs held 0.75 LSB six times. The offset now takes the first code of each step, which
 at 10 MS/s is the only one, and a test at 20 MS/s with a held last step covers it.
+
+
+Flash thresholds on the residue of ota5
+---------------------------------------
+
+Measured on the residue of the closed-loop ota5 (``signoff sim signoff/ratio_pipe.toml comparator_offset
+--corner typical --samples 0``, extracted core), the flash's lowest threshold trips 100.7 mV below its ideal
+-375 mV, which is -0.40 flash LSB against the row's 0.25, and the -125 and +125 mV thresholds move outwards by
+32 and 34 mV. The bench with an ideal source through 1 kohm at 0.9 V had found +22 mV on the +125 mV threshold.
+The residue sits 20 mV below the taps' common mode here, and a four-input StrongARM's threshold grows as its
+signal pair falls below its reference pair, in proportion to the threshold, so the outer comparator moves
+three times as far as the inner ones. The comparator is not changed. The residue's common mode is to follow
+the ladder's mid-point tap, and the bench takes that wiring on one line, so the row is listed on the pending
+list until the common-mode fix lands.
+
+
+Search levels read as one difference
+------------------------------------
+
+The first offset bench with a closed-loop ota left ota12's residue where it was and set odd levels on ota5.
+ngspice's ``compose NAME values 0.125 -0.125`` reads the list as the expression 0.125 - 0.125, a scalar, so
+every index into it failed and every ``alter`` of the search sources was refused, with errors in the log but
+a complete run. The thresholds are now set element by element into vectors made with ``vector()``, and the post
+fails any comparator that never fired, or always did, over the search.
+
+
+Common mode before the search
+-----------------------------
+
+With one clock cycle after init before the held phase, ota5's residue sat 15.7 mV below the taps and the
+lowest flash threshold read -92.5 mV (typical, no mismatch). With three cycles the common mode is -19.6 mV and
+the threshold -100.7 mV, and a run with four cycles held the same common mode within 0.3 mV, so the bench runs
+three cycles first.

@@ -26,6 +26,14 @@ FLASH_LSB = 0.25
 OVERLAP = 2e-3
 
 
+class OutsideSearch(waves.WaveError):
+    """A comparator that fired on every residue of the search, or on none: its trip point lies beyond bound."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 @dataclasses.dataclass(frozen=True)
 class Comparator:
     name: str
@@ -76,8 +84,10 @@ def trip_point(residues, fired):
         raise waves.WaveError(f"{residues.size} residues for {fired.size} decisions")
     if not fired.any() or fired.all():
         side = "every" if fired.all() else "no"
-        raise waves.WaveError(f"the comparator fired on {side} residue from {residues.min() * 1e3:.1f} to "
-                              f"{residues.max() * 1e3:.1f} mV, so its trip point lies outside the search")
+        bound = residues.min() if fired.all() else residues.max()
+        raise OutsideSearch(f"the comparator fired on {side} residue from {residues.min() * 1e3:.1f} to "
+                            f"{residues.max() * 1e3:.1f} mV, so its trip point lies beyond {bound * 1e3:.1f} mV",
+                            bound)
     lowest_fired = residues[fired].min()
     highest_quiet = residues[~fired].max()
     if highest_quiet - lowest_fired > OVERLAP:
@@ -87,12 +97,19 @@ def trip_point(residues, fired):
 
 
 def errors(record, comparators):
-    """Trip point less threshold, in volts, for each comparator."""
+    """Trip point less threshold, in volts, for each comparator.
+
+    A trip point beyond the search is given as the search's edge, which lies outside every row's limits, and a
+    note says so.
+    """
     pulses = strobes(record)
     found = {}
     for comparator in comparators:
         try:
             trip = trip_point(*samples(record, comparator, pulses))
+        except OutsideSearch as error:
+            print(f"note: {comparator.name}: {error}")
+            trip = error.bound
         except waves.WaveError as error:
             raise waves.WaveError(f"{comparator.name}: {error}") from None
         found[comparator.name] = trip - comparator.threshold

@@ -93,10 +93,16 @@ def test_common_mode_against_the_taps(tmp_path):
     assert comparator_offset.common_mode(waves.read(path), ("o12p", "o12n")) == pytest.approx(-0.05, abs=1e-6)
 
 
-def test_trip_point_outside_the_search_fails(tmp_path):
-    trips = dict(TRIPS, f3=0.5)
-    with pytest.raises(waves.WaveError, match="flash_high.*no residue"):
-        comparator_offset.main([str(known(tmp_path, trips))])
+def test_trip_point_beyond_the_search_prints_its_edge(tmp_path, capsys):
+    trips = dict(TRIPS, f1=-0.9)
+    comparator_offset.main([str(known(tmp_path, trips))])
+    printed = capsys.readouterr().out
+    assert "note: flash_low: the comparator fired on every residue" in printed
+    figures = printed_figures("\n".join(line for line in printed.splitlines() if not line.startswith("note")))
+    # the lowest level of twelve steps over -200 to +128 mV
+    assert figures["flash_low_error_mv"][0] == pytest.approx(-199.92, abs=0.01)
+    assert figures["flash_error_lsb"][0] < -0.79
+    assert figures["stage_offset_mv"] == pytest.approx([16.8, -6.5], abs=0.1)
 
 
 def test_decisions_against_the_residue_fail():
