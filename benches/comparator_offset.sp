@@ -79,11 +79,11 @@ xphi2eb_n phi2eb phi2e_drive 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 a
 xphi2eb_p phi2eb phi2e_drive avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * strobes, each from a buf_2 as in ratio_clock
-* the odd strobe follows phi1e and then stays high, which holds d = +1 in stages 1 and 5
-vodd odd_drive 0 pwl(0 {vdd} 1.8n {vdd} 2n 0 48.3n 0 48.5n {vdd} 101.8n {vdd} 102n 0 148.3n 0 148.5n {vdd}
-+ 201.8n {vdd} 202n 0 248.3n 0 248.5n {vdd})
-* from the held phi2 on, one strobe every 38 ns, 30 ns after each step of the search
-veven even_drive 0 pulse(0 {vdd} 281.5n 0.2n 0.2n 7.8n 38n)
+* the odd strobe rises after the first phi1e and then stays high, which holds d = +1 in stages 1 and 5. Their
+* input never changes, so the later odd strobes would only repeat that decision.
+vodd odd_drive 0 pwl(0 {vdd} 1.8n {vdd} 2n 0 48.3n 0 48.5n {vdd})
+* from the held phi2 on, one strobe every 55 ns, 49 ns after each step of the search
+veven even_drive 0 pulse(0 {vdd} 300.5n 0.2n 0.2n 5.8n 55n)
 xodd odd_drive 0 0 avdd avdd cmp_odd sky130_fd_sc_hd__buf_2
 xeven even_drive 0 0 avdd avdd cmp_even sky130_fd_sc_hd__buf_2
 * stage 4's pair, which is not simulated, on the even strobe
@@ -164,17 +164,19 @@ cf3 f3 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t1) v(t3) v(t5) v(t7)
+save v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t3) v(t5)
 
 * run to the end of the last cycle, where the search takes over
 let first = 251.5e-9
-let period = 38e-9
-let stop_time = first + 24 * period + 0.5e-9
+let period = 55e-9
+let stop_time = first + 21 * period + 1e-9
 stop when time > $&first
-tran 2n $&stop_time
+tran 1n $&stop_time 0 5n
 
 * bisection in residue (inp - inn at the comparator), window -200 to +128 mV around each threshold
-* ota12 serves its two comparators in turn, ota5 its three. The state lives in the const plot.
+* Each ota serves its comparators one after the other, nine steps for each stage comparator and seven for each
+* flash comparator, so that the residue moves by half the last step except where the next comparator starts.
+* The state lives in the const plot.
 setplot const
 let stage_threshold = vector(2)
 let stage_threshold[0] = 0.125
@@ -187,26 +189,30 @@ let stage_low = stage_threshold - 0.2
 let stage_high = stage_threshold + 0.128
 let flash_low = flash_threshold - 0.2
 let flash_high = flash_threshold + 0.128
-let stage_index = 0
-let flash_index = 0
 let slot_index = 0
-repeat 24
+repeat 21
   * stages 1 and 5 hold d = +1 on a 0.25 V input, so the residue is 0.5 V less refp - refn
   setplot const
-  let stage_mid = (stage_low[stage_index] + stage_high[stage_index]) / 2
+  * ota12 keeps its last level once both stage searches are done
+  let stage_index = floor(slot_index / 9)
+  let flash_index = floor(slot_index / 7)
+  if stage_index lt 2
+    let stage_mid = (stage_low[stage_index] + stage_high[stage_index]) / 2
+    let daca_p_level = 0.9 + (0.5 - stage_mid) / 2
+    let daca_n_level = 0.9 - (0.5 - stage_mid) / 2
+    alter vdacap dc = $&daca_p_level
+    alter vdacan dc = $&daca_n_level
+  end
   let flash_mid = (flash_low[flash_index] + flash_high[flash_index]) / 2
-  let daca_p_level = 0.9 + (0.5 - stage_mid) / 2
-  let daca_n_level = 0.9 - (0.5 - stage_mid) / 2
   let dacb_p_level = 0.9 + (0.5 - flash_mid) / 2
   let dacb_n_level = 0.9 - (0.5 - flash_mid) / 2
-  alter vdacap dc = $&daca_p_level
-  alter vdacan dc = $&daca_n_level
   alter vdacbp dc = $&dacb_p_level
   alter vdacbn dc = $&dacb_n_level
 
-  * on to just after this slot's strobe has fallen; the sr latches hold the decisions
+  * on to where this slot's strobe starts to fall, so that the next step starts with it; the sr latches hold
+  * the decisions
   let slot_index = slot_index + 1
-  let slot_end = first + slot_index * period + 0.2e-9
+  let slot_end = first + slot_index * period
   delete all
   stop when time > $&slot_end
   resume
@@ -214,9 +220,16 @@ repeat 24
   setplot const
   let last = length(tran1.time) - 1
   let half = tran1.v(avdd)[last] / 2
-  let stage_fired = tran1.v(d2h)[last] gt half
-  if stage_index = 1
-    let stage_fired = tran1.v(d2l)[last] gt half
+  if stage_index lt 2
+    let stage_fired = tran1.v(d2h)[last] gt half
+    if stage_index = 1
+      let stage_fired = tran1.v(d2l)[last] gt half
+    end
+    if stage_fired
+      let stage_high[stage_index] = stage_mid
+    else
+      let stage_low[stage_index] = stage_mid
+    end
   end
   let flash_fired = tran1.v(f1)[last] gt half
   if flash_index = 1
@@ -225,26 +238,16 @@ repeat 24
   if flash_index = 2
     let flash_fired = tran1.v(f3)[last] gt half
   end
-  if stage_fired
-    let stage_high[stage_index] = stage_mid
-  else
-    let stage_low[stage_index] = stage_mid
-  end
   if flash_fired
     let flash_high[flash_index] = flash_mid
   else
     let flash_low[flash_index] = flash_mid
-  end
-  let stage_index = 1 - stage_index
-  let flash_index = flash_index + 1
-  if flash_index = 3
-    let flash_index = 0
   end
 end
 
 setplot tran1
 delete all
 resume
-wrdata comparator_offset.txt v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t1) v(t3) v(t5) v(t7)
+wrdata comparator_offset.txt v(avdd) v(cmp_even) v(o12p) v(o12n) v(o5p) v(o5n) v(d2h) v(d2l) v(f1) v(f2) v(f3) v(t3) v(t5)
 .endc
 .end

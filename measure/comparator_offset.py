@@ -24,6 +24,10 @@ BEFORE = 0.2e-9
 FLASH_LSB = 0.25
 # the hysteresis of the latch is under a millivolt; decisions that disagree by more are a broken record
 OVERLAP = 2e-3
+# settling is judged by how far the residue moves over 4 ns that end 1 ns before a strobe crosses half supply,
+# since the strobe's own edge starts to kick the residue about 0.5 ns before that crossing
+DRIFT = 4e-9
+SETTLED = 1e-9
 
 
 class OutsideSearch(waves.WaveError):
@@ -124,6 +128,13 @@ def common_mode(record, pair):
     return float(np.mean(output - taps))
 
 
+def drift(record, pair):
+    """Largest change of the residue over DRIFT before any strobe, as a magnitude."""
+    rises = np.array([rise for rise, _ in strobes(record)]) - SETTLED
+    change = residue(record, pair, rises) - residue(record, pair, rises - DRIFT)
+    return float(np.max(np.abs(change)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default: comparator_offset.txt in $SIGNOFF_DIR)")
@@ -143,6 +154,8 @@ def main(argv=None):
         print(f"flash_error_lsb = {error / FLASH_LSB:.4f}")
     print(f"stage_cm_mv = {common_mode(record, STAGE[0].residue) * 1e3:.2f}")
     print(f"flash_cm_mv = {common_mode(record, FLASH[0].residue) * 1e3:.2f}")
+    print(f"stage_drift_mv = {drift(record, STAGE[0].residue) * 1e3:.4f}")
+    print(f"flash_drift_mv = {drift(record, FLASH[0].residue) * 1e3:.4f}")
     return 0
 
 
