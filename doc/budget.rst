@@ -200,3 +200,83 @@ A second CI run, of commit 8c5e190, whose benches are those of abc1211, gave eve
 against 14.2), with no other work of the project beside it, so the CPU time of the same work varies by
 about a quarter from run to run here. At the top of that spread ``make check`` keeps about 18 CPU-minutes of the
 190.
+
+Comparator offset bench
+-----------------------
+
+A run of the comparator offset bench spends its time in two places. The three clock cycles before the held
+phase, which the residues' common mode needs (doc/failures.rst), take about 4400 Newton iterations, and each
+strobe of the search takes about 600: some 360 while the comparators regenerate and latch, 200 while they reset
+and the next step of the search starts, and 45 while the residue settles. These counts come from ngspice's
+``rusage`` in a run of the deck at slow_cold with 45 ns between strobes. With both OTA loops the circuit has 4651
+equations and an iteration costs 5 to 7 ms of CPU time on this machine, so the warm-up alone takes about 0.4
+CPU-minutes and each strobe about 3.5 CPU-seconds. A run therefore cannot come much below 1.5 CPU-minutes
+without measuring less: 21 strobes are the fewest that resolve the three flash thresholds to 2.6 mV on one
+residue, and the warm-up cannot be shortened (two cycles moved ota12's common mode by 2.5 mV).
+
+Each change below was measured on the extracted ratio_core with the other blocks from their schematics, with
+no mismatch, either by ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner CORNER --samples 0`` or
+by ngspice on the deck of such a run folder with ``rusage all`` added. Iterations and accepted time points are
+at typical unless a corner is named. CPU seconds are those of the ngspice process, taken with eight to ten other
+simulations on the machine's 8 cores, so they vary by some 15 % from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - iterations, time points
+     - CPU seconds
+     - figures
+   * - the bench of commit 564ff53: 24 strobes 38 ns apart, one step for each comparator of an OTA in turn,
+       odd strobe in every phi1, step limit 2 ns, 15 saved vectors
+     - 18357, 3555
+     - 117 and 129; 106 by ``signoff sim``
+     - reference; at slow_cold ota12's residue still moved 2.5 mV before a strobe
+   * - one comparator after the other on each OTA, nine steps a stage comparator and seven a flash comparator
+       (21 strobes), odd strobe held after its first decision, step limit 5 ns, 13 saved vectors, 30 ns
+       between strobes
+     - 15617, 2924
+     - 108
+     - within 1 mV of the reference at typical, but at slow_cold the residue moved 5.6 mV before a strobe
+   * - 45 ns between strobes (slow_cold)
+     - 17223, 3101
+     - 126
+     - the residue moves at most 0.29 mV before a strobe at slow_cold
+   * - 55 ns between strobes, the bench as it stands
+     - 15846, 3029
+     - 110; 117 by ``signoff sim``, beside 129 for the reference deck run at the same time
+     - at most 0.036 mV before a strobe at slow_cold
+   * - odd strobe in every phi1 again, against the bench as it stands
+     - 16267, 3105; 17880, 3227 at slow_cold
+     - 107; 116 at slow_cold
+     - every figure within 0.011 mV at both corners
+   * - two clock cycles before the held phase in place of three (slow_cold, 45 ns between strobes)
+     - 15991, 2838
+     - 117
+     - ota12's common mode 2.5 mV lower and both stage offsets 3.2 mV larger, not kept
+   * - ``.options bypass=1`` (30 ns between strobes)
+     - 15494, 2914
+     - 95 against 108
+     - the +125 mV flash threshold moved 2.5 mV and xcmph 0.66 mV, not kept
+   * - Gear integration
+     - 21371, 4193
+     - 149
+     - not kept
+   * - one OTA loop: the flash on ota12's outputs in place of stage 3's input network (13.8 fF of comparator
+       gates and 5 fF of wire against 18 fF a side), with stage 5, ota5 and its dummy array left out
+       (3312 equations), 21 strobes
+     - 15622, 2987
+     - 79
+     - not kept, see below
+
+One loop makes a strobe about 0.7 times as costly, but its five comparators would share one residue and need
+39 strobes. Even if the flash's inner comparators started from what the stage comparators on the same taps had
+found, which by estimate leaves about 31, a run would cost about as much as with two loops. The flash would
+also see ota12's common mode and load instead of ota5's, and the two common modes differ by about 3 mV at
+typical.
+
+The bench as it stands costs 0.88 to 0.91 times the bench of commit 564ff53 run beside it. In two such pairs
+at typical, ``signoff sim`` took 117 and 134 CPU-seconds against 129 and 152 for ngspice alone on the older
+deck, and the three corners together took 316 CPU-seconds by ``signoff sim ... --corner
+typical,slow_cold,fast_hot --samples 0 -j 2``, or 1.75 CPU-minutes a run. In ``make check`` the bench runs at
+the three corners and for ten seeds at typical, 13 runs, so about 23 to 29 CPU-minutes in all.

@@ -197,20 +197,29 @@ common-mode loop reaches the level it holds in operation. The phases come
 from inverter pairs sized as ratio_clock's drivers. The last phi2 is then held:
 stages 1 and 5 amplify with d = +1 (their input is +0.25 V), so the residue is
 0.5 V less the difference of their refp and refn ports, which come from two
-sources of their own through 1 kohm and 1 pF. The even strobe, from a buf_2 as
-in ratio_clock and loaded also with stage 4's pair, fires every 38 ns, 30 ns
-after each step of those sources. The odd strobe stays high, as it does in
-phi2.
+sources of their own through 1 kohm and 1 pF. The odd strobe rises at the end
+of the first phi1 and then stays high, so stages 1 and 5 decide once. Their
+input never changes, and a strobe in each later phi1 would only repeat the
+decision. The even strobe, from a buf_2 as in ratio_clock and loaded also with
+stage 4's pair, fires every 55 ns, 49 ns after each step of those sources.
 
-ngspice stops after each strobe, reads the decisions and sets the next step of
-a bisection over -200 to +128 mV around each threshold. ota12 serves its two
-comparators in turn and ota5 its three, 24 steps in all, so a flash threshold
-gets eight steps and a stage threshold twelve. The post
+ngspice stops as each strobe starts to fall, reads the decisions, and sets the
+next step of a bisection over -200 to +128 mV around each threshold, so that
+the step and the comparators' reset share one stretch of fine time steps. Each
+OTA serves its comparators one after the other: ota12 takes nine steps for
+xcmph and then nine for xcmpl and holds its last level for the last three
+strobes, while ota5 takes seven for each flash comparator, 21 strobes in all. Except where the next comparator starts, the
+residue moves by half the previous step. The resolution is 0.64 mV for a stage
+comparator and 2.6 mV (0.010 flash LSB) for a flash comparator. The post
 (``python3 -m measure.comparator_offset``) then reads, for every strobe, the
-residue at the comparator inputs 0.2 ns before the strobe rises and the held
-decision. The trip point is the midpoint of the highest residue that did not
-fire and the lowest that did, so the OTA's gain error and incomplete settling
-do not enter it. A trip point outside the search fails the run.
+residue at the comparator inputs 0.2 ns before the strobe crosses half supply,
+and the held decision. The trip point is the midpoint of the highest residue
+that did not fire and the lowest that did, so the OTA's gain error does not
+enter it. A trip point outside the search fails the run. The post also prints
+how far each residue moves over the 4 ns that end 1 ns before a strobe (the
+strobe's own edge starts to kick the residue about 0.5 ns before it crosses
+half supply). At slow_cold this drift is at most 0.036 mV, so every decision
+is taken on a settled residue.
 
 The offset is the trip point less its ideal threshold (a quarter, three
 quarters of refp - refn at the pins), and a positive offset is a late decision
@@ -242,6 +251,9 @@ flash_error_lsb    trip point less threshold of each flash comparator, in
 stage_cm_mv        common mode of ota12's residue less that of t3 and t5,
                    mean over the strobes
 flash_cm_mv        the same for ota5
+stage_drift_mv     largest move of ota12's residue over the 4 ns that end
+                   1 ns before a strobe
+flash_drift_mv     the same for ota5
 ================== ==========================================================
 
 The project rows comparator_offset_stages_1_to_4 (-125 to +94 mV) and
@@ -250,21 +262,23 @@ comparator_offset_flash (-0.25 to +0.25 LSB) holds flash_error_lsb, at every
 corner and over ten mismatch seeds at typical.
 
 Figures from ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner
-CORNER --samples 0`` at the three corners, and from ``--corner typical
---samples 10`` for the seeds, on the extracted ratio_core with every other
+typical,slow_cold,fast_hot --samples 0 -j 2`` and from ``--corner typical
+--samples 10 -j 2`` for the seeds, on the extracted ratio_core with every other
 block from its schematic:
 
 ==================== ========= ========= ========= ==========================
 figure               typical   slow_cold fast_hot  typical, seeds 1 to 10
 ==================== ========= ========= ========= ==========================
-stage_high_offset_mv 24.6      38.9      17.8      -2.3 to +79.9
-stage_low_offset_mv  -23.6     -38.8     -17.5     -89.4 to +8.1
-flash_low_error_mv   -100.7    -85.5     -112.0    beyond -198.5 to -44.2
-flash_mid_error_mv   -31.5     -38.0     -30.2     -94.9 to -15.1
-flash_high_error_mv  33.9      42.0      31.3      -0.6 to +98.8
-flash_error_lsb      -0.403    -0.342    -0.448    beyond -0.794 to +0.395
-stage_cm_mv          -16.7     -15.6     -21.1     -70.6 to +17.0
-flash_cm_mv          -19.6     -17.1     -24.9     -79.3 to +8.1
+stage_high_offset_mv 23.9      36.9      17.5      -2.3 to +78.6
+stage_low_offset_mv  -23.7     -36.3     -17.7     -88.2 to +8.1
+flash_low_error_mv   -99.8     -78.2     -113.7    beyond -196.8 to -44.7
+flash_mid_error_mv   -30.9     -37.4     -29.6     -95.6 to -14.5
+flash_high_error_mv  33.2      39.5      31.9      -1.3 to +96.8
+flash_error_lsb      -0.399    -0.313    -0.455    beyond -0.787 to +0.387
+stage_cm_mv          -16.1     -13.2     -21.0     -69.2 to +17.4
+flash_cm_mv          -19.0     -14.6     -24.8     -78.0 to +8.4
+stage_drift_mv       0.007     0.036     0.005     0.005 to 0.018
+flash_drift_mv       0.006     0.007     0.005     0.005 to 0.008
 ==================== ========= ========= ========= ==========================
 
 In seed 10 the lowest flash comparator fired on every step of its search, so
@@ -275,27 +289,27 @@ common mode sits against the taps. A four-input StrongARM balances its signal
 pair against its reference pair, and with the signal pair lower its
 transconductance is lower, so it needs a larger difference in proportion to
 the threshold. The outer flash comparator therefore moves three times as far
-as the inner ones. Seed 10, whose residues sit 71 and 79 mV below the taps,
-gives the largest figures of the stage comparators (+79.9 and -89.4 mV), and
+as the inner ones. Seed 10, whose residues sit 69 and 78 mV below the taps,
+gives the largest figures of the stage comparators (+78.6 and -88.2 mV), and
 seed 5, whose residues sit above the taps, the smallest.
 
 comparator_offset_stages_1_to_4 is met at every corner and seed.
-comparator_offset_stage_5 fails in seed 10 (+79.9 mV against +62 mV), and
+comparator_offset_stage_5 fails in seed 10 (+78.6 mV against +62 mV), and
 comparator_offset_flash fails at all three corners and in nine of the ten seeds,
 at its lowest threshold. Both are on the pending list. The bench with an ideal
 source at 0.9 V through 1 kohm had found +9.1 mV (stage) and +21.9 mV (flash,
 +125 mV threshold) at typical, and -6.5 to +16.9 mV over the seeds.
 
-A run takes about 2.2 CPU-minutes (2 min 14 s of user time for each of the ten
-seeds, from ``--samples 10 -j 2``), most of it in the 24 decisions, each of
-which needs some 90 time steps for the strobe's two edges and the step of the
-search.
+The three corners took 316 CPU-seconds together, about 1.75 CPU-minutes a run,
+with eight to ten other simulations on the machine. Most of a run goes to the
+three clock cycles before the held phase and to the 21 strobes, each of which
+costs about 600 Newton iterations (doc/budget.rst).
 
 Open items
 ----------
 
 The residue's common mode decides the thresholds. With the OTA loops
-referred to the vcm pin, the flash's lowest threshold sits 0.34 to 0.45 flash
+referred to the vcm pin, the flash's lowest threshold sits 0.31 to 0.45 flash
 LSB below its place at the corners, and further in the seeds. The OTA loops
 are to take the ladder's mid-point tap as their reference, which the bench
 follows by changing rcmref alone, and the rows are to be rerun then.

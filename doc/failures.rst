@@ -345,3 +345,18 @@ With one clock cycle after init before the held phase, ota5's residue sat 15.7 m
 lowest flash threshold read -92.5 mV (typical, no mismatch). With three cycles the common mode is -19.6 mV and
 the threshold -100.7 mV, and a run with four cycles held the same common mode within 0.3 mV, so the bench runs
 three cycles first.
+
+
+Residue still moving at the offset bench's strobes
+--------------------------------------------------
+
+The first closed-loop offset bench served the comparators of each OTA in turn, one step each, so every step
+moved ota12's residue by about 250 mV and ota5's by 250 to 500 mV, and it strobed every 38 ns. At slow_cold
+(``signoff sim signoff/ratio_pipe.toml comparator_offset --corner slow_cold --samples 0``, extracted core)
+ota12's residue still moved by up to 2.5 mV over the 4 ns that end 1 ns before a strobe, and ota5's common mode
+sat 3 mV lower on the strobes of the lowest flash comparator than on the others. The bench now searches one
+comparator after the other on each OTA, so that most steps are small, and strobes every 55 ns. With 30 ns
+between strobes the largest move was 5.6 mV, on the first strobe after ota12's step of 320 mV from xcmph's
+search to xcmpl's, with 45 ns it was 0.29 mV, and with 55 ns it is 0.036 mV. Against the old bench the lowest
+flash threshold moved from -85.5 to -78.2 mV at slow_cold, and both stage comparators and the highest flash
+threshold by 2.0 to 2.5 mV towards zero. At typical every figure moved by less than 1 mV.
