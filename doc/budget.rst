@@ -212,7 +212,9 @@ and the next step of the search starts, and 45 while the residue settles. These 
 equations and an iteration costs 5 to 7 ms of CPU time on this machine, so the warm-up alone takes about 0.4
 CPU-minutes and each strobe about 3.5 CPU-seconds. A run therefore cannot come much below 1.5 CPU-minutes
 without measuring less: 21 strobes are the fewest that resolve the three flash thresholds to 2.6 mV on one
-residue, and the warm-up cannot be shortened (two cycles moved ota12's common mode by 2.5 mV).
+residue, and the warm-up cannot be shortened (two cycles moved ota12's common mode by 2.5 mV). Stopping ngspice at
+every strobe costs nothing: with the steps of the search left out, a run at typical took 14217 iterations both
+with the stops and as one transient, against 15846 with the steps.
 
 Each change below was measured on the extracted ratio_core with the other blocks from their schematics, with
 no mismatch, either by ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner CORNER --samples 0`` or
