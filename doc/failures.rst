@@ -396,3 +396,50 @@ comparator, 10 mV past its threshold, decided 0 at every strobe, and the model b
 comparator's own systematic offset at typical is about 9 mV, and at ngspice's default reltol the latch then
 decides at random, as the comparator bench had shown. The deck now runs at reltol 1e-4, where every decision
 is right and comparator_delay is 1.07 ns from the fall of phi1e (model bench at typical, extracted core).
+
+Flash thresholds on the residue of ota5
+---------------------------------------
+
+Measured on the residue of the closed-loop ota5 (``signoff sim signoff/ratio_pipe.toml comparator_offset
+--corner typical --samples 0``, extracted core), the flash's lowest threshold trips 100.7 mV below its ideal
+-375 mV, which is -0.40 flash LSB against the row's 0.25, and the -125 and +125 mV thresholds move outwards by
+32 and 34 mV. The bench with an ideal source through 1 kohm at 0.9 V had found +22 mV on the +125 mV threshold.
+The residue sits 20 mV below the taps' common mode here, and a four-input StrongARM's threshold grows as its
+signal pair falls below its reference pair, in proportion to the threshold, so the outer comparator moves
+three times as far as the inner ones. The comparator is not changed. The residue's common mode is to follow
+the ladder's mid-point tap, and the bench takes that wiring on one line, so the row is listed on the pending
+list until the common-mode fix lands.
+
+
+Search levels read as one difference
+------------------------------------
+
+The first offset bench with a closed-loop ota left ota12's residue where it was and set odd levels on ota5.
+ngspice's ``compose NAME values 0.125 -0.125`` reads the list as the expression 0.125 - 0.125, a scalar, so
+every index into it failed and every ``alter`` of the search sources was refused, with errors in the log but
+a complete run. The thresholds are now set element by element into vectors made with ``vector()``, and the post
+fails any comparator that never fired, or always did, over the search.
+
+
+Common mode before the search
+-----------------------------
+
+With one clock cycle after init before the held phase, ota5's residue sat 15.7 mV below the taps and the
+lowest flash threshold read -92.5 mV (typical, no mismatch). With three cycles the common mode is -19.6 mV and
+the threshold -100.7 mV, and a run with four cycles held the same common mode within 0.3 mV, so the bench runs
+three cycles first.
+
+
+Residue still moving at the offset bench's strobes
+--------------------------------------------------
+
+The first closed-loop offset bench served the comparators of each OTA in turn, one step each, so every step
+moved ota12's residue by about 250 mV and ota5's by 250 to 500 mV, and it strobed every 38 ns. At slow_cold
+(``signoff sim signoff/ratio_pipe.toml comparator_offset --corner slow_cold --samples 0``, extracted core)
+ota12's residue still moved by up to 2.5 mV over the 4 ns that end 1 ns before a strobe, and ota5's common mode
+sat 3 mV lower on the strobes of the lowest flash comparator than on the others. The bench now searches one
+comparator after the other on each OTA, so that most steps are small, and strobes every 55 ns. With 30 ns
+between strobes the largest move was 5.6 mV, on the first strobe after ota12's step of 320 mV from xcmph's
+search to xcmpl's, with 45 ns it was 0.29 mV, and with 55 ns it is 0.036 mV. Against the old bench the lowest
+flash threshold moved from -85.5 to -78.2 mV at slow_cold, and both stage comparators and the highest flash
+threshold by 2.0 to 2.5 mV towards zero. At typical every figure moved by less than 1 mV.
