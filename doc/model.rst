@@ -22,16 +22,24 @@ which is (1 + cs/cf)(1 - 1/(A beta)) vin - d (cs/cf) Vref to first order. Stages
 the core (cs_a, cf_a), stages 2 and 4 side b. The output starts from zero, since the balance switches short it
 in the gap, slews at ota_slew until the remaining step is ota_slew times loop_tau, and then settles with
 loop_tau for the rest of amplify_time. What is left of the step when amplify_time ends is the settling error.
-The stage comparators trip at +-(tap5 - tap3) + stage_offset, the flash comparators at tap1 - tap7, tap3 - tap5
-and tap5 - tap3, each plus flash_offset.
+A four-input comparator trips further out when its signal pair's common mode falls below its reference pair's.
+Stage 1's comparators see the input at the taps' common mode and trip at stage_trip_high and stage_trip_low. The
+comparators of stages 2 to 5 see a residue whose common mode is residue_cm from the taps', and trip at
+
+::
+
+   stage_trip_high (1 - comparator_cm_gain residue_cm),  stage_trip_low (1 - comparator_cm_gain residue_cm)
+
+The flash comparators trip at their three measured trip points, flash_trip1 to flash_trip3, which already hold
+ota5's residue common mode and the OTA's slow recovery from the comparators' kickback.
 
 Parameters
 ----------
 
-measure/model_params.py runs five short decks with the models and corner that signoff gives (its header) and the
+measure/model_params.py runs seven short decks with the models and corner that signoff gives (its header) and the
 cells of the bench that calls it (its netlist, with ratio_core extracted), and writes the parameter file. The
 model bench and the convert bench each run them at their own corner, since benches share no results. Together
-they take about 40 CPU-seconds a corner.
+they take about two CPU-minutes a corner, most of it in the comparator offset bench.
 
 ============================  ===================================================================================
 deck                          parameters
@@ -39,7 +47,8 @@ deck                          parameters
 benches/model/timing.sp       ratio_clock with its phase loads: sample_delay (clk pin falling to phi1e falling)
                               and amplify_time (phi2 rising to phi2e falling); the ladder on the board's
                               references: tap1 to tap7, refp, refn; a stage comparator on the odd strobe at
-                              10 mV overdrive: comparator_delay, the slower of a rising and a falling decision
+                              10 mV overdrive: comparator_delay, from phi1e falling to the slower of a rising and
+                              a falling decision, so that it holds the strobe's own delay
 benches/model/input.sp        stage 1 tracking, on the extracted core: input_tau, the phase lag at 4.53 MHz of the
                               voltage across the sampling capacitors
 benches/model/mdac.sp         stage a of the extracted core amplifying into stage b: ota_gain and the closed-loop
@@ -48,8 +57,15 @@ benches/model/mdac.sp         stage a of the extracted core amplifying into stag
                               residue step, loop_tau from the tail of a 50 mV one
 benches/model/noise.sp        the same loop in ``.noise`` (with the sparse solver, since KLU breaks it): the output
                               noise of the amplify phase
-benches/comparator_offset.sp  trip points of a stage and a flash comparator by bisection: stage_offset and
-                              flash_offset against tap5 - tap3
+benches/comparator_offset.sp  the three flash comparators' trip points by bisection on the residue of the
+                              closed-loop ota5: flash_trip1 to flash_trip3; the ota12 residue's common mode less
+                              the taps': residue_cm
+benches/model/comparator_cm.sp the stage comparators (+-125 mV) and the outer flash comparator (-375 mV) by
+                              bisection from a 1 kohm, 200 fF source, their signal pair at the taps' common mode
+                              and 50 mV below it: stage_trip_high, stage_trip_low, and comparator_cm_gain, the
+                              relative widening per volt
+benches/model/switch.sp       stage 1's input switch (w=2) in a dc sweep at vcm - 0.25 V to vcm + 0.25 V in five
+                              steps: ron_1 to ron_5; input_cap is cs_a + cf_a, what a side's switch charges
 ============================  ===================================================================================
 
 noise_rms is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
@@ -83,7 +99,7 @@ event                                                 time
 stages 1, 3 and 5 hold, their comparators latch       clk falls + sample_delay, where phi1 ran
 stages 2 and 4 hold, the flash latches                clk rises + sample_delay, where phi2 ran
 raw bits change, then hold for a cycle                comparator_delay after the latch
-input that stage 1 holds                              the pins at its hold instant less input_tau
+input that stage 1 holds                              each pin at its hold instant less its own lag
 ====================================================  ================================================
 
 A phase runs only where run was high at the clock edge before it, as the clock gates pass it. During the zero
@@ -93,8 +109,11 @@ Gaussian of noise_rms added to stage 1's held input, from $dist_normal with seed
 another).
 
 The input network lags the pins by input_tau while it tracks, which for any input slow against it is a delay.
-Stage 1's held value is therefore taken from the input's history, at the end of the following phi2, so that it
-is interpolated between the values that the testbench gave rather than extrapolated.
+The switch's resistance changes with the level it passes, so each side lags by its own time, input_tau plus
+input_cap times the switch's resistance at that side's level less its resistance at vcm, interpolated in the
+table ron_1 to ron_5. This is the model's only source of the input network's distortion. Stage 1's held value is
+taken from the input's history, side by side, at the end of the following phi2, so that it is interpolated
+between the values that the testbench gave rather than extrapolated.
 
 Testbench
 ---------
@@ -120,10 +139,11 @@ plusarg            default      meaning
 The model bench (``python3 -m measure.model``) runs the block simulations, compiles and runs the model on a
 1024-sample coherent sine of 509 cycles at 0.48 V differential peak (4.97 MHz), and prints enob_bits from the
 FFT, enob_fit_bits from a four-parameter sine fit (IEEE 1241), noise_rms_mv and the zero code. An ideal 7-bit
-converter gives 6.93 bits on this record. ``--params FILE`` skips the block simulations, and ``--convert
-FILE`` also prints the agreement with a convert bench waveform file. The agreement function lines the model's
-codes up with the bench's 64 record codes by clock cycle and corrects the model's raw codes with the bench's
-zero code before comparing.
+converter gives 6.93 bits on this record. ``--params FILE`` skips the block simulations. The convert bench's post
+script picks its 64 record codes and hands them to the model's agreement function, which lines the model's codes
+up with them by clock cycle, corrects the model's raw codes with the bench's zero code before comparing, and
+returns the largest difference, the model's own zero code and how many of the 64 codes differ
+(model_differing_codes).
 
 Results
 -------

@@ -70,7 +70,7 @@ def plot(chosen, path):
 
 
 def model_agreement(folder, netlist, chosen):
-    """Model error (lsb) against this run's record (chosen), and the model's own zero code.
+    """Model error (lsb) against this run's record (chosen), the model's own zero code and the codes that differ.
 
     The model's parameters come from block simulations with the models and corner of this very run, whose header
     is taken from the deck that signoff composed, and with its netlist, so the core is the extracted one.
@@ -109,8 +109,9 @@ def main(argv=None):
     if args.model:
         folder = Path(os.environ.get("SIGNOFF_DIR", path.parent))
         netlist = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
-        error, zero_code = model_agreement(folder, netlist, chosen)
+        error, zero_code, differing = model_agreement(folder, netlist, chosen)
         print(f"model_zero_code = {zero_code}")
+        print(f"model_differing_codes = {differing}")
         print(f"model_error_lsb = {error:.4f}")
     if args.plot:
         plot(chosen, args.plot)

@@ -160,7 +160,8 @@ def cycle_of(times):
 
 
 def agreement(chosen, params, workdir):
-    """Largest difference (lsb) between the model's codes and a transistor record, and the model's own zero code.
+    """Largest difference (lsb) between the model's codes and a transistor record, the model's own zero code, and
+    how many of the record's codes differ.
 
     chosen is the transistor record, as samples of waves.codes. The model's codes are taken from its raw codes
     corrected with the transistor run's zero code, so that two zero codes rounded on either side of half an lsb
@@ -183,7 +184,7 @@ def agreement(chosen, params, workdir):
         code = int(np.clip(model.raw_code[where[0]] - transistor_zero + MID_CODE, 0, 127))
         errors.append(code - sample.code)
     first = np.nonzero(model.valid)[0][0]
-    return float(max(map(abs, errors))), int(model.zero_code[first])
+    return float(max(map(abs, errors))), int(model.zero_code[first]), int(np.count_nonzero(errors))
 
 
 def block_params(out):

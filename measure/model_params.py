@@ -19,8 +19,11 @@ BOLTZMANN = 1.380649e-23
 
 # every name the model reads, in the order written
 NAMES = ["ota_gain", "ota_slew", "loop_tau", "cs_a", "cf_a", "cs_b", "cf_b", "cin", "amplify_time",
-         "sample_delay", "input_tau", "comparator_delay", "tap1", "tap3", "tap5", "tap7", "refp", "refn",
-         "stage_offset", "flash_offset", "noise_rms"]
+         "sample_delay", "input_tau", "input_cap", "ron_1", "ron_2", "ron_3", "ron_4", "ron_5", "comparator_delay",
+         "tap1", "tap3", "tap5", "tap7", "refp", "refn", "stage_trip_high", "stage_trip_low", "comparator_cm_gain", "residue_cm",
+         "flash_trip1", "flash_trip2", "flash_trip3", "noise_rms"]
+# the comparator's second trip point is taken this far below the taps' common mode
+CM_STEP = 0.05
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -171,7 +174,7 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
-def derive(timing, mdac, noise, offsets, celsius):
+def derive(timing, mdac, noise, offsets, celsius, switch, trips):
     """The model's parameters from what the decks printed."""
     names = ["sample_delay", "input_tau", "amplify_time", "comparator_delay", "refp", "refn", "tap1", "tap3", "tap5", "tap7"]
     values = dict(zip(names, need(timing, names, "timing and input")))
@@ -194,12 +197,28 @@ def derive(timing, mdac, noise, offsets, celsius):
     stage_power = 2 * BOLTZMANN * (celsius + 273.15) / (cs_a + cf_a) + (output_noise / stage_gain) ** 2
     noise_rms = math.sqrt(stage_power * 4 / 3)
 
-    # trip points of the offset bench are against 125 mV; the model takes them against the taps
-    stage_trip, flash_trip = [0.125 + offset * 1e-3 for offset in need(offsets, ["stage_offset_mv", "flash_offset_mv"], "comparator_offset")]
+    # the input switch charges a side's cs and cf, with a resistance that follows the level
+    ron = need(switch, [f"ron_{point}" for point in range(1, 6)], "switch")
+    if not all(value > 0 for value in ron):
+        raise ParameterError(f"the input switch's resistance is not positive at every level: {ron}")
+
+    # stage comparators: trip points at the taps' common mode and 50 mV below it, from an ideal source. A signal pair
+    # below its reference pair's common mode widens every trip point by a factor, 1 - gain (residue - taps)
+    names = [f"trip_{name}_{level}_mv" for name in ("high", "low", "outer") for level in ("taps", "low")]
+    high, high_low, low, low_low, outer, outer_low = [value * 1e-3 for value in need(trips, names, "comparator_cm")]
+    if not (outer < low < 0 < high):
+        raise ParameterError(f"the comparators trip at {outer:.4f}, {low:.4f} and {high:.4f} V, out of order")
+    cm_gain = (high_low / high - 1) / CM_STEP
+
+    # the flash's trip points and the residue's common mode as the offset bench measures them on the closed-loop otas
+    flash = need(offsets, ["flash_low_offset_mv", "flash_mid_offset_mv", "flash_high_offset_mv"], "comparator_offset")
+    (residue_cm,) = need(offsets, ["stage_cm_mv"], "comparator_offset")
+    nominal = [values["tap1"] - values["tap7"], values["tap3"] - values["tap5"], values["tap5"] - values["tap3"]]
     values |= {"ota_gain": gain, "ota_slew": slew, "loop_tau": tau, "cs_a": cs_a, "cf_a": cf_a, "cs_b": cs_b, "cf_b": cf_b,
-               "cin": cin, "noise_rms": noise_rms,
-               "stage_offset": stage_trip - (values["tap5"] - values["tap3"]),
-               "flash_offset": flash_trip - (values["tap5"] - values["tap3"])}
+               "cin": cin, "noise_rms": noise_rms, "input_cap": cs_a + cf_a, "stage_trip_high": high, "stage_trip_low": low,
+               "comparator_cm_gain": cm_gain, "residue_cm": residue_cm * 1e-3}
+    values |= {f"flash_trip{index}": level + error * 1e-3 for index, (level, error) in enumerate(zip(nominal, flash), 1)}
+    values |= {f"ron_{point}": value for point, value in enumerate(ron, 1)}
     for name in ["ota_gain", "ota_slew", "loop_tau", "cs_a", "cf_a", "cs_b", "cf_b", "amplify_time", "sample_delay", "input_tau",
                  "comparator_delay"]:
         if not values[name] > 0:
@@ -208,9 +227,24 @@ def derive(timing, mdac, noise, offsets, celsius):
 
 
 def extract(header, netlist, folder):
-    printed_by = {name: simulate(name, header, netlist, folder) for name in ["timing", "input", "mdac", "noise", "comparator_offset"]}
+    decks = ["timing", "input", "mdac", "noise", "comparator_offset", "switch", "comparator_cm"]
+    printed_by = {name: simulate(name, header, netlist, folder) for name in decks}
     timing = printed_by["timing"] | printed_by["input"]
-    return derive(timing, printed_by["mdac"], printed_by["noise"], printed_by["comparator_offset"], temperature(header))
+    return derive(timing, printed_by["mdac"], printed_by["noise"], offsets(Path(folder) / "comparator_offset.txt"),
+                  temperature(header), printed_by["switch"], printed_by["comparator_cm"])
+
+
+def offsets(path):
+    """Trip errors (mV) of the offset bench's comparators, and the ota12 residue's common mode less the taps' (mV)."""
+    from . import comparator_offset, waves
+
+    try:
+        record = waves.read(path)
+        found = comparator_offset.errors(record, comparator_offset.STAGE + comparator_offset.FLASH)
+        residue_cm = comparator_offset.common_mode(record, comparator_offset.STAGE[0].residue)
+    except waves.WaveError as error:
+        raise ParameterError(f"the offset bench's record: {error}") from None
+    return {f"{name}_offset_mv": error * 1e3 for name, error in found.items()} | {"stage_cm_mv": residue_cm * 1e3}
 
 
 def main(argv=None):

@@ -27,11 +27,13 @@ module ratio_analog_model (
 );
 
   // parameter file
-  localparam int COUNT = 21;
+  localparam int COUNT = 32;
   localparam int OTA_GAIN = 0, OTA_SLEW = 1, LOOP_TAU = 2, CS_A = 3, CF_A = 4, CS_B = 5, CF_B = 6, CIN = 7,
                  AMPLIFY_TIME = 8, SAMPLE_DELAY = 9, COMPARATOR_DELAY = 10, TAP1 = 11, TAP3 = 12, TAP5 = 13,
-                 TAP7 = 14, REFP = 15, REFN = 16, STAGE_OFFSET = 17, FLASH_OFFSET = 18, NOISE_RMS = 19,
-                 INPUT_TAU = 20;
+                 TAP7 = 14, REFP = 15, REFN = 16, STAGE_TRIP_HIGH = 17, FLASH_TRIP1 = 18, NOISE_RMS = 19,
+                 INPUT_TAU = 20, FLASH_TRIP2 = 21, FLASH_TRIP3 = 22, COMPARATOR_CM_GAIN = 23, RESIDUE_CM = 24,
+                 RON1 = 25, RON5 = 29, INPUT_CAP = 30, STAGE_TRIP_LOW = 31;
+  localparam int RON_POINTS = 5;
 
   real value[COUNT];
   bit  given[COUNT];
@@ -55,10 +57,21 @@ module ratio_analog_model (
       TAP7:             return "tap7";
       REFP:             return "refp";
       REFN:             return "refn";
-      STAGE_OFFSET:     return "stage_offset";
-      FLASH_OFFSET:     return "flash_offset";
+      STAGE_TRIP_HIGH:  return "stage_trip_high";
+      STAGE_TRIP_LOW:   return "stage_trip_low";
+      FLASH_TRIP1:      return "flash_trip1";
+      FLASH_TRIP2:      return "flash_trip2";
+      FLASH_TRIP3:      return "flash_trip3";
       NOISE_RMS:        return "noise_rms";
       INPUT_TAU:        return "input_tau";
+      COMPARATOR_CM_GAIN: return "comparator_cm_gain";
+      RESIDUE_CM:       return "residue_cm";
+      RON1:             return "ron_1";
+      RON1 + 1:         return "ron_2";
+      RON1 + 2:         return "ron_3";
+      RON1 + 3:         return "ron_4";
+      RON5:             return "ron_5";
+      INPUT_CAP:        return "input_cap";
       default:          return "";
     endcase
   endfunction
@@ -120,7 +133,8 @@ module ratio_analog_model (
 
   // circuit quantities
   real gain, slew, tau, cs[1:5], cf[1:5], beta[1:5], amplify_time, sample_delay, comparator_delay, input_tau;
-  real stage_threshold, stage_offset, flash_threshold[1:3], flash_offset, vref, noise_rms;
+  real stage_trip_high, stage_trip_low, cm_scale, flash_threshold[1:3], vref, noise_rms, input_cap;
+  real ron[RON_POINTS];
   integer seed;
 
   initial begin
@@ -150,22 +164,33 @@ module ratio_analog_model (
       beta[stage] = cf[stage] / (cs[stage] + cf[stage] + value[CIN]);
     end
 
-    stage_threshold = value[TAP5] - value[TAP3];
-    stage_offset = value[STAGE_OFFSET];
-    flash_threshold[1] = value[TAP1] - value[TAP7];
-    flash_threshold[2] = value[TAP3] - value[TAP5];
-    flash_threshold[3] = value[TAP5] - value[TAP3];
-    flash_offset = value[FLASH_OFFSET];
+    // a residue below the taps' common mode widens the later stages' trip points by cm_scale
+    stage_trip_high = value[STAGE_TRIP_HIGH];
+    stage_trip_low = value[STAGE_TRIP_LOW];
+    if (stage_trip_low >= stage_trip_high)
+      $fatal(1, "ratio_analog_model: the stage comparators' trip points are out of order");
+    cm_scale = 1.0 - value[COMPARATOR_CM_GAIN] * value[RESIDUE_CM];
+    flash_threshold[1] = value[FLASH_TRIP1];
+    flash_threshold[2] = value[FLASH_TRIP2];
+    flash_threshold[3] = value[FLASH_TRIP3];
+    if (!(flash_threshold[1] < flash_threshold[2] && flash_threshold[2] < flash_threshold[3]) || cm_scale <= 0)
+      $fatal(1, "ratio_analog_model: flash trip points out of order, or a common-mode term beyond reason");
     vref = value[REFP] - value[REFN];
     noise_rms = value[NOISE_RMS];
+    input_cap = value[INPUT_CAP];
+    for (int point = 0; point < RON_POINTS; point++) begin
+      ron[point] = value[RON1 + point];
+      if (ron[point] <= 0) $fatal(1, "ratio_analog_model: the input switch's resistance must be positive");
+    end
   end
 
   // input history
-  // The input is taken as piecewise linear between the values it was given, like a pwl source. In track the
-  // input network (switch resistance on the sampling capacitors) lags the pin by input_tau, which for any
-  // input slow against it is a delay, so stage 1 holds the input of input_tau before its hold instant.
+  // Each side is taken as piecewise linear between the values it was given, like a pwl source. In track the
+  // input network (switch resistance on the sampling capacitors) lags the pin by input_tau at the common
+  // mode, which for any input slow against it is a delay. The switch's resistance changes with the level, so
+  // each side lags by its own time constant, which is where the input network's distortion comes from.
   localparam int DEPTH = 4096;
-  real past_time[DEPTH], past_value[DEPTH];
+  real past_time[DEPTH], past_p[DEPTH], past_n[DEPTH];
   int newest = 0, filled = 0;
 
   always @(inp, inn) begin
@@ -174,23 +199,46 @@ module ratio_analog_model (
       if (filled < DEPTH) filled++;
     end
     past_time[newest] = $realtime;
-    past_value[newest] = inp - inn;
+    past_p[newest] = inp;
+    past_n[newest] = inn;
   end
 
-  function automatic real input_at(real when);
+  function automatic real side_at(bit negative, real when);
     int later, earlier;
+    real older, newer;
 
     if (filled == 0) $fatal(1, "ratio_analog_model: the input was never driven");
     later = newest;
     for (int step = 1; step < filled; step++) begin
       earlier = (later + DEPTH - 1) % DEPTH;
+      older = negative ? past_n[earlier] : past_p[earlier];
+      newer = negative ? past_n[later] : past_p[later];
       if (past_time[earlier] <= when)
-        return past_value[earlier] + (past_value[later] - past_value[earlier])
-               * (when - past_time[earlier]) / (past_time[later] - past_time[earlier]);
+        return older + (newer - older) * (when - past_time[earlier]) / (past_time[later] - past_time[earlier]);
       later = earlier;
     end
     if (filled == DEPTH) $fatal(1, "ratio_analog_model: the input history is too short, drive the input less often");
-    return past_value[later];
+    return negative ? past_n[later] : past_p[later];
+  endfunction
+
+  // switch resistance at a level, from the table at vcm - 0.25 V to vcm + 0.25 V in steps of 0.125 V
+  function automatic real ron_at(real level);
+    real place;
+    int below;
+
+    place = (level - (value[REFN] + value[REFP]) / 2 + 0.25) / 0.125;
+    if (place <= 0) return ron[0];
+    if (place >= RON_POINTS - 1) return ron[RON_POINTS - 1];
+    below = int'($floor(place));
+    return ron[below] + (ron[below + 1] - ron[below]) * (place - below);
+  endfunction
+
+  // one side as its capacitors hold it at the hold instant (ns)
+  function automatic real side_held(bit negative, real instant);
+    real lag;
+
+    lag = input_tau + input_cap * (ron_at(side_at(negative, instant)) - ron[RON_POINTS / 2]);
+    return side_at(negative, instant - lag * 1e9);
   endfunction
 
   // residue of one stage after the amplify phase
@@ -211,8 +259,12 @@ module ratio_analog_model (
   endfunction
 
   // the two comparators give a thermometer pair: +1 is (1, 1), 0 is (0, 1), -1 is (0, 0)
-  function automatic int decide(real vin);
-    return (vin > stage_threshold + stage_offset) + (vin > -stage_threshold + stage_offset) - 1;
+  // stage 1's comparators see the input at the taps' common mode, the later ones a residue
+  function automatic int decide(int stage, real vin);
+    real scale;
+
+    scale = stage == 1 ? 1.0 : cm_scale;
+    return (vin > stage_trip_high * scale) + (vin > stage_trip_low * scale) - 1;
   endfunction
 
   function automatic logic [1:0] pair(int digit);
@@ -228,7 +280,7 @@ module ratio_analog_model (
   int  digit[1:5];
   logic phase1_on, phase2_on;
   logic [1:3] flash;
-  real hold_time, hold_noise;
+  real hold_instant, hold_noise;
   logic hold_zero;
 
   initial begin
@@ -240,7 +292,7 @@ module ratio_analog_model (
     flash = 3'b110;
     phase1_on = 1'b0;
     phase2_on = 1'b0;
-    hold_time = 0.0;
+    hold_instant = 0.0;
     hold_noise = 0.0;
     hold_zero = 1'b0;
     {d1h, d2h, d3h, d4h, d5h} = '0;
@@ -285,15 +337,15 @@ module ratio_analog_model (
     // Stage 1's held value is taken from the input history at the end of phi2, once the input beyond the
     // hold instant is known, so that it is interpolated rather than extrapolated. The zero sample puts 0 V
     // on the capacitors, while the comparators still see the live input.
-    hold_time = $realtime - input_tau * 1e9;
+    hold_instant = $realtime;
     hold_zero = zero;
     hold_noise = gaussian(noise_rms);
-    digit[1] = decide(inp - inn);
+    digit[1] = decide(1, inp - inn);
 
     held[3] = amplified[2];
-    digit[3] = decide(held[3]);
+    digit[3] = decide(3, held[3]);
     held[5] = amplified[4];
-    digit[5] = decide(held[5]);
+    digit[5] = decide(5, held[5]);
 
     {d1h, d1l} <= #(comparator_delay * 1e9) pair(digit[1]);
     {d3h, d3l} <= #(comparator_delay * 1e9) pair(digit[3]);
@@ -301,19 +353,19 @@ module ratio_analog_model (
   endtask
 
   task automatic even_stages();
-    held[1] = (hold_zero ? 0.0 : input_at(hold_time)) + hold_noise;
+    held[1] = (hold_zero ? 0.0 : side_held(0, hold_instant) - side_held(1, hold_instant)) + hold_noise;
     amplify(1);
     amplify(3);
     amplify(5);
 
     // flash on ota5's outputs
     for (int index = 1; index <= 3; index++)
-      flash[index] = amplified[5] > flash_threshold[index] + flash_offset;
+      flash[index] = amplified[5] > flash_threshold[index];
 
     held[2] = amplified[1];
-    digit[2] = decide(held[2]);
+    digit[2] = decide(2, held[2]);
     held[4] = amplified[3];
-    digit[4] = decide(held[4]);
+    digit[4] = decide(4, held[4]);
 
     {d2h, d2l} <= #(comparator_delay * 1e9) pair(digit[2]);
     {d4h, d4l} <= #(comparator_delay * 1e9) pair(digit[4]);

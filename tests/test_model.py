@@ -9,7 +9,9 @@ IDEAL = {
     "ota_gain": 1e12, "ota_slew": 1e15, "loop_tau": 1e-15, "cs_a": 100e-15, "cf_a": 100e-15,
     "cs_b": 100e-15, "cf_b": 100e-15, "cin": 0.0, "amplify_time": 45e-9, "sample_delay": 0.0,
     "comparator_delay": 0.0, "tap1": 0.7125, "tap3": 0.8375, "tap5": 0.9625, "tap7": 1.0875, "refp": 1.15,
-    "refn": 0.65, "stage_offset": 0.0, "flash_offset": 0.0, "noise_rms": 0.0, "input_tau": 0.0,
+    "refn": 0.65, "stage_trip_high": 0.125, "stage_trip_low": -0.125, "noise_rms": 0.0, "input_tau": 0.0, "input_cap": 200e-15,
+    "ron_1": 1000.0, "ron_2": 1000.0, "ron_3": 1000.0, "ron_4": 1000.0, "ron_5": 1000.0,
+    "comparator_cm_gain": 0.0, "residue_cm": 0.0, "flash_trip1": -0.375, "flash_trip2": -0.125, "flash_trip3": 0.125,
 }
 
 
@@ -110,9 +112,36 @@ def test_low_gain_costs_enob(tmp_path, binary):
 
 def test_zero_conversion_subtracts_a_comparator_offset(tmp_path, binary):
     # 150 mV at the flash input, 0.6 lsb at the converter's, puts zero in code 63
-    codes = model.run_model(params(tmp_path, flash_offset=0.15), tmp_path, binary=binary).record(model.RECORD)
+    shifted = {f"flash_trip{index}": IDEAL[f"flash_trip{index}"] + 0.15 for index in (1, 2, 3)}
+    codes = model.run_model(params(tmp_path, **shifted), tmp_path, binary=binary).record(model.RECORD)
     assert codes.zero_code[0] == 63
     assert np.all(codes.code == np.clip(codes.raw_code - codes.zero_code + 64, 0, 127))
+
+
+def ramp_widths(tmp_path, binary, **changes):
+    codes = model.run_model(params(tmp_path, **changes), tmp_path, kind="ramp", samples=8192, amplitude=0.52,
+                            binary=binary).record(8192)
+    dnl, _ = linearity.transfer(codes.code)
+    return dnl
+
+
+@pytest.mark.parametrize("residue", [-0.05, 0.05])
+def test_residue_below_the_taps_widens_alternate_codes(tmp_path, binary, residue):
+    # a gain of 6 per volt at 50 mV below the taps widens stage 5's and the flash's trip points by 30 %
+    flash = {"flash_trip1": -0.375 * 1.3, "flash_trip2": -0.125 * 1.3, "flash_trip3": 0.125 * 1.3}
+    scale = 1 - 6.0 * residue
+    flash = {name: value / 1.3 * scale for name, value in flash.items()}
+    dnl = ramp_widths(tmp_path, binary, comparator_cm_gain=6.0, residue_cm=residue, **flash)
+    assert np.max(np.abs(dnl)) > 0.2
+    # the ideal model stays within the ramp's resolution
+    assert np.max(np.abs(ramp_widths(tmp_path, binary))) < 0.1
+
+
+def test_level_dependent_switch_bends_a_fast_sine(tmp_path, binary):
+    flat = model.run_model(params(tmp_path, input_tau=0.3e-9), tmp_path, binary=binary).record(model.RECORD)
+    bent = model.run_model(params(tmp_path, input_tau=0.3e-9, ron_1=100.0, ron_2=400.0, ron_4=8000.0, ron_5=16000.0),
+                           tmp_path, binary=binary).record(model.RECORD)
+    assert spectrum.enob(bent.code, model.CYCLES) < spectrum.enob(flat.code, model.CYCLES) - 0.3
 
 
 # sine fit
@@ -225,23 +254,25 @@ def bench_record(path):
 def test_agreement_with_itself_and_with_changed_codes(tmp_path, binary):
     path = params(tmp_path)
     own = model.run_model(path, tmp_path / "own", kind="convert", samples=80, binary=binary)
-    assert model.agreement(bench_record(bench_file(tmp_path / "same.txt", own, 64)), path, tmp_path / "a") == (0.0, 64)
+    assert model.agreement(bench_record(bench_file(tmp_path / "same.txt", own, 64)), path, tmp_path / "a") == (0.0, 64, 0)
 
     first = int(np.nonzero(own.valid)[0][0])
     for step_one, step_two in ((1, -2), (-2, 1)):
         changed = model.Codes(own.cycle, own.valid, own.code.copy(), own.zero_code, own.raw_code)
         changed.code[first + 3] = np.clip(changed.code[first + 3] + step_one, 0, 127)
         changed.code[first + 9] = np.clip(changed.code[first + 9] + step_two, 0, 127)
-        error, _ = model.agreement(bench_record(bench_file(tmp_path / "changed.txt", changed, 64)), path, tmp_path / "b")
-        assert error == 2.0
+        error, _, differing = model.agreement(bench_record(bench_file(tmp_path / "changed.txt", changed, 64)), path,
+                                              tmp_path / "b")
+        assert (error, differing) == (2.0, 2)
 
 
 def test_agreement_takes_the_bench_zero_code(tmp_path, binary):
     path = params(tmp_path)
     own = model.run_model(path, tmp_path / "own", kind="convert", samples=80, binary=binary)
     shifted = model.Codes(own.cycle, own.valid, np.clip(own.code - 1, 0, 127), own.zero_code, own.raw_code)
-    error, zero = model.agreement(bench_record(bench_file(tmp_path / "shifted.txt", shifted, 65)), path, tmp_path / "a")
-    assert (error, zero) == (0.0, 64)
+    error, zero, differing = model.agreement(bench_record(bench_file(tmp_path / "shifted.txt", shifted, 65)), path,
+                                             tmp_path / "a")
+    assert (error, zero, differing) == (0.0, 64, 0)
 
 
 def test_agreement_fails_on_a_missing_garbled_or_empty_record(tmp_path):

@@ -6,7 +6,10 @@ from measure import model_params
 
 TIMING = {"sample_delay": 0.7e-9, "input_tau": 0.1e-9, "amplify_time": 47e-9, "comparator_delay": 0.45e-9, "refp": 1.15, "refn": 0.65,
           "tap1": 0.7125, "tap3": 0.8375, "tap5": 0.9625, "tap7": 1.0875}
-OFFSETS = {"stage_offset_mv": 4.0, "flash_offset_mv": -6.0}
+RESIDUE = {"stage_cm_mv": 0.0, "flash_low_offset_mv": -30.0, "flash_mid_offset_mv": -12.0, "flash_high_offset_mv": 6.0}
+SWITCH = {"ron_1": 700.0, "ron_2": 850.0, "ron_3": 1200.0, "ron_4": 1850.0, "ron_5": 2000.0}
+TRIPS = {"trip_high_taps_mv": 129.0, "trip_high_low_mv": 154.8, "trip_low_taps_mv": -121.0, "trip_low_low_mv": -145.2,
+         "trip_outer_taps_mv": -370.0, "trip_outer_low_mv": -444.0}
 
 
 def mdac(gain=1000.0, cs=100e-15, cf=100e-15, cin=100e-15):
@@ -17,52 +20,81 @@ def mdac(gain=1000.0, cs=100e-15, cf=100e-15, cin=100e-15):
 
 def test_summing_node_capacitance_from_the_closed_loop():
     for cin in (50e-15, 100e-15):
-        values = model_params.derive(TIMING, mdac(cin=cin), {"output_noise": 0.0}, OFFSETS, 27)
+        values = model_params.derive(TIMING, mdac(cin=cin), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
         assert values["cin"] == pytest.approx(cin, abs=0.1e-15)
 
 
 def test_gain_and_capacitors_pass_through():
-    values = model_params.derive(TIMING, mdac(gain=2000.0, cs=110e-15), {"output_noise": 0.0}, OFFSETS, 27)
+    values = model_params.derive(TIMING, mdac(gain=2000.0, cs=110e-15), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     assert values["ota_gain"] == 2000.0
     assert values["cs_a"] == 110e-15 and values["cf_a"] == 100e-15
     assert values["sample_delay"] == 0.7e-9
 
 
 def test_noise_is_sampled_kt_over_c_of_a_stage_and_the_stages_behind():
-    quiet = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, OFFSETS, 27)
+    quiet = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     expected = math.sqrt(2 * 1.380649e-23 * 300.15 / 200e-15 * 4 / 3)
     assert quiet["noise_rms"] == pytest.approx(expected, rel=1e-6)
 
     # output noise of the amplify phase counts at the input divided by the stage gain of two
-    loud = model_params.derive(TIMING, mdac(), {"output_noise": 1e-3}, OFFSETS, 27)
+    loud = model_params.derive(TIMING, mdac(), {"output_noise": 1e-3}, RESIDUE, 27, SWITCH, TRIPS)
     assert loud["noise_rms"] ** 2 - quiet["noise_rms"] ** 2 == pytest.approx(0.5e-3 ** 2 * 4 / 3, rel=1e-6)
-    hot = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, OFFSETS, 85)
+    hot = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 85, SWITCH, TRIPS)
     assert hot["noise_rms"] > quiet["noise_rms"]
 
 
-def test_offsets_are_taken_against_the_taps_with_their_sign():
-    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, OFFSETS, 27)
-    assert values["stage_offset"] == pytest.approx(4e-3)
-    assert values["flash_offset"] == pytest.approx(-6e-3)
+def test_trip_points_keep_their_sign():
+    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
+    assert (values["stage_trip_high"], values["stage_trip_low"]) == pytest.approx((0.129, -0.121))
+    assert [values[f"flash_trip{index}"] for index in (1, 2, 3)] == pytest.approx([-0.405, -0.137, 0.131])
+    assert values["residue_cm"] == 0.0
 
-    # a ladder 2 mV wide of its nominal tap leaves 2 mV less to the comparator
+    # a ladder 2 mV wide of its nominal tap moves the flash trip points with it
     wide = TIMING | {"tap5": 0.9645}
-    assert model_params.derive(wide, mdac(), {"output_noise": 0.0}, OFFSETS, 27)["stage_offset"] == pytest.approx(2e-3)
+    assert model_params.derive(wide, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)["flash_trip3"] == pytest.approx(0.133)
+
+
+@pytest.mark.parametrize("residue_mv", [-25.0, 10.0])
+def test_residue_common_mode_passes_through(residue_mv):
+    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE | {"stage_cm_mv": residue_mv}, 27, SWITCH,
+                                 TRIPS)
+    assert values["residue_cm"] == pytest.approx(residue_mv * 1e-3)
+
+
+@pytest.mark.parametrize("below, gain", [(154.8, 4.0), (103.2, -4.0)])
+def test_common_mode_gain_from_two_trip_points(below, gain):
+    trips = TRIPS | {"trip_high_low_mv": below}
+    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, trips)
+    assert values["comparator_cm_gain"] == pytest.approx(gain)
+
+
+def test_switch_table_and_its_capacitance_pass_through():
+    values = model_params.derive(TIMING, mdac(cs=110e-15), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
+    assert [values[f"ron_{point}"] for point in range(1, 6)] == [700.0, 850.0, 1200.0, 1850.0, 2000.0]
+    assert values["input_cap"] == pytest.approx(210e-15)
 
 
 def test_missing_or_impossible_figures_fail():
     with pytest.raises(model_params.ParameterError):
-        model_params.derive({k: v for k, v in TIMING.items() if k != "sample_delay"}, mdac(), {"output_noise": 0.0}, OFFSETS, 27)
+        model_params.derive({k: v for k, v in TIMING.items() if k != "sample_delay"}, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     with pytest.raises(model_params.ParameterError):
-        model_params.derive(TIMING, mdac(), {}, OFFSETS, 27)
+        model_params.derive(TIMING, mdac(), {}, RESIDUE, 27, SWITCH, TRIPS)
     with pytest.raises(model_params.ParameterError):
-        model_params.derive(TIMING, mdac() | {"mdac_gain": 1.01}, {"output_noise": 0.0}, OFFSETS, 27)
+        model_params.derive(TIMING, mdac() | {"mdac_gain": 1.01}, {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     with pytest.raises(model_params.ParameterError):
-        model_params.derive(TIMING | {"sample_delay": float("nan")}, mdac(), {"output_noise": 0.0}, OFFSETS, 27)
+        model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH | {"ron_3": -1.0}, TRIPS)
+    with pytest.raises(model_params.ParameterError):
+        model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, {"trip_high_taps_mv": 125.0})
+    with pytest.raises(model_params.ParameterError):
+        model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, {}, 27, SWITCH, TRIPS)
+    with pytest.raises(model_params.ParameterError):
+        model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS | {"trip_low_taps_mv": 5.0})
+    with pytest.raises(model_params.ParameterError):
+        model_params.derive(TIMING | {"sample_delay": float("nan")}, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
 
 
 def test_parameter_file_round_trip_and_bad_files(tmp_path):
-    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, OFFSETS, 27)
+    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     path = tmp_path / "model.params"
     model_params.write(values, path, "test")
     assert model_params.read(path) == pytest.approx(values, rel=1e-5)
@@ -117,3 +149,14 @@ def test_convert_agreement_needs_the_run_folder_of_signoff(tmp_path):
     (tmp_path / "run.sp").write_text("* run at tt\nv1 a 0 1\n.include cells.spice\n.end\n")
     with pytest.raises(model_params.ParameterError):
         convert.model_agreement(tmp_path, tmp_path / "cells.spice", [])
+
+
+def test_offsets_from_the_offset_bench_record(tmp_path):
+    from test_comparator_offset import TRIPS as BENCH_TRIPS, known
+
+    found = model_params.offsets(known(tmp_path))
+    assert found["flash_low_offset_mv"] == pytest.approx((BENCH_TRIPS["f1"] + 0.375) * 1e3, abs=1.3)
+    assert found["flash_high_offset_mv"] == pytest.approx((BENCH_TRIPS["f3"] - 0.125) * 1e3, abs=1.3)
+    assert found["stage_cm_mv"] == pytest.approx(-20.0, abs=0.01)
+    with pytest.raises(model_params.ParameterError):
+        model_params.offsets(tmp_path / "none.txt")

@@ -31,7 +31,8 @@ parsed=$(awk '
     END { exit bad }' "$params") || fail "$params does not parse"
 
 for name in ota_gain ota_slew loop_tau cs_a cf_a cs_b cf_b cin amplify_time sample_delay comparator_delay \
-        tap1 tap3 tap5 tap7 refp refn stage_offset flash_offset noise_rms input_tau; do
+        tap1 tap3 tap5 tap7 refp refn stage_trip_high stage_trip_low comparator_cm_gain residue_cm flash_trip1 flash_trip2 flash_trip3 \
+        noise_rms input_tau input_cap ron_1 ron_2 ron_3 ron_4 ron_5; do
     case " $parsed" in
         *" +$name="*) ;;
         *) fail "$params has no $name" ;;
