@@ -10,17 +10,13 @@ vheld held 0 dc 0 trrandom(2 10u 0 1 0)
 vgate gate 0 pwl(0 0 5n 0 6n 1 875n 1 876n 0)
 bhold hold 0 v = v(gate) * (v(held) < 0 ? -0.15 : 0.15)
 
-* then, from the sample after the zero sample, quarter-lsb steps around zero, one sample each
+* then, from the sample after the zero sample, quarter-lsb steps over one lsb around zero, one sample each
 vstepp stepp 0 pwl(0 0.9 875n 0.9
-+ 876n {0.9-4*qs} 975n {0.9-4*qs} 976n {0.9-3*qs} 1075n {0.9-3*qs}
-+ 1076n {0.9-2*qs} 1175n {0.9-2*qs} 1176n {0.9-qs} 1275n {0.9-qs}
-+ 1276n 0.9 1375n 0.9 1376n {0.9+qs} 1475n {0.9+qs}
-+ 1476n {0.9+2*qs} 1575n {0.9+2*qs} 1576n {0.9+3*qs})
++ 876n {0.9-2*qs} 975n {0.9-2*qs} 976n {0.9-qs} 1075n {0.9-qs}
++ 1076n 0.9 1175n 0.9 1176n {0.9+qs})
 vstepn stepn 0 pwl(0 0.9 875n 0.9
-+ 876n {0.9+4*qs} 975n {0.9+4*qs} 976n {0.9+3*qs} 1075n {0.9+3*qs}
-+ 1076n {0.9+2*qs} 1175n {0.9+2*qs} 1176n {0.9+qs} 1275n {0.9+qs}
-+ 1276n 0.9 1375n 0.9 1376n {0.9-qs} 1475n {0.9-qs}
-+ 1476n {0.9-2*qs} 1575n {0.9-2*qs} 1576n {0.9-3*qs})
++ 876n {0.9+2*qs} 975n {0.9+2*qs} 976n {0.9+qs} 1075n {0.9+qs}
++ 1076n 0.9 1175n 0.9 1176n {0.9-qs})
 esrcp srcp stepp hold 0 1
 esrcn srcn stepn hold 0 -1
 
@@ -34,14 +30,14 @@ vpd pd_board 0 pwl(0 {dvdd} 125n {dvdd} 126n 0)
 + v(xanalog.t3) v(xanalog.t5) v(xanalog.phi1e) v(xanalog.phi2e)
 
 * analog figure beside the codes, so each mismatch sample shows its own draw
-.meas tran iavdd avg i(vavdd) from=1.2u to=2.0u
+.meas tran iavdd avg i(vavdd) from=1.2u to=1.7u
 .meas tran avdd_active_ma param='-iavdd*1e3'
 
 .control
 set wr_singlescale
 set wr_vecnames
 * steps up to 5 ns: the default limit of one tstep held nearly half of all time points at 1 ns
-tran 1n 2.1u 0 5n
+tran 1n 1.75u 0 5n
 wrdata dc.txt v(clk_logic) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(z0) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(pd_board) v(srcp) v(srcn) v(sleep) v(init) v(zero) v(xanalog.vbn) v(xanalog.o12p) v(xanalog.o12n) v(xanalog.o34p) v(xanalog.o34n) v(xanalog.o5p) v(xanalog.o5n) v(xanalog.t3) v(xanalog.t5) v(xanalog.phi1e) v(xanalog.phi2e)
 * with .meas cards in the deck, batch mode runs the analysis again after this section unless it quits here,
 * and the logic under d_cosim can't serve a second run

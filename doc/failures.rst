@@ -443,3 +443,16 @@ between strobes the largest move was 5.6 mV, on the first strobe after ota12's s
 search to xcmpl's, with 45 ns it was 0.29 mV, and with 55 ns it is 0.036 mV. Against the old bench the lowest
 flash threshold moved from -85.5 to -78.2 mV at slow_cold, and both stage comparators and the highest flash
 threshold by 2.0 to 2.5 mV towards zero. At typical every figure moved by less than 1 mV.
+
+The residue's common mode during the zero sample
+------------------------------------------------
+
+The dc bench reads each OTA's residue common mode at the end of every amplify phase. At typical, with the refresh
+level at the ladder's mid-point and the replica bias, it reads 1.1 to 1.4 mV against the taps from the first valid
+code on, but -24 mV for ota12 in the first phase after init falls, -10 mV two phases later, and within 1 mV only
+from the sixth phase. The zero sample falls in that interval. In the residue_cm bench the bias has 375 ns between
+sleep and the end of init and the first readings are within 3 mV, while under the logic the bias has 300 ns. This
+is not fixed. The zero code came out right at typical (64, offset after subtraction 0.125 LSB), and the offset
+rows over the seeds hold it, but the flash thresholds are wider during the zero sample than in the burst. The dc
+bench now prints the common mode from the first valid code on, and the wake-up transient is left for a longer
+init or a bias that settles sooner.

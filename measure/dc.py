@@ -74,8 +74,12 @@ def held_input(record, release, wake):
     return float(record.at("srcp", release + wake / 2) - record.at("srcn", release + wake / 2))
 
 
-def residue_common_modes(record):
-    """Worst residue common mode less that of the stage taps (V) of each ota, at the ends of its amplify phases."""
+def residue_common_modes(record, after=0.0):
+    """Worst residue common mode less that of the stage taps (V) of each ota, at the ends of its amplify phases.
+
+    Only the phases that start after the time after count: the common mode is still settling from the init level
+    for a few cycles after init falls.
+    """
     phases = ("xanalog.phi1e", "xanalog.phi2e")
     taps = ("xanalog.t3", "xanalog.t5")
     found = {}
@@ -83,7 +87,7 @@ def residue_common_modes(record):
         pair = (f"xanalog.{ota}p", f"xanalog.{ota}n")
         # ota5 idles at the taps' mid-point in phi1 and amplifies only in phi2
         own = phases[1:] if ota == "o5" else phases
-        found[ota] = residue_cm.worst(residue_cm.errors(record, pair, own, taps))[3]
+        found[ota] = residue_cm.worst(residue_cm.errors(record, pair, own, taps, after=after))[3]
     return found
 
 
@@ -104,7 +108,7 @@ def main(argv=None):
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"offset_lsb = {abs(corrected):.4f}")
     print(f"raw_offset_mv = {raw * LSB * 1e3:.4f}")
-    for ota, common in residue_common_modes(record).items():
+    for ota, common in residue_common_modes(record, release + wake).items():
         print(f"residue_cm_{ota}_mv = {common * 1e3:.2f}")
     return 0
 

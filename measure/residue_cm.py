@@ -35,18 +35,22 @@ def pulses(record, name):
 
 
 def init_end(record, name="init"):
+    """The one fall of init; a logic that raises init just after power-up may start it low."""
     init = record[name]
     falls = waves.crossings(record.time, init, 0.5 * float(np.max(init)), rising=False)
-    if init[0] < 0.5 * float(np.max(init)) or len(falls) != 1:
-        raise waves.WaveError("init does not start high and fall once")
+    if len(falls) != 1:
+        raise waves.WaveError(f"init falls {len(falls)} times, not once")
     return falls[0]
 
 
-def errors(record, residue_pair=RESIDUE, phases=PHASES, taps_pair=TAPS, init="init"):
-    """(phase name, time, residue common mode, error in volts) at the end of each amplify phase after init."""
-    start = init_end(record, init)
+def errors(record, residue_pair=RESIDUE, phases=PHASES, taps_pair=TAPS, init="init", after=0.0):
+    """(phase name, time, residue common mode, error in volts) at the end of each amplify phase after init.
+
+    With after, only the phases that start after that time count, and none is skipped.
+    """
+    start = max(init_end(record, init), after)
     phases = sorted((fall, rise, name) for name in phases for rise, fall in pulses(record, name) if rise > start)
-    phases = phases[SKIP:]
+    phases = phases if after else phases[SKIP:]
     if not phases:
         raise waves.WaveError("no complete phase after init")
     taps = 0.5 * (record[taps_pair[0]] + record[taps_pair[1]])

@@ -183,10 +183,10 @@ def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes
     for low, high, value in held:
         differential = np.where((time >= low) & (time < high), value, differential)
     if steps_from is not None:
-        for index in range(8):
+        for index in range(4):
             begin = steps_from + index * period
-            finish = begin + period if index < 7 else time[-1] + 1
-            differential = np.where((time >= begin) & (time < finish), (index - 4) / 4 * lsb, differential)
+            finish = begin + period if index < 3 else time[-1] + 1
+            differential = np.where((time >= begin) & (time < finish), (index - 2) / 4 * lsb, differential)
     cycle = np.floor(time / period).astype(int)
     clock = np.where((time % period) < period / 2, 1.8, 0.0)
     valid = np.zeros(len(time))
@@ -215,7 +215,7 @@ def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes
 def dc_record(path, held=0.3, zero_code=64, offset_lsb=0.4, wake=1.05e-6, period=100e-9):
     """One wake-up with an input held through it, then the quarter-lsb steps, as the dc bench drives it."""
     return converter_record(path, [(0, 125e-9)], [(0, 0.875e-6, held)], 0.876e-6, [126e-9], [9], [zero_code],
-                            offset_lsb, wake, period, stop=2.1e-6, analog=True)
+                            offset_lsb, wake, period, stop=1.75e-6, analog=True)
 
 
 def pd_record(path, zero_codes=(64, 64), held=(0.3, -0.3), wake=1.05e-6, pulse=True):
@@ -278,6 +278,17 @@ def test_residue_common_mode_against_the_taps(shifts):
 def test_dc_bench_prints_each_residue_common_mode(tmp_path, capsys):
     dc.main([str(dc_record(tmp_path / "dc.txt"))])
     assert printed(capsys, "residue_cm_o34_mv") == pytest.approx([3.0], abs=0.05)
+
+
+def test_residue_common_mode_after_a_given_time():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    columns = analog_columns(time, shifts={"o12": 0.0, "o34": 0.0, "o5": 0.0})
+    # 30 mV low until 1 us, as the loop leaves the init level
+    for name in ("xanalog.o12p", "xanalog.o12n"):
+        columns[name] = columns[name] - np.where(time < 1e-6, 0.03, 0.0)
+    record = waves.Waves(time, columns)
+    assert dc.residue_common_modes(record)["o12"] == pytest.approx(-0.03, abs=1e-4)
+    assert dc.residue_common_modes(record, 1.01e-6)["o12"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_residue_common_mode_needs_the_phases():
