@@ -30,8 +30,12 @@ comparators of stages 2 to 5 see a residue whose common mode is residue_cm from 
 
    stage_trip_high (1 - comparator_cm_gain residue_cm),  stage_trip_low (1 - comparator_cm_gain residue_cm)
 
-The flash comparators trip at their three measured trip points, flash_trip1 to flash_trip3, which already hold
-ota5's residue common mode and the OTA's slow recovery from the comparators' kickback.
+The flash comparators trip at their three trip points, flash_trip1 to flash_trip3, measured at the taps' common
+mode and 50 mV below it and taken at residue_cm. They come from a 1 kohm source, so they leave out the OTA's slower
+recovery from the comparators' kickback, which the comparator offset bench on the closed-loop OTAs shows: at typical
+it puts the outer flash threshold 61 mV further out than this deck does. The offset bench costs about two
+CPU-minutes a run, and the block simulations run at nine places in CI (the model bench, the convert bench's post
+and the model fault's reruns), so it is left out of the model.
 
 Parameters
 ----------
@@ -39,7 +43,7 @@ Parameters
 measure/model_params.py runs seven short decks with the models and corner that signoff gives (its header) and the
 cells of the bench that calls it (its netlist, with ratio_core extracted), and writes the parameter file. The
 model bench and the convert bench each run them at their own corner, since benches share no results. Together
-they take about two CPU-minutes a corner, most of it in the comparator offset bench.
+they take about two CPU-minutes a corner on a loaded machine.
 
 ============================  ===================================================================================
 deck                          parameters
@@ -57,13 +61,13 @@ benches/model/mdac.sp         stage a of the extracted core amplifying into stag
                               residue step, loop_tau from the tail of a 50 mV one
 benches/model/noise.sp        the same loop in ``.noise`` (with the sparse solver, since KLU breaks it): the output
                               noise of the amplify phase
-benches/comparator_offset.sp  the three flash comparators' trip points by bisection on the residue of the
-                              closed-loop ota5: flash_trip1 to flash_trip3; the ota12 residue's common mode less
-                              the taps': residue_cm
-benches/model/comparator_cm.sp the stage comparators (+-125 mV) and the outer flash comparator (-375 mV) by
-                              bisection from a 1 kohm, 200 fF source, their signal pair at the taps' common mode
-                              and 50 mV below it: stage_trip_high, stage_trip_low, and comparator_cm_gain, the
-                              relative widening per volt
+benches/model/residue_cm.sp   stage a of the extracted core holding a residue, its refresh sets clocked at 10 MHz
+                              after 300 ns of init: residue_cm, the outputs' common mode less the taps' at the
+                              ends of four phases
+benches/model/comparator_cm.sp the +125 mV, -125 mV and -375 mV comparators by bisection from a 1 kohm, 200 fF
+                              source, their signal pair at the taps' common mode and 50 mV below it:
+                              stage_trip_high and stage_trip_low, comparator_cm_gain (the relative widening per
+                              volt), and flash_trip1 to flash_trip3 taken at residue_cm
 benches/model/switch.sp       stage 1's input switch (w=2) in a dc sweep at vcm - 0.25 V to vcm + 0.25 V in five
                               steps: ron_1 to ron_5; input_cap is cs_a + cf_a, what a side's switch charges
 ============================  ===================================================================================

@@ -174,7 +174,7 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
-def derive(timing, mdac, noise, offsets, celsius, switch, trips):
+def derive(timing, mdac, noise, residue, celsius, switch, trips):
     """The model's parameters from what the decks printed."""
     names = ["sample_delay", "input_tau", "amplify_time", "comparator_delay", "refp", "refn", "tap1", "tap3", "tap5", "tap7"]
     values = dict(zip(names, need(timing, names, "timing and input")))
@@ -202,22 +202,24 @@ def derive(timing, mdac, noise, offsets, celsius, switch, trips):
     if not all(value > 0 for value in ron):
         raise ParameterError(f"the input switch's resistance is not positive at every level: {ron}")
 
-    # stage comparators: trip points at the taps' common mode and 50 mV below it, from an ideal source. A signal pair
-    # below its reference pair's common mode widens every trip point by a factor, 1 - gain (residue - taps)
+    # trip points at the taps' common mode and 50 mV below it, from a 1 kohm source. A signal pair below its
+    # reference pair's common mode widens every trip point by a factor, 1 - gain (residue - taps), and the flash takes
+    # its three at the residue's common mode
     names = [f"trip_{name}_{level}_mv" for name in ("high", "low", "outer") for level in ("taps", "low")]
     high, high_low, low, low_low, outer, outer_low = [value * 1e-3 for value in need(trips, names, "comparator_cm")]
     if not (outer < low < 0 < high):
         raise ParameterError(f"the comparators trip at {outer:.4f}, {low:.4f} and {high:.4f} V, out of order")
     cm_gain = (high_low / high - 1) / CM_STEP
+    (residue_cm,) = need(residue, ["residue_cm_mv"], "residue_cm")
+    residue_cm *= 1e-3
 
-    # the flash's trip points and the residue's common mode as the offset bench measures them on the closed-loop otas
-    flash = need(offsets, ["flash_low_offset_mv", "flash_mid_offset_mv", "flash_high_offset_mv"], "comparator_offset")
-    (residue_cm,) = need(offsets, ["stage_cm_mv"], "comparator_offset")
-    nominal = [values["tap1"] - values["tap7"], values["tap3"] - values["tap5"], values["tap5"] - values["tap3"]]
+    def at_residue(taps, below):
+        return taps + (below - taps) * residue_cm / -CM_STEP
+
     values |= {"ota_gain": gain, "ota_slew": slew, "loop_tau": tau, "cs_a": cs_a, "cf_a": cf_a, "cs_b": cs_b, "cf_b": cf_b,
                "cin": cin, "noise_rms": noise_rms, "input_cap": cs_a + cf_a, "stage_trip_high": high, "stage_trip_low": low,
-               "comparator_cm_gain": cm_gain, "residue_cm": residue_cm * 1e-3}
-    values |= {f"flash_trip{index}": level + error * 1e-3 for index, (level, error) in enumerate(zip(nominal, flash), 1)}
+               "comparator_cm_gain": cm_gain, "residue_cm": residue_cm, "flash_trip1": at_residue(outer, outer_low),
+               "flash_trip2": at_residue(low, low_low), "flash_trip3": at_residue(high, high_low)}
     values |= {f"ron_{point}": value for point, value in enumerate(ron, 1)}
     for name in ["ota_gain", "ota_slew", "loop_tau", "cs_a", "cf_a", "cs_b", "cf_b", "amplify_time", "sample_delay", "input_tau",
                  "comparator_delay"]:
@@ -227,24 +229,11 @@ def derive(timing, mdac, noise, offsets, celsius, switch, trips):
 
 
 def extract(header, netlist, folder):
-    decks = ["timing", "input", "mdac", "noise", "comparator_offset", "switch", "comparator_cm"]
+    decks = ["timing", "input", "mdac", "noise", "residue_cm", "switch", "comparator_cm"]
     printed_by = {name: simulate(name, header, netlist, folder) for name in decks}
     timing = printed_by["timing"] | printed_by["input"]
-    return derive(timing, printed_by["mdac"], printed_by["noise"], offsets(Path(folder) / "comparator_offset.txt"),
-                  temperature(header), printed_by["switch"], printed_by["comparator_cm"])
-
-
-def offsets(path):
-    """Trip errors (mV) of the offset bench's comparators, and the ota12 residue's common mode less the taps' (mV)."""
-    from . import comparator_offset, waves
-
-    try:
-        record = waves.read(path)
-        found = comparator_offset.errors(record, comparator_offset.STAGE + comparator_offset.FLASH)
-        residue_cm = comparator_offset.common_mode(record, comparator_offset.STAGE[0].residue)
-    except waves.WaveError as error:
-        raise ParameterError(f"the offset bench's record: {error}") from None
-    return {f"{name}_offset_mv": error * 1e3 for name, error in found.items()} | {"stage_cm_mv": residue_cm * 1e3}
+    return derive(timing, printed_by["mdac"], printed_by["noise"], printed_by["residue_cm"], temperature(header),
+                  printed_by["switch"], printed_by["comparator_cm"])
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ from measure import model_params
 
 TIMING = {"sample_delay": 0.7e-9, "input_tau": 0.1e-9, "amplify_time": 47e-9, "comparator_delay": 0.45e-9, "refp": 1.15, "refn": 0.65,
           "tap1": 0.7125, "tap3": 0.8375, "tap5": 0.9625, "tap7": 1.0875}
-RESIDUE = {"stage_cm_mv": 0.0, "flash_low_offset_mv": -30.0, "flash_mid_offset_mv": -12.0, "flash_high_offset_mv": 6.0}
+RESIDUE = {"residue_cm_mv": 0.0}
 SWITCH = {"ron_1": 700.0, "ron_2": 850.0, "ron_3": 1200.0, "ron_4": 1850.0, "ron_5": 2000.0}
 TRIPS = {"trip_high_taps_mv": 129.0, "trip_high_low_mv": 154.8, "trip_low_taps_mv": -121.0, "trip_low_low_mv": -145.2,
          "trip_outer_taps_mv": -370.0, "trip_outer_low_mv": -444.0}
@@ -43,22 +43,22 @@ def test_noise_is_sampled_kt_over_c_of_a_stage_and_the_stages_behind():
     assert hot["noise_rms"] > quiet["noise_rms"]
 
 
-def test_trip_points_keep_their_sign():
+def test_trip_points_keep_their_sign_at_the_taps_common_mode():
     values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     assert (values["stage_trip_high"], values["stage_trip_low"]) == pytest.approx((0.129, -0.121))
-    assert [values[f"flash_trip{index}"] for index in (1, 2, 3)] == pytest.approx([-0.405, -0.137, 0.131])
+    assert [values[f"flash_trip{index}"] for index in (1, 2, 3)] == pytest.approx([-0.370, -0.121, 0.129])
     assert values["residue_cm"] == 0.0
 
-    # a ladder 2 mV wide of its nominal tap moves the flash trip points with it
-    wide = TIMING | {"tap5": 0.9645}
-    assert model_params.derive(wide, mdac(), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)["flash_trip3"] == pytest.approx(0.133)
 
-
-@pytest.mark.parametrize("residue_mv", [-25.0, 10.0])
-def test_residue_common_mode_passes_through(residue_mv):
-    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, RESIDUE | {"stage_cm_mv": residue_mv}, 27, SWITCH,
-                                 TRIPS)
+@pytest.mark.parametrize("residue_mv, scale", [(-25.0, 1.1), (10.0, 0.96)])
+def test_flash_trips_follow_the_residue_common_mode(residue_mv, scale):
+    # every trip point widens by 20 % at 50 mV below the taps
+    values = model_params.derive(TIMING, mdac(), {"output_noise": 0.0}, {"residue_cm_mv": residue_mv}, 27, SWITCH, TRIPS)
     assert values["residue_cm"] == pytest.approx(residue_mv * 1e-3)
+    assert [values[f"flash_trip{index}"] for index in (1, 2, 3)] == pytest.approx([-0.370 * scale, -0.121 * scale,
+                                                                                    0.129 * scale])
+    # the stages take the trip points at the taps and widen them in the model
+    assert values["stage_trip_high"] == pytest.approx(0.129)
 
 
 @pytest.mark.parametrize("below, gain", [(154.8, 4.0), (103.2, -4.0)])
@@ -150,13 +150,3 @@ def test_convert_agreement_needs_the_run_folder_of_signoff(tmp_path):
     with pytest.raises(model_params.ParameterError):
         convert.model_agreement(tmp_path, tmp_path / "cells.spice", [])
 
-
-def test_offsets_from_the_offset_bench_record(tmp_path):
-    from test_comparator_offset import TRIPS as BENCH_TRIPS, known
-
-    found = model_params.offsets(known(tmp_path))
-    assert found["flash_low_offset_mv"] == pytest.approx((BENCH_TRIPS["f1"] + 0.375) * 1e3, abs=1.3)
-    assert found["flash_high_offset_mv"] == pytest.approx((BENCH_TRIPS["f3"] - 0.125) * 1e3, abs=1.3)
-    assert found["stage_cm_mv"] == pytest.approx(-20.0, abs=0.01)
-    with pytest.raises(model_params.ParameterError):
-        model_params.offsets(tmp_path / "none.txt")
