@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation only. The table keeps
 each finding with its failing case, its severity, the fix taken and the run that covers it. A second
 reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
-the CI budget added L1 to L7. The tracing of a mismatch sample added M1. Every entry now names the run that covers it,
-and M1 is the only one still open.
+the CI budget added L1 to L7. The tracing of a mismatch sample added M1. A review of the signed-off design (V1 to V7)
+and of the plan for the rest of the macro (P1 to P3) came after the specification was met. Every entry names the run
+that covers it. V2 and V4 are open in part, and P2 and the layout half of P3 belong to the drawing of the stage
+slices.
 
 .. list-table::
    :header-rows: 1
@@ -40,20 +42,21 @@ and M1 is the only one still open.
      - Serious
      - The analog blocks never see pd. The logic stops the switch clocks, then raises sleep, and its
        pd synchroniser is set asynchronously so any pulse restarts the wake-up.
-     - dc, which pulses pd for 30 ns during its first wake-up, at every corner and ten seeds, and the
-       logic bench, with pulses of 20, 30 and 200 ns at six phases during bursts and six points of a
-       wake-up.
+     - pd, which pulses pd for 30 ns during its first wake-up at every corner (the project's row
+       wakeup_after_burst), and the logic bench, with pulses of 20, 30 and 200 ns at six phases during
+       bursts and six points of a wake-up. The dc bench pulsed pd in every run until the CI budget of the
+       third review took the pulse out of it.
    * - R4
      - During the zero sample stage 1's comparators still see the live input. At +0.3 V the zero code
        is off by one LSB and a -0.4 LSB offset ends at -1.4 LSB.
      - Serious
      - Stage 1's decoder holds Cs at vcm while zero_hold is high, and the logic takes d1 = 0 for the
        zero sample.
-     - dc holds +0.3 V through one wake-up and -0.3 V through the other, and prints the zero code and
-       the offset after each, at every corner and over ten seeds. The zero code at slow_cold first moved
-       with the held input (62 and 66) through two races between the zero lines and the delayed phases,
-       described in the design failures. Since the fix both wake-ups give the same zero code at every
-       corner and seed run.
+     - pd holds +0.3 V through one wake-up and -0.3 V through the next, at every corner, and the project's
+       row zero_code_input requires the same zero code from both. dc holds +-0.3 V through its one wake-up,
+       the sign drawn from each run's seed, and offset_after_zero holds the offset after it over ten seeds.
+       The zero code at slow_cold first moved with the held input (62 and 66) through two races between
+       the zero lines and the delayed phases, described in the design failures.
    * - R5
      - The wake-up budget had no cycles for the pd synchroniser and relied on CMFB charge held through
        power-down, which leaks away at the fast corner.
@@ -75,9 +78,10 @@ and M1 is the only one still open.
      - Minor
      - The flash thresholds are mirrored to -375, -125 and +125 mV with (b - 2) in the code, and the
        narrower upper tolerance (+94 mV for stages 1 to 4, +62 mV for stage 5) is stated.
-     - The comparator_offset bench prints the trip point of a stage comparator and a flash comparator
-       over ten seeds and the three corners, held to -125 and +94 mV (stages 1 to 4) and -187 and +62 mV
-       (stage 5) by the project's rows. The comparator bench's delay is held to 1 ns by
+     - The comparator_offset bench prints the trip points of both comparators of a stage and of the three
+       flash comparators, on the residue of the closed-loop ota12 and ota5, over ten seeds and the three
+       corners, held to -125 and +94 mV (stages 1 to 4) and -187 and +62 mV (stage 5), and the flash to
+       +-0.25 flash LSB, by the project's rows. The comparator bench's delay is held to 1 ns by
        comparator_decision at every corner.
    * - R8
      - The SR latch holds the previous bit, so a decoder waiting for the decision drives the stale bit
@@ -85,8 +89,8 @@ and M1 is the only one still open.
      - Minor
      - Each comparator gives ready, and the decoder holds Cs at vcm until both of a stage's comparators
        are ready.
-     - settle, with the stage-1 input exactly at each comparator threshold, at the slow corner at both
-       temperatures.
+     - settle, with the stage-1 input stepping exactly to a comparator threshold, at the slow corner at
+       both temperatures. It sets the settling figure at 85 C.
    * - R9
      - Three wake cycles at 20 MS/s give only 0.15 us of init.
      - Minor
@@ -172,8 +176,89 @@ and M1 is the only one still open.
        residue's common mode falls (136 mV at 0.90 V, 176 mV at 0.85 V, 241 mV at 0.80 V). A mismatch sample
        whose OTA output common mode fell to 0.7 V put stages 3 and 4 beyond their redundancy.
      - Serious
-     - vbp is copied from the vbn unit, so a mismatch in the beta multiplier's mirror no longer moves the
-       output common mode (one-sigma spread 14 mV instead of 29 mV). The comparator's dependence on the
-       common mode is open: at typical the residue sits 50 to 70 mV below the taps and uses about 50 mV
-       of the 125 mV stage redundancy.
-     - dc over ten seeds at typical, and convert at the three corners.
+     - vbp is copied from the vbn unit, and the residue's common mode is now held at the taps' (V1), so the
+       redundancy no longer pays for it in normal operation. What is left is the widening by the OTA's slow
+       recovery from kickback (V2).
+     - residue_common_mode at the three corners, the comparator_offset rows over ten seeds, and dc and
+       convert at the three corners.
+   * - V1
+     - The flash has no redundancy, but its thresholds move with the residue's common mode, which sat 50 to
+       70 mV below the taps. Code widths near 1.4, 0.7 and 1.3 LSB, and the zero conversion resolves the
+       offset only to +-0.7 LSB.
+     - Serious
+     - The refresh and init level of every OTA is the ladder's mid-point t4, brought out and decoupled. The
+       loop's own error came from vbcm, which was not the sinks' balance voltage, and from vbp and vbpc still
+       settling when init ended. vbcm now comes from a half-scale replica of an output branch, and the vbp and
+       vbpc branches have three units each.
+     - The project's row residue_common_mode (residue_cm bench, +-15 mV) at the three corners; dc prints
+       each OTA's common mode from the first valid code on; make ramp before and after (doc/linearity.rst).
+   * - V2
+     - The comparator offset rows were measured from a 1 kohm source at 0.9 V, where the four-input
+       comparator is exact and recovers from kickback in 0.2 ns, and on one stage comparator only.
+     - Serious
+     - The comparator_offset bench drives both comparators of stage 2 from the closed-loop ota12 and the
+       three flash comparators from the closed-loop ota5 (the extracted core), at the common mode the loops
+       produce, and searches each trip point by bisection.
+     - The stage rows over ten seeds and three corners, and the project's row comparator_offset_flash, which
+       is not met: the outer flash comparator trips up to a quarter of an LSB beyond -375 mV at the corners
+       and further in some seeds, because the OTA recovers from the comparators' kickback slowly. It stands
+       on the pending list.
+   * - V3
+     - The strobe and the top plate's opening race each other through about three gates each, and at
+       fast_hot two comparators kicked about 2.6 mV into stage 2's sampled charge.
+     - Serious
+     - Each strobe is gated by both top-plate drives of its stages (an and3b) and passes a delay cell before
+       its driver, so it follows the opening by construction. The early phases lead by two delay cells, so
+       that the later decision still ends before the balance switches short the OTA outputs.
+     - The project's row strobe_after_top_plate (clock bench, at least 0.3 ns) at the three corners, and
+       make kickback (stage 2's summing node strobed and held, outside CI).
+   * - V4
+     - The model's only nonlinearity was quantisation, so it gave 0.07 LSB of DNL where the transistors gave
+       code widths of 0.75 to 1.25 LSB, and it could not judge the input switch.
+     - Serious
+     - The stage comparators take their trip points with a common-mode term, the flash its three trip
+       points at the residue's common mode, and each input side lags by the switch's resistance at its
+       level, all from block simulations at the corner. The flash trip points come from a 1 kohm source, so
+       the OTA's slow recovery from kickback (V2) is still left out.
+     - model_enob and model_agreement at the three corners, with the count of differing codes printed, and
+       make linearity against make ramp (doc/linearity.rst).
+   * - V5
+     - The pd bench started in power-down and never left a burst, so it could not show a block that fails
+       to power down.
+     - Minor
+     - The pd bench powers down after a burst with the input held at +0.3 V, and reads the current once the
+       power-down has settled, before a second wake-up at -0.3 V.
+     - powerdown_current at fast_hot.
+   * - V6
+     - The gain at swing was measured with the CMFB node set at the ideal equilibrium, not at the common mode
+       of the transient.
+     - Minor
+     - With the replica bias the ideal equilibrium is the refresh level, which the transient holds within a
+       few millivolts, and the stability bench prints the output common mode of its swing case.
+     - ota_gain at slow_cold, -40 and 85 C, and stability's swing_cm_mv beside it.
+   * - V7
+     - The clock and model timing benches loaded the phases and strobes with about half the real load.
+     - Minor
+     - benches/clock_loads.inc hangs every gate of the converter on the phases and strobes, one device of the
+       summed width a group, for the clock, kickback and model timing decks.
+     - clock and the model's block simulations at the three corners.
+   * - P1
+     - A residue common-mode row over ten seeds passes with a probability of about 4 % for a 14 mV spread.
+     - Serious
+     - The row holds the systematic part at each corner, without samples. The seeds are judged through the
+       comparator offset rows and offset_after_zero, and the replica bias cut the spread of the common mode
+       over ten seeds from 27.7 to 6.0 mV (one sigma, residue_cm bench at typical).
+     - residue_common_mode at three corners; comparator_offset and dc over ten seeds.
+   * - P2
+     - Stage slices beside the cores must cross summing trunks to reach the core's stage pins.
+     - Serious
+     - The summing switches move into ratio_core and its bottom-plate pins face the slices.
+     - Open: belongs to the drawing of the stage slices.
+   * - P3
+     - The macro with the routed logic had no LVS path, and the CI budget did not close once the rest was
+       drawn.
+     - Serious
+     - dc takes one wake-up and its offset steps, with the sign of the held input drawn from the seed, and the
+       pair of wake-ups with opposite inputs runs once a corner in the pd bench. settle keeps the cases that
+       set its figures. The layout half is left to the drawing of the macro.
+     - .ci/run prints the CPU minutes of make check (doc/budget.rst).
