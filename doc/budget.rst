@@ -1,8 +1,10 @@
 Simulation budget
 =================
 
-The whole of ``make check`` must finish within 190 CPU-minutes, counting every configuration, the extracted
-core and every fault rerun, so that CI also fits its 120 minutes on a 2-core machine. ``.ci/run`` prints the
+The whole of ``make check`` must finish within 140 CPU-minutes as ``.ci/run`` prints it on this machine, counting
+every configuration, the extracted core and every fault rerun, so that CI also fits its 120 minutes on a slower
+2-core machine, where the same work has measured half again as long. The budget was 190 CPU-minutes until the
+third review, which measured 254 on another machine. ``.ci/run`` prints the
 CPU minutes that ``make check`` used (user and system time of every finished child, the simulations included)
 beside its wall time. Nearly all of it is transistor simulation, and most of that is the whole converter with
 its logic under d_cosim.
@@ -200,6 +202,50 @@ A second CI run, of commit 8c5e190, whose benches are those of abc1211, gave eve
 against 14.2), with no other work of the project beside it, so the CPU time of the same work varies by
 about a quarter from run to run here. At the top of that spread ``make check`` keeps about 18 CPU-minutes of the
 190.
+
+Cuts for the 140 CPU-minute budget
+----------------------------------
+
+The dc bench held nearly half of the time, in thirteen runs of two wake-ups each. It now takes one wake-up and
+the offset steps. The sign of the input held through the wake-up is drawn from each run's seed (a gaussian
+trrandom draw, which gave both signs about equally over the first ten seeds where the uniform draw gave eight
+positive), and the pair of wake-ups with opposite inputs, with the 30 ns pd pulse, moved into the pd bench, which
+runs once a corner. The offset steps start in the sample after the zero sample and cover one LSB in quarter-LSB
+steps instead of two, which keeps the offset's resolution at an eighth of an LSB. The dc deck went from 4.3 us
+to 1.75 us of simulated time. The settle bench keeps the three cases that set its figures, and the kickback
+bench of the third review runs outside CI (make kickback).
+
+Each cut was compared with the bench before it on the same circuits, by ``signoff sim signoff/ratio_pipe.toml
+BENCH --corner CORNER --samples 0`` with the extracted ratio_core. CPU minutes are those of the run, taken with
+eight to fourteen other simulations on the machine, so they are inflated against a CI run and serve only to
+compare the two sides of a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - before
+     - after
+   * - dc, one wake-up (commit 009ec65's circuits, typical)
+     - zero codes 64 and 64, wake-up 1.0452 and 1.0752 us, offset 0 LSB, raw offset 0 mV, avdd 0.40691 mA
+     - held input +0.3 V, zero code 64, wake-up 1.0752 us, offset 0 LSB, raw offset 0 mV, avdd 0.40686 mA
+   * - dc, offset steps over one LSB (circuits with the common-mode and strobe changes, typical)
+     - zero code 64, wake-up 1.0752 us, offset 0 LSB, raw offset 0 mV, avdd 0.4686 mA; 5.1 CPU-minutes
+     - zero code 64, wake-up 1.0752 us, offset 0.125 LSB, raw offset 0.98 mV, avdd 0.4681 mA; 4.1 CPU-minutes
+   * - settle, three of six cases (commit 009ec65's circuits, slow_cold, -40 C)
+     - 0.1641 and 0.1469 mV (full-scale fall and rise), 0.0317 and 0.0306 mV (threshold steps), 23.595 and
+       23.589 mV at 20 MS/s
+     - 0.1624 mV (fall), 0.0314 mV (threshold step), 23.736 mV at 20 MS/s
+   * - the same, 85 C
+     - 0.0139 and 0.0130 mV, 0.0367 and 0.0356 mV, 12.525 and 12.391 mV at 20 MS/s
+     - 0.0076 mV, 0.0369 mV, 12.540 mV at 20 MS/s
+   * - pd, a burst before the power-down and a second wake-up (fast_hot)
+     - 0.027 uA over 0.5 to 1.5 us of a bench that starts in power-down (CI run of abc1211)
+     - 0.0314 uA over 0.5 us from 0.5 us after power-down; wake-ups 1.0452 us, zero codes 64 and 64
+
+The settle figures moved by at most 0.14 mV at 20 MS/s and 0.006 mV at 10 MS/s. The cases that were dropped
+gave figures up to 11 % below those that were kept. The 20 MS/s figure is read where the residue still moves by
+about 2.6 mV/ns and depends on the cycles before it.
 
 Comparator offset bench
 -----------------------
