@@ -20,10 +20,14 @@ xearly1 back2 gate1 dvss dvss dvdd dvdd early1 sky130_fd_sc_hd__nor2b_1 $ one fa
 xearly2 back1 gate2 dvss dvss dvdd dvdd early2 sky130_fd_sc_hd__nor2b_1 $ one fanout of four
 * the stage comparators read ota outputs, which the balance switches short once the late phase ends, so the
 * lead covers the strobe after the top plate and the decision as well
-xhold1a early1 dvss dvss dvdd dvdd hold1a sky130_fd_sc_hd__clkdlybuf4s50_1 $ two stages set early phase lead
-xhold1b hold1a dvss dvss dvdd dvdd hold1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ two stages set early phase lead
-xhold2a early2 dvss dvss dvdd dvdd hold2a sky130_fd_sc_hd__clkdlybuf4s50_1 $ two stages set early phase lead
-xhold2b hold2a dvss dvss dvdd dvdd hold2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ two stages set early phase lead
+* three stages: with two, a decision at fast_hot still ran when the balance switches shorted its input, and
+* the sine lost stage decisions
+xhold1a early1 dvss dvss dvdd dvdd hold1a sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
+xhold1b hold1a dvss dvss dvdd dvdd hold1b sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
+xhold1c hold1b dvss dvss dvdd dvdd hold1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
+xhold2a early2 dvss dvss dvdd dvdd hold2a sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
+xhold2b hold2a dvss dvss dvdd dvdd hold2b sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
+xhold2c hold2b dvss dvss dvdd dvdd hold2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set early phase lead
 xlate1 early1 hold1 dvss dvss dvdd dvdd late1 sky130_fd_sc_hd__or2_2 $ drives one inv_8
 xlate2 early2 hold2 dvss dvss dvdd dvdd late2 sky130_fd_sc_hd__or2_2 $ drives one inv_8
 xgap1a phi1 dvss dvss dvdd dvdd gap1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ three stages set gap

@@ -456,3 +456,15 @@ is not fixed. The zero code came out right at typical (64, offset after subtract
 rows over the seeds hold it, but the flash thresholds are wider during the zero sample than in the burst. The dc
 bench now prints the common mode from the first valid code on, and the wake-up transient is left for a longer
 init or a bias that settles sooner.
+
+Decisions cut short at the fast corner
+--------------------------------------
+
+With each strobe gated by the top-plate drives and delayed past them, the clock bench gave 0.289 ns at fast_hot
+from the strobe to the end of the late phase, where the balance switches short the OTA outputs that the
+comparators read, against a decision of 0.363 ns at 10 mV overdrive. The dc bench at fast_hot still met every
+figure, since its inputs sit near zero, but the convert bench's sine at fast_hot gave 2.31 bits: most codes
+were within an LSB, and every few samples a code was off by 4, 16 or 26 LSB, the mark of a stage decision lost
+beyond the redundancy. A third delay stage in the early phases' lead moved the end of the late phase 0.24 ns
+further from the strobe, to 0.532 ns at fast_hot, at the cost of the same time from the amplify phase. The
+strobe's margin past the top plate (0.371 ns) and the gap (1.073 ns) were unchanged.

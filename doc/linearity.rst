@@ -9,4 +9,8 @@ overlapping the next segment by one LSB. Each transition is read from the hits b
 it furthest from its ends, and DNL and INL follow as for the model, against the line through the first and the last
 transition. Both records are too long for CI.
 
+.. include:: linearity_ramp.inc
+
+.. include:: linearity_ramp_first.inc
+
 .. include:: linearity_model.inc

@@ -69,7 +69,8 @@ benches/model/comparator_cm.sp the +125 mV, -125 mV and -375 mV comparators by b
                               stage_trip_high and stage_trip_low, comparator_cm_gain (the relative widening per
                               volt), and flash_trip1 to flash_trip3 taken at residue_cm
 benches/model/switch.sp       stage 1's input switch (w=2) in a dc sweep at vcm - 0.25 V to vcm + 0.25 V in five
-                              steps: ron_1 to ron_5; input_cap is cs_a + cf_a, what a side's switch charges
+                              steps: ron_1 to ron_5; input_cap is cs_a, the unit that each of a side's two input
+                              switches charges
 ============================  ===================================================================================
 
 noise_rms is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a

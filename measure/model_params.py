@@ -217,7 +217,7 @@ def derive(timing, mdac, noise, residue, celsius, switch, trips):
         return taps + (below - taps) * residue_cm / -CM_STEP
 
     values |= {"ota_gain": gain, "ota_slew": slew, "loop_tau": tau, "cs_a": cs_a, "cf_a": cf_a, "cs_b": cs_b, "cf_b": cf_b,
-               "cin": cin, "noise_rms": noise_rms, "input_cap": cs_a + cf_a, "stage_trip_high": high, "stage_trip_low": low,
+               "cin": cin, "noise_rms": noise_rms, "input_cap": cs_a, "stage_trip_high": high, "stage_trip_low": low,
                "comparator_cm_gain": cm_gain, "residue_cm": residue_cm, "flash_trip1": at_residue(outer, outer_low),
                "flash_trip2": at_residue(low, low_low), "flash_trip3": at_residue(high, high_low)}
     values |= {f"ron_{point}": value for point, value in enumerate(ron, 1)}

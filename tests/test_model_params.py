@@ -71,7 +71,8 @@ def test_common_mode_gain_from_two_trip_points(below, gain):
 def test_switch_table_and_its_capacitance_pass_through():
     values = model_params.derive(TIMING, mdac(cs=110e-15), {"output_noise": 0.0}, RESIDUE, 27, SWITCH, TRIPS)
     assert [values[f"ron_{point}"] for point in range(1, 6)] == [700.0, 850.0, 1200.0, 1850.0, 2000.0]
-    assert values["input_cap"] == pytest.approx(210e-15)
+    # each of a side's two input switches charges one unit
+    assert values["input_cap"] == pytest.approx(110e-15)
 
 
 def test_missing_or_impossible_figures_fail():

@@ -107,6 +107,8 @@ make check      # tests, then signoff run on signoff/ratio_core.toml and signoff
 make layout     # draws ratio_core into build/gds/ratio_core.gds; make plot redraws doc/ratio_core.png
 make crossings  # the short benches at the four crossings of the ranges, outside CI (doc/crossings.rst)
 make rate20     # the dc bench at 20 MS/s at the three corners, outside CI (doc/rate20.rst)
+make ramp       # the transistor converter's DNL and INL from a slow ramp at typical, outside CI (doc/linearity.rst)
+make kickback   # stage 2's summing node with the strobes running and held, at three corners, outside CI
 make linearity  # the model's DNL and INL at the three corners into doc/linearity.rst
 make flow       # ratio_ctrl through the OpenROAD flow into build/flow; make flow-plot redraws its layout plot
 make plots      # the datasheet's plots of the model's spectrum and of a dc bench wake-up
