@@ -99,8 +99,9 @@ short.
 The comparators of stages 2 to 5 and of the flash read ota outputs, and the
 balance switches short those outputs as soon as the late phase (phi1 for the
 odd strobe, phi2 for the even one) ends. The early phase therefore leads the
-late one through two clkdlybuf4s50 cells in place of one, which gives back most
-of the time that the later strobe takes from the decision before that end.
+late one through three clkdlybuf4s50 cells in place of one, which gives back
+more than the time that the later strobe takes from the decision before that
+end.
 
 The clock bench loads every phase and strobe with the gates that ratio_analog
 hangs on it (benches/clock_loads.inc), plus 20 fF for each line across the
@@ -167,6 +168,11 @@ amplify phase 0.33 ns at typical, 0.49 ns at slow_cold and 0.25 ns at fast_hot
 (the growth of early_ns), and leaves the input hold still 0.1 ns shorter than
 before at typical and 0.07 ns shorter than the decision time at fast_hot
 (0.363 ns, comparator bench), which only the convert and dc benches can judge.
+They did: the convert bench's sine at fast_hot lost a stage decision every few
+samples (2.31 bits, doc/failures.rst). A third delay cell in the lead gave
+0.532 ns of input hold and 1.763 ns of decision window at fast_hot, with the
+strobe margin (0.371 ns) and the gap (1.073 ns) unchanged (clock bench at
+fast_hot on commit eb6103d).
 The DAC waits for both decisions, so the amplify phase loses nothing more while
 the decision window is longer than the decision. The non-overlap gap is a
 separate interval, and it came down by about 0.1 ns.

@@ -468,3 +468,14 @@ were within an LSB, and every few samples a code was off by 4, 16 or 26 LSB, the
 beyond the redundancy. A third delay stage in the early phases' lead moved the end of the late phase 0.24 ns
 further from the strobe, to 0.532 ns at fast_hot, at the cost of the same time from the amplify phase. The
 strobe's margin past the top plate (0.371 ns) and the gap (1.073 ns) were unchanged.
+
+An overrange step in the record's last conversion
+-------------------------------------------------
+
+With the third lead stage the convert bench at fast_hot still gave 5.95 bits, with every code within an LSB of
+its input but the record's last, 3.6 LSB low. The overrange case of the same bench started 25 ns after that
+sample's hold instant, a step of 0.35 V a side in 1 ns at the pins, in the middle of the sample's conversion, and
+it disturbed the conversion. With the overrange started one sample later the same corner gave 7.05 bits, and the
+overrange figure stayed 0 LSB. The step is fifty times steeper than the sine's steepest slope and beyond full
+scale, so the bench now keeps it out of the record. The converter's sensitivity to such a step in a conversion is
+noted here, not fixed.
