@@ -247,6 +247,14 @@ The settle figures moved by at most 0.14 mV at 20 MS/s and 0.006 mV at 10 MS/s. 
 gave figures up to 11 % below those that were kept. The 20 MS/s figure is read where the residue still moves by
 about 2.6 mV/ns and depends on the cycles before it.
 
+The CI run of commit 879393b, with every cut above and the new benches of the third review (the residue_cm bench,
+the loaded clock bench, the comparator offset bench on the closed-loop OTAs and the model's longer block
+simulations), took 2538 s and 243.8 CPU-minutes. The budget of 140 is not met, and further cuts are open. The
+largest shares were the three convert runs (about 20 to 24 CPU-minutes each, against 13 in the run of abc1211),
+the thirteen dc runs, the thirteen comparator offset runs (about 1.7 CPU-minutes each) and the three pd runs.
+Why a convert run cost half again as much as in the run of abc1211 was not traced, and no bench of that commit
+was rerun on the same day to tell the machine from the circuit.
+
 Comparator offset bench
 -----------------------
 

@@ -26,64 +26,67 @@ The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one 
 
 ## Results
 
-Every figure below comes from `.ci/run` (which runs `make check`, and so `signoff run` on both configurations) on a
-clean clone of commit abc1211 on 2026-12-21, simulated in ngspice at the corners of the specification: typical
-(tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The whole-converter rows ran
-with the logic under d_cosim. ratio_core (one OTA with its eight capacitors) is drawn, and every bench that
-includes it simulated its extracted netlist, with the other blocks from their schematics; signoff's own table
-labels such rows "on the schematic". The model's rows come from the real-number model, whose parameters the
-same run took from block simulations of the extracted core at each corner.
+Every figure below comes from one run of `.ci/run` (which runs `make check`, and so `signoff run` on both
+configurations) on a clean clone of commit 879393b on 2026-12-21, simulated in ngspice at the corners of the
+specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The
+whole-converter rows ran with the logic under d_cosim. ratio_core (one OTA with its eight capacitors) is drawn, and
+every bench that includes it simulated its extracted netlist, with the other blocks from their schematics;
+signoff's own table labels such rows "on the schematic". The model's rows come from the real-number model, whose
+parameters the same run took from block simulations of the extracted core at each corner.
+
+That run did not sign off. ratio_core ended in SIGNOFF PASS, but ratio_pipe ended in SIGNOFF FAIL on one planted
+fault: with the drawn OTA's narrow cascodes the model's block simulations put the residue far from the taps, and
+the model stopped on its own range check instead of printing a low ENOB, so the fault was not counted as caught.
+The check now floors the common-mode scale instead (commit after 879393b), and the fault then gave a figure in a
+run of the model bench alone; the whole of CI was not run again. Every row was met except the project's flash
+threshold row, which stands on the pending list. The run took 2538 s and 243.8 CPU-minutes, against the
+140-minute budget (doc/budget.rst).
 
 | row | limit | figure (worst) | corner | view |
 |---|---|---|---|---|
-| sine_typical (convert.enob_bits) | >= 6.0 bit | 7.05 bit | typical | extracted core |
-| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.87 bit (6.99 at fast_hot) | slow_cold | extracted core |
-| model_enob (model.enob_bits) | >= 6.0 bit | 6.90 bit (6.91 at typical and slow_cold) | fast_hot | model |
-| model_enob_stretch | >= 6.5 bit | 6.90 bit | fast_hot | model |
-| model_agreement (convert.model_error_lsb) | <= 1 LSB | 1 LSB at every corner, zero codes 64 on both sides | all | model against extracted core |
-| active_power (convert.power_mw) | <= 6 mW | 0.75 mW | typical | extracted core |
+| sine_typical (convert.enob_bits) | >= 6.0 bit | 6.91 bit | typical | extracted core |
+| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.86 bit (7.05 at fast_hot) | slow_cold | extracted core |
+| model_enob (model.enob_bits) | >= 6.0 bit | 6.70 bit (6.92 at typical) | slow_cold | model |
+| model_enob_stretch | >= 6.5 bit | 6.70 bit | slow_cold | model |
+| model_agreement (convert.model_error_lsb) | <= 1 LSB | 1 LSB at every corner | all | model against extracted core |
+| active_power (convert.power_mw) | <= 6 mW | 0.86 mW | typical | extracted core |
 | wakeup (dc.wake_us) | <= 1.5 us | 1.075 us | slow_cold | extracted core |
-| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.375 LSB | typical, seed 5 | extracted core |
-| offset_before_zero (dc.raw_offset_mv, reported) | none | -8.8 to +9.8 mV | typical, 10 seeds | extracted core |
-| powerdown_current (pd.avdd_ua) | <= 2 uA | 0.027 uA | fast_hot | extracted core |
-| phase_margin_ota12_stage1, ota34_stage3 | >= 60 deg | 78.1 deg | fast_hot | extracted core |
-| phase_margin_ota12_stage2, ota34_stage4 | >= 60 deg | 78.2 deg | fast_hot | extracted core |
-| phase_margin_ota5_stage5 | >= 60 deg | 72.5 deg | slow_cold | extracted core |
-| bias_startup (startup.settle_us) | <= 1 us | 0.061 us | slow_cold | schematic |
-| stage1_settling (settle.error_mv) | <= 2 mV | 0.164 mV | slow_cold, -40 C | extracted core |
-| stage1_settling_20msps (stretch) | <= 2 mV | missed: 23.6 mV | slow_cold, -40 C | extracted core |
-| logic_bench (logic.failures) | 0 | 0, over 8022 checked codes | Icarus | logic with the model |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | Icarus | logic |
-| logic_setup_slack (flow.setup_slack_ns) | >= 0 ns | 8.24 ns | slow Liberty, 5 % derate | routed logic |
-| logic_hold_slack (flow.hold_slack_ns) | >= 0 ns | 0.21 ns | fast Liberty, 5 % derate | routed logic |
-| logic_route_violations (flow.route_violations) | 0 | 0 | | routed logic |
+| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.625 LSB | typical, seed 3 | extracted core |
+| offset_before_zero (dc.raw_offset_mv, reported) | none | -16.6 to +6.8 mV | typical, 10 seeds | extracted core |
+| powerdown_current (pd.avdd_ua), after a burst | <= 2 uA | 0.036 uA | fast_hot | extracted core |
+| phase_margin, stages 1 to 4 | >= 60 deg | 78.5 deg | fast_hot | extracted core |
+| phase_margin_ota5_stage5 | >= 60 deg | 73.5 deg | slow_cold | extracted core |
+| bias_startup (startup.settle_us) | <= 1 us | 0.072 us | slow_cold | schematic |
+| stage1_settling (settle.error_mv) | <= 2 mV | 0.213 mV | slow_cold, -40 C | extracted core |
+| stage1_settling_20msps (stretch) | <= 2 mV | missed: 29.6 mV | slow_cold, -40 C | extracted core |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | logic with the model |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | 8.24 ns, 0.21 ns | slow, fast Liberty | routed logic |
+| logic_route_violations | 0 | 0 | | routed logic |
+| residue_common_mode (project's row) | -15 to +15 mV | 12.1 mV (-10.5 to 12.1) | fast_hot | extracted core |
+| strobe_after_top_plate (project's row) | >= 0.3 ns | 0.371 ns | fast_hot | schematic |
+| wakeup_after_burst (project's row) | <= 1.5 us | 1.045 us | slow_cold | extracted core |
+| zero_code_input (project's row) | 0 LSB | 0 | all | extracted core |
 | overrange_recovery (project's row) | <= 1 LSB | 1 LSB (0 at typical and fast_hot) | slow_cold | extracted core |
-| ota_gain (project's row) | >= 60 dB | 64.8 dB (68.9 dB at -40 C) | slow_cold, 85 C | extracted core |
+| ota_gain (project's row) | >= 60 dB | 62.5 dB | slow_cold, 85 C | extracted core |
 | cmfb_phase_margin (project's row) | >= 60 deg | 88.9 deg | fast_hot | extracted core |
-| comparator_decision (project's row) | <= 1 ns | 0.818 ns (0.363 ns at fast_hot) | slow_cold | schematic |
-| clock_gap (project's row) | >= 1 ns | 1.15 ns (2.34 ns at slow_cold) | fast_hot | schematic |
-| comparator_offset_stages_1_to_4, _stage_5 (project's rows) | -125 to +94 mV, -187 to +62 mV | -6.5 to +16.8 mV | typical, 10 seeds | schematic |
+| comparator_decision (project's row) | <= 1 ns | 0.866 ns | slow_cold | schematic |
+| clock_gap (project's row) | >= 1 ns | 1.073 ns | fast_hot | schematic |
+| comparator_offset, stages (project's rows) | -125 to +94 mV, -187 to +62 mV | -25.3 to +19.4 mV | typical, 10 seeds | extracted core |
+| comparator_offset_flash (project's row) | -0.25 to +0.25 LSB | missed: -0.252 LSB (pending) | typical, seed 4 | extracted core |
 | ratio_core drc, lvs | 0 errors, match | 0 errors, match | | layout |
-| mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.27 % (0.20 % at typical) | fast_hot | extracted core |
+| mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.29 % | fast_hot | extracted core |
 
-Both configurations signed off (SIGNOFF PASS). The pending list holds only the stretch figures that are not met,
-which gate nothing: the settling and the offset at 20 MS/s. The four planted faults were caught
-in the same run: the NMOS cascode of ratio_ota's schematic at l=0.15 (ota_gain), the NMOS cascodes of the drawn
-OTA with 1 um fingers in place of 6 um (model_enob, through the block simulations of the extracted core), a half
-of stage a's Cf joined to its Cs bottom plate in the layout script (lvs), and the stage-2 raw bits captured on
-the rising edge of ratio_ctrl's clock (logic_bench). The model's DNL and INL, from `make linearity` on the same
-design, are at most 0.071 and 0.097 LSB (doc/linearity.rst). At 20 MS/s, from `make rate20`, every wake-up takes
-0.70 us and the offset after subtraction meets 1 LSB at typical and fast_hot, but reaches 3.1 LSB at slow_cold
-(doc/rate20.rst). At the four crossings of the ranges every block's row is met on commit c0823bd, whose circuits and layout
-are the present ones (doc/crossings.rst). The record below is the convert bench's at typical in the same CI run:
-64 corrected codes of a 4.53 MHz sine, 0.48 V differential peak.
+The comparator offsets are measured on the residue of the closed-loop ota12 and ota5, at the common mode that
+the loops produce, which the refresh at the ladder's mid-point (t4) and a replica bias now hold at the taps'. The
+strobes are taken from both top-plate drives of their stages, so they fire after the top plate opens. The
+transistor converter's static linearity from `make ramp` is 0.32 LSB DNL and 0.29 LSB INL at typical, against
+0.38 and 0.57 before the common-mode change; the model's is 0.05 to 0.09 LSB DNL (doc/linearity.rst).
+
+The record below is the convert bench's at typical in the same CI run, folded onto one period of its 4.53 MHz sine, beside its spectrum.
 
 ![codes of the sine record at typical](doc/convert_typical.png)
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the power-down and wake-up timing and
-the plots. The stage comparators' trip points move with the common mode of the residue, which sits 50 to 70 mV
-below the ladder taps at typical, and about 50 mV of the 125 mV stage redundancy goes to it. That is open in the
-review table (M1), and fails no row.
+The datasheet (doc/datasheet.rst) still gives the figures of the CI run of commit abc1211, before this work.
 
 ## Views
 
