@@ -140,7 +140,7 @@ The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp an
 
 ## Bench run times
 
-From the same CI run, on this machine's 8 cores with up to eight simulations side by side, one thread each. The
+From the CI run of commit abc1211, before the benches of the third review, on this machine's 8 cores with up to eight simulations side by side, one thread each. The
 whole of `make check` took 1665 s and 135.0 CPU-minutes (user and system time of every child, as `.ci/run`
 prints it), within the 190 CPU-minutes that a 2-core machine can finish in 120 minutes. A second run of the
 same benches, on commit 8c5e190, gave the same figures in 1898 s and 171.9 CPU-minutes, every run being 20 to
