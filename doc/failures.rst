@@ -479,3 +479,13 @@ it disturbed the conversion. With the overrange started one sample later the sam
 overrange figure stayed 0 LSB. The step is fifty times steeper than the sine's steepest slope and beyond full
 scale, so the bench now keeps it out of the record. The converter's sensitivity to such a step in a conversion is
 noted here, not fixed.
+
+The model's range check against a planted fault
+-----------------------------------------------
+
+The CI run of commit 879393b did not count the planted fault of the drawn OTA's narrow cascodes as caught. With
+that fault the model's block simulations put the residue's common mode 0.25 V (typical) to 0.46 V (slow_cold)
+above the taps, the common-mode term turned the trip points over, and the model stopped on its own range check, so
+model_enob gave no value instead of a low one. The model now floors the common-mode scale at 0.1 and no longer
+requires the flash trip points in order, since the logic only counts the flash bits. In runs of the model bench
+alone on a patched copy, the fault then gave 6.03 bits at typical and 5.09 at slow_cold, against the row's 6.
