@@ -200,9 +200,9 @@ slices.
        three flash comparators from the closed-loop ota5 (the extracted core), at the common mode the loops
        produce, and searches each trip point by bisection.
      - The stage rows over ten seeds and three corners, and the project's row comparator_offset_flash, which
-       is not met: the outer flash comparator trips up to a quarter of an LSB beyond -375 mV at the corners
-       and further in some seeds, because the OTA recovers from the comparators' kickback slowly. It stands
-       on the pending list.
+       is not met: the outer flash comparator trips -0.2523 flash LSB from its threshold in seed 4 at
+       typical (CI run of 879393b), because the OTA recovers from the comparators' kickback slowly. It
+       stands on the pending list.
    * - V3
      - The strobe and the top plate's opening race each other through about three gates each, and at
        fast_hot two comparators kicked about 2.6 mV into stage 2's sampled charge.
@@ -247,7 +247,8 @@ slices.
      - Serious
      - The row holds the systematic part at each corner, without samples. The seeds are judged through the
        comparator offset rows and offset_after_zero, and the replica bias cut the spread of the common mode
-       over ten seeds from 27.7 to 6.0 mV (one sigma, residue_cm bench at typical).
+       over ten seeds from 27.7 to 6.0 mV (one sigma, a signoff sim run of the residue_cm bench with ten seeds at
+       typical, before and after the change, not CI).
      - residue_common_mode at three corners; comparator_offset and dc over ten seeds.
    * - P2
      - Stage slices beside the cores must cross summing trunks to reach the core's stage pins.
