@@ -30,7 +30,13 @@ vvcm vcm_board 0 0.9
 rvcm vcm_board vcm 50
 vsleep sleep 0 0
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep bias_avdd 0 ratio_bias
-xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd 0 converter_gates
+xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi_gates avdd 0 converter_gates
+* the gates hang on vcmi through rgates in the transient, and on a source of their own in the gate sweep below:
+* on the bias's node, every point of that sweep went through gmin stepping in ngspice's compatibility mode
+* that signoff sets, which took four fifths of the bench's time
+rgates vcmi vcmi_gates 1
+vgates_sweep gates_sweep 0 1
+rgates_sweep gates_sweep vcmi_gates 1g
 cclk_logic clk_logic 0 50f
 
 * one top-plate switch and one comparator tail on a swept gate, for the levels at which they turn off and on
@@ -47,9 +53,13 @@ xtail_test tail_drain sweep 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alter rgates = 1g
+alter rgates_sweep = 1
 dc vsweep 0 2 5m
 wrdata levels.txt v(avdd) v(vcmi) i(vnmos_drop) i(vpmos_drop) i(vtail_drain)
 destroy all
+alter rgates = 1
+alter rgates_sweep = 1g
 
 save avdd clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic vavdd#branch vdvdd#branch
 tran 0.1n 1.8u

@@ -12,4 +12,11 @@ cready3 ready3 avss 2f
 * wiring from the ota5 outputs and the taps
 cwinp inp avss 5f
 cwinn inn avss 5f
+
+* hold the ota5 outputs against the comparators' kick. A strobe pulled their common mode down by about 47 mV and
+* the taps' by 20 mV, so the signal pair ran at a lower overdrive than the reference pair and every threshold
+* came out about 12 % wider than its tap difference, down to -0.25 flash lsb at the outer one (seed 4, typical).
+* ota5 only has to settle to a small part of a 250 mV flash lsb, so it can carry the load.
+xdecp inp avss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ about 0.5 pf a side
+xdecn inn avss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
 .ends ratio_flash

@@ -334,5 +334,116 @@ typical.
 The bench as it stands costs 0.88 to 0.91 times the bench of commit 564ff53 run beside it. In two such pairs
 at typical, ``signoff sim`` took 117 and 134 CPU-seconds against 129 and 152 for ngspice alone on the older
 deck, and the three corners together took 316 CPU-seconds by ``signoff sim ... --corner
-typical,slow_cold,fast_hot --samples 0 -j 2``, or 1.75 CPU-minutes a run. In ``make check`` the bench runs at
-the three corners and for ten seeds at typical, 13 runs, so about 23 to 29 CPU-minutes in all.
+typical,slow_cold,fast_hot --samples 0 -j 2``, or 1.75 CPU-minutes a run. In ``make check`` the bench runs for
+ten seeds at typical only, since its rows ask for seeds and no row asks for its corners: 10 runs, about 20
+CPU-minutes in the CI run of 879393b.
+
+Where the CI run of 879393b spent its time
+-----------------------------------------
+
+Each simulation of ``make check`` runs on one thread, so the time from a run folder's deck to its log is its CPU
+time to within the post script. The table gives those spans from the run folders of that CI run, summed over the
+runs of each bench. Single runs at typical repeated on the same machine with nothing else running (convert 24.0,
+dc 3.8, pd 7.0 and clock 6.6 CPU-minutes by ``/usr/bin/time`` around ``signoff sim``) agree with them, so the
+machine's load did not inflate that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU-minutes in all
+   * - convert, with the model's block simulations in its post script
+     - 3
+     - 76
+   * - dc
+     - 13
+     - 47
+   * - pd
+     - 3
+     - 21
+   * - clock
+     - 3
+     - 21
+   * - comparator_offset
+     - 10
+     - 20
+   * - settle
+     - 2
+     - 17
+   * - stability
+     - 5
+     - 8
+   * - comparator, residue_cm, model
+     - 3 each
+     - 6, 5 and 5
+   * - the flow, the planted faults' reruns, startup, ratio_core's configuration, pytest
+     -
+     - about 25
+
+A convert run of commit abc1211, repeated the same way, took 19.1 CPU-minutes against 24.0 now, so the rise is
+in the circuit and the post script, not the machine: the post's block simulations grew from about 40 to about 90
+CPU-seconds a corner, and the deck is 0.1 us longer.
+
+The whole converter costs about 0.1 CPU-seconds an accepted time point: 8994 equations, about 5.8 Newton
+iterations a point and about 10 ms an iteration, of which device evaluation is 80 % (ngspice's ``rusage`` over
+the first 1.0 us of the dc deck at typical). Of the 160 points of a 100 ns cycle, 140 fall in the 6 ns after the
+two clock edges, where the phases, strobes, comparators and logic switch one after the other, so the cost
+follows from the clock cycles simulated and the number of devices (1640 MOSFETs, of which ratio_clock holds 361
+and the five stages 850).
+
+The clock bench's gate sweep
+----------------------------
+
+The clock bench sweeps the gate of a top-plate switch and of a comparator tail in a dc analysis before its
+transient. In ngspice's HSPICE-compatibility mode, which signoff sets for this kit, every point of that sweep
+started over, and with the converter's gates on the bias's vcmi every point went through gmin stepping: the
+sweep took 4.7 of the run's 6.6 CPU-minutes at typical. With only the gates on a source of their own, or only
+the bias, no point needed it. The gates now hang on vcmi through 1 ohm in the transient, and on a 1 V source
+through 1 ohm in the sweep (two ``alter`` commands swap the resistors with 1 Gohm ones). The run took 3.5
+CPU-minutes at typical (the same command, with two to four other simulations on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock, typical
+     - before
+     - after
+   * - levels (V)
+     - vcmi 0.9908, nmos_off 1.4676, pmos_off 0.7154, tail_on 0.5682
+     - the same
+   * - strobe_margin_ns (odd, even)
+     - 0.5359 (0.5359, 0.5505)
+     - 0.5313 (0.5313, 0.5505)
+   * - decision_window_ns, input_hold_ns
+     - 2.3079, 0.7426
+     - 2.3413, 0.7429
+   * - gap_ns, early_ns, late_ns
+     - 1.3665, 1.36246, 1.36485
+     - 1.368, 1.36208, 1.36514
+   * - skew_ps, edge_ns, min_pulse_ns, power_mw
+     - 61.0709, 0.103601, 47.0926, 0.0592103
+     - 61.0712, 0.103611, 47.0928, 0.059295
+
+The transient's circuit differs only by the 1 ohm and the 1 Gohm resistor, and the figures moved by at most
+34 ps, a third of the bench's 0.1 ns step. Two other arrangements were tried. The gates on an ideal follower
+of vcmi in both analyses cut the sweep as well but moved the even strobe's margin by 16 ps and the input hold by
+29 ps, since the converter's gates then no longer kick vcmi; and the follower with a resistor back to vcmi sent
+the sweep's points through gmin stepping again. A step limit of 1 ns on the transient alone had saved 13 %.
+
+What is left
+------------
+
+With the clock bench's cut the runs above come to about 230 CPU-minutes, and the budget of 140 stays out of reach
+with the benches that the specification and the third review ask for. The three convert runs, thirteen dc runs and
+ten comparator offset runs alone take about 140: the rows fix their number (the sine at every corner, the offset
+over ten seeds, the wake-up at every corner), and the deck of each is close to the fewest clock cycles that its
+figures need. Device bypass (``.options bypass=1``) cut the dc deck's time by 28 % with the same time points, but
+moved the OTA outputs' common mode by up to 2.6 mV and a flash threshold of the offset bench by 2.5 mV, so it
+trades accuracy for time and is not used. The whole-converter decks already run ngspice's default tolerances,
+which a looser reltol had shown to be needed (a flop of the clock block was corrupted in some seeds at 2e-3).
+
+Three attempts are recorded: the cuts of dc, settle, pd and the kickback bench (above), the clock bench's gate
+sweep, and the profile of the whole-converter decks, with bypass and longer step limits measured and not kept.
+The budget is on signoff/pending with its figure from the last CI run.
+

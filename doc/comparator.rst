@@ -315,9 +315,8 @@ its dummy array, with ratio_flash on its output (thresholds -375, -125 and
 a side. Both cores are instantiated at top level, so signoff simulates the
 extracted core. The bias, the ladder (awake from the operating point on) and
 the kit's mismatch of every block are real, so tap errors are part of the
-offset. The common-mode reference of both OTA loops is the vcm pin, on one
-line of the deck (rcmref) that moves to the ladder's mid-point tap once it
-exists.
+offset. The common-mode reference of both OTA loops is the ladder's mid-point
+tap t4, as in ratio_analog, on one line of the deck (rcmref).
 
 Three clock cycles at 10 MHz run first, after 50 ns of init, so that each
 common-mode loop reaches the level it holds in operation. The phases come
@@ -385,13 +384,16 @@ flash_drift_mv     the same for ota5
 
 The project rows comparator_offset_stages_1_to_4 (-125 to +94 mV) and
 comparator_offset_stage_5 (-187 to +62 mV) hold stage_offset_mv, and
-comparator_offset_flash (-0.25 to +0.25 LSB) holds flash_error_lsb, at every
-corner and over ten mismatch seeds at typical.
+comparator_offset_flash (-0.25 to +0.25 LSB) holds flash_error_lsb. The rows
+ask for ten mismatch seeds, and signoff runs those at typical only, so CI judges
+the ten seeds at typical; the corners without mismatch are run by hand with
+``--samples 0``.
 
-Figures from ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner
-typical,slow_cold,fast_hot --samples 0 -j 2`` and from ``--corner typical
---samples 10 -j 2`` for the seeds, on the extracted ratio_core with every other
-block from its schematic:
+The first figures, with both OTA loops referred to the vcm pin and before the
+flash had its input capacitors, came from ``signoff sim
+signoff/ratio_pipe.toml comparator_offset --corner typical,slow_cold,fast_hot
+--samples 0 -j 2`` and from ``--corner typical --samples 10 -j 2`` for the
+seeds, on the extracted ratio_core with every other block from its schematic:
 
 ==================== ========= ========= ========= ==========================
 figure               typical   slow_cold fast_hot  typical, seeds 1 to 10
@@ -420,10 +422,12 @@ as the inner ones. Seed 10, whose residues sit 69 and 78 mV below the taps,
 gives the largest figures of the stage comparators (+78.6 and -88.2 mV), and
 seed 5, whose residues sit above the taps, the smallest.
 
-comparator_offset_stages_1_to_4 is met at every corner and seed.
-comparator_offset_stage_5 fails in seed 10 (+78.6 mV against +62 mV), and
-comparator_offset_flash fails at all three corners and in nine of the ten seeds,
-at its lowest threshold. Both are on the pending list. The bench with an ideal
+With the vcm pin as reference, comparator_offset_stages_1_to_4 was met at
+every corner and seed, comparator_offset_stage_5 failed in seed 10 (+78.6 mV
+against +62 mV), and comparator_offset_flash failed at all three corners and in
+nine of the ten seeds, at its lowest threshold. The refresh at t4 with the
+replica bias brought the stage rows inside their limits (figures in the
+README), and the flash row to -0.2523 LSB at worst. The bench with an ideal
 source at 0.9 V through 1 kohm had found +9.1 mV (stage) and +21.9 mV (flash,
 +125 mV threshold) at typical, and -6.5 to +16.9 mV over the seeds.
 
@@ -432,16 +436,50 @@ with eight to ten other simulations on the machine. Most of a run goes to the
 three clock cycles before the held phase and to the 21 strobes, each of which
 costs about 600 Newton iterations (doc/budget.rst).
 
+The flash's input capacitors
+----------------------------
+
+With the loops referred to t4, the lowest flash threshold still sat 23 to
+63 mV below -375 mV over the seeds, down to -0.2523 flash LSB (CI run of
+commit 879393b). A strobe pulls the common mode of ota5's outputs down by
+about 47 mV and that of the taps by 20 mV, so the signal pair briefly runs at
+a lower overdrive than the reference pair and every threshold widens, by
+about 12 % of its tap difference. ratio_flash therefore holds its inputs with
+a MIM capacitor of about 0.5 pF a side (w = 15 um, l = 16 um) to avss.
+A dummy comparator at +375 mV, tried first, made the thresholds wider still
+(doc/failures.rst). ota5 carries the extra load easily, since its residue
+only has to settle to a small part of a 250 mV flash LSB.
+
+Figures from ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner
+typical,slow_cold,fast_hot --samples 0 -j 3`` on the tree of the commit that
+added the capacitors, extracted core, no mismatch:
+
+==================== ========= ========= =========
+figure               typical   slow_cold fast_hot
+==================== ========= ========= =========
+stage_high_offset_mv 12.4      20.2      6.0
+stage_low_offset_mv  -11.5     -19.6     -5.5
+flash_low_error_mv   -12.4     -8.8      -13.5
+flash_mid_error_mv   2.5       1.0       1.4
+flash_high_error_mv  -0.3      0.8       -1.5
+flash_error_lsb      -0.050    -0.035    -0.054
+stage_cm_mv          -0.07     0.16      -0.50
+flash_cm_mv          0.20      -0.27     0.54
+stage_drift_mv       0.007     0.033     0.005
+flash_drift_mv       0.26      1.79      0.02
+==================== ========= ========= =========
+
+The residue of ota5 now still moves by up to 1.8 mV at slow_cold over the
+4 ns that end 1 ns before a strobe, which is under 0.01 flash LSB, and the
+bench reads the residue at the strobe. The README gives the ten seeds from the
+CI run.
+
 Open items
 ----------
-
-The residue's common mode decides the thresholds. With the OTA loops
-referred to the vcm pin, the flash's lowest threshold sits 0.31 to 0.45 flash
-LSB below its place at the corners, and further in the seeds. The OTA loops
-are to take the ladder's mid-point tap as their reference, which the bench
-follows by changing rcmref alone, and the rows are to be rerun then.
 
 The kickback of 20 to 40 mV on the inputs and taps comes from the channel
 charge of the input devices, which turn on from cut-off at every strobe. A
 smaller input area trades the kickback directly against the mismatch offset,
-so it was not changed.
+so it was not changed. The stage comparators sit on ota12 and ota34, whose
+outputs carry the next stage's capacitors, and their rows hold with a wide
+margin, so those outputs get no capacitors of their own.

@@ -408,7 +408,8 @@ The residue sits 20 mV below the taps' common mode here, and a four-input Strong
 signal pair falls below its reference pair, in proportion to the threshold, so the outer comparator moves
 three times as far as the inner ones. The comparator is not changed. The residue's common mode is to follow
 the ladder's mid-point tap, and the bench takes that wiring on one line, so the row is listed on the pending
-list until the common-mode fix lands.
+list until the common-mode fix lands. With that fix the lowest threshold came to -0.25 flash LSB in the worst
+seed, and what was left is in the last entry of this page.
 
 
 Search levels read as one difference
@@ -489,3 +490,29 @@ above the taps, the common-mode term turned the trip points over, and the model 
 model_enob gave no value instead of a low one. The model now floors the common-mode scale at 0.1 and no longer
 requires the flash trip points in order, since the logic only counts the flash bits. In runs of the model bench
 alone on a patched copy, the fault then gave 6.03 bits at typical and 5.09 at slow_cold, against the row's 6.
+
+The flash's thresholds widened by the comparators' own kick
+-----------------------------------------------------------
+
+With the residue's common mode at the taps, the lowest flash threshold still tripped 23 to 63 mV below -375 mV
+over the ten seeds at typical, down to -0.2523 flash LSB in seed 4 (CI run of commit 879393b), and the other two
+moved outwards by up to 28 mV. In that run's waveforms each even strobe pulled the common mode of ota5's outputs
+down by 47 mV and that of t3 and t5 by 20 mV. The signal pair of every flash comparator thus ran at a lower
+overdrive than its reference pair, so each threshold came out about 12 % wider than its tap difference: the
+mechanism of the entry on the flash thresholds above, now from the kick rather than from the residue's resting
+level.
+
+A dummy comparator at +375 mV (refp t7, refn t1) was tried first, on the reading that the three thresholds kick
+the outputs apart by their sum, and that four thresholds in two balanced pairs, as a stage has, would cancel
+it. Every threshold came out wider: the lowest tripped 29 to 71 mV low, -0.2844 LSB at worst, and the highest
+15 to 36 mV high (``signoff sim signoff/ratio_pipe.toml comparator_offset --corner typical --samples 10``,
+extracted core). The differential kick was not the cause, and a fourth comparator only added to the common-mode
+kick.
+
+ratio_flash now holds its inputs with a MIM capacitor of about 0.5 pF a side to avss. With ideal 500 fF
+capacitors the same ten seeds gave -0.057 to +0.103 LSB, and with the MIM capacitors the three corners gave
+-0.054 to +0.010 LSB (the same command with ``--corner typical,slow_cold,fast_hot --samples 0``). ota5 settles
+more slowly with the load: in that bench its residue moves by up to 1.8 mV at slow_cold over the 4 ns that end
+1 ns before a strobe, against 0.007 mV before, under 0.01 of a flash LSB, and the bench reads the residue at the
+strobe.
+

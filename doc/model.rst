@@ -31,9 +31,10 @@ comparators of stages 2 to 5 see a residue whose common mode is residue_cm from 
    stage_trip_high (1 - comparator_cm_gain residue_cm),  stage_trip_low (1 - comparator_cm_gain residue_cm)
 
 The flash comparators trip at their three trip points, flash_trip1 to flash_trip3, measured at the taps' common
-mode and 50 mV below it and taken at residue_cm. They come from a 1 kohm source, so they leave out the OTA's slower
-recovery from the comparators' kickback, which the comparator offset bench on the closed-loop OTAs shows: at typical
-it puts the outer flash threshold 61 mV further out than this deck does. The offset bench costs about two
+mode and 50 mV below it and taken at residue_cm. They come from a 1 kohm source, so they leave out the kick of the
+comparators on ota5's outputs, which the comparator offset bench on the closed-loop OTAs shows: at typical it put the
+outer flash threshold 61 mV further out than this deck does, and since ratio_flash holds its inputs with 0.5 pF a side
+it puts it 14 mV further out (-387.4 mV against -373.7 mV, no mismatch). The offset bench costs about two
 CPU-minutes a run, and the block simulations run at nine places in CI (the model bench, the convert bench's post
 and the model fault's reruns), so it is left out of the model.
 
@@ -196,4 +197,6 @@ ns), 6.79 at typical and 6.40 at fast_hot, in a patched copy with the layout reb
 
 The model leaves out the OTA's output swing limit, comparator metastability and kickback, and the lag of
 stage 1's comparator inputs. One gain, slew rate and time constant, measured on stage 1 into stage 2, serve
-every stage, and the noise is the converter's total, added at stage 1.
+every stage, and the noise is the converter's total, added at stage 1. Stage 5 drives the flash's 0.5 pF a side
+besides its dummy array, so it settles more slowly than the model's time constant says; its residue only has to
+settle to a small part of a 250 mV flash LSB.
