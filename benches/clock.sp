@@ -30,22 +30,21 @@ vvcm vcm_board 0 0.9
 rvcm vcm_board vcm 50
 vsleep sleep 0 0
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep bias_avdd 0 ratio_bias
-xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi_gates avdd 0 converter_gates
-* the gates hang on vcmi through rgates in the transient, and on a source of their own in the gate sweep below:
-* on the bias's node, every point of that sweep went through gmin stepping in ngspice's compatibility mode
-* that signoff sets, which took four fifths of the bench's time
-rgates vcmi vcmi_gates 1
-vgates_sweep gates_sweep 0 1
-rgates_sweep gates_sweep vcmi_gates 1g
+xgates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd 0 converter_gates
 cclk_logic clk_logic 0 50f
 
 * one top-plate switch and one comparator tail on a swept gate, for the levels at which they turn off and on
-* each switch passes 1 mV at vcmi with its other device held off
+* each switch passes 1 mV at vcmi with its other device held off. They have a supply of their own, and their
+* vcmi comes from a source set to the bias's vcmi before the sweep, so that the sweep can run with the rest off.
+vtest test_avdd 0 {vdd}
+vtest_vcmi test_vcmi 0 0.9
+vdvdd_level dvdd_level 0 {dvdd}
+rdvdd_level dvdd_level 0 1meg
 vsweep sweep 0 0
-vnmos_drop vcmi nmos_end 1m
-xnmos_test vcmi nmos_end sweep bias_avdd bias_avdd 0 ratio_switch w=2
-vpmos_drop vcmi pmos_end 1m
-xpmos_test vcmi pmos_end 0 sweep bias_avdd 0 ratio_switch w=2
+vnmos_drop test_vcmi nmos_end 1m
+xnmos_test test_vcmi nmos_end sweep test_avdd test_avdd 0 ratio_switch w=2
+vpmos_drop test_vcmi pmos_end 1m
+xpmos_test test_vcmi pmos_end 0 sweep test_avdd 0 ratio_switch w=2
 vtail_drain tail_drain 0 0.9
 xtail_test tail_drain sweep 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -53,13 +52,26 @@ xtail_test tail_drain sweep 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alter rgates = 1g
-alter rgates_sweep = 1
+* in the compatibility mode that signoff sets, every point of a dc sweep starts over, and from cold the bias and
+* the clock block need gmin stepping at the slow and fast corners, which took most of the bench's time. So the
+* sweep runs with their supplies at zero, on the vcmi of one operating point.
+op
+let vcmi_level = v(vcmi)
+let supply_level = v(test_avdd)
+let digital_level = v(dvdd_level)
+set vcmi_level = $&vcmi_level
+set supply = $&supply_level
+set digital_supply = $&digital_level
+alter vtest_vcmi = $vcmi_level
+alter vbias = 0
+alter vavdd = 0
+alter vdvdd = 0
 dc vsweep 0 2 5m
-wrdata levels.txt v(avdd) v(vcmi) i(vnmos_drop) i(vpmos_drop) i(vtail_drain)
+wrdata levels.txt v(test_avdd) v(test_vcmi) i(vnmos_drop) i(vpmos_drop) i(vtail_drain)
 destroy all
-alter rgates = 1
-alter rgates_sweep = 1g
+alter vbias = $supply
+alter vavdd = $supply
+alter vdvdd = $digital_supply
 
 save avdd clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic vavdd#branch vdvdd#branch
 tran 0.1n 1.8u

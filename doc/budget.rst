@@ -397,39 +397,39 @@ The clock bench's gate sweep
 
 The clock bench sweeps the gate of a top-plate switch and of a comparator tail in a dc analysis before its
 transient. In ngspice's HSPICE-compatibility mode, which signoff sets for this kit, every point of that sweep
-started over, and with the converter's gates on the bias's vcmi every point went through gmin stepping: the
-sweep took 4.7 of the run's 6.6 CPU-minutes at typical. With only the gates on a source of their own, or only
-the bias, no point needed it. The gates now hang on vcmi through 1 ohm in the transient, and on a 1 V source
-through 1 ohm in the sweep (two ``alter`` commands swap the resistors with 1 Gohm ones). The run took 3.5
-CPU-minutes at typical (the same command, with two to four other simulations on the machine).
+starts over, and the whole bench circuit was solved at each point: at typical every point went through gmin
+stepping, which took 4.7 of the run's 6.6 CPU-minutes. A first change hung the converter's gates on a source of
+their own during the sweep (through 1 ohm, with two ``alter`` commands swapping 1 ohm and 1 Gohm resistors), which
+removed the gmin stepping at typical (3.5 CPU-minutes a run) but not at the other corners: in the CI run of
+commit bfffcf5 the sweep still took 6.7 of 9.6 CPU-minutes at slow_cold and 3.2 of 5.6 at fast_hot, since from
+cold the bias and the clock block each need gmin stepping there. The devices under test now have a supply of
+their own, and their vcmi end comes from a source. An operating point of the whole bench sets that source to the
+bias's vcmi, then the bias, the clock block and the gates lose their supplies for the sweep, and get them back
+before the transient, whose circuit is otherwise the one before. The sweep then takes under 40 CPU-seconds at
+slow_cold, and the whole run 2.6 CPU-minutes. At typical the unpowered circuit still sends every point through
+gmin stepping, but the sweep takes 1.6 CPU-minutes instead of 4.7, and the run 4.0. Shunt resistors on every node
+(``option rshunt``) would remove that, but 1 Gohm from the switch's far end draws about as much current as the
+level that the sweep looks for, so they are not used.
 
 .. list-table::
    :header-rows: 1
 
-   * - clock, typical
+   * - clock
      - before
      - after
-   * - levels (V)
-     - vcmi 0.9908, nmos_off 1.4676, pmos_off 0.7154, tail_on 0.5682
-     - the same
-   * - strobe_margin_ns (odd, even)
-     - 0.5359 (0.5359, 0.5505)
-     - 0.5313 (0.5313, 0.5505)
-   * - decision_window_ns, input_hold_ns
-     - 2.3079, 0.7426
-     - 2.3413, 0.7429
-   * - gap_ns, early_ns, late_ns
-     - 1.3665, 1.36246, 1.36485
-     - 1.368, 1.36208, 1.36514
-   * - skew_ps, edge_ns, min_pulse_ns, power_mw
-     - 61.0709, 0.103601, 47.0926, 0.0592103
-     - 61.0712, 0.103611, 47.0928, 0.059295
+   * - slow_cold (CI run of bfffcf5 against ``signoff sim ... clock --corner slow_cold --samples 0``)
+     - CPU 9.6 min; strobe_margin 0.9631 ns, decision_window 3.7426 ns, input_hold 1.1283 ns, gap 2.1826 ns,
+       nmos_off 1.4201 V, pmos_off 0.4336 V, tail_on 0.6591 V, vcmi 0.9250 V, power 0.0446058 mW
+     - CPU 2.6 min; the same to the last digit printed, but decision_window 3.7425 ns, gap 2.1825 ns and
+       power 0.0446072 mW
+   * - typical (commit a352207 against the same command)
+     - CPU 6.6 min; strobe_margin 0.5359 ns, decision_window 2.3079 ns, input_hold 0.7426 ns, gap 1.3665 ns,
+       nmos_off 1.4676 V, pmos_off 0.7154 V, tail_on 0.5682 V, vcmi 0.9908 V, power 0.0592103 mW
+     - CPU 4.0 min; the same, but decision_window 2.2916 ns, input_hold 0.7306 ns, gap 1.3669 ns and power
+       0.0592108 mW
 
-The transient's circuit differs only by the 1 ohm and the 1 Gohm resistor, and the figures moved by at most
-34 ps, a third of the bench's 0.1 ns step. Two other arrangements were tried. The gates on an ideal follower
-of vcmi in both analyses cut the sweep as well but moved the even strobe's margin by 16 ps and the input hold by
-29 ps, since the converter's gates then no longer kick vcmi; and the follower with a resistor back to vcmi sent
-the sweep's points through gmin stepping again. A step limit of 1 ns on the transient alone had saved 13 %.
+The transient's figures moved by up to 16 ps, a sixth of its 0.1 ns step, from the different operating point it
+starts from; the levels and the strobe margins did not move.
 
 What is left
 ------------

@@ -79,9 +79,9 @@ slices.
      - The flash thresholds are mirrored to -375, -125 and +125 mV with (b - 2) in the code, and the
        narrower upper tolerance (+94 mV for stages 1 to 4, +62 mV for stage 5) is stated.
      - The comparator_offset bench prints the trip points of both comparators of a stage and of the three
-       flash comparators, on the residue of the closed-loop ota12 and ota5, over ten seeds and the three
-       corners, held to -125 and +94 mV (stages 1 to 4) and -187 and +62 mV (stage 5), and the flash to
-       +-0.25 flash LSB, by the project's rows. The comparator bench's delay is held to 1 ns by
+       flash comparators, on the residue of the closed-loop ota12 and ota5, held to -125 and +94 mV
+       (stages 1 to 4) and -187 and +62 mV (stage 5), and the flash to +-0.25 flash LSB, by the project's
+       rows over ten seeds at typical in CI; the three corners are run by hand (doc/comparator.rst). The comparator bench's delay is held to 1 ns by
        comparator_decision at every corner.
    * - R8
      - The SR latch holds the previous bit, so a decoder waiting for the decision drives the stale bit
@@ -177,8 +177,9 @@ slices.
        whose OTA output common mode fell to 0.7 V put stages 3 and 4 beyond their redundancy.
      - Serious
      - vbp is copied from the vbn unit, and the residue's common mode is now held at the taps' (V1), so the
-       redundancy no longer pays for it in normal operation. What is left is the widening by the OTA's slow
-       recovery from kickback (V2).
+       redundancy no longer pays for it in normal operation. The strobes' kick on ota5's outputs lowered
+       their common mode too, which widened the flash thresholds, and the flash's input capacitors now hold
+       it (V2).
      - residue_common_mode at the three corners, the comparator_offset rows over ten seeds, and dc and
        convert at the three corners.
    * - V1
@@ -208,7 +209,7 @@ slices.
        fast_hot two comparators kicked about 2.6 mV into stage 2's sampled charge.
      - Serious
      - Each strobe is gated by both top-plate drives of its stages (an and3b) and passes a delay cell before
-       its driver, so it follows the opening by construction. The early phases lead by two delay cells, so
+       its driver, so it follows the opening by construction. The early phases lead by three delay cells, so
        that the later decision still ends before the balance switches short the OTA outputs.
      - The project's row strobe_after_top_plate (clock bench, at least 0.3 ns) at the three corners, and
        make kickback (stage 2's summing node strobed and held, outside CI).
@@ -219,7 +220,8 @@ slices.
      - The stage comparators take their trip points with a common-mode term, the flash its three trip
        points at the residue's common mode, and each input side lags by the switch's resistance at its
        level, all from block simulations at the corner. The flash trip points come from a 1 kohm source, so
-       the OTA's slow recovery from kickback (V2) is still left out.
+       the comparators' kick on ota5's outputs (V2) is left out: 14 mV at the outer threshold at typical
+       since the flash holds its inputs with 0.5 pF a side.
      - model_enob and model_agreement at the three corners, with the count of differing codes printed, and
        make linearity against make ramp (doc/linearity.rst).
    * - V5

@@ -24,7 +24,7 @@ STROBES = {
 PAIRING = 10e-9
 MINIMUM_STROBES = 3
 
-SWEEP_COLUMNS = ("v(avdd)", "v(vcmi)", "i(vnmos_drop)", "i(vpmos_drop)", "i(vtail_drain)")
+SWEEP_COLUMNS = ("v(test_avdd)", "v(test_vcmi)", "i(vnmos_drop)", "i(vpmos_drop)", "i(vtail_drain)")
 
 
 @dataclasses.dataclass
@@ -71,12 +71,12 @@ def level(gate, current, on_gate, rising):
 
 
 def levels(gate, columns):
-    avdd = float(np.mean(columns["v(avdd)"]))
+    avdd = float(np.mean(columns["v(test_avdd)"]))
     return Levels(
         nmos_off=level(gate, columns["i(vnmos_drop)"], avdd, rising=True),
         pmos_off=level(gate, columns["i(vpmos_drop)"], 0.0, rising=False),
         tail_on=level(gate, columns["i(vtail_drain)"], avdd, rising=True),
-        vcmi=float(np.mean(columns["v(vcmi)"])),
+        vcmi=float(np.mean(columns["v(test_vcmi)"])),
     )
 
 

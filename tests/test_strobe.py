@@ -11,8 +11,8 @@ def sweep_columns(nmos_off=1.5, pmos_off=0.6, tail_on=0.5):
     # each current falls three decades from its on gate to its level
     on = 1e-4
     return {
-        "v(avdd)": np.full_like(GATE, VDD),
-        "v(vcmi)": np.full_like(GATE, 0.95),
+        "v(test_avdd)": np.full_like(GATE, VDD),
+        "v(test_vcmi)": np.full_like(GATE, 0.95),
         "i(vnmos_drop)": -on * 10 ** ((GATE - VDD) / ((VDD - nmos_off) / 3)),
         "i(vpmos_drop)": on * 10 ** (-GATE / (pmos_off / 3)),
         "i(vtail_drain)": -on * 10 ** ((GATE - VDD) / ((VDD - tail_on) / 3)),
@@ -51,7 +51,7 @@ def test_sweep_without_current_fails():
         strobe.level(GATE, np.zeros_like(GATE), VDD, rising=True)
 
 
-@pytest.mark.parametrize("text", ["", "v-sweep v(avdd)\n0 1.8\n", "v-sweep " + " ".join(strobe.SWEEP_COLUMNS) + "\n0 1 2 x 4 5\n"])
+@pytest.mark.parametrize("text", ["", "v-sweep v(test_avdd)\n0 1.8\n", "v-sweep " + " ".join(strobe.SWEEP_COLUMNS) + "\n0 1 2 x 4 5\n"])
 def test_garbled_sweep_fails(tmp_path, text):
     path = tmp_path / "levels.txt"
     path.write_text(text)
