@@ -434,14 +434,18 @@ starts from; the levels and the strobe margins did not move.
 What is left
 ------------
 
-With the clock bench's cut the runs above come to about 230 CPU-minutes, and the budget of 140 stays out of reach
-with the benches that the specification and the third review ask for. The three convert runs, thirteen dc runs and
-ten comparator offset runs alone take about 140: the rows fix their number (the sine at every corner, the offset
-over ten seeds, the wake-up at every corner), and the deck of each is close to the fewest clock cycles that its
-figures need. Device bypass (``.options bypass=1``) cut the dc deck's time by 28 % with the same time points, but
-moved the OTA outputs' common mode by up to 2.6 mV and a flash threshold of the offset bench by 2.5 mV, so it
-trades accuracy for time and is not used. The whole-converter decks already run ngspice's default tolerances,
-which a looser reltol had shown to be needed (a flop of the clock block was corrupted in some seeds at 2e-3).
+The CI run of commit b90925e, with both cuts of the clock bench and the flash's input capacitors, took 2383 s and
+231.1 CPU-minutes, and both configurations signed off. Its clock runs took 14.1 CPU-minutes in all against 18.8 in
+the CI run of bfffcf5 and about 21 before: on a machine running eight simulations the unpowered sweep still took
+2.5 CPU-minutes at typical and 2.4 at fast_hot, with gmin stepping at every point, and 1.0 at slow_cold. The
+budget of 140 stays out of reach with the benches that the specification and the third review ask for. The three
+convert runs, thirteen dc runs and ten comparator offset runs alone take about 138 (69.3, 53.3 and 15.7 in that
+run): the rows fix their number (the sine at every corner, the offset over ten seeds, the wake-up at every
+corner), and the deck of each is close to the fewest clock cycles that its figures need. Device bypass (``.options
+bypass=1``) cut the dc deck's time by 28 % with the same time points, but moved the OTA outputs' common mode by up
+to 2.6 mV and a flash threshold of the offset bench by 2.5 mV, so it trades accuracy for time and is not used. The
+whole-converter decks already run ngspice's default tolerances, which a looser reltol had shown to be needed (a
+flop of the clock block was corrupted in some seeds at 2e-3).
 
 Three attempts are recorded: the cuts of dc, settle, pd and the kickback bench (above), the clock bench's gate
 sweep, and the profile of the whole-converter decks, with bypass and longer step limits measured and not kept.

@@ -451,8 +451,8 @@ A dummy comparator at +375 mV, tried first, made the thresholds wider still
 only has to settle to a small part of a 250 mV flash LSB.
 
 Figures from ``signoff sim signoff/ratio_pipe.toml comparator_offset --corner
-typical,slow_cold,fast_hot --samples 0 -j 3`` on the tree of the commit that
-added the capacitors, extracted core, no mismatch:
+typical,slow_cold,fast_hot --samples 0 -j 3`` on the tree of commit bfffcf5,
+which added the capacitors, extracted core, no mismatch:
 
 ==================== ========= ========= =========
 figure               typical   slow_cold fast_hot
@@ -472,7 +472,7 @@ flash_drift_mv       0.26      1.79      0.02
 The residue of ota5 now still moves by up to 1.8 mV at slow_cold over the
 4 ns that end 1 ns before a strobe, which is under 0.01 flash LSB, and the
 bench reads the residue at the strobe. The README gives the ten seeds from the
-CI run.
+CI run of commit b90925e: -0.057 to +0.093 flash LSB.
 
 Open items
 ----------

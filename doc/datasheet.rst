@@ -12,7 +12,7 @@ Features
 * five 1.5-bit stages and a 2-bit flash, with three instances of one folded-cascode OTA shared between stages
 * one input-referred offset, measured by a zero conversion at every wake-up and subtracted in the logic
 * first valid code 1.0 to 1.1 us after power-down is released, with wake_cycles = 3
-* 0.75 mW active at typical, under 0.1 uA from avdd in power-down
+* 0.86 mW active at typical, under 0.1 uA from avdd in power-down
 * 1.62 to 1.98 V supplies, -40 to 85 C
 * conversion control in synthesisable SystemVerilog, routed on sky130_fd_sc_hd
 
@@ -27,6 +27,12 @@ comparators at -375, -125 and +125 mV. Redundancy keeps every comparator and amp
 together they add up to one fixed offset. The logic captures each comparator group half a period after it
 latches, assembles the code 64 + 32 d1 + 16 d2 + 8 d3 + 4 d4 + 2 d5 + (b - 2), and subtracts the zero
 conversion's code z as clip(code - (z - 64), 0, 127). The code appears four clock cycles after its sample.
+
+Every OTA refreshes its common-mode feedback to the ladder's mid-point tap, and a replica of its output branch
+sets the feedback's reference, so the residues sit within 15 mV of the taps' common mode, where the
+comparators' thresholds are exact. Each comparator strobe is gated by both gate drives of its stages' top-plate
+switch, so it fires only after the sampled charge is isolated. The flash holds its inputs with about 0.5 pF a
+side, so that the comparators' kick at the strobe moves ota5's outputs little against the taps.
 
 Pins
 ----
@@ -131,7 +137,7 @@ Figures are over the three corners of the specification: typical (tt, 1.8 V, 27 
 "extracted" is the whole circuit or block with ratio_core from its extracted layout and the other blocks from
 their schematics, "schematic" is schematics alone, "model" is the real-number model with parameters from block
 simulations of the extracted core at the same corner, and "routed" is the logic after the OpenROAD flow. Unless a
-run is named, every figure comes from the CI run of commit abc1211 (``.ci/run``, which runs ``make check``).
+run is named, every figure comes from the CI run of commit b90925e (``.ci/run``, which runs ``make check``).
 Typ is the typical corner, and min and max are taken over the three corners, or over the seeds where the
 conditions name them.
 
@@ -148,16 +154,16 @@ conditions name them.
      - View
    * - ENOB, transistors
      - 4.53 MHz sine, 0.48 V peak, 64 samples
-     - 6.87
-     - 7.05
-     - 7.05
+     - 6.72
+     - 7.06
+     - 7.06
      - 6.0 min
      - extracted
    * - ENOB, model
      - 4.97 MHz sine, 0.48 V peak, 1024 samples
-     - 6.90
-     - 6.91
-     - 6.91
+     - 6.70
+     - 6.92
+     - 6.92
      - 6.0 min
      - model
    * - Model against transistors (LSB)
@@ -168,19 +174,26 @@ conditions name them.
      - 1 max
      - model, extracted
    * - DNL (LSB)
-     - ramp, 65536 samples, make linearity on ad40928
+     - ramp, 65536 samples, make linearity on eb6103d
      -
-     -
-     - 0.071
+     - 0.049
+     - 0.093
      -
      - model
    * - INL (LSB)
-     - ramp, 65536 samples, make linearity on ad40928
+     - ramp, 65536 samples, make linearity on eb6103d
      -
-     -
-     - 0.097
+     - 0.077
+     - 0.095
      -
      - model
+   * - DNL, INL (LSB)
+     - ramp, 8 samples a code, typical, make ramp on the circuits of 2d9fc84
+     -
+     - 0.32, 0.29
+     -
+     -
+     - extracted
    * - Input-referred noise (mV rms)
      - kT/C and .noise, an estimate
      - 0.34
@@ -197,27 +210,27 @@ conditions name them.
      - extracted
    * - Offset before subtraction (mV)
      - 10 mismatch seeds, typical
-     - -8.8
+     - -14.6
      -
-     - 9.8
+     - 6.8
      - reported
      - extracted
    * - Active power (mW)
      - 10 MS/s, avdd and dvdd
-     - 0.44
-     - 0.75
-     - 1.22
+     - 0.51
+     - 0.86
+     - 1.40
      - 6 max at typical
      - extracted
    * - avdd current in power-down (uA)
-     - fast_hot, clock running
+     - fast_hot, clock running, 0.5 us after a burst
      -
      -
-     - 0.027
+     - 0.036
      - 2 max
      - extracted
    * - Wake-up (us)
-     - pd falling to the first code within 1 LSB, wake_cycles = 3
+     - pd falling to the first code within 1 LSB, wake_cycles = 3, after a 30 ns pulse, a burst or from reset
      - 1.045
      -
      - 1.075
@@ -241,42 +254,63 @@ conditions name them.
      - half period, slow_cold, -40 and 85 C
      -
      -
-     - 0.164
+     - 0.213
      - 2 max
      - extracted
    * - OTA phase margin (deg)
      - each sharing phase with its load
-     - 72.5
+     - 78.5
      -
      -
      - 60 min
      - extracted
    * - OTA dc gain (dB)
      - outputs at +-0.25 V, slow_cold, -40 and 85 C
-     - 64.8
+     - 62.5
      -
-     - 68.9
+     - 67.4
      - 60 min
      - extracted
    * - Comparator decision (ns)
      - 10 mV overdrive
-     - 0.36
+     - 0.37
      -
-     - 0.82
+     - 0.87
      - 1 max
      - schematic
    * - Comparator trip offset (mV)
-     - stage comparator, 10 seeds, typical
-     - -6.5
+     - both comparators of stage 2 on the closed-loop ota12, 10 seeds, typical
+     - -25.3
      -
-     - 16.8
+     - 19.4
      - -125 to +94
+     - extracted
+   * - Flash threshold error (flash LSB)
+     - the three flash comparators on the closed-loop ota5, 10 seeds, typical
+     - -0.057
+     -
+     - 0.093
+     - -0.25 to +0.25
+     - extracted
+   * - Residue common mode less the taps' (mV)
+     - ota12, end of each amplify phase after the wake-up
+     - -10.5
+     -
+     - 12.1
+     - -15 to +15
+     - extracted
+   * - Strobe after the top plate opens (ns)
+     - worse of the two strobes, every cycle
+     - 0.37
+     -
+     - 0.96
+     - 0.3 min
      - schematic
    * - Clock non-overlap gap (ns)
      - any phi1-type against any phi2-type phase
-     - 1.15
+     - 1.06
      -
-     - 2.34
+     - 2.18
      - 1 min
      - schematic
    * - Logic setup slack (ns)
@@ -314,7 +348,7 @@ of any width restarts the whole wake-up. After pd falls the sequence below runs,
 
    * - Event
      - Rising edge after pd falls
-     - Time at 10 MHz, dc bench at typical
+     - Time at 10 MHz, dc bench at typical on ad40928
    * - synchroniser released
      - 2
      -
@@ -375,13 +409,18 @@ is listed here.
   top level are simulated from their schematics with estimated wire loads, so the macro has no full layout yet.
 * The routed logic has no LVS, because the flow's ``make lvs`` fails as installed, so its layout is not compared
   with its netlist. Its timing, routing, antenna and KLayout rule checks are run.
-* Model and transistors agree to 1 LSB at every corner, which meets the limit with no margin. Codes differ by
-  one where the two sit on either side of a code boundary.
-* At 20 MS/s the stage-1 residue ends 23.6 mV from its final value at slow_cold and -40 C (the stretch row
+* Model and transistors agree to 1 LSB at every corner, which meets the limit with no margin: 11 to 20 of the 64
+  codes differ by one, where the two sit on either side of a code boundary.
+* At 20 MS/s the stage-1 residue ends 29.6 mV from its final value at slow_cold and -40 C (the stretch row
   stage1_settling_20msps, against 2 mV), and the offset after subtraction is 3.1 LSB at slow_cold (doc/rate20.rst).
   Wake-up at 20 MS/s takes 0.70 us at every corner.
-* The stage comparators' trip points move with the common mode of the residue, which sits 50 to 70 mV below the
-  ladder taps at typical and uses about 50 mV of the 125 mV stage redundancy (open in the review table as M1).
+* The residues' common mode sits within 12.1 mV of the taps' in operation, but ota12's is 24 mV below them at
+  typical in the first phase after init, where the zero sample falls (doc/failures.rst). The zero codes came out
+  right in every run.
+* The transistor converter's DNL and INL come from ``make ramp`` on the circuits of commit 2d9fc84, before the
+  third delay cell of the strobe lead and the flash's input capacitors; the ramp has not been run since.
+* The comparator offset rows are judged over ten mismatch seeds at typical; their corners without mismatch were
+  run by hand (doc/comparator.rst).
 * The noise figure is an estimate from ``.noise`` and kT/C, since ngspice has no periodic noise analysis.
 * The whole-converter benches (convert, dc) and settle are not run at the crossings of the ranges, only at the
   three corners. The crossings run the short benches of each block (doc/crossings.rst).

@@ -27,35 +27,32 @@ The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one 
 ## Results
 
 Every figure below comes from one run of `.ci/run` (which runs `make check`, and so `signoff run` on both
-configurations) on a clean clone of commit 879393b on 2026-12-21, simulated in ngspice at the corners of the
-specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The
-whole-converter rows ran with the logic under d_cosim. ratio_core (one OTA with its eight capacitors) is drawn, and
-every bench that includes it simulated its extracted netlist, with the other blocks from their schematics;
-signoff's own table labels such rows "on the schematic". The model's rows come from the real-number model, whose
-parameters the same run took from block simulations of the extracted core at each corner.
+configurations) on a clean clone of commit b90925e on 2026-12-21, with ../shared beside it and an empty HOME, simulated in
+ngspice at the corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and
+fast_hot (ff, 1.98 V, 85 C). The whole-converter rows ran with the logic under d_cosim. ratio_core (one OTA with
+its eight capacitors) is drawn, and every bench that includes it simulated its extracted netlist, with the other
+blocks from their schematics; signoff's own table labels such rows "on the schematic". The model's rows come from
+the real-number model, whose parameters the same run took from block simulations of the extracted core at each
+corner.
 
-That run did not sign off. ratio_core ended in SIGNOFF PASS, but ratio_pipe ended in SIGNOFF FAIL on one planted
-fault: with the drawn OTA's narrow cascodes the model's block simulations put the residue far from the taps, and
-the model stopped on its own range check instead of printing a low ENOB, so the fault was not counted as caught.
-The check now floors the common-mode scale instead (commit after 879393b), and the fault then gave a figure in a
-run of the model bench alone; the whole of CI was not run again. Every row was met except the project's flash
-threshold row, which stands on the pending list. The run took 2538 s and 243.8 CPU-minutes, against the
-140-minute budget (doc/budget.rst).
+Both configurations ended in SIGNOFF PASS: every row of the specification and of the project was met at every
+corner and seed, and the three planted faults were caught. The run took 2383 s and 231.1 CPU-minutes, against the
+140-minute budget, which is not met and stands on the pending list (doc/budget.rst).
 
 | row | limit | figure (worst) | corner | view |
 |---|---|---|---|---|
-| sine_typical (convert.enob_bits) | >= 6.0 bit | 6.91 bit | typical | extracted core |
-| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.86 bit (7.05 at fast_hot) | slow_cold | extracted core |
+| sine_typical (convert.enob_bits) | >= 6.0 bit | 7.06 bit | typical | extracted core |
+| sine_corners (convert.enob_bits) | >= 6.0 bit | 6.72 bit (7.01 at fast_hot) | slow_cold | extracted core |
 | model_enob (model.enob_bits) | >= 6.0 bit | 6.70 bit (6.92 at typical) | slow_cold | model |
 | model_enob_stretch | >= 6.5 bit | 6.70 bit | slow_cold | model |
-| model_agreement (convert.model_error_lsb) | <= 1 LSB | 1 LSB at every corner | all | model against extracted core |
+| model_agreement (convert.model_error_lsb) | <= 1 LSB | 1 LSB at every corner (11 to 20 of 64 codes differ) | all | model against extracted core |
 | active_power (convert.power_mw) | <= 6 mW | 0.86 mW | typical | extracted core |
 | wakeup (dc.wake_us) | <= 1.5 us | 1.075 us | slow_cold | extracted core |
-| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.625 LSB | typical, seed 3 | extracted core |
-| offset_before_zero (dc.raw_offset_mv, reported) | none | -16.6 to +6.8 mV | typical, 10 seeds | extracted core |
+| offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.375 LSB | typical, seed 3 | extracted core |
+| offset_before_zero (dc.raw_offset_mv, reported) | none | -14.6 to +6.8 mV | typical, 10 seeds | extracted core |
 | powerdown_current (pd.avdd_ua), after a burst | <= 2 uA | 0.036 uA | fast_hot | extracted core |
 | phase_margin, stages 1 to 4 | >= 60 deg | 78.5 deg | fast_hot | extracted core |
-| phase_margin_ota5_stage5 | >= 60 deg | 73.5 deg | slow_cold | extracted core |
+| phase_margin_ota5_stage5 | >= 60 deg | 81.3 deg | slow_cold | extracted core |
 | bias_startup (startup.settle_us) | <= 1 us | 0.072 us | slow_cold | schematic |
 | stage1_settling (settle.error_mv) | <= 2 mV | 0.213 mV | slow_cold, -40 C | extracted core |
 | stage1_settling_20msps (stretch) | <= 2 mV | missed: 29.6 mV | slow_cold, -40 C | extracted core |
@@ -70,11 +67,16 @@ threshold row, which stands on the pending list. The run took 2538 s and 243.8 C
 | ota_gain (project's row) | >= 60 dB | 62.5 dB | slow_cold, 85 C | extracted core |
 | cmfb_phase_margin (project's row) | >= 60 deg | 88.9 deg | fast_hot | extracted core |
 | comparator_decision (project's row) | <= 1 ns | 0.866 ns | slow_cold | schematic |
-| clock_gap (project's row) | >= 1 ns | 1.073 ns | fast_hot | schematic |
+| clock_gap (project's row) | >= 1 ns | 1.058 ns | fast_hot | schematic |
 | comparator_offset, stages (project's rows) | -125 to +94 mV, -187 to +62 mV | -25.3 to +19.4 mV | typical, 10 seeds | extracted core |
-| comparator_offset_flash (project's row) | -0.25 to +0.25 LSB | missed: -0.252 LSB (pending) | typical, seed 4 | extracted core |
+| comparator_offset_flash (project's row) | -0.25 to +0.25 LSB | -0.057 to +0.093 LSB | typical, 10 seeds | extracted core |
 | ratio_core drc, lvs | 0 errors, match | 0 errors, match | | layout |
 | mdac_gain_error (ratio_core's row) | <= 0.5 % | 0.29 % | fast_hot | extracted core |
+
+The flash now holds its inputs with about 0.5 pF a side, against the comparators' kick on ota5's outputs, which
+had widened its outer threshold to -0.2523 flash LSB in the CI run of commit 879393b (doc/comparator.rst). In that
+run the convert bench gave 6.86 bits at slow_cold against 6.72 here; each code that moves by one LSB moves the
+64-sample figure by about 0.1 bit (doc/budget.rst).
 
 The comparator offsets are measured on the residue of the closed-loop ota12 and ota5, at the common mode that
 the loops produce, which the refresh at the ladder's mid-point (t4) and a replica bias now hold at the taps'. The
@@ -86,7 +88,7 @@ The record below is the convert bench's at typical in the same CI run, folded on
 
 ![codes of the sine record at typical](doc/convert_typical.png)
 
-The datasheet (doc/datasheet.rst) still gives the figures of the CI run of commit abc1211, before this work.
+The datasheet (doc/datasheet.rst) gives the figures of the same run.
 
 ## Views
 
@@ -140,31 +142,32 @@ The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp an
 
 ## Bench run times
 
-From the CI run of commit abc1211, before the benches of the third review, on this machine's 8 cores with up to eight simulations side by side, one thread each. The
-whole of `make check` took 1665 s and 135.0 CPU-minutes (user and system time of every child, as `.ci/run`
-prints it), within the 190 CPU-minutes that a 2-core machine can finish in 120 minutes. A second run of the
-same benches, on commit 8c5e190, gave the same figures in 1898 s and 171.9 CPU-minutes, every run being 20 to
-35 % slower (doc/budget.rst). The per-run minutes are wall times of one run, from its deck to the end of its last
-log.
+From the CI run of commit b90925e named above, on this machine's 8 cores with up to eight simulations side by
+side, one thread each. The whole of `make check` took 2383 s and 231.1 CPU-minutes (user and system time of every
+child, as `.ci/run` prints it), against a budget of 140 CPU-minutes, which is on the pending list. Each
+simulation runs on one thread, so the minutes below are the spans from each run's deck to its last file, summed
+over the runs of a bench; single runs repeated on a quiet machine agree with such spans (doc/budget.rst).
 
 | bench | what it simulates | runs | longest run (min) | total (min) |
 |---|---|---|---|---|
-| convert | 8.2 us of the whole converter with the logic, then the model's block simulations and the model | 3 | 15.7 (slow_cold) | 39.9 |
-| dc | 4.3 us of the whole converter with the logic | 13 (3 corners, 10 seeds) | 6.0 (slow_cold) | 62.4 |
-| settle | 3.35 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 7.5 (-40 C) | 14.2 |
-| stability | three ac analyses: the five sharing cases, the common-mode loop, the gain at swing | 5, and the fault's reruns | 0.9 | 3.6 |
-| comparator | comparators and ladder, at reltol 1e-4 | 3 | 0.9 | 2.4 |
-| flow | ratio_ctrl through the OpenROAD flow on two threads, then timing at two corners | 1 | 2.0 | 2.0 |
-| clock | clock block | 3 | 0.7 | 2.0 |
-| model | five block simulations, then the model on 1024 samples in Icarus | 3, and the fault's reruns | 0.6 | 1.7 |
-| comparator_offset | bisection of two comparators' trip points | 10 seeds | 0.2 | 1.5 |
-| startup | bias with three OTAs, release and supply ramp | 3 | 0.2 | 0.7 |
-| pd | 1.5 us of the whole converter in power-down | 1 (fast_hot) | 0.6 | 0.6 |
-| logic | the logic bench's runs in Icarus | 1, and the fault's rerun | 0.05 | 0.05 |
+| convert | 8.3 us of the whole converter with the logic, then the model's block simulations and the model | 3 | 25.5 (slow_cold) | 69.3 |
+| dc | 1.75 us of the whole converter with the logic: a wake-up with the input held, then quarter-LSB steps | 13 (3 corners, 10 seeds) | 5.0 (slow_cold) | 53.3 |
+| pd | 4.0 us of the whole converter: a wake-up cut by a pulse, a burst, power-down, a second wake-up | 3 | 7.9 (slow_cold) | 20.9 |
+| settle | 1.98 us of ota12's stages and their shared loads, at reltol 1e-4 | 2 (slow_cold, -40 and 85 C) | 10.3 (-40 C) | 19.5 |
+| comparator_offset | bisection of five comparators' trip points on the closed-loop ota12 and ota5 | 10 seeds | 1.7 | 15.7 |
+| clock | clock block with the converter's gates, and a gate sweep of a switch and a tail | 3 | 5.2 (typical) | 14.1 |
+| stability | three ac analyses: the five sharing cases, the common-mode loop, the gain at swing | 5, and the fault's reruns | 1.9 | 8.6 |
+| model | seven block simulations, then the model on 1024 samples in Icarus | 3, and the fault's reruns | 2.1 | 6.0 |
+| comparator | comparators and ladder, at reltol 1e-4 | 3 | 1.8 | 5.3 |
+| residue_cm | ota12's stages through a wake-up and full-scale steps | 3 | 1.9 | 4.9 |
+| flow | ratio_ctrl through the OpenROAD flow on two threads, then timing at two corners | 1 | 4.6 | 4.6 |
+| startup | bias with three OTAs, release and supply ramp | 3 | 0.6 | 1.7 |
+| logic | the logic bench's runs in Icarus | 1, and the fault's rerun | 0.1 | 0.1 |
 
 The whole-converter benches run at ngspice's default tolerances with a step limit of 5 ns. Looser tolerances
 halved their run time but lost clock strobes in some mismatch samples (see the design failures). The settle
 bench reads the residue to a fraction of a millivolt and runs at reltol 1e-4, and so does the comparator bench,
 whose 10 mV decisions the default tolerance could not resolve. Every simulation uses the KLU solver, and keeps
 trtol at 7 where the logic runs under d_cosim (ngspice would otherwise drop it to 1 for the whole circuit).
-Where the time goes, and the cuts taken, are in the CI budget note (doc/budget.rst).
+Where the time goes, the cuts taken and why the budget is out of reach are in the CI budget note
+(doc/budget.rst).
