@@ -200,10 +200,11 @@ slices.
      - The comparator_offset bench drives both comparators of stage 2 from the closed-loop ota12 and the
        three flash comparators from the closed-loop ota5 (the extracted core), at the common mode the loops
        produce, and searches each trip point by bisection.
-     - The stage rows over ten seeds and three corners, and the project's row comparator_offset_flash, which
-       is not met: the outer flash comparator trips -0.2523 flash LSB from its threshold in seed 4 at
-       typical (CI run of 879393b), because the OTA recovers from the comparators' kickback slowly. It
-       stands on the pending list.
+     - The stage rows over ten seeds, and the project's row comparator_offset_flash. That row was first
+       missed: the outer flash comparator tripped -0.2523 flash LSB from its threshold in seed 4 at typical
+       (CI run of 879393b), because each strobe pulled ota5's output common mode down by 47 mV and the taps'
+       by 20 mV. The flash now holds its inputs with 0.5 pF a side, and the ten seeds give -0.057 to +0.093
+       flash LSB (CI run of b90925e); the corners were run by hand (doc/comparator.rst).
    * - V3
      - The strobe and the top plate's opening race each other through about three gates each, and at
        fast_hot two comparators kicked about 2.6 mV into stage 2's sampled charge.
