@@ -343,9 +343,9 @@ Where the CI run of 879393b spent its time
 
 Each simulation of ``make check`` runs on one thread, so the time from a run folder's deck to its log is its CPU
 time to within the post script. The table gives those spans from the run folders of that CI run, summed over the
-runs of each bench. Single runs at typical repeated on the same machine with nothing else running (convert 24.0,
-dc 3.8, pd 7.0 and clock 6.6 CPU-minutes by ``/usr/bin/time`` around ``signoff sim``) agree with them, so the
-machine's load did not inflate that run.
+runs of each bench. Single runs at typical of commit a352207, repeated on the same machine with three to four
+other simulations beside them (convert 24.0, dc 3.8, pd 7.0 and clock 6.6 CPU-minutes by ``/usr/bin/time`` around
+``signoff sim``) agree with them, so the machine's load did not inflate that run.
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +386,11 @@ in the circuit and the post script, not the machine: the post's block simulation
 CPU-seconds a corner, and the deck is 0.1 us longer.
 
 The whole converter costs about 0.1 CPU-seconds an accepted time point: 8994 equations, about 5.8 Newton
-iterations a point and about 10 ms an iteration, of which device evaluation is 80 % (ngspice's ``rusage`` over
-the first 1.0 us of the dc deck at typical). Of the 160 points of a 100 ns cycle, 140 fall in the 6 ns after the
-two clock edges, where the phases, strobes, comparators and logic switch one after the other, so the cost
-follows from the clock cycles simulated and the number of devices (1640 MOSFETs, of which ratio_clock holds 361
-and the five stages 850).
+iterations a point and about 10 ms an iteration, of which device evaluation is 80 % (schematic blocks with the
+extracted core, commit a352207; ngspice's ``rusage`` over the first 1.0 us of the dc deck at typical). Of the 160
+points of a 100 ns cycle, 140 fall in the 6 ns after the two clock edges, where the phases, strobes, comparators
+and logic switch one after the other, so the cost follows from the clock cycles simulated and the number of
+devices (1640 MOSFETs, of which ratio_clock holds 361 and the five stages 850).
 
 The clock bench's gate sweep
 ----------------------------
@@ -400,16 +400,16 @@ transient. In ngspice's HSPICE-compatibility mode, which signoff sets for this k
 starts over, and the whole bench circuit was solved at each point: at typical every point went through gmin
 stepping, which took 4.7 of the run's 6.6 CPU-minutes. A first change hung the converter's gates on a source of
 their own during the sweep (through 1 ohm, with two ``alter`` commands swapping 1 ohm and 1 Gohm resistors), which
-removed the gmin stepping at typical (3.5 CPU-minutes a run) but not at the other corners: in the CI run of
-commit bfffcf5 the sweep still took 6.7 of 9.6 CPU-minutes at slow_cold and 3.2 of 5.6 at fast_hot, since from
-cold the bias and the clock block each need gmin stepping there. The devices under test now have a supply of
-their own, and their vcmi end comes from a source. An operating point of the whole bench sets that source to the
-bias's vcmi, then the bias, the clock block and the gates lose their supplies for the sweep, and get them back
-before the transient, whose circuit is otherwise the one before. The sweep then takes under 40 CPU-seconds at
-slow_cold, and the whole run 2.6 CPU-minutes. At typical the unpowered circuit still sends every point through
-gmin stepping, but the sweep takes 1.6 CPU-minutes instead of 4.7, and the run 4.0. Shunt resistors on every node
-(``option rshunt``) would remove that, but 1 Gohm from the switch's far end draws about as much current as the
-level that the sweep looks for, so they are not used.
+removed the gmin stepping at typical (3.5 CPU-minutes a run) but not at the other corners: in the CI run of commit
+bfffcf5 the sweep still took 6.7 of 9.6 CPU-minutes at slow_cold and 3.2 of 5.6 at fast_hot, since from cold the
+bias and the clock block each need gmin stepping there. The devices under test now have a supply of their own, and
+their vcmi end comes from a source. An operating point of the whole bench sets that source to the bias's vcmi,
+then the bias, the clock block and the gates lose their supplies for the sweep, and get them back before the
+transient, whose circuit is otherwise the one before. The sweep then takes under 40 CPU-seconds at slow_cold, and
+the whole run 2.6 CPU-minutes. At typical the unpowered circuit still sends every point through gmin stepping, but
+the sweep takes 1.6 CPU-minutes instead of 4.7, and the run 4.0. Shunt resistors on every node (``option rshunt``)
+removed it in an 11-point trial sweep, but by estimate 1 Gohm from the switch's far end draws about as much
+current as the level that the sweep looks for, so they are not used.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,9 @@ level that the sweep looks for, so they are not used.
        0.0592108 mW
 
 The transient's figures moved by up to 16 ps, a sixth of its 0.1 ns step, from the different operating point it
-starts from; the levels and the strobe margins did not move.
+starts from; the levels and the strobe margins did not move. Both sides are schematic runs, since the clock bench
+includes no drawn block. A step limit of 1 ns on the transient (commit a352207, typical) had saved 13 % of the run
+and was not kept.
 
 What is left
 ------------
@@ -442,10 +444,11 @@ budget of 140 stays out of reach with the benches that the specification and the
 convert runs, thirteen dc runs and ten comparator offset runs alone take about 138 (69.3, 53.3 and 15.7 in that
 run): the rows fix their number (the sine at every corner, the offset over ten seeds, the wake-up at every
 corner), and the deck of each is close to the fewest clock cycles that its figures need. Device bypass (``.options
-bypass=1``) cut the dc deck's time by 28 % with the same time points, but moved the OTA outputs' common mode by up
-to 2.6 mV and a flash threshold of the offset bench by 2.5 mV, so it trades accuracy for time and is not used. The
-whole-converter decks already run ngspice's default tolerances, which a looser reltol had shown to be needed (a
-flop of the clock block was corrupted in some seeds at 2e-3).
+bypass=1``) cut the time of the first 1.0 us of the dc deck at typical (commit a352207, extracted core, ngspice
+run on the deck of a signoff run folder) by 28 % with the same time points, but moved the OTA outputs' common mode
+by up to 2.6 mV and a flash threshold of the offset bench by 2.5 mV, so it trades accuracy for time and is not
+used. The whole-converter decks already run ngspice's default tolerances, which a looser reltol had shown to be
+needed (a flop of the clock block was corrupted in some seeds at 2e-3).
 
 Three attempts are recorded: the cuts of dc, settle, pd and the kickback bench (above), the clock bench's gate
 sweep, and the profile of the whole-converter decks, with bypass and longer step limits measured and not kept.

@@ -30,7 +30,7 @@ conversion's code z as clip(code - (z - 64), 0, 127). The code appears four cloc
 
 Every OTA refreshes its common-mode feedback to the ladder's mid-point tap, and a replica of its output branch
 sets the feedback's reference, so the residues sit within 15 mV of the taps' common mode, where the
-comparators' thresholds are exact. Each comparator strobe is gated by both gate drives of its stages' top-plate
+comparators' thresholds were measured. Each comparator strobe is gated by both gate drives of its stages' top-plate
 switch, so it fires only after the sampled charge is isolated. The flash holds its inputs with about 0.5 pF a
 side, so that the comparators' kick at the strobe moves ota5's outputs little against the taps.
 
@@ -230,7 +230,7 @@ conditions name them.
      - 2 max
      - extracted
    * - Wake-up (us)
-     - pd falling to the first code within 1 LSB, wake_cycles = 3, after a 30 ns pulse, a burst or from reset
+     - pd falling to the first code within 1 LSB, wake_cycles = 3, after the first release, after a 30 ns pulse and after a burst
      - 1.045
      -
      - 1.075

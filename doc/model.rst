@@ -32,11 +32,13 @@ comparators of stages 2 to 5 see a residue whose common mode is residue_cm from 
 
 The flash comparators trip at their three trip points, flash_trip1 to flash_trip3, measured at the taps' common
 mode and 50 mV below it and taken at residue_cm. They come from a 1 kohm source, so they leave out the kick of the
-comparators on ota5's outputs, which the comparator offset bench on the closed-loop OTAs shows: at typical it put the
-outer flash threshold 61 mV further out than this deck does, and since ratio_flash holds its inputs with 0.5 pF a side
-it puts it 14 mV further out (-387.4 mV against -373.7 mV, no mismatch). The offset bench costs about two
-CPU-minutes a run, and the block simulations run at nine places in CI (the model bench, the convert bench's post
-and the model fault's reruns), so it is left out of the model.
+comparators on ota5's outputs, which the comparator offset bench on the closed-loop OTAs shows: at typical it put
+the outer flash threshold 61 mV further out than this deck does, and since ratio_flash holds its inputs with 0.5
+pF a side it puts it 14 mV further out (-387.4 mV in ``signoff sim signoff/ratio_pipe.toml comparator_offset
+--corner typical --samples 0`` on commit bfffcf5, extracted core, against the model's -373.7 mV from the model
+bench at typical in the CI run of 879393b, whose comparator deck has not changed since). The offset bench costs
+about two CPU-minutes a run, and the block simulations run at nine places in CI (the model bench, the convert
+bench's post and the model fault's reruns), so it is left out of the model.
 
 Parameters
 ----------
