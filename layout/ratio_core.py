@@ -4,64 +4,17 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
-}
-SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+from shapes import Drawing
+
 PORTS = ("inp inn outp outn vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd avss "
          "a_bsp a_bfp a_bsn a_bfn a_sump a_sumn b_bsp b_bfp b_bsn b_bfn b_sump b_sumn").split()
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("ratio_core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-owned = {name: [] for name in SPACING}
-labelled = set()
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1, net=None):
-    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    top.shapes(index[layer]).insert(box)
-    if net and layer in owned:
-        owned[layer].append((box, net))
-    return box
-
-
-def square(layer, x, y, size, net=None):
-    x, y = snap(x), snap(y)
-    return rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-
-def label(layer, net, x, y):
-    top.shapes(index[layer + ".label"]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
-    labelled.add(net)
-
-
-def via1(x, y, net):
-    square("via1", x, y, 0.15)
-    rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
-    rect("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15, net)
-
-
-def via2(x, y, net):
-    square("via2", x, y, 0.2)
-    square("met2", x, y, 0.4, net)
-    square("met3", x, y, 0.4, net)
-
-
-def via3(x, y, net, lower=True):
-    square("via3", x, y, 0.2)
-    if lower:
-        square("met3", x, y, 0.4, net)
-    square("met4", x, y, 0.4, net)
+drawing = Drawing(layout, "ratio_core")
+rect, square, label = drawing.rect, drawing.square, drawing.label
+via1, via2, via3, mim = drawing.via1, drawing.via2, drawing.via3, drawing.mim
+labelled = drawing.labelled
 
 
 # capacitor array geometry, fixed first because it sets the axis of symmetry
@@ -85,95 +38,8 @@ def mirror(x):
     return 2 * AXIS - x
 
 
-# mosfet finger row
-SD = 0.7            # source and drain region, wide enough for a contact column clear of both gates
-PAD = 0.35          # gate contact centre beyond the diffusion edge, clear of licon.14
-
-
-def gate(xg, l, y0, y1, gate_up, net):
-    """A poly stripe across y0..y1 with its contact beyond the edge on the gate side."""
-    yp = y1 + PAD if gate_up else y0 - PAD
-    half = max(l, 0.33) / 2
-    rect("poly", xg - l / 2, y0 - 0.13 if gate_up else yp, xg + l / 2, yp if gate_up else y1 + 0.13)
-    rect("poly", xg - half, yp - 0.165, xg + half, yp + 0.165)
-    square("licon", xg, yp, 0.17)
-    square("npc", xg, yp, 0.37)
-    rect("li", xg - 0.115, yp - 0.165, xg + 0.115, yp + 0.165, net)
-    square("mcon", xg, yp, 0.17)
-    rect("met1", xg - 0.13, yp - 0.145, xg + 0.13, yp + 0.145, net)
-    return (net, xg, yp, "gate")
-
-
-def mos(x, edge, w, l, gates, sds, gate_up, dummy):
-    """One diffusion with a finger per gate; edge is the diffusion edge on the gate side."""
-    y0, y1 = (edge - w, edge) if gate_up else (edge, edge + w)
-    width = len(gates) * l + (len(gates) + 1) * SD
-    rect("diff", x, y0, x + width, y1)
-    terms = []
-
-    count = max(1, int((w - 0.29) / 0.5) + 1)
-    first = (y0 + y1) / 2 - (count - 1) * 0.25
-    ys = [first + k * 0.5 for k in range(count)]
-    for i, net in enumerate(sds):
-        xc = x + i * (l + SD) + SD / 2
-        for y in ys:
-            square("licon", xc, y, 0.17)
-            square("mcon", xc, y, 0.17)
-        rect("li", xc - 0.085, ys[0] - 0.185, xc + 0.085, ys[-1] + 0.185, net)
-        rect("met1", xc - 0.13, ys[0] - 0.145, xc + 0.13, ys[-1] + 0.145, net)
-        terms.append((net, xc, ys[0] - 0.145 if gate_up else ys[-1] + 0.145, "sd"))
-
-    for i, net in enumerate(gates):
-        terms.append(gate(x + SD + i * (l + SD) + l / 2, l, y0, y1, gate_up, net))
-
-    # dummy gates over the field at both ends, tied to the row's rail
-    if dummy:
-        for xd in (x - 0.1 - l / 2, x + width + 0.1 + l / 2):
-            terms.append(gate(xd, l, y0, y1, gate_up, dummy))
-    return terms
-
-
 def row(devices, bottom, gate_up, kind, gap=0.6):
-    """Places a row of devices about the axis above y = bottom, inside its tap ring."""
-    widths = [len(d[3]) * d[2] + (len(d[3]) + 1) * SD for d in devices]
-    margins = [(d[2] + 0.3 if d[5] else 0) for d in devices]
-    total = sum(widths) + gap * (len(devices) - 1) + 2 * sum(margins)
-    wmax = max(d[1] for d in devices)
-    box_bottom = bottom + 0.91
-    edge = box_bottom + wmax + 0.13 if gate_up else box_bottom + PAD + 0.165
-    x = AXIS - total / 2
-    terms = []
-    for (name, w, l, gates, sds, dummy), width, margin in zip(devices, widths, margins):
-        x += margin
-        terms += mos(x, edge, w, l, gates, sds, gate_up, dummy and ("avss" if kind == "n" else "avdd"))
-        x += width + margin + gap
-
-    lo, hi = AXIS - total / 2, AXIS + total / 2
-    dlo, dhi = (edge - wmax, edge) if gate_up else (edge, edge + wmax)
-    rect("nsdm" if kind == "n" else "psdm", lo - 0.2, dlo - 0.125, hi + 0.2, dhi + 0.125)
-    box = (lo - 0.8, box_bottom, hi + 0.8, edge + PAD + 0.165 if gate_up else edge + wmax + 0.13)
-    return terms, ring(box, "p" if kind == "n" else "n")
-
-
-def ring(box, kind):
-    """Tap ring 0.5 um clear of box; returns the ring's outer box."""
-    x0, y0, x1, y1 = box[0] - 0.91, box[1] - 0.91, box[2] + 0.91, box[3] + 0.91
-    implant = "psdm" if kind == "p" else "nsdm"
-    net = "avss" if kind == "p" else "avdd"
-    for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + 0.41), (x0, y1 - 0.41, x1, y1),
-                               (x0, y0, x0 + 0.41, y1), (x1 - 0.41, y0, x1, y1)):
-        rect("tap", sx0, sy0, sx1, sy1)
-        rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-        rect("li", sx0 + 0.04, sy0 + 0.04, sx1 - 0.04, sy1 - 0.04, net)
-    for k in range(int((x1 - x0 - 1.4) / 0.5) + 1):
-        square("licon", x0 + 0.7 + k * 0.5, y0 + 0.205, 0.17)
-        square("licon", x0 + 0.7 + k * 0.5, y1 - 0.205, 0.17)
-    for k in range(int((y1 - y0 - 1.4) / 0.5) + 1):
-        square("licon", x0 + 0.205, y0 + 0.7 + k * 0.5, 0.17)
-        square("licon", x1 - 0.205, y0 + 0.7 + k * 0.5, 0.17)
-    if kind == "n":
-        rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    return (x0, y0, x1, y1)
+    return drawing.row(devices, bottom, gate_up, kind, AXIS, gap)
 
 
 # devices: name, w per finger, l, gate of each finger, source/drain nets, dummy gates at both ends
@@ -299,8 +165,7 @@ def cmfb_caps(y):
     for k, (top_net, bottom_net) in enumerate(CMFB_CAPS):
         cx = AXIS + (k - 2.5) * pitch
         sign = -1 if k < 3 else 1
-        rect("capm", cx - 1.5, y, cx + 1.5, y + 3)
-        rect("met3", cx - 1.64, y - 0.14, cx + 1.64, y + 3 + TAB, bottom_net)
+        mim(cx - 1.5, y, 3, 3, bottom_net, top=TAB)
 
         # bottom plate up through via2 and via1
         bx = cx + sign * 1.0
@@ -370,11 +235,10 @@ def array(base):
     sheet = db.Region(db.DBox(0, base, SHEET_RIGHT, sheet_top).to_itype(layout.dbu))
     for hx0, hx1 in holes:
         sheet -= db.Region(db.DBox(hx0, hole_y0, hx1, hole_y1).to_itype(layout.dbu))
-    top.shapes(index["met3"]).insert(sheet)
-    for part in ((0, base, holes[0][0], sheet_top), (holes[0][1], base, holes[1][0], sheet_top),
-                 (holes[1][1], base, SHEET_RIGHT, sheet_top), (0, base, SHEET_RIGHT, hole_y0),
-                 (0, hole_y1, SHEET_RIGHT, sheet_top)):
-        owned["met3"].append((db.DBox(*part), "avss"))
+    parts = ((0, base, holes[0][0], sheet_top), (holes[0][1], base, holes[1][0], sheet_top),
+             (holes[1][1], base, SHEET_RIGHT, sheet_top), (0, base, SHEET_RIGHT, hole_y0),
+             (0, hole_y1, SHEET_RIGHT, sheet_top))
+    drawing.region("met3", sheet, parts, "avss")
     via2(0.25, base + 0.25, "avss")
 
     # bottom-plate lines on met1: stage a in the outer channel, stage b in the inner one
@@ -390,17 +254,15 @@ def array(base):
         number = 5 - level
         yc = ycap + CAP / 2
         for kind, xcap, column, side in columns:
-            rect("capm", xcap, ycap, xcap + CAP, ycap + CAP)
             if kind != "A" or not 1 <= number <= 4:
+                mim(xcap, ycap, CAP, CAP)
                 dummy_tie(kind, xcap, ycap, level)
                 continue
             stage, cap = TABLE[(number, column)].split("_")
             net = "%s_b%s%s" % (stage, cap, side)
             sum_net = "%s_sum%s" % (stage, side)
             tab_left = (stage == "a") == (side == "p")
-            px0 = xcap - (TAB if tab_left else 0.14)
-            px1 = xcap + CAP + (0.14 if tab_left else TAB)
-            rect("met3", px0, ycap - 0.14, px1, ycap + CAP + 0.14, net)
+            mim(xcap, ycap, CAP, CAP, net, left=TAB if tab_left else 0.14, right=0.14 if tab_left else TAB)
 
             # via2 in the tab, then met2 under the plates to the line; the two halves of a row sit apart in y
             vx = xcap - 0.25 if tab_left else xcap + CAP + 0.25
@@ -451,22 +313,6 @@ def array(base):
             rect("met4", min(x, x_end) - 0.25, y_end - 0.25, max(x, x_end) + 0.25, y_end + 0.25, net)
             label("met4", net, x_end, y_end)
     return pin_y - 1.6 - 0.25
-
-
-def check_spacing():
-    """Different nets closer than the layer's spacing, from the shapes drawn with a net."""
-    faults = []
-    for layer, shapes in owned.items():
-        gap = SPACING[layer] - 0.001
-        shapes = sorted(shapes, key=lambda item: item[0].left)
-        for i, (box, net) in enumerate(shapes):
-            grown = box.enlarged(gap, gap)
-            for other, other_net in shapes[i + 1:]:
-                if other.left > grown.right:
-                    break
-                if other_net != net and grown.overlaps(other):
-                    faults.append("%s: %s at %s and %s at %s" % (layer, net, box, other_net, other))
-    return faults
 
 
 def build():
@@ -568,7 +414,7 @@ def build():
             label("met3", net, x, min(ys))
 
     missing = [port for port in PORTS if port not in labelled]
-    faults = check_spacing()
+    faults = drawing.check_spacing()
     return missing, faults
 
 
@@ -582,7 +428,7 @@ def main():
         return 1
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
-    box = top.dbbox()
+    box = drawing.top.dbbox()
     print("wrote %s, %.1f um x %.1f um" % (out, box.width(), box.height()))
     return 0
 
