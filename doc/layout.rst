@@ -1,5 +1,14 @@
-Layout of ratio_core
-====================
+Layout
+======
+
+Each drawn block is written by its own klayout.db script in layout/, which ``make layout`` runs into
+build/gds/. The scripts share layout/shapes.py for MOSFET finger rows, MIM halves, vias and tap rings,
+and place the kit's sky130_fd_sc_hd cells from its GDS where a block uses them. Every drawn cell has
+its own signoff configuration with DRC in the kit's KLayout deck and in Magic, LVS, extraction and one
+row on that cell alone.
+
+ratio_core
+----------
 
 ratio_core is drawn by layout/ratio_core.py, a klayout.db script that ``make layout`` runs to
 write build/gds/ratio_core.gds. The script draws its own MOSFET finger rows and MIM halves, since
@@ -11,7 +20,7 @@ ota12, ota34 and ota5.
    :width: 60%
 
 Floorplan
----------
+~~~~~~~~~
 
 From the top of the cell down:
 
@@ -47,7 +56,7 @@ track between them and the next net. The common-mode nets cmfb, cmfba and cmfbb 
 the axis, where what they cross is mirrored, so they see the two outputs alike.
 
 Capacitor array
----------------
+~~~~~~~~~~~~~~~
 
 The p block holds the p side's four capacitors and the n block is its mirror image, in the
 arrangement of the architecture's table. Each capacitor's two halves sit point-symmetric about
@@ -67,7 +76,7 @@ one, and end at labelled pins below the array, beside the OTA inputs. The summin
 switches are in ratio_stage, so the core's sump and inp ports stay separate nets.
 
 OTA rows
---------
+~~~~~~~~
 
 The input pair is one diffusion of four fingers of 6 um in ABBA order, with dummy gates at both
 ends. Every dummy gate is contacted to its row's rail. The six sink units alternate between the
@@ -79,7 +88,7 @@ All 39 low-threshold switches of both kinds sit under one LVTN shape that covers
 rows and the channel between them, well clear of the standard devices.
 
 Extracted netlist
------------------
+~~~~~~~~~~~~~~~~~
 
 LVS merges the fingers of the pair and the cascodes. The extracted netlist holds 77 MOSFETs and
 48 MIM capacitors (16 halves, 26 dummies shorted to avss and 6 CMFB capacitors). Wiring
@@ -114,7 +123,7 @@ Stage a's summing node couples 0.03 fF to each of stage b's bottom plates, and e
 couples at most 0.065 fF to an output or a refresh-set node.
 
 Results
--------
+~~~~~~~
 
 ``signoff run signoff/ratio_core.toml`` in the CI run of commit 1143bc5 gave no DRC error in the
 KLayout deck or in Magic's full rules, an LVS match, the planted fault caught in LVS, and
@@ -156,9 +165,48 @@ drawing's 0.9 % at fast_hot was traced to the input tracks and the summing bars.
 stage-2 loops of one core agree within 0.3 deg, as the two phases load the OTA alike.
 
 Open points
------------
+~~~~~~~~~~~
 
 - The folding and output nodes carry about 30 fF of wiring each, ten times the former estimate,
   mostly in the met1 and li over the 10 um top sources and the tracks that span the interleaved
   row. It lowers the non-dominant poles and slows settling, which the stretch row at 20 MS/s
   feels first.
+
+ratio_comparator
+----------------
+
+ratio_comparator is drawn once by layout/ratio_comparator.py into
+build/gds/ratio_comparator.gds, and every stage slice and the flash place that cell. It is 21.0 um
+wide and 32.855 um tall (690 um2), with the inputs on its bottom edge, the outputs and the strobe on
+its top edge, and the rails running across its full width.
+
+Pins
+~~~~
+
+Positions are in the cell's own coordinates, with the origin at its lower left corner. The input pins
+are met1 lines 0.26 um wide that end on the bottom edge, and the output pins are met2 lines 0.2 um wide
+that end on the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position (um)
+   * - inp, refn, refp, inn
+     - met1
+     - x = 6.9, 9.3, 11.7, 14.1 at y = 0
+   * - outp, ready, clk, outn
+     - met2
+     - x = 9.11, 10.49, 11.2, 11.89 at y = 32.855
+   * - avss
+     - met2
+     - rail from y = 0 to 0.8, x = 0 to 21.0
+   * - avss
+     - met1
+     - rail from y = 27.455 to 27.935, x = 0 to 21.0
+   * - avdd
+     - met1
+     - rail from y = 30.175 to 30.655, x = 0 to 21.0
+
+The two avss rails are joined inside the cell, and a level above can use either.
