@@ -37,9 +37,14 @@ stimulus: benches/settle_stimulus.inc
 layout:
 	$(PYTHON_EXE) layout/ratio_core.py build/gds/ratio_core.gds
 	$(PYTHON_EXE) layout/ratio_comparator.py build/gds/ratio_comparator.gds
+	$(PYTHON_EXE) layout/ratio_flash.py build/gds/ratio_flash.gds
 
 plot: layout
 	klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py
+	klayout -zz -rd gds=build/gds/ratio_comparator.gds -rd png=doc/ratio_comparator.png -rd width=500 -rd height=780 \
+		-r layout/plot.py
+	klayout -zz -rd gds=build/gds/ratio_flash.gds -rd png=doc/ratio_flash.png -rd width=700 -rd height=620 \
+		-r layout/plot.py
 
 # ratio_ctrl through the kit's OpenROAD flow into build/flow, as the flow bench runs it; make flow-plot redraws
 # doc/ratio_ctrl_layout.png from that run

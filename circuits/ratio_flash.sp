@@ -4,15 +4,6 @@ xcmp1 inp inn t1 t7 strobe f1 f1b ready1 avdd avss ratio_comparator
 xcmp2 inp inn t3 t5 strobe f2 f2b ready2 avdd avss ratio_comparator
 xcmp3 inp inn t5 t3 strobe f3 f3b ready3 avdd avss ratio_comparator
 
-* ready is unused here; the load stands for the decoder a stage would hang on it
-cready1 ready1 avss 2f
-cready2 ready2 avss 2f
-cready3 ready3 avss 2f
-
-* wiring from the ota5 outputs and the taps
-cwinp inp avss 5f
-cwinn inn avss 5f
-
 * hold the ota5 outputs against the comparators' kick. A strobe pulled their common mode down by about 47 mV and
 * the taps' by 20 mV, so the signal pair ran at a lower overdrive than the reference pair and every threshold
 * came out about 12 % wider than its tap difference, down to -0.25 flash lsb at the outer one (seed 4, typical).

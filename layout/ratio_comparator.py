@@ -33,10 +33,12 @@ PLATCH = [("xprea", 0.5, 0.15, ["clk", "clk"], ["drain_a", "avdd", "latch_a"], F
           ("xlatchpa", 1, 0.15, ["latch_b"], ["avdd", "latch_a"], False),
           ("xlatchpb", 1, 0.15, ["latch_a"], ["latch_b", "avdd"], False),
           ("xpreb", 0.5, 0.15, ["clk", "clk"], ["latch_b", "avdd", "drain_b"], False)]
-PARTNER = {"drain_a": "drain_b", "drain_b": "drain_a", "latch_a": "latch_b", "latch_b": "latch_a"}
+PARTNER = {"drain_a": "drain_b", "drain_b": "drain_a", "latch_a": "latch_b", "latch_b": "latch_a",
+           "inp": "inn", "inn": "inp", "refn": "refp", "refp": "refn"}
 
-# input tracks from the bottom, and where each leaves for its pin: between fingers, clear of the stubs below it
-INPUTS = ["inp", "inn", "refn", "refp"]
+# input tracks from the bottom, each signal between its own side's tap and the other signal, and where each
+# leaves for its pin: between fingers, clear of the stubs below it
+INPUTS = ["refn", "inp", "inn", "refp"]
 PIN_X = {"inp": AXIS - 3.6, "refn": AXIS - 1.2, "refp": AXIS + 1.2, "inn": AXIS + 3.6}
 
 tracks = {}
