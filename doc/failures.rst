@@ -516,3 +516,22 @@ more slowly with the load: in that bench its residue moves by up to 1.8 mV at sl
 1 ns before a strobe, against 0.007 mV before, under 0.01 of a flash LSB, and the bench reads the residue at the
 strobe.
 
+
+The drawn comparator decides too slowly at slow_cold
+----------------------------------------------------
+
+The first drawing of ratio_comparator put 10 fF of wiring on each latch node and 9.5 fF on each drain of the input
+pair, against the 1 fF that the schematic had assumed for a latch node, and the comparator bench gave 0.770 ns at
+typical against 0.470 ns on the schematic. The latch, drain and clk spines had run in the cell's margins, so every
+line that joined a node crossed half the cell. With the spines moved over the rows beside the axis the latch nodes
+carry 6.6 fF, the bench gives 0.702 ns at typical, and by-hand runs of its first three decisions on an extracted
+netlist put slow_cold at about 1.09 ns, over the 1 ns of comparator_decision. Removing the latch nodes' wiring from
+that netlist gave 0.922 ns and removing the buffers' and SR latch's wiring 0.993 ns (doc/layout.rst). The device
+sizes are signed off and were kept, so the row stays open.
+
+Two drawings meant to shorten the latch nodes further were slower. Splitting each latch device into fingers of
+half its width halved the drains' junctions, but the narrower fingers fall into another bin of the kit's models,
+and the outp decision at slow_cold went from 1.09 to 1.21 ns. Lining up the gates and drains of the n and p latch
+rows, so that one strap joined each pair through the channel between them, ran the two latch nodes side by side
+over the channel's whole height: they coupled 2.2 fF to each other instead of 0.8 fF, and the same decision took
+1.17 ns. Both were taken back.

@@ -177,8 +177,59 @@ ratio_comparator
 
 ratio_comparator is drawn once by layout/ratio_comparator.py into
 build/gds/ratio_comparator.gds, and every stage slice and the flash place that cell. It is 21.0 um
-wide and 32.855 um tall (690 um2), with the inputs on its bottom edge, the outputs and the strobe on
-its top edge, and the rails running across its full width.
+wide and 32.855 um tall (690 um2). The inputs leave by the bottom edge, the outputs and the strobe by
+the top edge, and the rails run across the full width. Every row is centred on the cell's vertical
+axis at x = 10.5 um, side a (inp, refn, drain_a, latch_a) on the left and side b on the right.
+
+.. image:: ratio_comparator.png
+   :width: 40%
+
+Floorplan
+~~~~~~~~~
+
+From the bottom of the cell up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - contents
+   * - avss rail and input lines
+     - met2 rail along the bottom edge, then the lines of refn, inp, inn and refp
+   * - input quad
+     - one diffusion of eight fingers (w = 2 um, l = 0.5 um), gates down, dummy gates at both ends, in a p+ tap ring
+   * - drain and tail lines
+     - the quad's drains and tail, and the sources and drains of the n latch row
+   * - n latch row
+     - latch NMOS a, the tail in two fingers of 3 um, latch NMOS b, gates up, in a p+ tap ring
+   * - latch gate lines
+     - latch_b, clk and latch_a
+   * - p latch row
+     - drain and latch precharge of side a, latch PMOS a, then side b mirrored, gates down, in an n-well tap ring
+   * - latch and drain lines
+     - the p row's sources and drains
+   * - kit cells
+     - tap, inv_1 (buffer a), inv_1 (driver a), nand2_1 (outp), nand2_1 (ready), nand2_1 (outn), inv_1, inv_1, tap
+   * - SR latch crossing and pins
+     - outp and outn cross on met1 above the cells, then leave by the top edge on met2
+
+The rails join the rings and the kit cells' rails through met3 spines in the left (avss) and right
+(avdd) margins. The latch and drain nodes rise on met3 spines over the rows at 2.4 um (latch) and
+4.4 um (drain) on each side of the axis, and clk on the axis itself, so the lines that join each node
+are a few micrometres long.
+
+Matching
+~~~~~~~~
+
+The quad's fingers run inp, refn, inn, refp, refp, inn, refn, inp, so the four devices share one
+centroid on the axis, and side a's two devices (inp and refn) sit on the outer fingers and side b's on
+the inner ones. The sources alternate with the drains, and each drain has exactly two regions, so
+drain_a and drain_b carry the same junction. The latch NMOS, the latch PMOS and the precharge devices
+are mirror images about the axis. Each line that joins a side a node is drawn as the mirror image of its
+side b partner's, extended where one of them would otherwise be shorter, and the input lines are
+ordered so that each signal lies between its own side's tap and the other signal. The row and the
+tail's middle column sit on the axis, so the tail joins the quad's middle column with one straight
+line.
 
 Pins
 ~~~~
@@ -210,3 +261,262 @@ that end on the top edge.
      - rail from y = 30.175 to 30.655, x = 0 to 21.0
 
 The two avss rails are joined inside the cell, and a level above can use either.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+LVS matches 33 devices and the ten ports. Wiring capacitance, total to all nets, from ``signoff run
+signoff/ratio_comparator.toml`` on the drawing of commit c5e0d4d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - side a (fF)
+     - side b (fF)
+   * - latch node (latch_a, latch_b)
+     - 6.62
+     - 6.67
+   * - input pair drain (drain_a, drain_b)
+     - 6.06
+     - 6.06
+   * - signal input (inp, inn)
+     - 3.49
+     - 3.60
+   * - tap input (refn, refp)
+     - 3.34
+     - 2.58
+   * - output (outp, outn)
+     - 2.79
+     - 2.79
+   * - buffered node (set_b, reset_b)
+     - 1.98
+     - 1.99
+
+The tail carries 6.67 fF and clk 6.01 fF. Each latch node couples 0.78 fF to the other, 1.1 fF to its
+own drain and 1.2 fF to clk. refn lies next to the avss rail and refp next to the quad's ring, which
+gives refn the larger share.
+
+Results
+~~~~~~~
+
+The configuration's row is the comparator's systematic offset, from benches/comparator_trip.sp: the
+comparator at +125 mV on t5 and t3 of the ladder, with its partner at -125 mV and four more comparators
+on the same taps and strobe as in the comparator bench. The residue comes through 1 kohm and 200 fF a
+side around 0.9 V, and ramps up and then down through the threshold at 0.5 mV a strobe. The figure is the
+mean of the two trip points less the taps' own difference, without mismatch, positive for a late
+decision. The limit of +-10 mV is one sigma of the plan's mismatch budget for the comparator, so that a
+stage keeps 4.5 sigma of mismatch (45 mV) and about 39 mV for the residue's common mode and settling
+inside the +94 mV of its late side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - trip.offset_mv, extracted (limit +-10)
+     - +3.73
+     - +4.40
+     - +2.29
+   * - trip.offset_mv, schematic
+     - +8.48
+     -
+     -
+
+The extracted figures come from ``signoff run signoff/ratio_comparator.toml`` on commit c5e0d4d, which
+ended in SIGNOFF PASS, and the schematic figure from ``signoff sim signoff/ratio_comparator.toml trip
+--corner typical --schematic`` on the same tree. The hysteresis was 0.75 mV extracted and 0.25 mV on the
+schematic. On the schematic the offset comes from the kick settling faster on the 1 kohm input than on
+the ladder's taps. The drawn latch and drain nodes slow the regeneration, and the kick then settles
+further before the decision, which more than halves the offset.
+
+Without the latch nodes' wiring capacitors in the extracted netlist the same deck gives +6.73 mV at
+typical, and without any of the comparator's wiring capacitors +7.23 mV (ngspice run by hand on a
+copy of the signoff run's deck, hysteresis 0.75 mV in both). The latch nodes' wiring therefore moves
+the offset by about -3 mV, and the drawn devices' junctions and fingers by about -1.2 mV. A slower
+regeneration leaves the kick more time to settle before the decision, which is the likely mechanism.
+
+Decision time
+~~~~~~~~~~~~~
+
+The drawn cell decides more slowly than its schematic, and the project row comparator_decision
+(at most 1 ns at 10 mV overdrive) is missed at slow_cold. The table gives the comparator bench of
+signoff/ratio_pipe.toml (``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER --samples 0``),
+whose decisions come from the extracted comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+   * - comparator.delay_ns, extracted, commit c5e0d4d (limit 1)
+     - 0.702
+     - 1.091
+   * - comparator.ready_ns, extracted, commit c5e0d4d
+     - 0.692
+     - 1.072
+   * - comparator.delay_ns, schematic with its former wire loads
+     - 0.470 (doc/comparator.rst)
+     - 0.866 (CI run of b90925e)
+
+The three decisions of the bench were also run by hand at slow_cold, on the deck of a signoff run cut to
+its first 600 ns, with the extracted netlist of an earlier drawing (latch spines at 2.4 um and drain
+spines at 3.3 um from the axis, 7.2 fF on each latch node) and some of its wiring capacitors removed.
+The bench's delay_ns is the largest of the three. The outp decision is the slow one even on the
+schematic, because the bench's own offset of several millivolts leaves it the smaller overdrive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - outn (ns)
+     - outp (ns)
+   * - schematic, no wire loads
+     - 0.631
+     - 0.852
+   * - extracted, no wiring capacitors
+     - 0.733
+     - 0.823
+   * - extracted
+     - 1.065
+     - 1.087
+   * - extracted, without the latch nodes' wiring
+     - 0.900
+     - 0.922
+   * - extracted, without the wiring of the buffers, SR latch and ready
+     - 0.970
+     - 0.993
+   * - extracted, without clk's wiring
+     - 1.005
+     - 1.059
+   * - extracted, without the drains' wiring
+     - 0.984
+     - 1.067
+   * - extracted, without the tail's wiring
+     - 1.044
+     - 1.089
+
+Each femtofarad on a latch node costs about 23 ps at slow_cold, and the buffers' and SR latch's
+wiring another 90 ps together. The sizes are signed off and were kept, so the row is left open until
+the sizes or the target are revisited.
+
+ratio_flash
+-----------
+
+ratio_flash is drawn by layout/ratio_flash.py into build/gds/ratio_flash.gds. It reads the
+comparator's cell from build/gds/ratio_comparator.gds, so the comparator is drawn once, and places
+three instances of it side by side with its two input capacitors below them. The cell is 65.0 um wide
+and 57.595 um tall (3,744 um2), symmetric about its vertical axis at x = 32.5 um with the p side on the
+left and the n side on the right.
+
+.. image:: ratio_flash.png
+   :width: 60%
+
+Floorplan
+~~~~~~~~~
+
+From the bottom of the cell up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - contents
+   * - avss rail and capacitors
+     - met2 rail along the bottom edge under the bottom plates, the inp capacitor left and the inn capacitor right (15 um x 16 um each), the six input pins between them
+   * - input lines
+     - t1, t3, inp, inn, t5, t7 on met2, the capacitors' top plates strapped up to inp and inn on met4
+   * - comparators
+     - xcmp1 (t1, t7), xcmp2 (t3, t5) and xcmp3 (t5, t3) from left to right, 1 um apart, none mirrored
+   * - strobe and outputs
+     - strobe on met1 across the three clk pins, f1, f2 and f3 up to the top edge on met2
+
+Since no instance is mirrored, the inp pins of the row are the mirror image of its inn pins, and each
+comparator's refn pin the mirror image of its refp pin. Each input line is drawn as the mirror image
+of its partner's (inp and inn, t1 and t7, t3 and t5), and each signal line lies between a tap line
+and the other signal, t3 beside inp and t5 beside inn. The comparators' rails are joined across the
+gaps, and met3 straps at both side edges join the bottom avss rail to the comparators'.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position (um)
+   * - inp, t1, t3, t5, t7, inn
+     - met1
+     - x = 29.8, 30.4, 32.2, 32.8, 34.6, 35.2 at y = 0
+   * - f1, f2, f3
+     - met2
+     - x = 9.11, 31.11, 53.11 at y = 57.595
+   * - strobe
+     - met1
+     - line 0.26 um wide from x = 0 to 65.0 at y = 56.795
+   * - avss
+     - met2
+     - rail from y = 0 to 0.8, x = 0 to 65.0
+   * - avss, avdd
+     - met1
+     - the comparators' rails, across the full width at y = 50.795 to 51.275 (avss) and 53.515 to 53.995 (avdd)
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+LVS matches 113 devices (three comparators of 33 devices, the kit cells' inner devices and the two
+capacitors) and the twelve ports. From ``signoff run signoff/ratio_flash.toml`` on commit c5e0d4d,
+inp carries 27.7 fF of wiring and inn 28.0 fF beside their 0.5 pF capacitors, with 5.4 fF between the
+two, 4.2 fF from inp to t3 and 4.7 fF from inn to t5. t1 carries 11.6 fF, t3 16.9 fF, t5 16.6 fF and t7
+12.6 fF, and strobe 24.1 fF for the three comparators.
+
+Results
+~~~~~~~
+
+The configuration's row holds the three threshold errors of the flash alone, from benches/flash.sp:
+the flash's inputs through 3.3 kohm a side, about ota5's closed-loop output impedance, the taps from
+the ladder, the strobe from a buf_2. The residue climbs a staircase of 2.5 mV (0.01 flash LSB) a
+strobe across +-62.5 mV around each threshold in turn, and the trip point is the midpoint of the last
+step that did not fire and the first that did. The error is the trip point less its threshold at the
+pins (-375, -125, +125 mV), in flash LSB of 250 mV, and the row judges the largest of the three with
+its sign against +-0.25 LSB, as the project row comparator_offset_flash does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (flash LSB)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - error at -375 mV, extracted
+     - -0.125
+     - -0.095
+     - -0.145
+   * - error at -125 mV, extracted
+     - -0.045
+     - -0.045
+     - -0.045
+   * - error at +125 mV, extracted
+     - +0.045
+     - +0.045
+     - +0.045
+   * - the same three on the schematic
+     - -0.125, -0.045, +0.055
+     -
+     -
+
+The extracted figures come from ``signoff run signoff/ratio_flash.toml`` on commit c5e0d4d, which ended
+in SIGNOFF PASS, and the schematic ones from ``signoff sim signoff/ratio_flash.toml flash --corner
+typical --schematic``. The thresholds widen as in the offset bench (doc/comparator.rst), by about 8 %
+at the outer one. The drawn flash moves them by at most one step of the staircase, at the highest
+threshold, so its wiring is small against the 0.5 pF that holds each input.
+
+In the comparator offset bench of signoff/ratio_pipe.toml, which takes the extracted core, flash and
+comparators (``signoff sim signoff/ratio_pipe.toml comparator_offset --corner typical --samples 2`` on
+commit c5e0d4d), the stage comparators gave -12.1 to +5.9 mV and the flash -0.051 to +0.075 LSB over
+seeds 1 and 2. The CI run of b90925e, with the comparators and the flash from their schematics, gave
+-25.3 to +19.4 mV and -0.057 to +0.093 LSB over ten seeds.
