@@ -227,9 +227,8 @@ the inner ones. The sources alternate with the drains, and each drain has exactl
 drain_a and drain_b carry the same junction. The latch NMOS, the latch PMOS and the precharge devices
 are mirror images about the axis. Each line that joins a side a node is drawn as the mirror image of its
 side b partner's, extended where one of them would otherwise be shorter, and the input lines are
-ordered so that each signal lies between its own side's tap and the other signal. The row and the
-tail's middle column sit on the axis, so the tail joins the quad's middle column with one straight
-line.
+ordered so that each signal lies between its own side's tap and the other signal. The tail's middle
+column sits on the axis straight above the quad's middle tail column, and one line joins them.
 
 Pins
 ~~~~
