@@ -111,13 +111,13 @@ xdacbp dacb_p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdacbn dacb_n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stage pair: stages 1 and 2 around ota12 as in ratio_analog, stage 2's comparators under test
-xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
-+ daca_p daca_n vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d1h d1l
+xs1 inp inn s1bsp s1bfp s1bsn s1bfn i12p i12n o12p o12n
++ daca_p daca_n vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd 0 0 d1h d1l
 + avdd 0 ratio_stage
-xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
-+ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even 0 0 d2h d2l
+xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn i12p i12n o12p o12n
++ refp refn vcm t3 t5 phi2 phi2b phi1 phi1b cmp_even 0 0 d2h d2l
 + avdd 0 ratio_stage
-xc12 i12p i12n o12p o12n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
+xc12 i12p i12n o12p o12n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn phi1e phi1eb phi2 phi2b s2bsp s2bfp s2bsn s2bfn phi2e phi2eb phi1 phi1b ratio_core
 
 * stage 3's input network on o12 while stage 2 samples: its input switches are open and its comparators hold,
 * which leaves two comparator gates (4.6 fF each), two open switch ends (1.5 fF each) and 6 fF of wire a side
@@ -125,10 +125,10 @@ cs3p o12p 0 18f
 cs3n o12n 0 18f
 
 * flash: stage 5 around ota5 with its dummy array, as in ratio_analog
-xs5 inp inn s5bsp s5bfp s5bsn s5bfn s5sump s5sumn i5p i5n o5p o5n
-+ dacb_p dacb_n vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d5h d5l
+xs5 inp inn s5bsp s5bfp s5bsn s5bfn i5p i5n o5p o5n
++ dacb_p dacb_n vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd 0 0 d5h d5l
 + avdd 0 ratio_stage
-xc5 i5p i5n o5p o5n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s5bsp s5bfp s5bsn s5bfn s5sump s5sumn o5p o5p o5n o5n vcmi vcmi ratio_core
+xc5 i5p i5n o5p o5n cmref vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s5bsp s5bfp s5bsn s5bfn phi1e phi1eb phi2 phi2b o5p o5p o5n o5n avdd 0 0 avdd ratio_core
 xidlep o5p vcm phi1 phi1b avdd 0 ratio_switch w=2
 xidlen o5n vcm phi1 phi1b avdd 0 ratio_switch w=2
 xflash o5p o5n t1 t3 t5 t7 cmp_even f1 f2 f3 avdd 0 ratio_flash

@@ -12,7 +12,7 @@ xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 
 * stage a amplifies in phi2: summing nodes on the ota inputs, cf across the outputs, cs driven.
 * stage b samples the outputs as the next stage does, top plates at vcmi.
-xcore asp asn outp outn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss drvp outp drvn outn asp asn outp outp outn outn vcmi vcmi ratio_core
+xcore asp asn outp outn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss drvp outp drvn outn avss avdd avdd avss outp outp outn outn avdd avss avss avdd ratio_core
 rdcp asp vcmi 1e12
 rdcn asn vcmi 1e12
 

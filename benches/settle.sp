@@ -67,18 +67,18 @@ xinitb init 0 0 avdd avdd initb sky130_fd_sc_hd__inv_2
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic avdd 0 dvdd 0 ratio_clock
 
 * stages 1 and 2 around ota12; the core stays on one line so that its drawn netlist can take its place
-xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd zero zero_hold d1h d1l
+xs1 inp inn s1bsp s1bfp s1bsn s1bfn i12p i12n o12p o12n
++ refp refn vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd zero zero_hold d1h d1l
 + avdd 0 ratio_stage
-xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
-+ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even 0 0 d2h d2l
+xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn i12p i12n o12p o12n
++ refp refn vcm t3 t5 phi2 phi2b phi1 phi1b cmp_even 0 0 d2h d2l
 + avdd 0 ratio_stage
-xc12 i12p i12n o12p o12n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
+xc12 i12p i12n o12p o12n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 s1bsp s1bfp s1bsn s1bfn phi1e phi1eb phi2 phi2b s2bsp s2bfp s2bsn s2bfn phi2e phi2eb phi1 phi1b ratio_core
 
 * stage 3's input network: its switches, comparators and capacitor array
 * ota34 is only a load here, so the amplify side of stage 3 rests at the common modes it would hold
-xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn vcmi vcmi vcm vcm
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd 0 0 d3h d3l
+xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn vcmi vcmi vcm vcm
++ refp refn vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd 0 0 d3h d3l
 + avdd 0 ratio_stage
 xc3sp1 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc3sp2 s3sump s3bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -124,37 +124,37 @@ xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 
 * ota12 amplifying stage 1 in phi2
 x1 d1p d1n o1p o1n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn c1asump c1asumn c1bbsp c1bbfp c1bbsn c1bbfn c1bsump c1bsumn case_odd
-xc1 d1p d1n o1p o1n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn c1asump c1asumn c1bbsp c1bbfp c1bbsn c1bbfn c1bsump c1bsumn ratio_core
+xc1 d1p d1n o1p o1n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn ?PSE ?PSEB ?PA ?PAB c1bbsp c1bbfp c1bbsn c1bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
 xb1 o1p o1n x1.retp x1.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v1p d1p vcmi dc 0 ac 0.5
 v1n d1n vcmi dc 0 ac 0.5 180
 
 * ota12 amplifying stage 2 in phi1
 x2 d2p d2n o2p o2n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2asump c2asumn c2bbsp c2bbfp c2bbsn c2bbfn c2bsump c2bsumn n2ip n2in n2op n2on n2bsp n2bfp n2bsn n2bfn n2sump n2sumn case_even
-xc2 d2p d2n o2p o2n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2asump c2asumn c2bbsp c2bbfp c2bbsn c2bbfn c2bsump c2bsumn ratio_core
-xn2 n2ip n2in n2op n2on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n2bsp n2bfp n2bsn n2bfn n2sump n2sumn vcm vcm vcm vcm vcmi vcmi ratio_core
+xc2 d2p d2n o2p o2n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn ?PSE ?PSEB ?PA ?PAB c2bbsp c2bbfp c2bbsn c2bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+xn2 n2ip n2in n2op n2on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n2bsp n2bfp n2bsn n2bfn ?PSE ?PSEB ?PA ?PAB vcm vcm vcm vcm avdd avss avss avdd ratio_core
 xb2 o2p o2n x2.retp x2.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v2p d2p vcmi dc 0 ac 0.5
 v2n d2n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 3 in phi2
 x3 d3p d3n o3p o3n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn c3asump c3asumn c3bbsp c3bbfp c3bbsn c3bbfn c3bsump c3bsumn case_odd
-xc3 d3p d3n o3p o3n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn c3asump c3asumn c3bbsp c3bbfp c3bbsn c3bbfn c3bsump c3bsumn ratio_core
+xc3 d3p d3n o3p o3n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn ?PSE ?PSEB ?PA ?PAB c3bbsp c3bbfp c3bbsn c3bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
 xb3 o3p o3n x3.retp x3.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v3p d3p vcmi dc 0 ac 0.5
 v3n d3n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 4 in phi1
 x4 d4p d4n o4p o4n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4asump c4asumn c4bbsp c4bbfp c4bbsn c4bbfn c4bsump c4bsumn n4ip n4in n4op n4on n4bsp n4bfp n4bsn n4bfn n4sump n4sumn case_even
-xc4 d4p d4n o4p o4n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4asump c4asumn c4bbsp c4bbfp c4bbsn c4bbfn c4bsump c4bsumn ratio_core
-xn4 n4ip n4in n4op n4on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n4bsp n4bfp n4bsn n4bfn n4sump n4sumn vcm vcm vcm vcm vcmi vcmi ratio_core
+xc4 d4p d4n o4p o4n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn ?PSE ?PSEB ?PA ?PAB c4bbsp c4bbfp c4bbsn c4bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+xn4 n4ip n4in n4op n4on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n4bsp n4bfp n4bsn n4bfn ?PSE ?PSEB ?PA ?PAB vcm vcm vcm vcm avdd avss avss avdd ratio_core
 xb4 o4p o4n x4.retp x4.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v4p d4p vcmi dc 0 ac 0.5
 v4n d4n vcmi dc 0 ac 0.5 180
 
 * ota5 amplifying stage 5 in phi2
 x5 d5p d5n o5p o5n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn c5asump c5asumn case_last
-xc5 d5p d5n o5p o5n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn c5asump c5asumn o5p o5p o5n o5n vcmi vcmi ratio_core
+xc5 d5p d5n o5p o5n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn ?PSE ?PSEB ?PA ?PAB o5p o5p o5n o5n avdd avss avss avdd ratio_core
 xb5 o5p o5n x5.retp x5.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v5p d5p vcmi dc 0 ac 0.5
 v5n d5n vcmi dc 0 ac 0.5 180
@@ -178,7 +178,7 @@ xl5 o5p o5n xc5.xota.cmfb vcm vbcm cm_level
 * common-mode loop of ota12 in phi2, closed, and again with its control node held
 * at ac ground by 1 f; the ratio of the two output impedances gives the loop gain
 xcmc cmcp cmcn ocp ocn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn cmcasump cmcasumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn cmcbsump cmcbsumn case_odd
-xcmcc cmcp cmcn ocp ocn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn cmcasump cmcasumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn cmcbsump cmcbsumn ratio_core
+xcmcc cmcp cmcn ocp ocn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn ?PSE ?PSEB ?PA ?PAB cmcbbsp cmcbbfp cmcbbsn cmcbbfn ?PSE ?PSEB ?PA ?PAB ratio_core
 vcmcp cmcp xcmc.retp 0
 vcmcn cmcn xcmc.retn 0
 rcmcdp cmcp vcmi 1e9
@@ -187,7 +187,7 @@ xlcmc ocp ocn xcmcc.xota.cmfb vcm vbcm cm_level
 icmcp avss ocp dc 0 ac 0.5
 icmcn avss ocn dc 0 ac 0.5
 xcmh cmhp cmhn ohp ohn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn cmhasump cmhasumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn cmhbsump cmhbsumn case_odd
-xcmhc cmhp cmhn ohp ohn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn cmhasump cmhasumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn cmhbsump cmhbsumn ratio_core
+xcmhc cmhp cmhn ohp ohn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn ?PSE ?PSEB ?PA ?PAB cmhbbsp cmhbbfp cmhbbsn cmhbbfn ?PSE ?PSEB ?PA ?PAB ratio_core
 vcmhp cmhp xcmh.retp 0
 vcmhn cmhn xcmh.retn 0
 rcmhdp cmhp vcmi 1e9

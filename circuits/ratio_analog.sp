@@ -13,31 +13,34 @@ xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even 
 * the otas take their output common mode from the ladder mid-point, where the comparators expect it
 
 * stage 1 and 2 around ota12
-xs1 inp inn s1bsp s1bfp s1bsn s1bfn s1sump s1sumn i12p i12n o12p o12n
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd zero zero_hold d1h d1l
+xs1 inp inn s1bsp s1bfp s1bsn s1bfn i12p i12n o12p o12n
++ refp refn vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd zero zero_hold d1h d1l
 + avdd avss ratio_stage
-xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn s2sump s2sumn i12p i12n o12p o12n
-+ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even avss avss d2h d2l
+xs2 o12p o12n s2bsp s2bfp s2bsn s2bfn i12p i12n o12p o12n
++ refp refn vcm t3 t5 phi2 phi2b phi1 phi1b cmp_even avss avss d2h d2l
 + avdd avss ratio_stage
 xc12 i12p i12n o12p o12n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
-+ avdd avss s1bsp s1bfp s1bsn s1bfn s1sump s1sumn s2bsp s2bfp s2bsn s2bfn s2sump s2sumn ratio_core
++ avdd avss s1bsp s1bfp s1bsn s1bfn phi1e phi1eb phi2 phi2b
++ s2bsp s2bfp s2bsn s2bfn phi2e phi2eb phi1 phi1b ratio_core
 
 * stage 3 and 4 around ota34
-xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn s3sump s3sumn i34p i34n o34p o34n
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd avss avss d3h d3l
+xs3 o12p o12n s3bsp s3bfp s3bsn s3bfn i34p i34n o34p o34n
++ refp refn vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd avss avss d3h d3l
 + avdd avss ratio_stage
-xs4 o34p o34n s4bsp s4bfp s4bsn s4bfn s4sump s4sumn i34p i34n o34p o34n
-+ refp refn vcm vcmi t3 t5 phi2 phi2b phi2e phi2eb phi1 phi1b cmp_even avss avss d4h d4l
+xs4 o34p o34n s4bsp s4bfp s4bsn s4bfn i34p i34n o34p o34n
++ refp refn vcm t3 t5 phi2 phi2b phi1 phi1b cmp_even avss avss d4h d4l
 + avdd avss ratio_stage
 xc34 i34p i34n o34p o34n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
-+ avdd avss s3bsp s3bfp s3bsn s3bfn s3sump s3sumn s4bsp s4bfp s4bsn s4bfn s4sump s4sumn ratio_core
++ avdd avss s3bsp s3bfp s3bsn s3bfn phi1e phi1eb phi2 phi2b
++ s4bsp s4bfp s4bsn s4bfn phi2e phi2eb phi1 phi1b ratio_core
 
 * stage 5 around ota5; its second array is the dummy load that stands for a next stage
-xs5 o34p o34n s5bsp s5bfp s5bsn s5bfn s5sump s5sumn i5p i5n o5p o5n
-+ refp refn vcm vcmi t3 t5 phi1 phi1b phi1e phi1eb phi2 phi2b cmp_odd avss avss d5h d5l
+xs5 o34p o34n s5bsp s5bfp s5bsn s5bfn i5p i5n o5p o5n
++ refp refn vcm t3 t5 phi1 phi1b phi2 phi2b cmp_odd avss avss d5h d5l
 + avdd avss ratio_stage
 xc5 i5p i5n o5p o5n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
-+ avdd avss s5bsp s5bfp s5bsn s5bfn s5sump s5sumn o5p o5p o5n o5n vcmi vcmi ratio_core
++ avdd avss s5bsp s5bfp s5bsn s5bfn phi1e phi1eb phi2 phi2b
++ o5p o5p o5n o5n avdd avss avss avdd ratio_core
 
 * ota5 idles at the ladder mid-point while stage 5 samples
 xidlep o5p t4 phi1 phi1b avdd avss ratio_switch w=2

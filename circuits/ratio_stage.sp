@@ -1,7 +1,8 @@
 * ratio_stage: switches, dac decoder and comparators of one 1.5-bit stage
-* the capacitors sit in ratio_core, reached through bs/bf (bottom plates) and sum (top plates).
-.subckt ratio_stage vinp vinn bsp bfp bsn bfn sump sumn otap otan outp outn
-+ refp refn vcm vcmi t3 t5 ps psb pse pseb pa pab strobe zero hold dh dl avdd avss
+* the capacitors, and the top-plate and summing switches, sit in ratio_core; the stage reaches the bottom
+* plates through bs/bf.
+.subckt ratio_stage vinp vinn bsp bfp bsn bfn otap otan outp outn
++ refp refn vcm t3 t5 ps psb pa pab strobe zero hold dh dl avdd avss
 
 * sampling and zero switch enables
 xzinv zero avss avss avdd avdd zerob sky130_fd_sc_hd__inv_1
@@ -22,13 +23,7 @@ xzfp bfp vcm zon zonb avdd avss ratio_switch w=1
 xzsn bsn vcm zon zonb avdd avss ratio_switch w=1
 xzfn bfn vcm zon zonb avdd avss ratio_switch w=1
 
-* top plates to vcmi, opened first on the early phase
-xtopp sump vcmi pse pseb avdd avss ratio_switch w=2
-xtopn sumn vcmi pse pseb avdd avss ratio_switch w=2
-
-* amplify: summing node to the shared ota, cf around it
-xsump sump otap pa pab avdd avss ratio_switch w=2
-xsumn sumn otan pa pab avdd avss ratio_switch w=2
+* amplify: cf around the shared ota
 xcfp bfp outp pa pab avdd avss ratio_switch w=2
 xcfn bfn outn pa pab avdd avss ratio_switch w=2
 
@@ -77,9 +72,7 @@ cwt5 t5 avss 4f
 cwdh dh avss 2f
 cwdl dl avss 2f
 
-* summing pins of ratio_core through the summing switch to the ota input, about 20 um of met2 each way
-cwsump sump avss 2f
-cwsumn sumn avss 2f
+* the ota's inputs, for the balance switches
 cwotap otap avss 2f
 cwotan otan avss 2f
 .ends ratio_stage

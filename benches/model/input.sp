@@ -25,10 +25,12 @@ rinn srcn inn 50
 * stage 1 tracking: sampling and early phases high, amplify low; the core's ota held at vcm by init
 vtrack track 0 {vdd}
 vhold open 0 0
-xs1 inp inn bsp bfp bsn bfn sump sumn otap otan outp outn refp refn vcm vcmi t3 t5
-+ track open track open open track strobe open open dh dl avdd avss ratio_stage
-xcore otap otan outp outn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss
-+ bsp bfp bsn bfn sump sumn bbsp bbfp bbsn bbfn bsump bsumn ratio_core
+xs1 inp inn bsp bfp bsn bfn otap otan outp outn
++ refp refn vcm t3 t5 track open open track strobe open open dh dl
++ avdd avss ratio_stage
+xcore otap otan outp outn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm
++ avdd avss bsp bfp bsn bfn track open open track
++ bbsp bbfp bbsn bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
 rbsp bbsp vcm 1k
 rbfp bbfp vcm 1k
 rbsn bbsn vcm 1k

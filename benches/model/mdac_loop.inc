@@ -9,8 +9,9 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 
-xcore asp asn outp outn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss drvp outp drvn outn
-+ asp asn outp outp outn outn vcmi vcmi ratio_core
+xcore asp asn outp outn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm
++ avdd avss drvp outp drvn outn avss avdd avdd avss
++ outp outp outn outn avdd avss avss avdd ratio_core
 rdcp asp vcmi 1e12
 rdcn asn vcmi 1e12
 cloadp outp avss 50f

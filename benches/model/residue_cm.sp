@@ -25,8 +25,9 @@ vphi2 phi2 0 pulse(0 {vdd} 51n 0.3n 0.3n 48n 100n)
 vphi2b phi2b 0 pulse({vdd} 0 51n 0.3n 0.3n 48n 100n)
 vinit init 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vinitb initb 0 pwl(0 0 300n 0 301n {vdd})
-xcore asp asn outp outn t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd avss drvp outp drvn outn
-+ asp asn outp outp outn outn vcmi vcmi ratio_core
+xcore asp asn outp outn t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm
++ avdd avss drvp outp drvn outn avss avdd avdd avss
++ outp outp outn outn avdd avss avss avdd ratio_core
 rdcp asp vcmi 1e12
 rdcn asn vcmi 1e12
 cloadp outp avss 50f
