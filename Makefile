@@ -36,6 +36,7 @@ stimulus: benches/settle_stimulus.inc
 # drawn every time, since a planted layout fault patches the script and rebuilds with this target
 layout:
 	$(PYTHON_EXE) layout/ratio_core.py build/gds/ratio_core.gds
+	$(PYTHON_EXE) layout/ratio_comparator.py build/gds/ratio_comparator.gds
 
 plot: layout
 	klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py

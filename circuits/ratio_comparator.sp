@@ -39,11 +39,4 @@ xholdp set_b outn avss avss avdd avdd outp sky130_fd_sc_hd__nand2_1
 xholdn reset_b outp avss avss avdd avdd outn sky130_fd_sc_hd__nand2_1
 xready set_b reset_b avss avss avdd avdd ready sky130_fd_sc_hd__nand2_1
 
-* wiring
-cwa latch_a avss 1f
-cwb latch_b avss 1f
-cwclk clk avss 3f
-cwoutp outp avss 2f
-cwoutn outn avss 2f
-cwready ready avss 2f
 .ends ratio_comparator
