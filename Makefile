@@ -37,9 +37,11 @@ stimulus: benches/settle_stimulus.inc
 layout:
 	$(PYTHON_EXE) layout/ratio_core.py build/gds/ratio_core.gds
 	$(PYTHON_EXE) layout/ratio_comparator.py build/gds/ratio_comparator.gds
+	$(PYTHON_EXE) layout/ratio_stage.py build/gds/ratio_stage.gds
 
 plot: layout
 	klayout -zz -rd gds=build/gds/ratio_core.gds -rd png=doc/ratio_core.png -r layout/plot.py
+	klayout -zz -rd gds=build/gds/ratio_stage.gds -rd png=doc/ratio_stage.png -rd width=900 -rd height=1100 -r layout/plot.py
 
 # ratio_ctrl through the kit's OpenROAD flow into build/flow, as the flow bench runs it; make flow-plot redraws
 # doc/ratio_ctrl_layout.png from that run

@@ -60,19 +60,4 @@ xdpm bsp refn selm selmb avdd avss ratio_switch w=2
 xdnp bsn refn selp selpb avdd avss ratio_switch w=2
 xdn0 bsn vcm sel0 sel0b avdd avss ratio_switch w=2
 xdnm bsn refp selm selmb avdd avss ratio_switch w=2
-
-* wiring, estimated for a 60 um stage pitch
-cwvinp vinp avss 6f
-cwvinn vinn avss 6f
-cwrefp refp avss 5f
-cwrefn refn avss 5f
-cwvcm vcm avss 5f
-cwt3 t3 avss 4f
-cwt5 t5 avss 4f
-cwdh dh avss 2f
-cwdl dl avss 2f
-
-* the ota's inputs, for the balance switches
-cwotap otap avss 2f
-cwotan otan avss 2f
 .ends ratio_stage
