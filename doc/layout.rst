@@ -162,3 +162,188 @@ Open points
   mostly in the met1 and li over the 10 um top sources and the tracks that span the interleaved
   row. It lowers the non-dominant poles and slows settling, which the stretch row at 20 MS/s
   feels first.
+
+Layout of ratio_stage
+=====================
+
+ratio_stage is drawn by layout/ratio_stage.py into build/gds/ratio_stage.gds, which ``make layout``
+writes after the comparator's GDS, since the stage places two instances of that cell. The slice is
+59.7 um wide and 72.4 um tall (4,323 um2) and is drawn symmetric about its vertical axis at
+x = 30 um, p side left and n side right, so that it sits on the axis of the core below it. Every p
+route has an n route of the same length at the mirror position.
+
+.. image:: ratio_stage.png
+   :width: 60%
+
+Floorplan
+---------
+
+From the edge that faces the core up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - contents
+   * - pins toward the core
+     - bsp, bfp, outp and otap on met3 at the bottom edge, and their n partners at the mirror positions
+   * - gate channel of the NMOS row
+     - the eight gate nets of the NMOS switches and balance devices, psb and pab at the two ends
+   * - low-threshold NMOS row
+     - the NMOS devices of the 16 switches in a p+ tap ring, gates down
+   * - terminal channel
+     - the sources and drains of both rows, one track a net
+   * - low-threshold PMOS row
+     - the PMOS devices of the 16 switches in an n-well tap ring, gates up
+   * - gate channel of the PMOS row
+     - the PMOS gate nets, ps and pa at the two ends, zero and hold at the left edge
+   * - decoder
+     - one row of 13 kit cells and three tap cells, 25.8 um long, under four met2 tracks
+   * - input channel
+     - vinp, vinn, t5 and t3 to the comparators' inputs
+   * - comparators
+     - xcmph left and xcmpl mirrored right, 4 um apart about the axis
+   * - output channel
+     - the strobe, and the decisions that fall to the decoder in the gap between the comparators
+
+Each column holds the NMOS and PMOS device of one switch above each other, so the two devices of a
+terminal meet on one met1 stub in the terminal channel. From the axis outward the left half holds
+the output balance pair and the switches of cf, the zero switch of Cf, the two input switches, the
+zero switch of Cs and the three DAC switches (refp, vcm and refn); the right half is its mirror image
+with the n nets. The input balance devices stand on the axis as one series pair a kind (otap, the
+inner node, otan), and the output balance devices as two mirrored halves whose inner node crosses
+the axis. All low-threshold devices lie under one LVTN shape that covers both rows and the channel
+between them, well clear of the kit cells and the comparators.
+
+Nets that leave a channel run on met3 verticals: the eight core-facing pins down to the bottom
+edge, the decoder's outputs down to the two gate channels, and vinp and vinn up to the input
+channel. Channel tracks are met2 and the stubs met1, so the met3 verticals cross them freely. The
+DAC switches put refp on the left and refn on the right in the same columns, so the two reference
+tracks cover mirror spans of equal length. vinp and vinn, and t5 and t3, leave the input channel at
+opposite edges for the same reason, since the mirrored comparator takes vinp and vinn on its mirror
+pins.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - layer
+     - position (um)
+   * - bsp, bfp, outp, otap
+     - met3
+     - x = 10.4, 19.9, 24.0, 28.4 at y = 0
+   * - bsn, bfn, outn, otan
+     - met3
+     - x = 49.6, 40.1, 36.0, 31.6 at y = 0
+   * - psb, pab
+     - met2
+     - left and right edge, y = 3.5
+   * - refp, refn, vcm
+     - met2
+     - left edge at y = 14.46, right edge at y = 15.17, both edges at y = 13.77
+   * - zero, ps, hold
+     - met2
+     - left edge, y = 24.63, 25.33, 26.03
+   * - pa
+     - met2
+     - right edge, y = 26.03
+   * - t5, vinp
+     - met2
+     - left edge, y = 33.29 and 34.69
+   * - t3, vinn
+     - met2
+     - right edge, y = 33.99 and 35.39
+   * - dh, dl
+     - met2
+     - left and right edge, y = 70.8
+   * - strobe
+     - met2
+     - track at y = 70.09 over the axis
+   * - avss, avdd
+     - met3
+     - verticals in both margins, avss at x = 0.5 and 59.5, avdd at x = 1.3 and 58.7
+
+Extracted wiring
+----------------
+
+Wiring capacitance of ``signoff extract signoff/ratio_stage.toml ratio_stage`` on the drawing of
+commit 45822c2 (the drawing has not changed since 928dd0a), total to all nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - p side (fF)
+     - n side (fF)
+   * - bottom plate of Cs (bsp, bsn)
+     - 12.08
+     - 12.08
+   * - bottom plate of Cf (bfp, bfn)
+     - 7.71
+     - 8.06
+   * - OTA input (otap, otan)
+     - 3.75
+     - 3.43
+   * - OTA output (outp, outn)
+     - 6.23
+     - 6.50
+   * - stage input (vinp, vinn)
+     - 19.93
+     - 17.95
+   * - taps (t5, t3)
+     - 11.33
+     - 11.85
+
+The two inputs couple 3.07 fF to each other. vinp couples 2.83 fF to t3 and 1.26 fF to t5, and vinn
+1.94 fF and 1.46 fF, where the input channel's track order is not mirrored. Each bottom plate of Cs
+couples 3.36 fF to vcm and about 1.9 fF to the reference on its own side. bfp couples 0.94 fF to sin
+and bfn 0.96 fF to sel0, where the met3 verticals of those gate nets cross the terminal channel; these
+two are not mirrored. sin falls after the top plates have opened, and sel0 switches while the Cf
+switch holds bfn on the OTA output, so neither moves the sampled charge.
+
+Results
+-------
+
+``signoff run signoff/ratio_stage.toml`` on commit 45822c2 ended in SIGNOFF PASS, with no DRC error in the KLayout deck or
+in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
+comparators from benches/stage.sp: the extracted stage samples in its phase with each bottom plate on
+the two 50 fF halves that the core gives it and the top plates held at the common mode, the taps
+come from ratio_ladder on 50 ohm references, and the input ramps up through -125 mV and then through
++125 mV in 0.5 mV steps, one strobe each 20 ns, through 1 kohm and 200 fF a side. No mismatch is
+applied. The limit of +-10 mV is what the +94 mV that stages 1 to 4 tolerate leaves after six sigma
+of the 10 mV mismatch budget and about 12 mV of trip shift over the +-15 mV residue common-mode row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (extracted stage)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - stage.dh_trip_error_mv
+     - +3.98
+     - +5.55
+     - +2.48
+   * - stage.dl_trip_error_mv
+     - -9.52
+     - -9.60
+     - -9.03
+   * - stage.tap_difference_mv
+     - 124.02
+     - 123.85
+     - 123.96
+
+Both trip points lie about 7 mV further from zero than the tap difference, and both are shifted by
+about -2.8 mV, so dl at slow_cold is within 0.4 mV of its limit.
+
+Open points
+-----------
+
+- The common -2.8 mV of the two trip points is not traced yet. The asymmetric coupling of the
+  inputs to the taps is too small to give it, so the comparator in its l connection (refp on t3)
+  should be measured alone before the stage is changed.
+- The project's benches that include ratio_stage now simulate the extracted stage, and none of them
+  was run on it here, since the core's new pins are not yet on this branch.
