@@ -291,14 +291,16 @@ commit 45822c2 (the drawing has not changed since 928dd0a), total to all nets:
      - 6.23
      - 6.50
    * - stage input (vinp, vinn)
-     - 19.93
-     - 17.95
+     - 20.33
+     - 19.08
    * - taps (t5, t3)
-     - 11.33
-     - 11.85
+     - 11.80
+     - 11.00
 
-The two inputs couple 3.07 fF to each other. vinp couples 2.83 fF to t3 and 1.26 fF to t5, and vinn
-1.94 fF and 1.46 fF, where the input channel's track order is not mirrored. Each bottom plate of Cs
+The two inputs couple 3.06 fF to each other. In the input channel each input runs between the other
+input and the tap on its own side, so vinp couples 3.84 fF to t5 and vinn 4.23 fF to t3. The
+comparators' input stubs cross the tracks above their own, which leaves 0.72 fF from vinp to t3 and
+1.47 fF from vinn to t5. The two comparator instances extract alike, node for node. Each bottom plate of Cs
 couples 3.36 fF to vcm and about 1.9 fF to the reference on its own side. bfp couples 0.94 fF to sin
 and bfn 0.96 fF to sel0, where the met3 verticals of those gate nets cross the terminal channel; these
 two are not mirrored. sin falls after the top plates have opened, and sel0 switches while the Cf
@@ -329,21 +331,27 @@ of the 10 mV mismatch budget and about 12 mV of trip shift over the +-15 mV resi
      - +2.48
    * - stage.dl_trip_error_mv
      - -9.52
-     - -9.60
-     - -9.03
+     - -9.09
+     - -9.02
    * - stage.tap_difference_mv
      - 124.02
      - 123.85
      - 123.96
 
 Both trip points lie about 7 mV further from zero than the tap difference, and both are shifted by
-about -2.8 mV, so dl at slow_cold is within 0.4 mV of its limit.
+about -2.8 mV, so dl is within 0.5 mV of its limit at typical. On the schematic the same bench gives
++11.49 mV and -11.53 mV at typical (``signoff sim signoff/ratio_stage.toml stage --corner typical
+--schematic``), which misses the limit. The extracted comparator's own parasitics make its trip
+point grow less with the kick of its inputs' common mode.
 
 Open points
 -----------
 
-- The common -2.8 mV of the two trip points is not traced yet. The asymmetric coupling of the
-  inputs to the taps is too small to give it, so the comparator in its l connection (refp on t3)
-  should be measured alone before the stage is changed.
+- The common -2.8 mV of the two trip points is not traced yet. The same two extracted comparators
+  alone, on the same input network, ladder and strobe but without the rest of the stage, gave
+  +12.98 mV and -7.51 mV at typical (a deck outside the project, run once), so the stage moves their
+  centre by about -5.5 mV. The inputs' coupling to the taps is too small to give that. Inside the
+  comparator cell, latch_b couples 1.2 fF to the ready output and latch_a 0.06 fF to outp, and in the
+  stage ready drives the decoder, which the comparator alone does not.
 - The project's benches that include ratio_stage now simulate the extracted stage, and none of them
   was run on it here, since the core's new pins are not yet on this branch.

@@ -141,7 +141,7 @@ class Channel:
         xs = self.points[net]
         return min(xs) - 0.3, max(xs) + 0.3
 
-    def assign(self, first_nets=()):
+    def assign(self, first_nets=(), paired=True):
         tracks = []
         done = set()
         rest = sorted((n for n in self.order if n not in first_nets), key=lambda n: self.span(n)[0])
@@ -149,7 +149,7 @@ class Channel:
         for net in order:
             if net in done:
                 continue
-            group = [net] + ([partner(net)] if partner(net) != net and partner(net) in self.points else [])
+            group = [net] + ([partner(net)] if paired and partner(net) != net and partner(net) in self.points else [])
             done.update(group)
             spans = [self.span(n) for n in group]
             apart = len(spans) == 1 or spans[0][1] < spans[1][0] or spans[1][1] < spans[0][0]
@@ -481,7 +481,8 @@ def comparators(chan_e):
     chan_e.add("vinn", WIDTH - 0.3)
     chan_e.add("t5", 0.3)
     chan_e.add("t3", WIDTH - 0.3)
-    top = chan_e.assign(first_nets=("t5", "vinp"))
+    # each input between its partner and the tap on its own side, so that both couple alike
+    top = chan_e.assign(first_nets=("t5", "vinp", "vinn", "t3"), paired=False)
     bottom = top + 0.4
     drawing.place(cell, left, bottom)
     drawing.place(cell, mirror(left), bottom, mirror_x=True, rotate=180)
