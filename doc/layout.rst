@@ -270,7 +270,7 @@ Extracted wiring
 ----------------
 
 Wiring capacitance of ``signoff extract signoff/ratio_stage.toml ratio_stage`` on the drawing of
-commit 45822c2 (the drawing has not changed since 928dd0a), total to all nets:
+commit 92d3d6c, total to all nets:
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ switch holds bfn on the OTA output, so neither moves the sampled charge.
 Results
 -------
 
-``signoff run signoff/ratio_stage.toml`` on commit 45822c2 ended in SIGNOFF PASS, with no DRC error in the KLayout deck or
+``signoff run signoff/ratio_stage.toml`` on commit 92d3d6c ended in SIGNOFF PASS, with no DRC error in the KLayout deck or
 in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
 comparators from benches/stage.sp: the extracted stage samples in its phase with each bottom plate on
 the two 50 fF halves that the core gives it and the top plates held at the common mode, the taps
