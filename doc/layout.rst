@@ -309,14 +309,16 @@ switch holds bfn on the OTA output, so neither moves the sampled charge.
 Results
 -------
 
-``signoff run signoff/ratio_stage.toml`` on commit 92d3d6c ended in SIGNOFF PASS, with no DRC error in the KLayout deck or
-in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
+``signoff run signoff/ratio_stage.toml`` on commit 92d3d6c ended in SIGNOFF PASS, with no DRC error
+in the KLayout deck or in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
 comparators from benches/stage.sp: the extracted stage samples in its phase with each bottom plate on
 the two 50 fF halves that the core gives it and the top plates held at the common mode, the taps
 come from ratio_ladder on 50 ohm references, and the input ramps up through -125 mV and then through
 +125 mV in 0.5 mV steps, one strobe each 20 ns, through 1 kohm and 200 fF a side. No mismatch is
-applied. The limit of +-10 mV is what the +94 mV that stages 1 to 4 tolerate leaves after six sigma
-of the 10 mV mismatch budget and about 12 mV of trip shift over the +-15 mV residue common-mode row.
+applied. Of the +94 mV that stages 1 to 4 tolerate, six sigma of the 10 mV mismatch budget take
+60 mV and the trip's shift over the +-15 mV residue common-mode row about 12 mV. The limit gives
+10 mV of the 22 mV left to the systematic trip, and leaves the rest to the residue's settling and
+gain errors.
 
 .. list-table::
    :header-rows: 1
