@@ -288,6 +288,8 @@ def build():
     chan_a.add("pab", WIDTH - 0.3)
     y = chan_a.assign(first_nets=("sin", "zon", "pa"))
     n_terms, n_ring = place_row(placed, y, "n")
+
+    # the series pair's inner node stays unrouted, and its one contact needs more met1 for the minimum area
     for net, x, y_term, kind in n_terms:
         if net == "bin_n":
             rect("met1", x - 0.13, y_term - 0.4, x + 0.13, y_term, net)
