@@ -16,6 +16,7 @@ rect, square, label, via1, via2 = drawing.rect, drawing.square, drawing.label, d
 cells = kit_cells(layout, [INV, NAND, TAP])
 
 AXIS = 10.5
+ROW_Y = 27.695       # the kit cells' row; with AXIS it fixes the pins that the stage slices use
 TRACK = 0.7
 SPINE = 0.8
 RAIL = 0.8          # avss rail on met2 along the bottom edge
@@ -42,7 +43,7 @@ tracks = {}
 used = {}
 
 
-def channel(y, halves):
+def channel(y, halves, pitch=TRACK):
     """Tracks from y up; a line of a half holds one net, or a side a net and its side b partner end to end.
     Returns the bottom of the next row."""
     y += 0.8
@@ -51,25 +52,29 @@ def channel(y, halves):
             for net in line.split("|"):
                 tracks[(half, net)] = y
                 used[(half, net)] = []
-            y += TRACK
-    return y - TRACK + 0.8
+            y += pitch
+    return y - pitch + 0.8
 
 
-def connect(terms, gate_half, sd_half, ring, rail):
-    """Stubs to the tracks; the rail's own terminals go straight to the ring on li."""
+def connect(terms, where, ring, rail):
+    """Stubs to the tracks of the halves that where() names for each terminal; the rail's own terminals go
+    straight to the ring on li."""
     for net, x, y, kind in terms:
         if net == rail:
             edge = ring[1] + 0.3 if y < (ring[1] + ring[3]) / 2 else ring[3] - 0.3
             rect("li", x - 0.085, min(y, edge), x + 0.085, max(y, edge))
             rect("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2, net)     # a lone pad is under met1.6's area
             continue
-        half = gate_half if kind == "gate" else sd_half
-        if (half, net) == ("nlatch_sd", "tail"):
-            continue                        # dropped onto the quad below
-        yt = tracks[(half, net)]
-        rect("met1", x - 0.13, min(y, yt), x + 0.13, max(y, yt), net)
-        via1(x, yt, net)
-        used[(half, net)].append(x)
+        for half in where(net, kind):
+            yt = tracks[(half, net)]
+            rect("met1", x - 0.13, min(y, yt), x + 0.13, max(y, yt), net)
+            near = [xv for xv in used[(half, net)] if 0 < abs(xv - x) < 0.45]
+            if near:
+                # too close for a via of its own: bridged on met1 to its neighbour's
+                rect("met1", min(x, near[0]) - 0.13, yt - 0.13, max(x, near[0]) + 0.13, yt + 0.13, net)
+            else:
+                via1(x, yt, net)
+            used[(half, net)].append(x)
 
 
 def tie(ring, net, spine_x):
@@ -157,12 +162,24 @@ def build():
     y = channel(nlatch_ring[3], [("latch_gate", ["latch_b", "clk", "latch_a"])])
     platch_terms, platch_ring = drawing.row(PLATCH, y, False, "p", AXIS)
     y = channel(platch_ring[3], [("platch_sd", ["latch_a|latch_b", "drain_a|drain_b"])])
+    row_y = ROW_Y
+    if y > row_y - 0.3:
+        raise SystemExit("rows reach %.3f, over the kit cells' row" % y)
 
-    for terms, gate_half, sd_half, ring, rail in (
-            (quad_terms, "inputs", "quad_sd", quad_ring, "avss"),
-            (nlatch_terms, "latch_gate", "nlatch_sd", nlatch_ring, "avss"),
-            (platch_terms, "latch_gate", "platch_sd", platch_ring, "avdd")):
-        connect(terms, gate_half, sd_half, ring, rail)
+    def quad(net, kind):
+        return ["inputs"] if kind == "gate" else ["quad_sd"]
+
+    def nlatch(net, kind):
+        if kind == "gate":
+            return ["latch_gate"]
+        return [] if net == "tail" else ["nlatch_sd"]       # the tail drops onto the quad below
+
+    def platch(net, kind):
+        return ["latch_gate"] if kind == "gate" else ["platch_sd"]
+
+    connect(quad_terms, quad, quad_ring, "avss")
+    connect(nlatch_terms, nlatch, nlatch_ring, "avss")
+    connect(platch_terms, platch, platch_ring, "avdd")
     for net in INPUTS:
         used[("inputs", net)].append(PIN_X[net])
 
@@ -171,19 +188,26 @@ def build():
     tail_low = [t for t in quad_terms if t[0] == "tail" and abs(t[1] - AXIS) < 0.01][0]
     rect("met1", AXIS - 0.13, tail_low[2], AXIS + 0.13, tail_top[2], "tail")
 
-    row_y = y + 0.3
     pins, outn_track = cell_row(row_y)
     top = outn_track + 1.2
 
-    # spines: side a's nets on the left, side b's on the right, each side's rail innermost so that the ring ties
-    # cross no signal, and clk beside the axis
+    # spines: the rails in the margins, the latch and drain nets on met3 over the rows near the axis, which
+    # keeps the lines of the latch nodes short, and clk on the axis
     lo = min(r[0] for r in (quad_ring, nlatch_ring, platch_ring)) - SPINE
     hi = max(r[2] for r in (quad_ring, nlatch_ring, platch_ring)) + SPINE
-    spine_x = {"avss": lo, "drain_a": lo - SPINE, "latch_a": lo - 2 * SPINE,
-               "avdd": hi, "drain_b": hi + SPINE, "latch_b": hi + 2 * SPINE, "clk": AXIS + 0.7}
-    if spine_x["latch_a"] < 0.4:
+    spine_x = {"avss": lo, "avdd": hi, "latch_a": AXIS - 2.4, "drain_a": AXIS - 4.4,
+               "latch_b": AXIS + 2.4, "drain_b": AXIS + 4.4, "clk": AXIS}
+    if spine_x["avss"] < 0.4:
         raise SystemExit("AXIS too small for the spines")
     spine_ys = {net: [] for net in spine_x}
+
+    # latch nodes into the buffers on met2
+    for net in ("latch_a", "latch_b"):
+        x, yp = pins[net]
+        via1(x, yp, net)
+        via2(spine_x[net], yp, net)
+        rect("met2", min(x, spine_x[net]), yp - 0.15, max(x, spine_x[net]), yp + 0.15, net)
+        spine_ys[net].append(yp)
 
     # tracks, each of a side's pair drawn as the mirror image of the other's
     spans = {}
@@ -219,20 +243,13 @@ def build():
         via1(spine_x[net], yr, net)
         spine_ys[net].append(yr)
 
-    # latch nodes into the buffers on met2
-    for net in ("latch_a", "latch_b"):
-        x, yp = pins[net]
-        via1(x, yp, net)
-        via2(spine_x[net], yp, net)
-        rect("met2", min(x, spine_x[net]), yp - 0.15, max(x, spine_x[net]), yp + 0.15, net)
-        spine_ys[net].append(yp)
-
-    # clk up to the top edge beside the outputs
-    clk_y = outn_track + 0.65
-    via2(spine_x["clk"], clk_y, "clk")
+    # clk rises on the axis and steps aside above the cells to clear ready
+    clk_y, clk_x = outn_track + 0.65, AXIS + 0.7
     spine_ys["clk"].append(clk_y)
-    rect("met2", spine_x["clk"] - 0.1, clk_y, spine_x["clk"] + 0.1, top, "clk")
-    label("met2", "clk", spine_x["clk"], top - 0.2)
+    rect("met3", AXIS - 0.2, clk_y - 0.2, clk_x + 0.2, clk_y + 0.2, "clk")
+    via2(clk_x, clk_y, "clk")
+    rect("met2", clk_x - 0.1, clk_y, clk_x + 0.1, top, "clk")
+    label("met2", "clk", clk_x, top - 0.2)
     for net, name in (("outp", "holdp.Y"), ("outn", "holdn.Y"), ("ready", "ready.Y")):
         x, yp = pins[name]
         rect("met2", x - 0.1, yp, x + 0.1, top, net)
