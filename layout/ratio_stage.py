@@ -353,7 +353,7 @@ def build():
     # comparators above the decoder, inputs down
     chan_e = Channel(row_y + 2.72 + 0.24)
     comp_y = comparators(chan_e)
-    chan_f = Channel(comp_y + COMPARATOR[1], first=0.65)
+    chan_f = Channel(comp_y + COMPARATOR[1], first=0.95)
     outputs(chan_f)
 
     for channel in (chan_a, chan_b, chan_c, chan_d, chan_e, chan_f):
@@ -387,8 +387,10 @@ def build():
         if net == "strobe":
             rect("met2", x - 0.2, top_pin - 0.75, x + 0.2, yt, net)
             continue
-        via2(x, top_pin + 0.1, net)
-        spine(net, x, top_pin + 0.1, yt, [yt])
+        # the via stands clear of the comparator's own met3 under its top edge
+        rect("met2", x - 0.16, top_pin - 0.1, x + 0.16, top_pin + 0.25, net)
+        via2(x, top_pin + 0.25, net)
+        spine(net, x, top_pin + 0.25, yt, [yt])
     for net, x in GAP_SPINES.items():
         spine(net, x, chan_d.y[net], chan_f.y[net], [chan_d.y[net], chan_f.y[net]])
     for net, yr in (("avss", comp_y + 27.695), ("avdd", comp_y + 30.415)):
