@@ -168,7 +168,7 @@ Layout of ratio_stage
 
 ratio_stage is drawn by layout/ratio_stage.py into build/gds/ratio_stage.gds, which ``make layout``
 writes after the comparator's GDS, since the stage places two instances of that cell. The slice is
-59.7 um wide and 72.4 um tall (4,323 um2) and is drawn symmetric about its vertical axis at
+59.7 um wide and 72.7 um tall (4,341 um2) and is drawn symmetric about its vertical axis at
 x = 30 um, p side left and n side right, so that it sits on the axis of the core below it. Every p
 route has an n route of the same length at the mirror position.
 
@@ -258,10 +258,10 @@ Pins
      - right edge, y = 33.99 and 35.39
    * - dh, dl
      - met2
-     - left and right edge, y = 70.8
+     - left and right edge, y = 71.09
    * - strobe
      - met2
-     - track at y = 70.09 over the axis
+     - track at y = 70.39 over the axis
    * - avss, avdd
      - met3
      - verticals in both margins, avss at x = 0.5 and 59.5, avdd at x = 1.3 and 58.7
@@ -270,7 +270,7 @@ Extracted wiring
 ----------------
 
 Wiring capacitance of ``signoff extract signoff/ratio_stage.toml ratio_stage`` on the drawing of
-commit 92d3d6c, total to all nets:
+commit 85a8e66, total to all nets:
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ commit 92d3d6c, total to all nets:
      - 6.23
      - 6.50
    * - stage input (vinp, vinn)
-     - 20.33
+     - 20.35
      - 19.08
    * - taps (t5, t3)
      - 11.80
@@ -309,7 +309,7 @@ switch holds bfn on the OTA output, so neither moves the sampled charge.
 Results
 -------
 
-``signoff run signoff/ratio_stage.toml`` on commit 92d3d6c ended in SIGNOFF PASS, with no DRC error
+``signoff run signoff/ratio_stage.toml`` on commit 85a8e66 ended in SIGNOFF PASS, with no DRC error
 in the KLayout deck or in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
 comparators from benches/stage.sp: the extracted stage samples in its phase with each bottom plate on
 the two 50 fF halves that the core gives it and the top plates held at the common mode, the taps
@@ -328,32 +328,32 @@ gain errors.
      - slow_cold
      - fast_hot
    * - stage.dh_trip_error_mv
-     - +3.98
-     - +5.55
-     - +2.48
+     - +6.48
+     - +7.56
+     - +4.98
    * - stage.dl_trip_error_mv
-     - -9.52
-     - -9.09
-     - -9.02
+     - -8.52
+     - -9.10
+     - -7.52
    * - stage.tap_difference_mv
      - 124.02
      - 123.85
      - 123.96
 
-Both trip points lie about 7 mV further from zero than the tap difference, and both are shifted by
-about -2.8 mV, so dl is within 0.5 mV of its limit at typical. On the schematic the same bench gives
-+11.49 mV and -11.53 mV at typical (``signoff sim signoff/ratio_stage.toml stage --corner typical
---schematic``), which misses the limit. The extracted comparator's own parasitics make its trip
+Both trip points lie about 7.5 mV further from zero than the tap difference at typical, and both
+are shifted by about -1 mV, so dl is within 0.9 mV of its limit at slow_cold. On the schematic the
+same bench gives +11.49 mV and -11.53 mV at typical (``signoff sim signoff/ratio_stage.toml stage
+--corner typical --schematic`` on commit 92d3d6c), which misses the limit. The extracted comparator's own parasitics make its trip
 point grow less with the kick of its inputs' common mode.
 
 Open points
 -----------
 
-- The common -2.8 mV of the two trip points is not traced yet. The same two extracted comparators
-  alone, on the same input network, ladder and strobe but without the rest of the stage, gave
-  +12.98 mV and -7.51 mV at typical (a deck outside the project, run once), so the stage moves their
-  centre by about -5.5 mV. The inputs' coupling to the taps is too small to give that. Inside the
-  comparator cell, latch_b couples 1.2 fF to the ready output and latch_a 0.06 fF to outp, and in the
-  stage ready drives the decoder, which the comparator alone does not.
+- The common shift of the two trip points is not traced yet. It was -2.8 mV at typical with the
+  comparator cell of commit 38979e6, where the same two extracted comparators alone, on the same
+  input network, ladder and strobe but without the rest of the stage, gave +12.98 mV and -7.51 mV
+  (a deck outside the project, run once). The stage then moved their centre by about -5.5 mV.
+  Loading the comparators' outputs with the decoder's gates changed nothing, and the inputs'
+  coupling to the taps is too small to give it.
 - The project's benches that include ratio_stage now simulate the extracted stage, and none of them
   was run on it here, since the core's new pins are not yet on this branch.
