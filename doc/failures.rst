@@ -522,9 +522,11 @@ Stage trip points on an input without capacitance
 
 The first stage bench fed vinp and vinn through 1 kohm alone, so the comparators' kick at each strobe rise
 reached their inputs through nothing but the input switches and the bottom plates behind them. On the extracted
-stage the trip points came out at +8.5 mV (dh) and -14.0 mV (dl) at typical and -14.8 mV at slow_cold, both
+stage of commit 928dd0a (``signoff run signoff/ratio_stage.toml --only spec``) the trip points came out at
++8.5 mV (dh) and -14.0 mV (dl) at typical and -14.8 mV at slow_cold, both
 further from zero than the +-125 mV thresholds by 5 to 6 mV more than the comparator alone shows on its own ramp
 bench. The kick pulls the inputs' common mode down against the taps', and a four-input StrongARM's trip point
 grows as its signal pair's common mode falls below its reference pair's. The source of a stage's input is the
 previous OTA with its output capacitance, so the bench now drives each input through 1 kohm and a 200 fF MIM
-capacitor, as the comparator bench does. The trip errors then became +4.0 mV and -9.5 mV at typical.
+capacitor, as the comparator bench does. The trip errors then became +4.0 mV and -9.5 mV at typical in the
+signoff run of commit 45822c2.
