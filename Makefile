@@ -73,13 +73,16 @@ bench: all
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole before any verdict is judged
+# every configuration runs whole before any verdict is judged: the drawn blocks' own, then the converter's
+DRAWN := ratio_core ratio_comparator ratio_flash ratio_stage
 check: test
-	(signoff run signoff/ratio_core.toml || true) | tee build/signoff_core.log
+	@for block in $(DRAWN); do \
+		(signoff run signoff/$$block.toml || true) | tee build/signoff_$$block.log; \
+	done
 	(signoff run $(CONFIG) || true) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending | sed 's/^/    /' || echo "    none"
-	@for log in build/signoff_core.log build/signoff.log; do \
+	@for log in $(foreach block,$(DRAWN),build/signoff_$(block).log) build/signoff.log; do \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
 
