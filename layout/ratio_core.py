@@ -7,7 +7,7 @@ import klayout.db as db
 from shapes import Drawing
 
 PORTS = ("inp inn outp outn vcm vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd avss "
-         "a_bsp a_bfp a_bsn a_bfn a_sump a_sumn b_bsp b_bfp b_bsn b_bfn b_sump b_sumn").split()
+         "a_bsp a_bfp a_bsn a_bfn a_pse a_pseb a_pa a_pab b_bsp b_bfp b_bsn b_bfn b_pse b_pseb b_pa b_pab").split()
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -88,12 +88,58 @@ P_ROW = ([("xpcp", 10, 1, ["vbpc"] * 3, ["foldp", "outp", "foldp", "outp"], True
 PL_ROW = switches("p", 0.84, 0.35, ("phi1b", "phi2b", "initb"))
 NL_ROW = switches("n", 0.42, 0.15, ("phi1", "phi2", "init"))
 
+# top-plate and summing switches, in three rings a side from the outer edge in: stage a's pmos, both stages'
+# nmos, stage b's pmos. The summing nodes then meet the row in the order a, a, b, b, so each trunk reaches
+# its own columns without crossing the other's.
+SUM_RINGS = [("p", ("xatopsump", 4, 0.35, ["a_pseb", "a_pab"], ["vcmi", "a_sump", "inp"], False)),
+             ("n", ("xtopsum", 2, 0.15, ["a_pse", "a_pa", "b_pa", "b_pse"],
+                    ["vcmi", "a_sump", "inp", "b_sump", "vcmi"], False)),
+             ("p", ("xbtopsump", 4, 0.35, ["b_pab", "b_pseb"], ["inp", "b_sump", "vcmi"], False))]
+SUMS = ("a_sump", "a_sumn", "b_sump", "b_sumn")
+PHASES = ("a_pse", "a_pseb", "a_pa", "a_pab", "b_pse", "b_pseb", "b_pa", "b_pab")
+RING_GAP = 1.0
+TOP_PINS = ("inp", "inn")
+AXIS_GAP = 2.9      # axis to the inner rings, room for the phase lines
+
+# phase lines on met2 under the middle dummy column, each phase left of the axis and its complement mirrored
+PHASE_X, PHASE_PAIR = {}, {}
+for k, (phase, complement) in enumerate((("a_pse", "a_pseb"), ("a_pa", "a_pab"), ("b_pse", "b_pseb"),
+                                          ("b_pa", "b_pab"))):
+    PHASE_X[phase], PHASE_X[complement] = AXIS - 0.225 - 0.45 * k, AXIS + 0.225 + 0.45 * k
+    PHASE_PAIR[phase] = PHASE_PAIR[complement] = k
+
+
+def mirrored(device):
+    name, w, l, gates, sds, dummy = device
+    swap = {"inp": "inn", "a_sump": "a_sumn", "b_sump": "b_sumn"}
+    return (name + "_n", w, l, gates[::-1], [swap.get(n, n) for n in sds[::-1]], dummy)
+
+
+def ring_width(device):
+    return len(device[3]) * device[2] + (len(device[3]) + 1) * 0.7 + 1.6 + 1.82
+
+
+def summing_band(bottom):
+    """The six rings with their gates down; returns the terminals and the rings' outer boxes."""
+    terms, rings = [], []
+    x = AXIS - AXIS_GAP
+    for kind, device in reversed(SUM_RINGS):
+        width = ring_width(device)
+        centre = x - width / 2
+        for xc, unit in ((centre, device), (mirror(centre), mirrored(device))):
+            unit_terms, box = drawing.row([unit], bottom, False, kind, xc, 0.6)
+            terms += unit_terms
+            rings.append(box)
+        x -= width + RING_GAP
+    return terms, rings
+
 # common-mode capacitors: top plate, bottom plate
 CMFB_CAPS = [("cmfba", "outap"), ("cmfbb", "outbp"), ("cmfb", "outp"),
              ("cmfb", "outn"), ("cmfbb", "outbn"), ("cmfba", "outan")]
 
 ORDER = ("avss avdd inp inn vbn vbnc cmfb cmfba cmfbb tail sinkp sinkn foldp foldn outp outn outap outan "
-         "outbp outbn vcm vcmi vbcm vbp vbpc phi1 phi2 init phi1b phi2b initb").split()
+         "outbp outbn vcm vcmi vbcm vbp vbpc phi1 phi2 init phi1b phi2b initb "
+         "a_pse a_pseb a_pa a_pab b_pse b_pseb b_pa b_pab").split()
 
 
 # the common-mode nets rise on the axis, where what they cross is mirrored, so that they see both outputs alike
@@ -218,7 +264,7 @@ BAR_SHIFT = {1: CAP / 2 - 0.6, 2: -(CAP / 2 - 0.6), 3: CAP / 2 - 0.6, 4: -(CAP /
 
 
 def array(base):
-    """Draws the array with its sheet bottom at y = base and returns the lowest point of its pins.
+    """Draws the array with its sheet bottom at y = base; returns the summing trunks' x and top, and the pin row.
 
     Stage a's halves take their bottom plates to the outer channel and stage b's to the inner one, so the
     summing-node bars of each stage cross only lines of their own stage on the way to their trunks.
@@ -279,14 +325,14 @@ def array(base):
                 via3(xcap + CAP / 2 + dx, yb, sum_net, lower=False)
             rect("met4", xcap - 0.3, yb - 0.25, xcap + CAP + 0.3, yb + 0.25, sum_net)
 
-    # lines down past the sheet, labelled as the pins
-    pin_y = base - 1.0
+    # lines up past the sheet to the pins on the top edge, which faces the stage slices
+    pin_y = sheet_top + 1.0
     for net, x in line_x.items():
-        rect("met1", x - 0.15, pin_y, x + 0.15, max(stubs[net]) + 0.16, net)
-        label("met1", net, x, pin_y + 0.2)
+        rect("met1", x - 0.15, min(stubs[net]) - 0.16, x + 0.15, pin_y, net)
+        label("met1", net, x, pin_y - 0.2)
 
     # summing-node bars joined over the gaps and out to trunks over the dummies
-    trunk = {"a_sump": X_DUMMY + 1.85, "b_sump": AXIS - 1.2}
+    trunk = {"a_sump": X_DUMMY + 1.85, "b_sump": AXIS - 2.2}
     trunk["a_sumn"], trunk["b_sumn"] = mirror(trunk["a_sump"]), mirror(trunk["b_sump"])
     trunk_top = {}
     for number in range(1, 5):
@@ -298,21 +344,7 @@ def array(base):
             start = flip(X_P1) if stage == "a" else flip(X_P2 + CAP)
             rect("met4", start, yc - 0.25, trunk[net], yc + 0.25, net)
             trunk_top.setdefault(net, yc + 0.25)
-
-    # trunks down to pins beside the ota inputs
-    for net in ("a_sump", "a_sumn", "b_sump", "b_sumn"):
-        x = trunk[net]
-        if net.startswith("b"):
-            y_end = pin_y - 0.8
-            rect("met4", x - 0.25, y_end - 0.25, x + 0.25, trunk_top[net], net)
-            label("met4", net, x, y_end)
-        else:
-            y_end = pin_y - 1.6
-            x_end = AXIS - 2.6 if net.endswith("p") else AXIS + 2.6
-            rect("met4", x - 0.25, y_end - 0.25, x + 0.25, trunk_top[net], net)
-            rect("met4", min(x, x_end) - 0.25, y_end - 0.25, max(x, x_end) + 0.25, y_end + 0.25, net)
-            label("met4", net, x_end, y_end)
-    return pin_y - 1.6 - 0.25
+    return trunk, trunk_top, pin_y
 
 
 def build():
@@ -327,20 +359,85 @@ def build():
     p_terms, p_ring = row(P_ROW, y, False, "p")
     y = channel(p_ring[3], ("p_sd", nets_of(P_ROW, "sd", "avdd")), ("n_sd", nets_of(N_ROW, "sd", "avss")))
     n_terms, n_ring = row(N_ROW, y, True, "n")
-    y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate", "avss")), ("none", []))
+    # the phases' tracks sit above the input pair's, behind an avss track that shields the inputs
+    y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate", "avss")), ("sw_gate", ["avss"] + list(PHASES)))
 
-    # low-threshold switches of both kinds under one lvtn shape
+    # top-plate and summing switches, gates down to the phases, sources and drains up to the trunks
+    sw_terms, sw_rings = summing_band(y)
+    band_top = max(r[3] for r in sw_rings)
+    y = channel(band_top + 1.5, ("sw_sd", ["vcmi", "avdd", "inp", "inn"]), ("none", []))
+
+    # low-threshold switches of both kinds under one lvtn shape, in the lower rows and in the band
     rect("lvtn", min(nl_ring[0], pl_ring[0]) - 0.3, nl_ring[1] - 0.3,
          max(nl_ring[2], pl_ring[2]) + 0.3, pl_ring[3] + 0.3)
+    rect("lvtn", min(r[0] for r in sw_rings) - 0.3, min(r[1] for r in sw_rings) - 0.3,
+         max(r[2] for r in sw_rings) + 0.3, band_top + 0.3)
 
+    sums = [term for term in sw_terms if term[0] in SUMS]
+    others = [term for term in sw_terms if term[0] not in SUMS]
     for terms, gate_half, sd_half in ((cap_terms, None, "caps"), (nl_terms, "nl_gate", "nl_sd"),
                                       (pl_terms, "pl_gate", "pl_sd"), (p_terms, "p_gate", "p_sd"),
-                                      (n_terms, "n_gate", "n_sd")):
+                                      (n_terms, "n_gate", "n_sd"), (others, "sw_gate", "sw_sd")):
         connect(terms, gate_half, sd_half)
 
-    # the array above the joins, trunks and the input tracks
-    base = y + 3.6
-    array(base)
+    # the shield spans the phase tracks; the band's p+ rings tie down to it, its n-wells up to an avdd track
+    gate_xs = [term[1] for term in sw_terms if term[3] == "gate"]
+    track_x[("sw_gate", "avss")] += [min(gate_xs) - 0.5, max(gate_xs) + 0.5]
+    for outer in sw_rings:
+        x = outer[0] + 0.205 if (outer[0] + outer[2]) / 2 < AXIS else outer[2] - 0.205
+        pwell = outer[3] - outer[1] < 6
+        net, half = ("avss", "sw_gate") if pwell else ("avdd", "sw_sd")
+        y_tap = outer[1] + 0.205 if pwell else outer[3] - 0.205
+        for k in range(3):
+            square("mcon", x, y_tap + (k if pwell else -k) * 0.4, 0.17)
+        yt = halves[half][net]
+        far = y_tap + (0.8 if pwell else -0.8)
+        rect("met1", x - 0.13, min(far, yt) - 0.145, x + 0.13, max(far, y_tap, yt) + 0.145, net)
+        via1(x, yt, net)
+        track_x[(half, net)].append(x)
+
+    # the band's inputs and vcmi come up on risers of their own, so that their tracks cross no spine
+    risen = {net: track_x.pop(("sw_sd", net)) for net in ("vcmi", "inp", "inn")}
+
+    # phase lines: met3 from their tracks up through the axis gap, then in to the met2 bundle; the outer
+    # pairs turn in first, so that no jog on met2 meets a line that is still on met2
+    fan = {}
+    for net in PHASES:
+        k = PHASE_PAIR[net]
+        side = 1 if PHASE_X[net] > AXIS else -1
+        x3, yf = AXIS + side * (0.35 + 0.7 * k), y + 0.3 + 0.6 * k
+        fan[net] = yf
+        yt = halves["sw_gate"][net]
+        via2(x3, yt, net)
+        track_x[("sw_gate", net)].append(x3)
+        rect("met3", x3 - 0.15, yt, x3 + 0.15, yf, net)
+        via2(x3, yf, net)
+        rect("met2", min(x3, PHASE_X[net]) - 0.1, yf - 0.2, max(x3, PHASE_X[net]) + 0.1, yf + 0.2, net)
+    y += 0.3 + 0.6 * 3 + 0.4
+
+    # summing trunks jog over to their columns just under the array, then drop to the rows
+    jog = y + 0.25
+    base = jog + 1.0
+    trunk, trunk_top, pin_y = array(base)
+    drop = band_top + 0.5
+    for net in SUMS:
+        xs = [term[1] for term in sums if term[0] == net]
+        for x, ys in ((term[1], term[2]) for term in sums if term[0] == net):
+            rect("met1", x - 0.13, ys, x + 0.13, drop, net)
+            via1(x, drop, net)
+            rect("met2", x - 0.15, drop, x + 0.15, drop + 0.5, net)
+            via2(x, drop + 0.5, net)
+            rect("met3", x - 0.2, drop + 0.5, x + 0.2, drop + 1.0, net)
+            via3(x, drop + 1.0, net)
+            rect("met4", x - 0.25, drop + 1.0, x + 0.25, jog, net)
+        rect("met4", min(xs + [trunk[net]]) - 0.25, jog - 0.25, max(xs + [trunk[net]]) + 0.25, jog + 0.25, net)
+        rect("met4", trunk[net] - 0.25, jog - 0.25, trunk[net] + 0.25, trunk_top[net], net)
+
+    # phase bundle up to the top edge under the middle dummies
+    for net in PHASES:
+        x, yf = PHASE_X[net], fan[net]
+        rect("met2", x - 0.1, yf, x + 0.1, pin_y, net)
+        label("met2", net, x, pin_y - 0.2)
 
     # spines: met3 verticals in the margins for nets that leave one half-channel, and the rails
     used = {}
@@ -362,6 +459,18 @@ def build():
             spine_x[net] = hi + 1.0 * len([n for n in spine_x if n not in left_side])
 
     spine_ys = {net: [] for net in spine_nets}
+
+    # risers: the inputs beside the band from the input pair's tracks, vcmi inside the right spines from the
+    # pmos switches' track, which keeps it off the inn spine
+    x_input = min(r[0] for r in sw_rings) - 1.0
+    for net, x, half in (("inp", x_input, "n_gate"), ("inn", mirror(x_input), "n_gate"),
+                         ("vcmi", spine_x["foldn"] - 1.0, "pl_sd")):
+        yb, yt = halves[half][net], halves["sw_sd"][net]
+        via2(x, yb, net)
+        rect("met3", x - 0.15, yb, x + 0.15, yt, net)
+        via2(x, yt, net)
+        xs = risen[net] + [x]
+        rect("met2", min(xs) - 0.16, yt - 0.15, max(xs) + 0.16, yt + 0.15, net)
     for (half, net), xs in track_x.items():
         if not xs:
             continue
@@ -403,7 +512,10 @@ def build():
     via2(spine_x["avss"], base + 0.25, "avss")
     spine_ys["avss"].append(base + 0.25)
 
-    # each side's rail spine runs the whole length of the input spine beside it, as a shield
+    # the ota's inputs run on up to the top edge, where the stage slices reach them past the
+    # array; each side's rail spine runs the whole length of the input spine beside it, as a shield
+    for net in TOP_PINS:
+        spine_ys[net].append(pin_y - 0.2)
     for rail, net in (("avss", "inp"), ("avdd", "inn")):
         spine_ys[rail] += [min(spine_ys[net]), max(spine_ys[net])]
 
@@ -411,7 +523,7 @@ def build():
         x = spine_x[net]
         rect("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2, net)
         if net in PORTS:
-            label("met3", net, x, min(ys))
+            label("met3", net, x, max(ys) if net in TOP_PINS else min(ys))
 
     missing = [port for port in PORTS if port not in labelled]
     faults = drawing.check_spacing()
