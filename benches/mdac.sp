@@ -13,8 +13,11 @@ xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 * stage a amplifies in phi2: summing nodes on the ota inputs, cf across the outputs, cs driven.
 * stage b samples the outputs as the next stage does, top plates at vcmi.
 xcore asp asn outp outn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss drvp outp drvn outn avss avdd avdd avss outp outp outn outn avdd avss avss avdd ratio_core
-rdcp asp vcmi 1e12
-rdcn asn vcmi 1e12
+* the summing switches' junctions leak, and at fast_hot they pull a floating input 0.3 v below vcmi, where the
+* ota has less gain; 1 gigaohm holds the inputs near vcmi, as the top plates do every cycle, and adds under
+* 0.01 % of the loop's admittance at 10 khz
+rdcp asp vcmi 1e9
+rdcn asn vcmi 1e9
 
 * comparators of the next stage and the output wiring, as in the stability bench
 cloadp outp avss 50f

@@ -98,7 +98,7 @@ SUM_RINGS = [("p", ("xatopsump", 4, 0.35, ["a_pseb", "a_pab"], ["vcmi", "a_sump"
 SUMS = ("a_sump", "a_sumn", "b_sump", "b_sumn")
 PHASES = ("a_pse", "a_pseb", "a_pa", "a_pab", "b_pse", "b_pseb", "b_pa", "b_pab")
 RING_GAP = 1.0
-TOP_PINS = ("inp", "inn")
+TOP_PINS = ("inp", "inn", "outp", "outn")
 AXIS_GAP = 2.9      # axis to the inner rings, room for the phase lines
 
 # phase lines on met2 under the middle dummy column, each phase left of the axis and its complement mirrored
@@ -459,6 +459,10 @@ def build():
             spine_x[net] = hi + 1.0 * len([n for n in spine_x if n not in left_side])
 
     spine_ys = {net: [] for net in spine_nets}
+    bridges = {}
+    if "outp" in TOP_PINS:
+        bridges[("n_gate", "inp")] = (spine_x["outp"], "avss", halves["sw_gate"]["avss"])
+        bridges[("n_gate", "inn")] = (spine_x["outn"], "avdd", halves["sw_sd"]["avdd"])
 
     # risers: the inputs beside the band from the input pair's tracks, vcmi inside the right spines from the
     # pmos switches' track, which keeps it off the inn spine
@@ -471,6 +475,13 @@ def build():
         via2(x, yt, net)
         xs = risen[net] + [x]
         rect("met2", min(xs) - 0.16, yt - 0.15, max(xs) + 0.16, yt + 0.15, net)
+
+    # an avss line on met3 between each input riser and the output spine beyond it
+    y_shield = halves["sw_gate"]["avss"]
+    for x in ((x_input + spine_x["outp"]) / 2, mirror((x_input + spine_x["outp"]) / 2)):
+        via2(x, y_shield, "avss")
+        track_x[("sw_gate", "avss")].append(x)
+        rect("met3", x - 0.2, halves["n_gate"]["inp"] - 0.5, x + 0.2, halves["sw_sd"]["inn"] + 0.5, "avss")
     for (half, net), xs in track_x.items():
         if not xs:
             continue
@@ -493,6 +504,16 @@ def build():
             xs = xs + [spine_x[net]]
             via2(spine_x[net], yt, net)
             spine_ys[net].append(yt)
+        if (half, net) in bridges:
+            # under the output's spine the input drops to met1, below a strip of the side's rail on met2
+            x, rail, y_rail = bridges[(half, net)]
+            rect("met2", min(xs) - 0.16, yt - 0.15, x - 0.54, yt + 0.15, net)
+            rect("met2", x + 0.54, yt - 0.15, max(xs) + 0.16, yt + 0.15, net)
+            via1(x - 0.7, yt, net)
+            via1(x + 0.7, yt, net)
+            rect("met1", x - 0.83, yt - 0.13, x + 0.83, yt + 0.13, net)
+            rect("met2", x - 0.3, min(yt, y_rail) - 0.2, x + 0.3, max(yt, y_rail) + 0.2, rail)
+            continue
         rect("met2", min(xs) - 0.16, yt - 0.15, max(xs) + 0.16, yt + 0.15, net)
         if net in PORTS and net not in spine_x and net not in labelled:
             label("met2", net, min(xs), yt)
@@ -512,7 +533,7 @@ def build():
     via2(spine_x["avss"], base + 0.25, "avss")
     spine_ys["avss"].append(base + 0.25)
 
-    # the ota's inputs run on up to the top edge, where the stage slices reach them past the
+    # the ota's inputs and outputs run on up to the top edge, where the stage slices reach them past the
     # array; each side's rail spine runs the whole length of the input spine beside it, as a shield
     for net in TOP_PINS:
         spine_ys[net].append(pin_y - 0.2)
