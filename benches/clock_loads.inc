@@ -11,11 +11,9 @@ cwclk clk avss {3f*count}
 .ends strobe_gates
 
 * ratio_stage on its phases, its comparators apart
-.subckt stage_gates ps psb pse pseb pa pab vcm vcmi avdd avss count=1
+.subckt stage_gates ps psb pa pab vcm vcmi avdd avss count=1
 
-* top plate, summing and feedback switches
-xtop vcmi vcmi pse pseb avdd avss ratio_switch w={4*count} $ two of w=2
-xsum vcmi vcmi pa pab avdd avss ratio_switch w={4*count} $ two of w=2
+* feedback switches
 xcf vcm vcm pa pab avdd avss ratio_switch w={4*count} $ two of w=2
 
 * ota balance devices
@@ -35,6 +33,12 @@ xdecoder_n avss pa avss avss sky130_fd_pr__nfet_01v8 w={0.84*count} l=0.15 ad={0
 xdecoder_p avdd pa avdd avdd sky130_fd_pr__pfet_01v8_hvt w={0.84*count} l=0.15 ad={0.2436*count} as={0.2436*count} pd={2.84*count} ps={2.84*count}
 .ends stage_gates
 
+* one array of ratio_core on its stage's phases: the top-plate and summing switches
+.subckt core_gates pse pseb pa pab vcmi avdd avss count=1
+xtop vcmi vcmi pse pseb avdd avss ratio_switch w={4*count} $ two of w=2
+xsum vcmi vcmi pa pab avdd avss ratio_switch w={4*count} $ two of w=2
+.ends core_gates
+
 * ratio_ota on the phases: the switches of its common-mode feedback, six NMOS and four PMOS a phase
 .subckt ota_gates phi1 phi1b phi2 phi2b vcm avdd avss count=1
 xphi1_n vcm phi1 vcm avss sky130_fd_pr__nfet_01v8_lvt w={2.52*count} l=0.15 ad={0.7308*count} as={0.7308*count} pd={8.52*count} ps={8.52*count}
@@ -43,12 +47,14 @@ xphi2_n vcm phi2 vcm avss sky130_fd_pr__nfet_01v8_lvt w={2.52*count} l=0.15 ad={
 xphi2_p vcm phi2b vcm avdd sky130_fd_pr__pfet_01v8_lvt w={3.36*count} l=0.35 ad={0.9744*count} as={0.9744*count} pd={9.04*count} ps={9.04*count}
 .ends ota_gates
 
-* ratio_analog's gates: five stages, three otas, ota5's idle switches and the thirteen comparators
+* ratio_analog's gates: five stages and their arrays, three otas, ota5's idle switches and the thirteen comparators
 * a bench that simulates one odd comparator itself sets odd_comparators to 5
 .subckt converter_gates phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even vcm vcmi avdd avss
 + odd_comparators=6
-xodd phi1 phi1b phi1e phi1eb phi2 phi2b vcm vcmi avdd avss stage_gates count=3
-xeven phi2 phi2b phi2e phi2eb phi1 phi1b vcm vcmi avdd avss stage_gates count=2
+xodd phi1 phi1b phi2 phi2b vcm vcmi avdd avss stage_gates count=3
+xeven phi2 phi2b phi1 phi1b vcm vcmi avdd avss stage_gates count=2
+xodd_arrays phi1e phi1eb phi2 phi2b vcmi avdd avss core_gates count=3
+xeven_arrays phi2e phi2eb phi1 phi1b vcmi avdd avss core_gates count=2
 xotas phi1 phi1b phi2 phi2b vcm avdd avss ota_gates count=3
 xidle vcm vcm phi1 phi1b avdd avss ratio_switch w=4 $ two of w=2
 xodd_strobes cmp_odd avdd avss strobe_gates count={odd_comparators}

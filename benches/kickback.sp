@@ -75,10 +75,17 @@ cp3bsn s3bsn 0 3f
 cp3bfn s3bfn 0 3f
 cw3sp s3sump 0 4f
 cw3sn s3sumn 0 4f
+* stage 3's top-plate and summing switches, as its core holds them beside the array
+xs3topp s3sump vcmi phi1e phi1eb avdd 0 ratio_switch w=2
+xs3topn s3sumn vcmi phi1e phi1eb avdd 0 ratio_switch w=2
+xs3sump s3sump vcmi phi2 phi2b avdd 0 ratio_switch w=2
+xs3sumn s3sumn vcmi phi2 phi2b avdd 0 ratio_switch w=2
 
-* the gates of stages 4 and 5, ota34, ota5 and the flash on the phases and strobes
-xs4 phi2 phi2b phi2e phi2eb phi1 phi1b vcm vcmi avdd 0 stage_gates
-xs5 phi1 phi1b phi1e phi1eb phi2 phi2b vcm vcmi avdd 0 stage_gates
+* the gates of stages 4 and 5 and their arrays, ota34, ota5 and the flash on the phases and strobes
+xs4 phi2 phi2b phi1 phi1b vcm vcmi avdd 0 stage_gates
+xs5 phi1 phi1b phi2 phi2b vcm vcmi avdd 0 stage_gates
+xarray4 phi2e phi2eb phi1 phi1b vcmi avdd 0 core_gates
+xarray5 phi1e phi1eb phi2 phi2b vcmi avdd 0 core_gates
 xotas phi1 phi1b phi2 phi2b vcm avdd 0 ota_gates count=2
 xidle vcm vcm phi1 phi1b avdd 0 ratio_switch w=4
 xodd_strobes cmp_odd avdd 0 strobe_gates count=2
@@ -119,16 +126,21 @@ dc vsweep 0 2 50m
 wrdata levels.txt v(avdd) v(vcmi) i(vnmos_drop) i(vpmos_drop) i(vtail_drain)
 destroy all
 
-save phi2e phi2eb cmp_even strobe2 s2sump s2sumn o12p o12n
+save phi2e phi2eb cmp_even strobe2 xc12.b_sump xc12.b_sumn o12p o12n
 tran 0.5n 312n
-wrdata strobed.txt v(phi2e) v(phi2eb) v(strobe2) v(s2sump) v(s2sumn) v(o12p) v(o12n)
+* stage 2's summing nodes are array b's inside the core
+let s2sump = v(xc12.b_sump)
+let s2sumn = v(xc12.b_sumn)
+wrdata strobed.txt v(phi2e) v(phi2eb) v(strobe2) s2sump s2sumn v(o12p) v(o12n)
 destroy all
 
 alterparam strobe_ohm=1e12
 alterparam hold_ohm=1
 reset
-save phi2e phi2eb cmp_even strobe2 s2sump s2sumn o12p o12n
+save phi2e phi2eb cmp_even strobe2 xc12.b_sump xc12.b_sumn o12p o12n
 tran 0.5n 312n
-wrdata held.txt v(phi2e) v(phi2eb) v(strobe2) v(s2sump) v(s2sumn) v(o12p) v(o12n)
+let s2sump = v(xc12.b_sump)
+let s2sumn = v(xc12.b_sumn)
+wrdata held.txt v(phi2e) v(phi2eb) v(strobe2) s2sump s2sumn v(o12p) v(o12n)
 .endc
 .end

@@ -10,11 +10,7 @@ settle: stage-1 residue around ota12, with stretched amplify phases for the fina
 .include settle_stimulus.inc
 
 * the gates of one ratio_stage on its phases and strobe, with the switch ends at the common mode they hold
-.subckt stage_phase_load ps pse pseb pa pab strobe vcm vcmi avdd avss
-xtopp vcmi vcmi pse pseb avdd avss ratio_switch w=2
-xtopn vcmi vcmi pse pseb avdd avss ratio_switch w=2
-xsump vcmi vcmi pa pab avdd avss ratio_switch w=2
-xsumn vcmi vcmi pa pab avdd avss ratio_switch w=2
+.subckt stage_phase_load ps pa pab strobe vcm avdd avss
 xcfp vcm vcm pa pab avdd avss ratio_switch w=2
 xcfn vcm vcm pa pab avdd avss ratio_switch w=2
 * and2 inputs of the switch enables, and4 and and3 inputs of the dac decoder, about 1.7 fF each
@@ -23,6 +19,14 @@ cpa pa avss 3.4f
 xstrobeh strobe avdd avss strobe_load
 xstrobel strobe avdd avss strobe_load
 .ends stage_phase_load
+
+* the gates of one array's top-plate and summing switches in ratio_core on that stage's phases
+.subckt core_phase_load pse pseb pa pab vcmi avdd avss
+xtopp vcmi vcmi pse pseb avdd avss ratio_switch w=2
+xtopn vcmi vcmi pse pseb avdd avss ratio_switch w=2
+xsump vcmi vcmi pa pab avdd avss ratio_switch w=2
+xsumn vcmi vcmi pa pab avdd avss ratio_switch w=2
+.ends core_phase_load
 
 * the strobe input of one ratio_comparator: its tail and four precharge devices, and its wire
 .subckt strobe_load clk avdd avss
@@ -94,6 +98,11 @@ cp3bsn s3bsn 0 3f
 cp3bfn s3bfn 0 3f
 cw3sp s3sump 0 4f
 cw3sn s3sumn 0 4f
+* stage 3's top-plate and summing switches, as its core holds them beside the array
+xs3topp s3sump vcmi phi1e phi1eb avdd 0 ratio_switch w=2
+xs3topn s3sumn vcmi phi1e phi1eb avdd 0 ratio_switch w=2
+xs3sump s3sump vcmi phi2 phi2b avdd 0 ratio_switch w=2
+xs3sumn s3sumn vcmi phi2 phi2b avdd 0 ratio_switch w=2
 
 * stages 4 and 5 and the flash are left out, but not their loads on the lines that ota12 shares with them: ota34
 * and ota5 on the bias lines, and every gate they hang on the phases and strobes. Without these loads the errors
@@ -102,8 +111,10 @@ xota34 vcmi vcmi o34p o34n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc
 xota5 vcmi vcmi o5p o5n t4 vcmi phi1 phi1b phi2 phi2b init initb vbn vbp vbnc vbpc vbcm avdd 0 ratio_ota
 xidlep o5p t4 phi1 phi1b avdd 0 ratio_switch w=2
 xidlen o5n t4 phi1 phi1b avdd 0 ratio_switch w=2
-xload4 phi2 phi2e phi2eb phi1 phi1b cmp_even vcm vcmi avdd 0 stage_phase_load
-xload5 phi1 phi1e phi1eb phi2 phi2b cmp_odd vcm vcmi avdd 0 stage_phase_load
+xload4 phi2 phi1 phi1b cmp_even vcm avdd 0 stage_phase_load
+xload5 phi1 phi2 phi2b cmp_odd vcm avdd 0 stage_phase_load
+xcore4 phi2e phi2eb phi1 phi1b vcmi avdd 0 core_phase_load
+xcore5 phi1e phi1eb phi2 phi2b vcmi avdd 0 core_phase_load
 xflash1 cmp_even avdd 0 strobe_load
 xflash2 cmp_even avdd 0 strobe_load
 xflash3 cmp_even avdd 0 strobe_load

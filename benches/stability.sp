@@ -7,10 +7,11 @@ ratio_ota loop gain in each sharing phase, common-mode loop and open-loop gain
 .include ../circuits/ratio_comparator.sp
 .include ../circuits/ratio_flash.sp
 
-* one stage's switches around its capacitors, widths as in ratio_stage
-* son: sampling, ton: top plates to vcmi, aon: amplify with the dac at vcm
-.subckt stage_switches vinp vinn bsp bfp bsn bfn sump sumn otap otan outp outn
-+ vcm vcmi refp refn son sonb ton tonb aon aonb avdd avss
+* one stage's switches around its capacitors, widths as in ratio_stage; the top-plate and summing switches are
+* the core's own
+* son: sampling, aon: amplify with the dac at vcm
+.subckt stage_switches vinp vinn bsp bfp bsn bfn otap otan outp outn
++ vcm vcmi refp refn son sonb aon aonb avdd avss
 xinsp vinp bsp son sonb avdd avss ratio_switch w=2
 xinfp vinp bfp son sonb avdd avss ratio_switch w=2
 xinsn vinn bsn son sonb avdd avss ratio_switch w=2
@@ -19,10 +20,6 @@ xzsp bsp vcm avss avdd avdd avss ratio_switch w=1
 xzfp bfp vcm avss avdd avdd avss ratio_switch w=1
 xzsn bsn vcm avss avdd avdd avss ratio_switch w=1
 xzfn bfn vcm avss avdd avdd avss ratio_switch w=1
-xtopp sump vcmi ton tonb avdd avss ratio_switch w=2
-xtopn sumn vcmi ton tonb avdd avss ratio_switch w=2
-xsump sump otap aon aonb avdd avss ratio_switch w=2
-xsumn sumn otan aon aonb avdd avss ratio_switch w=2
 xcfp bfp outp aon aonb avdd avss ratio_switch w=2
 xcfn bfn outn aon aonb avdd avss ratio_switch w=2
 xdpp bsp refp avss avdd avdd avss ratio_switch w=2
@@ -56,13 +53,19 @@ cwiren outn avss 18f
 
 * odd phase of a shared ota: array a amplifies, array b samples the output,
 * and the next core's input switches are open; the core itself is placed at top level
+* the core holds array a's summing switches open, and a copy here returns its summing nodes (asump, asumn,
+* inside the core) into the replica, with an open copy for array b's summing switch
 .subckt case_odd otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-+ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn
-xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
-+ avss avdd avss avdd avdd avss avdd avss stage_switches
-xsb outp outn bbsp bbfp bbsn bbfn bsump bsumn retp retn outp outn vcm vcmi refp refn
-+ avdd avss avdd avss avss avdd avdd avss stage_switches
++ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn
+xsa vcm vcm absp abfp absn abfn retp retn outp outn vcm vcmi refp refn
++ avss avdd avdd avss avdd avss stage_switches
+xsb outp outn bbsp bbfp bbsn bbfn retp retn outp outn vcm vcmi refp refn
++ avdd avss avss avdd avdd avss stage_switches
+xreturnp asump retp avdd avss avdd avss ratio_switch w=2
+xreturnn asumn retn avdd avss avdd avss ratio_switch w=2
+xopenp retp vcmi avss avdd avdd avss ratio_switch w=2
+xopenn retn vcmi avss avdd avdd avss ratio_switch w=2
 xnsp outp vcm avss avdd avdd avss ratio_switch w=2
 xnfp outp vcm avss avdd avdd avss ratio_switch w=2
 xnsn outn vcm avss avdd avdd avss ratio_switch w=2
@@ -72,16 +75,21 @@ xload outp outn avdd avss output_load
 
 * even phase of a shared ota: array b amplifies, array a samples the stage input,
 * and the next core's array a samples the output; both cores are placed at top level
+* array b's summing nodes (bsump, bsumn) return into the replica as in the odd phase
 .subckt case_even otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
-+ absp abfp absn abfn asump asumn bbsp bbfp bbsn bbfn bsump bsumn
-+ nip nin nop non nbsp nbfp nbsn nbfn nsump nsumn
-xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
-+ avdd avss avdd avss avss avdd avdd avss stage_switches
-xsb outp outn bbsp bbfp bbsn bbfn bsump bsumn retp retn outp outn vcm vcmi refp refn
-+ avss avdd avss avdd avdd avss avdd avss stage_switches
-xsn outp outn nbsp nbfp nbsn nbfn nsump nsumn nip nin nop non vcm vcmi refp refn
-+ avdd avss avdd avss avss avdd avdd avss stage_switches
++ absp abfp absn abfn bbsp bbfp bbsn bbfn bsump bsumn
++ nip nin nop non nbsp nbfp nbsn nbfn
+xsa vcm vcm absp abfp absn abfn retp retn outp outn vcm vcmi refp refn
++ avdd avss avss avdd avdd avss stage_switches
+xsb outp outn bbsp bbfp bbsn bbfn retp retn outp outn vcm vcmi refp refn
++ avss avdd avdd avss avdd avss stage_switches
+xsn outp outn nbsp nbfp nbsn nbfn nip nin nop non vcm vcmi refp refn
++ avdd avss avss avdd avdd avss stage_switches
+xreturnp bsump retp avdd avss avdd avss ratio_switch w=2
+xreturnn bsumn retn avdd avss avdd avss ratio_switch w=2
+xopenp retp vcmi avss avdd avdd avss ratio_switch w=2
+xopenn retn vcmi avss avdd avdd avss ratio_switch w=2
 xload outp outn avdd avss output_load
 .ends case_even
 
@@ -89,8 +97,10 @@ xload outp outn avdd avss output_load
 .subckt case_last otap otan outp outn vcm vcmi refp refn ph1 ph1b ph2 ph2b
 + vbn vbp vbnc vbpc vbcm avdd avss
 + absp abfp absn abfn asump asumn
-xsa vcm vcm absp abfp absn abfn asump asumn retp retn outp outn vcm vcmi refp refn
-+ avss avdd avss avdd avdd avss avdd avss stage_switches
+xsa vcm vcm absp abfp absn abfn retp retn outp outn vcm vcmi refp refn
++ avss avdd avdd avss avdd avss stage_switches
+xreturnp asump retp avdd avss avdd avss ratio_switch w=2
+xreturnn asumn retn avdd avss avdd avss ratio_switch w=2
 xidlep outp vcm avss avdd avdd avss ratio_switch w=2
 xidlen outn vcm avss avdd avdd avss ratio_switch w=2
 vt1 t1 avss 0.7125
@@ -123,38 +133,38 @@ rrefn refn_src refn 50
 xbias vbn vbp vbnc vbpc vbcm vcmi avss avdd avss ratio_bias
 
 * ota12 amplifying stage 1 in phi2
-x1 d1p d1n o1p o1n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn c1asump c1asumn c1bbsp c1bbfp c1bbsn c1bbfn c1bsump c1bsumn case_odd
-xc1 d1p d1n o1p o1n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn ?PSE ?PSEB ?PA ?PAB c1bbsp c1bbfp c1bbsn c1bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+x1 d1p d1n o1p o1n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn xc1.a_sump xc1.a_sumn c1bbsp c1bbfp c1bbsn c1bbfn case_odd
+xc1 d1p d1n o1p o1n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c1absp c1abfp c1absn c1abfn avss avdd avss avdd c1bbsp c1bbfp c1bbsn c1bbfn avdd avss avss avdd ratio_core
 xb1 o1p o1n x1.retp x1.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v1p d1p vcmi dc 0 ac 0.5
 v1n d1n vcmi dc 0 ac 0.5 180
 
 * ota12 amplifying stage 2 in phi1
-x2 d2p d2n o2p o2n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2asump c2asumn c2bbsp c2bbfp c2bbsn c2bbfn c2bsump c2bsumn n2ip n2in n2op n2on n2bsp n2bfp n2bsn n2bfn n2sump n2sumn case_even
-xc2 d2p d2n o2p o2n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn ?PSE ?PSEB ?PA ?PAB c2bbsp c2bbfp c2bbsn c2bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
-xn2 n2ip n2in n2op n2on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n2bsp n2bfp n2bsn n2bfn ?PSE ?PSEB ?PA ?PAB vcm vcm vcm vcm avdd avss avss avdd ratio_core
+x2 d2p d2n o2p o2n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn c2bbsp c2bbfp c2bbsn c2bbfn xc2.b_sump xc2.b_sumn n2ip n2in n2op n2on n2bsp n2bfp n2bsn n2bfn case_even
+xc2 d2p d2n o2p o2n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c2absp c2abfp c2absn c2abfn avdd avss avss avdd c2bbsp c2bbfp c2bbsn c2bbfn avss avdd avss avdd ratio_core
+xn2 n2ip n2in n2op n2on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n2bsp n2bfp n2bsn n2bfn avdd avss avss avdd vcm vcm vcm vcm avdd avss avss avdd ratio_core
 xb2 o2p o2n x2.retp x2.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v2p d2p vcmi dc 0 ac 0.5
 v2n d2n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 3 in phi2
-x3 d3p d3n o3p o3n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn c3asump c3asumn c3bbsp c3bbfp c3bbsn c3bbfn c3bsump c3bsumn case_odd
-xc3 d3p d3n o3p o3n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn ?PSE ?PSEB ?PA ?PAB c3bbsp c3bbfp c3bbsn c3bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+x3 d3p d3n o3p o3n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn xc3.a_sump xc3.a_sumn c3bbsp c3bbfp c3bbsn c3bbfn case_odd
+xc3 d3p d3n o3p o3n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c3absp c3abfp c3absn c3abfn avss avdd avss avdd c3bbsp c3bbfp c3bbsn c3bbfn avdd avss avss avdd ratio_core
 xb3 o3p o3n x3.retp x3.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v3p d3p vcmi dc 0 ac 0.5
 v3n d3n vcmi dc 0 ac 0.5 180
 
 * ota34 amplifying stage 4 in phi1
-x4 d4p d4n o4p o4n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4asump c4asumn c4bbsp c4bbfp c4bbsn c4bbfn c4bsump c4bsumn n4ip n4in n4op n4on n4bsp n4bfp n4bsn n4bfn n4sump n4sumn case_even
-xc4 d4p d4n o4p o4n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn ?PSE ?PSEB ?PA ?PAB c4bbsp c4bbfp c4bbsn c4bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
-xn4 n4ip n4in n4op n4on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n4bsp n4bfp n4bsn n4bfn ?PSE ?PSEB ?PA ?PAB vcm vcm vcm vcm avdd avss avss avdd ratio_core
+x4 d4p d4n o4p o4n vcm vcmi refp refn avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn c4bbsp c4bbfp c4bbsn c4bbfn xc4.b_sump xc4.b_sumn n4ip n4in n4op n4on n4bsp n4bfp n4bsn n4bfn case_even
+xc4 d4p d4n o4p o4n vcm vcmi avdd avss avss avdd avss avdd vbn vbp vbnc vbpc vbcm avdd avss c4absp c4abfp c4absn c4abfn avdd avss avss avdd c4bbsp c4bbfp c4bbsn c4bbfn avss avdd avss avdd ratio_core
+xn4 n4ip n4in n4op n4on vcm vcmi avdd avss avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss n4bsp n4bfp n4bsn n4bfn avdd avss avss avdd vcm vcm vcm vcm avdd avss avss avdd ratio_core
 xb4 o4p o4n x4.retp x4.retn vcm vcmi avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v4p d4p vcmi dc 0 ac 0.5
 v4n d4n vcmi dc 0 ac 0.5 180
 
 * ota5 amplifying stage 5 in phi2
-x5 d5p d5n o5p o5n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn c5asump c5asumn case_last
-xc5 d5p d5n o5p o5n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn ?PSE ?PSEB ?PA ?PAB o5p o5p o5n o5n avdd avss avss avdd ratio_core
+x5 d5p d5n o5p o5n vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn xc5.a_sump xc5.a_sumn case_last
+xc5 d5p d5n o5p o5n vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss c5absp c5abfp c5absn c5abfn avss avdd avss avdd o5p o5p o5n o5n avdd avss avss avdd ratio_core
 xb5 o5p o5n x5.retp x5.retn vcm vcmi avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss broken_loop
 v5p d5p vcmi dc 0 ac 0.5
 v5n d5n vcmi dc 0 ac 0.5 180
@@ -177,8 +187,8 @@ xl5 o5p o5n xc5.xota.cmfb vcm vbcm cm_level
 
 * common-mode loop of ota12 in phi2, closed, and again with its control node held
 * at ac ground by 1 f; the ratio of the two output impedances gives the loop gain
-xcmc cmcp cmcn ocp ocn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn cmcasump cmcasumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn cmcbsump cmcbsumn case_odd
-xcmcc cmcp cmcn ocp ocn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn ?PSE ?PSEB ?PA ?PAB cmcbbsp cmcbbfp cmcbbsn cmcbbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+xcmc cmcp cmcn ocp ocn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn xcmcc.a_sump xcmcc.a_sumn cmcbbsp cmcbbfp cmcbbsn cmcbbfn case_odd
+xcmcc cmcp cmcn ocp ocn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmcabsp cmcabfp cmcabsn cmcabfn avss avdd avss avdd cmcbbsp cmcbbfp cmcbbsn cmcbbfn avdd avss avss avdd ratio_core
 vcmcp cmcp xcmc.retp 0
 vcmcn cmcn xcmc.retn 0
 rcmcdp cmcp vcmi 1e9
@@ -186,8 +196,8 @@ rcmcdn cmcn vcmi 1e9
 xlcmc ocp ocn xcmcc.xota.cmfb vcm vbcm cm_level
 icmcp avss ocp dc 0 ac 0.5
 icmcn avss ocn dc 0 ac 0.5
-xcmh cmhp cmhn ohp ohn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn cmhasump cmhasumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn cmhbsump cmhbsumn case_odd
-xcmhc cmhp cmhn ohp ohn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn ?PSE ?PSEB ?PA ?PAB cmhbbsp cmhbbfp cmhbbsn cmhbbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+xcmh cmhp cmhn ohp ohn vcm vcmi refp refn avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn xcmhc.a_sump xcmhc.a_sumn cmhbbsp cmhbbfp cmhbbsn cmhbbfn case_odd
+xcmhc cmhp cmhn ohp ohn vcm vcmi avss avdd avdd avss avss avdd vbn vbp vbnc vbpc vbcm avdd avss cmhabsp cmhabfp cmhabsn cmhabfn avss avdd avss avdd cmhbbsp cmhbbfp cmhbbsn cmhbbfn avdd avss avss avdd ratio_core
 vcmhp cmhp xcmh.retp 0
 vcmhn cmhn xcmh.retn 0
 rcmhdp cmhp vcmi 1e9

@@ -28,26 +28,23 @@ vhold open 0 0
 xs1 inp inn bsp bfp bsn bfn otap otan outp outn
 + refp refn vcm t3 t5 track open open track strobe open open dh dl
 + avdd avss ratio_stage
-xcore otap otan outp outn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm
-+ avdd avss bsp bfp bsn bfn track open open track
-+ bbsp bbfp bbsn bbfn ?PSE ?PSEB ?PA ?PAB ratio_core
+* the core stays on one line, so that its summing nodes can be probed inside it; both arrays' top plates on vcmi
+xcore otap otan outp outn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm avdd avss bsp bfp bsn bfn track open open track bbsp bbfp bbsn bbfn track open open track ratio_core
 rbsp bbsp vcm 1k
 rbfp bbfp vcm 1k
 rbsn bbsn vcm 1k
 rbfn bbfn vcm 1k
-rbsump bsump vcmi 1k
-rbsumn bsumn vcmi 1k
 vstrobe strobe 0 0
 vt3 t3 0 0.8375
 vt5 t5 0 0.9625
 
 .control
 set num_threads=1
-save inp inn srcp srcn bsp bfp bsn bfn sump sumn
+save inp inn srcp srcn bsp bfp bsn bfn xcore.a_sump xcore.a_sumn
 
 * the charge that the top-plate switch traps follows the voltage across each capacitor
 ac lin 1 4.53125meg 4.53125meg
-let across = (v(bsp) - v(sump) + v(bfp) - v(sump)) - (v(bsn) - v(sumn) + v(bfn) - v(sumn))
+let across = (v(bsp) - v(xcore.a_sump) + v(bfp) - v(xcore.a_sump)) - (v(bsn) - v(xcore.a_sumn) + v(bfn) - v(xcore.a_sumn))
 let lag = -cph(across / (v(srcp) - v(srcn)))
 let input_tau = lag / (2 * pi * 4.53125e6)
 echo "input_tau = $&input_tau"

@@ -1,16 +1,15 @@
 model parameters: capacitors, gain and settling of one core
 .include mdac_loop.inc
 
-* two more cores in init, for the capacitors: summing pins held at vcmi through sources that read the current,
-* with the ota inputs on the summing pins and the ota outputs on the cf plates of the stage that amplifies, as in
-* the loop; the sources override the init switches
+* two more cores in init, for the capacitors: the ota inputs held at vcmi through sources that read the current,
+* with the summing switches of the stage that amplifies closed onto them, the other stage's top plates on vcmi,
+* and the ota outputs on the cf plates of the stage that amplifies, as in the loop; the sources override the init
+* switches
 xacaps sum_ap_a sum_an_a a_afp a_afn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm
 + avdd avss a_asp a_afp a_asn a_afn avss avdd avdd avss
-+ a_bsp a_bfp a_bsn a_bfn ?PSE ?PSEB ?PA ?PAB ratio_core
++ a_bsp a_bfp a_bsn a_bfn avdd avss avss avdd ratio_core
 vsum_ap sum_ap_a vcmi 0
 vsum_an sum_an_a vcmi 0
-vrest_ap sum_ap_b vcmi 0
-vrest_an sum_an_b vcmi 0
 va_asp a_asp vcm dc 0 ac 0
 va_asn a_asn vcm dc 0 ac 0 180
 va_afp a_afp vcm dc 0 ac 0
@@ -21,12 +20,10 @@ va_bfp a_bfp vcm dc 0 ac 0
 va_bfn a_bfn vcm dc 0 ac 0 180
 
 xbcaps sum_bp_b sum_bn_b b_bfp b_bfn vcm vcmi avss avdd avss avdd avdd avss vbn vbp vbnc vbpc vbcm
-+ avdd avss b_asp b_afp b_asn b_afn ?PSE ?PSEB ?PA ?PAB
++ avdd avss b_asp b_afp b_asn b_afn avdd avss avss avdd
 + b_bsp b_bfp b_bsn b_bfn avss avdd avdd avss ratio_core
 vsum_bp sum_bp_b vcmi 0
 vsum_bn sum_bn_b vcmi 0
-vrest_bp sum_bp_a vcmi 0
-vrest_bn sum_bn_a vcmi 0
 vb_asp b_asp vcm dc 0 ac 0
 vb_asn b_asn vcm dc 0 ac 0 180
 vb_afp b_afp vcm dc 0 ac 0
