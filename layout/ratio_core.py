@@ -105,7 +105,7 @@ AXIS_GAP = 2.9      # axis to the inner rings, room for the phase lines
 PHASE_X, PHASE_PAIR = {}, {}
 for k, (phase, complement) in enumerate((("a_pse", "a_pseb"), ("a_pa", "a_pab"), ("b_pse", "b_pseb"),
                                           ("b_pa", "b_pab"))):
-    PHASE_X[phase], PHASE_X[complement] = AXIS - 0.225 - 0.45 * k, AXIS + 0.225 + 0.45 * k
+    PHASE_X[phase], PHASE_X[complement] = AXIS - 0.2 - 0.4 * k, AXIS + 0.2 + 0.4 * k
     PHASE_PAIR[phase] = PHASE_PAIR[complement] = k
 
 
@@ -415,13 +415,22 @@ def build():
         rect("met2", min(x3, PHASE_X[net]) - 0.1, yf - 0.2, max(x3, PHASE_X[net]) + 0.1, yf + 0.2, net)
     y += 0.3 + 0.6 * 3 + 0.4
 
-    # summing trunks jog over to their columns just under the array, then drop to the rows
-    jog = y + 0.25
-    base = jog + 1.0
+    # avss on met3 outside the phase lines in the axis gap, between them and stage b's drops
+    for x in (AXIS - 3.15, AXIS + 3.15):
+        via2(x, halves["sw_gate"]["avss"], "avss")
+        track_x[("sw_gate", "avss")].append(x)
+        rect("met3", x - 0.15, halves["sw_gate"]["avss"], x + 0.15, y, "avss")
+
+    # summing trunks jog over to their columns under the array, then drop to the rows; stage b's jogs run just
+    # under the array, well clear of the phase lines' turns below its trunks, which would couple each summing
+    # node to the phase on its own side of the axis
+    jog = y + 1.5
+    base = jog + 2.0
     trunk, trunk_top, pin_y = array(base)
     drop = band_top + 0.5
     for net in SUMS:
         xs = [term[1] for term in sums if term[0] == net]
+        level = jog if net.startswith("a") else base - 0.6
         for x, ys in ((term[1], term[2]) for term in sums if term[0] == net):
             rect("met1", x - 0.13, ys, x + 0.13, drop, net)
             via1(x, drop, net)
@@ -429,15 +438,20 @@ def build():
             via2(x, drop + 0.5, net)
             rect("met3", x - 0.2, drop + 0.5, x + 0.2, drop + 1.0, net)
             via3(x, drop + 1.0, net)
-            rect("met4", x - 0.25, drop + 1.0, x + 0.25, jog, net)
-        rect("met4", min(xs + [trunk[net]]) - 0.25, jog - 0.25, max(xs + [trunk[net]]) + 0.25, jog + 0.25, net)
-        rect("met4", trunk[net] - 0.25, jog - 0.25, trunk[net] + 0.25, trunk_top[net], net)
+            rect("met4", x - 0.25, drop + 1.0, x + 0.25, level, net)
+        rect("met4", min(xs + [trunk[net]]) - 0.25, level - 0.25, max(xs + [trunk[net]]) + 0.25, level + 0.25, net)
+        rect("met4", trunk[net] - 0.25, level - 0.25, trunk[net] + 0.25, trunk_top[net], net)
 
-    # phase bundle up to the top edge under the middle dummies
+    # phase bundle up to the top edge under the middle dummies, between two avss lines tied to the sheet, which
+    # keep stage b's trunks off the outer pair: each trunk would see only the phase on its own side of the axis
     for net in PHASES:
         x, yf = PHASE_X[net], fan[net]
         rect("met2", x - 0.1, yf, x + 0.1, pin_y, net)
         label("met2", net, x, pin_y - 0.2)
+    for x in (AXIS - 1.95, AXIS + 1.95):
+        rect("met2", x - 0.2, jog - 1.2, x + 0.2, pin_y, "avss")
+        for k in range(5):
+            via2(x, base + EDGE + CAP + (PITCH_Y - CAP) / 2 + k * PITCH_Y, "avss")
 
     # spines: met3 verticals in the margins for nets that leave one half-channel, and the rails
     used = {}
