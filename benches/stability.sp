@@ -227,6 +227,10 @@ cswn swon avss 355f
 .nodeset v(n4op)=0.9 v(n4on)=0.9 v(ocp)=0.9 v(ocn)=0.9 v(ohp)=0.9 v(ohn)=0.9
 .nodeset v(swop)=1.15 v(swon)=0.65
 
+* with the drawn cores' own summing switches, klu's operating point at -40 c fails every stepping and falls back
+* to a transient that leaves the swing case unsettled; the sparse solver finds it by gmin stepping
+.options sparse
+
 .control
 set num_threads=1
 
