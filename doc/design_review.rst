@@ -6,8 +6,8 @@ each finding with its failing case, its severity, the fix taken and the run that
 reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
 the CI budget added L1 to L7. The tracing of a mismatch sample added M1. A review of the signed-off design (V1 to V7)
 and of the plan for the rest of the macro (P1 to P3) came after the specification was met. Every entry names the run
-that covers it. V2 and V4 are open in part, and P2 and the layout half of P3 belong to the drawing of the stage
-slices.
+that covers it. V2 and V4 are open in part, and the slices' half of P2 and the layout half of P3 belong to the
+drawing of the stage slices.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,12 @@ slices.
    * - P2
      - Stage slices beside the cores must cross summing trunks to reach the core's stage pins.
      - Serious
-     - The summing switches move into ratio_core and its bottom-plate pins face the slices.
-     - Open: belongs to the drawing of the stage slices.
+     - The top-plate and summing switches of both stages are drawn in ratio_core, between the array and the
+       OTA inputs, and every pin that a slice reaches is on the core's top edge, above the array: the bottom
+       plates, the phases of the eight switches, and the OTA inputs and outputs. No route to those pins crosses
+       a summing trunk.
+     - ``signoff run signoff/ratio_core.toml`` on commit 1496324 (DRC, LVS, the mdac row on the extracted
+       core, the planted fault). The slices' own routes belong to the drawing of ratio_stage.
    * - P3
      - The macro with the routed logic had no LVS path, and the CI budget did not close once the rest was
        drawn.

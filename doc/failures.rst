@@ -516,3 +516,44 @@ more slowly with the load: in that bench its residue moves by up to 1.8 mV at sl
 1 ns before a strobe, against 0.007 mV before, under 0.01 of a flash LSB, and the bench reads the residue at the
 strobe.
 
+The mdac row with the summing switches in the core
+--------------------------------------------------
+
+While the top-plate and summing switches were being drawn in ratio_core, with the output spines run on to the top
+edge, the mdac row gave 0.36, 0.39 and 0.64 % at typical, slow_cold and fast_hot, against the limit of 0.5 %
+(``signoff run signoff/ratio_core.toml`` on an uncommitted drawing). Two causes added up.
+
+The output spines crossed the input pair's gate tracks and ran beside the new input risers without a shield, which
+coupled 0.28 fF from inp to outp against 0.04 fF before. That adds to Cf. Each input now drops to met1 under a
+strip of its side's rail where it passes under its output spine, and an avss line stands between each input riser
+and the output spine, which brought the coupling to 0.08 fF and the row to 0.26, 0.31 and 0.53 %.
+
+The bench's OTA inputs hang on vcmi through 1e12 ohm only, and the junctions of the summing switches now sit on
+them. At fast_hot their leakage held the inputs at 0.75 V against vcmi's 1.08 V, where the OTA has less gain, and
+the error stayed the same from 10 kHz to 100 kHz, so it was not the leakage's own admittance. The top plates put
+the inputs back on vcmi in every cycle of the converter, so the bench now holds them there through 1 gigaohm,
+whose admittance is under 0.01 % of the loop's at 10 kHz. With both changes the row gives 0.25, 0.25 and 0.29 %
+(the same command on commit 1496324).
+
+Stage b's summing nodes each took the phase on their own side
+-------------------------------------------------------------
+
+In the extracted core of commit 4f5c2ec, b_sump coupled 0.101 fF to b_pa and b_sumn 0.168 fF to b_pab, against
+0.028 fF and 0.095 fF for the mirrored pairs. The phase bundle carries each phase left of the axis and its
+complement right of it, and stage b's trunks ran 0.3 um beside the outer pair under the array, turned over its
+vias, and dropped to the inner switch rings 3.5 um from its risers. Each summing node thus saw the phase of its own
+side, and every edge of b_pa reached the pair as a differential step of charge. Stage b's trunks now turn under the
+array, well above the phase lines' turns, an avss line on met2 under the middle dummy column separates them from
+the bundle, and an avss line on met3 stands outside the risers in the axis gap. The excess is now 0.013 fF, about
+0.2 mV at stage 2's output for a full phase swing.
+
+The stability bench's operating point at -40 C
+----------------------------------------------
+
+With the summing switches in the drawn cores, the stability bench at typical and -40 C failed dynamic gmin
+stepping, true gmin stepping and source stepping under klu, and ngspice fell back to a transient operating point.
+That left the swing case's outputs 107 mV off their refresh level and the common-mode loop with no crossing, so
+the cmfb figure was missing. Each half of the bench converged alone, and so did the whole with the schematic core
+in place of the extracted one, so no node was left without a dc path. The sparse solver finds the point by
+dynamic gmin stepping, and the bench now selects it. With it the same run gave 0.09 mV, as before the change
+(``signoff sim signoff/ratio_pipe.toml stability --corner typical`` on commit d1c7c42).
