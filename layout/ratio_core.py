@@ -120,7 +120,7 @@ def ring_width(device):
 
 
 def summing_band(bottom):
-    """The six rings with their gates down; returns the terminals and the rings' outer boxes."""
+    """The six rings with their gates down; returns the terminals, and each ring's kind and outer box."""
     terms, rings = [], []
     x = AXIS - AXIS_GAP
     for kind, device in reversed(SUM_RINGS):
@@ -129,7 +129,7 @@ def summing_band(bottom):
         for xc, unit in ((centre, device), (mirror(centre), mirrored(device))):
             unit_terms, box = drawing.row([unit], bottom, False, kind, xc, 0.6)
             terms += unit_terms
-            rings.append(box)
+            rings.append((kind, box))
         x -= width + RING_GAP
     return terms, rings
 
@@ -363,7 +363,8 @@ def build():
     y = channel(n_ring[3], ("n_gate", nets_of(N_ROW, "gate", "avss")), ("sw_gate", ["avss"] + list(PHASES)))
 
     # top-plate and summing switches, gates down to the phases, sources and drains up to the trunks
-    sw_terms, sw_rings = summing_band(y)
+    sw_terms, sw_kinds = summing_band(y)
+    sw_rings = [box for kind, box in sw_kinds]
     band_top = max(r[3] for r in sw_rings)
     y = channel(band_top + 1.5, ("sw_sd", ["vcmi", "avdd", "inp", "inn"]), ("none", []))
 
@@ -383,9 +384,9 @@ def build():
     # the shield spans the phase tracks; the band's p+ rings tie down to it, its n-wells up to an avdd track
     gate_xs = [term[1] for term in sw_terms if term[3] == "gate"]
     track_x[("sw_gate", "avss")] += [min(gate_xs) - 0.5, max(gate_xs) + 0.5]
-    for outer in sw_rings:
+    for kind, outer in sw_kinds:
         x = outer[0] + 0.205 if (outer[0] + outer[2]) / 2 < AXIS else outer[2] - 0.205
-        pwell = outer[3] - outer[1] < 6
+        pwell = kind == "n"
         net, half = ("avss", "sw_gate") if pwell else ("avdd", "sw_sd")
         y_tap = outer[1] + 0.205 if pwell else outer[3] - 0.205
         for k in range(3):
