@@ -107,7 +107,7 @@ ramp: all layout
 	signoff sim sweeps/ramp.toml ramp --samples 0 -j 8 | tee build/ramp.log || true
 	$(PYTHON) -m measure.ramp --doc doc/linearity_ramp.inc --plot doc/linearity_ramp.png --title "$(RAMP_TITLE)" \
 		--source "One run of make ramp on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches layout || \
-			echo ' with changes not yet committed'), with ratio_core extracted and the other blocks from their schematics." \
+			echo ' with changes not yet committed'), with ratio_core, the stages, the flash and the comparators extracted and the other blocks from their schematics." \
 		$(RAMP_RUNS)/typical_segment*/ramp.txt
 
 # the model on a ramp histogram at each corner, from the model bench's parameter files, into doc/linearity_model.inc;
