@@ -7,13 +7,14 @@ import klayout.db as db
 from shapes import Drawing, kit_cells
 
 PORTS = "inp inn refp refn clk outp outn ready avdd avss".split()
-INV, NAND, TAP = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"
+BUF, INV, NAND, HOLD, TAP = ("sky130_fd_sc_hd__clkinv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1",
+                             "sky130_fd_sc_hd__nand2_4", "sky130_fd_sc_hd__tapvpwrvgnd_1")
 
 layout = db.Layout()
 layout.dbu = 0.001
 drawing = Drawing(layout, "ratio_comparator")
 rect, square, label, via1, via2 = drawing.rect, drawing.square, drawing.label, drawing.via1, drawing.via2
-cells = kit_cells(layout, [INV, NAND, TAP])
+cells = kit_cells(layout, [BUF, INV, NAND, HOLD, TAP])
 
 AXIS = 10.5
 ROW_Y = 27.695       # the kit cells' row; with AXIS it fixes the pins that the stage slices use
@@ -27,11 +28,11 @@ RAIL = 0.8          # avss rail on met2 along the bottom edge
 QUAD = [("xquad", 2, 0.5, ["inp", "refn", "inn", "refp", "refp", "inn", "refn", "inp"],
          ["tail", "drain_a", "tail", "drain_b", "tail", "drain_b", "tail", "drain_a", "tail"], True)]
 NLATCH = [("xlatchna", 2, 0.15, ["latch_b"], ["drain_a", "latch_a"], False),
-          ("xtail", 3, 0.15, ["clk", "clk"], ["avss", "tail", "avss"], False),
+          ("xtail", 4.0, 0.15, ["clk", "clk"], ["avss", "tail", "avss"], False),
           ("xlatchnb", 2, 0.15, ["latch_a"], ["latch_b", "drain_b"], False)]
 PLATCH = [("xprea", 0.5, 0.15, ["clk", "clk"], ["drain_a", "avdd", "latch_a"], False),
-          ("xlatchpa", 1, 0.15, ["latch_b"], ["avdd", "latch_a"], False),
-          ("xlatchpb", 1, 0.15, ["latch_a"], ["latch_b", "avdd"], False),
+          ("xlatchpa", 0.7, 0.15, ["latch_b"], ["avdd", "latch_a"], False),
+          ("xlatchpb", 0.7, 0.15, ["latch_a"], ["latch_b", "avdd"], False),
           ("xpreb", 0.5, 0.15, ["clk", "clk"], ["latch_b", "avdd", "drain_b"], False)]
 PARTNER = {"drain_a": "drain_b", "drain_b": "drain_a", "latch_a": "latch_b", "latch_b": "latch_a",
            "inp": "inn", "inn": "inp", "refn": "refp", "refp": "refn"}
@@ -94,31 +95,34 @@ def tie(ring, net, spine_x):
 
 def cell_row(y):
     """The buffers, SR latch and ready gate on one row of the kit's cells, b side mirrored; returns its pins."""
-    start = AXIS - 4.83
-    order = [(INV, False), (INV, False), (NAND, True), (NAND, True), (NAND, False), (INV, True), (INV, True)]
-    drawing.place(cells[TAP], start - 0.46, y)
-    for k, (name, mirrored) in enumerate(order):
-        x = start + 1.38 * k
-        drawing.place(cells[name], x + 1.38 if mirrored else x, y, mirrored, 180 if mirrored else 0)
-    drawing.place(cells[TAP], start + 1.38 * len(order), y)
+    # cell, width, mirrored, and the pins used: name, net, x and y in the cell's own frame
+    order = [(BUF, 1.38, False, (("bufa.A", "latch_a", 0.205, 1.19), ("bufa.Y", "set", 1.05, 1.19))),
+             (INV, 1.38, False, (("drva.A", "set", 0.27, 1.19), ("drva.Y", "set_b", 0.73, 1.19))),
+             (HOLD, 4.14, True, (("holdp.A", "set_b", 3.3, 1.19), ("holdp.B", "outn", 0.25, 1.19),
+                                 ("holdp.Y", "outp", 0.7, 1.9))),
+             (NAND, 1.38, True, (("ready.A", "set_b", 1.1075, 1.19), ("ready.B", "reset_b", 0.26, 1.19),
+                                 ("ready.Y", "ready", 0.7, 1.9))),
+             (HOLD, 4.14, False, (("holdn.A", "reset_b", 3.3, 1.19), ("holdn.B", "outp", 0.25, 1.19),
+                                  ("holdn.Y", "outn", 0.7, 1.9))),
+             (INV, 1.38, True, (("drvb.A", "reset", 0.27, 1.19), ("drvb.Y", "reset_b", 0.73, 1.19))),
+             (BUF, 1.38, True, (("bufb.A", "latch_b", 0.205, 1.19), ("bufb.Y", "reset", 1.05, 1.19)))]
+    width = sum(cell[1] for cell in order)
+    x = AXIS - width / 2
+    drawing.place(cells[TAP], x - 0.46, y)
+    pins, nets = {}, {}
+    for name, w, mirrored, cell_pins in order:
+        drawing.place(cells[name], x + w if mirrored else x, y, mirrored, 180 if mirrored else 0)
+        for pin, net, dx, dy in cell_pins:
+            pins[pin] = (x + w - dx if mirrored else x + dx, y + dy)
+            nets[pin] = net
+        x += w
+    drawing.place(cells[TAP], x, y)
 
     # rails across the whole cell
     rect("met1", 0, y - 0.24, 2 * AXIS, y + 0.24, "avss")
     rect("met1", 0, y + 2.48, 2 * AXIS, y + 2.96, "avdd")
 
     # pins on the cells' li: mcon and a met1 pad
-    pins = {}
-    for name, dx, dy in (("bufa.A", 0.485, 1.19), ("bufa.Y", 0.935, 1.19), ("drva.A", 1.865, 1.19),
-                         ("drva.Y", 2.315, 1.19), ("holdp.A", 3.03, 1.19), ("holdp.Y", 3.44, 1.9),
-                         ("holdp.B", 3.88, 1.19), ("ready.A", 4.41, 1.19), ("ready.Y", 4.82, 1.9),
-                         ("ready.B", 5.26, 1.19), ("holdn.B", 5.78, 1.19), ("holdn.Y", 6.22, 1.9),
-                         ("holdn.A", 6.63, 1.19), ("drvb.Y", 7.345, 1.19), ("drvb.A", 7.795, 1.19),
-                         ("bufb.Y", 8.725, 1.19), ("bufb.A", 9.175, 1.19)):
-        pins[name] = (start + dx, y + dy)
-    nets = {"bufa.A": "latch_a", "bufa.Y": "set", "drva.A": "set", "drva.Y": "set_b", "holdp.A": "set_b",
-            "holdp.Y": "outp", "holdp.B": "outn", "ready.A": "set_b", "ready.Y": "ready", "ready.B": "reset_b",
-            "holdn.B": "outp", "holdn.Y": "outn", "holdn.A": "reset_b", "drvb.Y": "reset_b", "drvb.A": "reset",
-            "bufb.Y": "reset", "bufb.A": "latch_b"}
     for name, (x, yp) in pins.items():
         square("mcon", x, yp, 0.17)
         rect("met1", x - 0.13, yp - 0.145, x + 0.13, yp + 0.145, nets[name])
@@ -126,11 +130,13 @@ def cell_row(y):
     # neighbours joined on met1
     for first, second in (("bufa.Y", "drva.A"), ("drva.Y", "holdp.A"), ("holdn.A", "drvb.Y"), ("drvb.A", "bufb.Y")):
         (x0, y0), (x1, _) = pins[first], pins[second]
-        rect("met1", x0 - 0.13, y0 - 0.145, x1 + 0.13, y0 + 0.145, nets[first])
+        rect("met1", min(x0, x1) - 0.13, y0 - 0.145, max(x0, x1) + 0.13, y0 + 0.145, nets[first])
 
     # set_b and reset_b to the ready gate on met2 under the pads
     low = y + 0.6
-    for net, x_from, x_to in (("set_b", start + 2.67, pins["ready.A"][0]), ("reset_b", start + 6.99, pins["ready.B"][0])):
+    for net, first, second in (("set_b", "drva.Y", "holdp.A"), ("reset_b", "holdn.A", "drvb.Y")):
+        x_from = (pins[first][0] + pins[second][0]) / 2
+        x_to = pins["ready.A" if net == "set_b" else "ready.B"][0]
         for x in (x_from, x_to):
             rect("met1", x - 0.13, low, x + 0.13, y + 1.19, net)
             via1(x, low, net)
@@ -159,7 +165,7 @@ def build():
     y = channel(RAIL - 0.2, [("inputs", INPUTS)])
     quad_terms, quad_ring = drawing.row(QUAD, y, False, "n", AXIS)
     y = channel(quad_ring[3], [("quad_sd", ["drain_a", "tail", "drain_b"]),
-                               ("nlatch_sd", ["drain_a|drain_b", "latch_a|latch_b"])])
+                               ("nlatch_sd", ["drain_a|drain_b"])])
     nlatch_terms, nlatch_ring = drawing.row(NLATCH, y, True, "n", AXIS)
     y = channel(nlatch_ring[3], [("latch_gate", ["latch_b", "clk", "latch_a"])])
     platch_terms, platch_ring = drawing.row(PLATCH, y, False, "p", AXIS)
@@ -174,13 +180,25 @@ def build():
     def nlatch(net, kind):
         if kind == "gate":
             return ["latch_gate"]
-        return [] if net == "tail" else ["nlatch_sd"]       # the tail drops onto the quad below
+        return [] if net in ("tail", "latch_a", "latch_b") else ["nlatch_sd"]     # both drawn below
 
     def platch(net, kind):
         return ["latch_gate"] if kind == "gate" else ["platch_sd"]
 
     connect(quad_terms, quad, quad_ring, "avss")
     connect(nlatch_terms, nlatch, nlatch_ring, "avss")
+
+    # the n row's latch drains rise into the gate channel half a micrometre off their columns, away from the
+    # other node's gate beside them, which frees the line under the row for a taller tail
+    edge = max(t[2] for t in nlatch_terms if t[3] == "gate") - 0.35
+    for net, x, _, kind in nlatch_terms:
+        if net in ("latch_a", "latch_b") and kind == "sd":
+            xr = x + 0.5 if x < AXIS else x - 0.5
+            yt = tracks[("latch_gate", net)]
+            rect("met1", min(x, xr) - 0.13, edge - 0.26, max(x, xr) + 0.13, edge, net)
+            rect("met1", xr - 0.13, edge - 0.26, xr + 0.13, yt, net)
+            via1(xr, yt, net)
+            used[("latch_gate", net)].append(xr)
     connect(platch_terms, platch, platch_ring, "avdd")
     for net in INPUTS:
         used[("inputs", net)].append(PIN_X[net])
@@ -193,8 +211,8 @@ def build():
     pins, outn_track = cell_row(row_y)
     top = outn_track + 1.2
 
-    # spines: the rails in the margins, the latch and drain nets on met3 over the rows near the axis, which
-    # keeps the lines of the latch nodes short, and clk on the axis
+    # spines: the rails in the margins, the latch and drain nets on met3 over the rows near the axis, and clk on
+    # the axis; the latch spines start at the gate channel, where the n row's latch drains rise
     lo = min(r[0] for r in (quad_ring, nlatch_ring, platch_ring)) - SPINE
     hi = max(r[2] for r in (quad_ring, nlatch_ring, platch_ring)) + SPINE
     spine_x = {"avss": lo, "avdd": hi, "latch_a": AXIS - 2.4, "drain_a": AXIS - 4.4,
@@ -203,13 +221,15 @@ def build():
         raise SystemExit("AXIS too small for the spines")
     spine_ys = {net: [] for net in spine_x}
 
-    # latch nodes into the buffers on met2
+    # latch nodes into the buffers on met2 over the avdd rail, clear of the drivers' pins
     for net in ("latch_a", "latch_b"):
         x, yp = pins[net]
+        ym = row_y + 2.72
         via1(x, yp, net)
-        via2(spine_x[net], yp, net)
-        rect("met2", min(x, spine_x[net]), yp - 0.15, max(x, spine_x[net]), yp + 0.15, net)
-        spine_ys[net].append(yp)
+        rect("met2", x - 0.1, yp, x + 0.1, ym, net)
+        via2(spine_x[net], ym, net)
+        rect("met2", min(x, spine_x[net]), ym - 0.15, max(x, spine_x[net]), ym + 0.15, net)
+        spine_ys[net].append(ym)
 
     # tracks, each of a side's pair drawn as the mirror image of the other's
     spans = {}
