@@ -52,11 +52,13 @@ Sizes
 device               W / L (um)       reason
 ==================== ================ ==========================================
 inp, inn, refp, refn 4 / 0.5          offset, four devices give twice one sigma
-tail                 6 / 0.15         decision time at ss, 1.62 V, -40 C
+tail                 8 / 0.15         decision time at ss, 1.62 V, -40 C, drawn
 latch NMOS           2 / 0.15         regeneration
-latch PMOS           1 / 0.15         regeneration
+latch PMOS           0.7 / 0.15       regeneration, less load on the latch nodes
 precharge (four)     0.5 / 0.15       only needs to finish within reset
-buffers and SR latch sky130_fd_sc_hd  inv_1, inv_1, nand2_1 on avdd
+buffers              sky130_fd_sc_hd  clkinv_1, which switches at a higher latch voltage
+drivers, SR latch    sky130_fd_sc_hd  inv_2, nand2_4, for the hvt pull-ups at ss
+ready                sky130_fd_sc_hd  nand2_1
 ==================== ================ ==========================================
 
 Ports
@@ -269,7 +271,9 @@ Results
 The table gives the schematic figures from
 ``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER --samples 0``. No
 mismatch is applied, so offset_mv is the systematic part, which comes from the
-kickback settling differently on the 1 kohm input and the ladder taps.
+kickback settling differently on the 1 kohm input and the ladder taps. The figures
+predate the sizes above, which came with the drawn cell (commit 2722252), and
+doc/layout.rst gives the drawn cell's extracted figures.
 
 ================= ========= ========= ========= ==================
 figure            typical   slow_cold fast_hot  target

@@ -535,3 +535,40 @@ and the outp decision at slow_cold went from 1.09 to 1.21 ns. Lining up the gate
 rows, so that one strap joined each pair through the channel between them, ran the two latch nodes side by side
 over the channel's whole height: they coupled 2.2 fF to each other instead of 0.8 fF, and the same decision took
 1.17 ns. Both were taken back.
+
+Latch drains turned into the gate channel
+-----------------------------------------
+
+Two further drawings tried to shorten the latch nodes by bringing every latch drain into the channel of the latch
+gates, so that the met3 spines could go. Both came with a wider tail, inv_2 buffers and drivers and a nand2_2 SR
+latch, and both missed comparator_decision at slow_cold (``signoff sim signoff/ratio_pipe.toml comparator --corner
+slow_cold --samples 0``, extracted comparator).
+
+In the first, the drains of both latch rows turned towards the channel, and each node rose to its buffer on a met2
+line outside the p row. It gave 1.051 ns. A single-finger latch device has the other node's gate beside its drain,
+so each drain line now ran next to a gate line of the other node on its way into the channel, and the two latch
+tracks lay side by side: the latch nodes coupled 1.96 fF to each other. Without that capacitor the same netlist gave
+0.949 ns in a by-hand run.
+
+In the second, the p row's latch drains went back up to their own line, clk ran between the two latch tracks again,
+and the tracks were packed at 0.5 um to make room for the tail. It gave 1.056 ns, with 6.7 fF on each latch node,
+1.0 fF between them, and the outp decision 0.10 ns slower than the outn decision (0.04 ns in the drawing of commit
+c5e0d4d). latch_a coupled 1.27 fF to clk and latch_b 1.16 fF, as one more of latch_a's lines crossed the clk
+track. The decision is that sensitive to the balance: in by-hand runs of a later drawing, where clk coupled 0.13 fF
+more to latch_a than to latch_b, equal couplings took the outp decision from 1.094 to 1.016 ns.
+
+The drawing that met the row keeps the p row's drains on their own line and clk between the latch tracks at the
+usual pitch, and only the n row's latch drains rise into the channel, each set half a micrometre off its column
+away from the other node's gate.
+
+Standard-Vt pull-ups and the power-down current
+-----------------------------------------------
+
+The kit's cells have hvt pull-ups, so at slow_cold a buffer only switches once its latch node has fallen to about
+0.4 V, and the SR latch's outputs rise slowly. Copies of clkinv_1 and nand2_2 drawn without the HVTP layer gave
+0.898 ns at slow_cold in a by-hand run on the drawing that met the row (with nand2_2 for the SR latch), but the
+comparator then drew 357 nA in reset at fast_hot, against about 1 nA with the kit's cells (ngspice run by hand,
+inputs at 0.9 V, clk low). Thirteen comparators on avdd would take 4.6 uA, over the 2 uA of powerdown_current.
+Standard-Vt buffer pull-ups with 0.16 um channels drew 36 nA a comparator and gave 0.957 ns, and with 0.17 um
+channels 9.9 nA and 0.970 ns, against 0.998 ns with the kit's hvt cells (by-hand runs, nand2_2 SR latch). The cells
+were kept as the kit draws them.

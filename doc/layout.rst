@@ -199,24 +199,27 @@ From the bottom of the cell up:
    * - input quad
      - one diffusion of eight fingers (w = 2 um, l = 0.5 um), gates down, dummy gates at both ends, in a p+ tap ring
    * - drain and tail lines
-     - the quad's drains and tail, and the sources and drains of the n latch row
+     - the quad's drains and tail, and the sources of the n latch row
    * - n latch row
-     - latch NMOS a, the tail in two fingers of 3 um, latch NMOS b, gates up, in a p+ tap ring
+     - latch NMOS a, the tail in two fingers of 4 um, latch NMOS b, gates up, in a p+ tap ring
    * - latch gate lines
-     - latch_b, clk and latch_a
+     - latch_b, clk and latch_a, which also take the n row's latch drains
    * - p latch row
-     - drain and latch precharge of side a, latch PMOS a, then side b mirrored, gates down, in an n-well tap ring
+     - drain and latch precharge of side a, latch PMOS a (0.7 um), then side b mirrored, gates down, in an n-well tap ring
    * - latch and drain lines
      - the p row's sources and drains
    * - kit cells
-     - tap, inv_1 (buffer a), inv_1 (driver a), nand2_1 (outp), nand2_1 (ready), nand2_1 (outn), inv_1, inv_1, tap
+     - tap, clkinv_1 (buffer a), inv_2 (driver a), nand2_4 (outp), nand2_1 (ready), nand2_4 (outn), inv_2, clkinv_1, tap
    * - SR latch crossing and pins
      - outp and outn cross on met1 above the cells, then leave by the top edge on met2
 
 The rails join the rings and the kit cells' rails through met3 spines in the left (avss) and right
-(avdd) margins. The latch and drain nodes rise on met3 spines over the rows at 2.4 um (latch) and
-4.4 um (drain) on each side of the axis, and clk on the axis itself, so the lines that join each node
-are a few micrometres long.
+(avdd) margins. The drain nodes rise on met3 spines over the rows at 4.4 um on each side of the axis,
+and clk on the axis itself. Each n latch drain rises on met1 into the gate channel, 0.5 um off its
+column on the side away from the other node's gate, so the latch nodes need no line under the n row
+and the tail takes that height. From the gate channel each latch node rises on a met3 spine at 2.4 um
+from the axis, takes the p row's latch drains on its own line, and reaches its buffer on met2 over the
+avdd rail, clear of the drivers' pins.
 
 Matching
 ~~~~~~~~
@@ -264,8 +267,8 @@ The two avss rails are joined inside the cell, and a level above can use either.
 Extracted wiring
 ~~~~~~~~~~~~~~~~
 
-LVS matches 33 devices and the ten ports. Wiring capacitance, total to all nets, from ``signoff run
-signoff/ratio_comparator.toml`` on the drawing of commit c5e0d4d:
+LVS matches 43 devices and the ten ports. Wiring capacitance, total to all nets, from ``signoff run
+signoff/ratio_comparator.toml`` on the drawing of commit 2722252:
 
 .. list-table::
    :header-rows: 1
@@ -274,11 +277,11 @@ signoff/ratio_comparator.toml`` on the drawing of commit c5e0d4d:
      - side a (fF)
      - side b (fF)
    * - latch node (latch_a, latch_b)
-     - 6.62
-     - 6.67
+     - 6.90
+     - 6.96
    * - input pair drain (drain_a, drain_b)
-     - 6.06
-     - 6.06
+     - 5.89
+     - 5.90
    * - signal input (inp, inn)
      - 3.49
      - 3.60
@@ -286,15 +289,19 @@ signoff/ratio_comparator.toml`` on the drawing of commit c5e0d4d:
      - 3.34
      - 2.58
    * - output (outp, outn)
-     - 2.79
-     - 2.79
-   * - buffered node (set_b, reset_b)
-     - 1.98
-     - 1.99
+     - 4.44
+     - 4.43
+   * - buffer output (set, reset)
+     - 1.26
+     - 1.26
+   * - driver output (set_b, reset_b)
+     - 3.05
+     - 3.07
 
-The tail carries 6.67 fF and clk 6.01 fF. Each latch node couples 0.78 fF to the other, 1.1 fF to its
-own drain and 1.2 fF to clk. refn lies next to the avss rail and refp next to the quad's ring, which
-gives refn the larger share.
+The tail carries 6.81 fF and clk 6.01 fF. Each latch node couples 0.88 fF to the other, 0.5 fF to its
+own drain, 1.2 fF to clk, 2.0 fF to avss and 1.6 fF to avdd. The outputs and the driver outputs carry
+more than before because nand2_4 is three times as wide as nand2_1. refn lies next to the avss rail and
+refp next to the quad's ring, which gives refn the larger share.
 
 Results
 ~~~~~~~
@@ -316,34 +323,41 @@ inside the +94 mV of its late side.
      - slow_cold
      - fast_hot
    * - trip.offset_mv, extracted (limit +-10)
+     - +4.98
+     - +5.65
+     - +3.54
+   * - trip.offset_mv, extracted, drawing of commit c5e0d4d
      - +3.73
      - +4.40
      - +2.29
-   * - trip.offset_mv, schematic
+   * - trip.offset_mv, schematic of commit c5e0d4d
      - +8.48
      -
      -
 
-The extracted figures come from ``signoff run signoff/ratio_comparator.toml`` on commit c5e0d4d, which
-ended in SIGNOFF PASS, and the schematic figure from ``signoff sim signoff/ratio_comparator.toml trip
---corner typical --schematic`` on the same tree. The hysteresis was 0.75 mV extracted and 0.25 mV on the
-schematic. On the schematic the offset comes from the kick settling faster on the 1 kohm input than on
-the ladder's taps. The drawn latch and drain nodes slow the regeneration, and the kick then settles
-further before the decision, which more than halves the offset.
+The extracted figures come from ``signoff run signoff/ratio_comparator.toml`` on commit 2722252 and on
+commit c5e0d4d, both of which ended in SIGNOFF PASS, and the schematic figure from ``signoff sim
+signoff/ratio_comparator.toml trip --corner typical --schematic`` on commit c5e0d4d. The hysteresis was
+0.25 mV on commit 2722252, 0.75 mV on the drawing of c5e0d4d and 0.25 mV on its schematic. On the
+schematic the offset comes from the kick settling faster on the 1 kohm input than on the ladder's taps.
+The drawn latch and drain nodes slow the regeneration, and the kick then settles further before the
+decision, which more than halves the offset. The wider tail and lighter latch PMOS of commit 2722252
+regenerate sooner again, and the offset grows by 1.25 mV at each corner.
 
-Without the latch nodes' wiring capacitors in the extracted netlist the same deck gives +6.73 mV at
-typical, and without any of the comparator's wiring capacitors +7.23 mV (ngspice run by hand on a
-copy of the signoff run's deck, hysteresis 0.75 mV in both). The latch nodes' wiring therefore moves
-the offset by about -3 mV, and the drawn devices' junctions and fingers by about -1.2 mV. A slower
-regeneration leaves the kick more time to settle before the decision, which is the likely mechanism.
+On the drawing of commit c5e0d4d, without the latch nodes' wiring capacitors in the extracted netlist,
+the same deck gives +6.73 mV at typical, and without any of the comparator's wiring capacitors
++7.23 mV (ngspice run by hand on a copy of the signoff run's deck, hysteresis 0.75 mV in both). The
+latch nodes' wiring therefore moves the offset by about -3 mV, and the drawn devices' junctions and
+fingers by about -1.2 mV. A slower regeneration leaves the kick more time to settle before the
+decision, which is the likely mechanism.
 
 Decision time
 ~~~~~~~~~~~~~
 
-The drawn cell decides more slowly than its schematic, and the project row comparator_decision
-(at most 1 ns at 10 mV overdrive) is missed at slow_cold. The table gives the comparator bench of
-signoff/ratio_pipe.toml (``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER --samples 0``),
-whose decisions come from the extracted comparator:
+The project row comparator_decision (at most 1 ns at 10 mV overdrive) is met at every corner, with
+little margin at slow_cold. The table gives the comparator bench of signoff/ratio_pipe.toml
+(``signoff sim signoff/ratio_pipe.toml comparator --corner CORNER --samples 0``), whose decisions come
+from the extracted comparator:
 
 .. list-table::
    :header-rows: 1
@@ -351,56 +365,38 @@ whose decisions come from the extracted comparator:
    * - figure
      - typical
      - slow_cold
-   * - comparator.delay_ns, extracted, commit c5e0d4d (limit 1)
+     - fast_hot
+   * - comparator.delay_ns, extracted, commit 2722252 (limit 1)
+     - 0.640
+     - 0.988
+     - 0.476
+   * - comparator.ready_ns, extracted, commit 2722252
+     - 0.682
+     - 1.061
+     - 0.514
+   * - comparator.delay_ns, extracted, commit c5e0d4d
      - 0.702
      - 1.091
-   * - comparator.ready_ns, extracted, commit c5e0d4d
-     - 0.692
-     - 1.072
+     -
    * - comparator.delay_ns, schematic with its former wire loads
-     - 0.470 (doc/comparator.rst)
-     - 0.866 (CI run of b90925e)
+     - 0.470
+     - 0.866
+     - 0.363
 
-The three decisions of the bench were also run by hand at slow_cold, on the deck of a signoff run cut to
-its first 600 ns, with the extracted netlist of an earlier drawing (latch spines at 2.4 um and drain
-spines at 3.3 um from the axis, 7.2 fF on each latch node) and some of its wiring capacitors removed.
-The bench's delay_ns is the largest of the three. The outp decision is the slow one even on the
-schematic, because the bench's own offset of several millivolts leaves it the smaller overdrive.
+The schematic figures are those of doc/comparator.rst and, at slow_cold, of the CI run of b90925e.
+Against the drawing of commit c5e0d4d the decision gains from a tail of 8 um instead of 6 um, which the
+freed line under the n row makes room for, from latch PMOS of 0.7 um, from clkinv_1 buffers, whose
+pull-up is four times their pull-down, and from nand2_4 gates in the SR latch. The latch nodes' wiring
+is about the same.
 
-.. list-table::
-   :header-rows: 1
-
-   * - netlist
-     - outn (ns)
-     - outp (ns)
-   * - schematic, no wire loads
-     - 0.631
-     - 0.852
-   * - extracted, no wiring capacitors
-     - 0.733
-     - 0.823
-   * - extracted
-     - 1.065
-     - 1.087
-   * - extracted, without the latch nodes' wiring
-     - 0.900
-     - 0.922
-   * - extracted, without the wiring of the buffers, SR latch and ready
-     - 0.970
-     - 0.993
-   * - extracted, without clk's wiring
-     - 1.005
-     - 1.059
-   * - extracted, without the drains' wiring
-     - 0.984
-     - 1.067
-   * - extracted, without the tail's wiring
-     - 1.044
-     - 1.089
-
-Each femtofarad on a latch node costs about 23 ps at slow_cold, and the buffers' and SR latch's
-wiring another 90 ps together. The sizes are signed off and were kept, so the row is left open until
-the sizes or the target are revisited.
+At slow_cold a by-hand run of the bench's first three decisions (the signoff run's deck cut to its
+first 560 ns, on the extracted netlist of commit 2722252) splits the slow outp decision into 0.57 ns
+from the strobe to latch_a at avdd/2, 0.30 ns on to set_b at avdd/2 and 0.12 ns on to outp. The outn
+decision takes 0.92 ns, since the bench's own offset leaves outp the smaller overdrive
+(doc/comparator.rst). The kit's cells have hvt pull-ups, so at ss and -40 C a buffer switches only once
+its latch node has fallen to about 0.4 V, and each femtofarad on a latch node still costs about 27 ps.
+The aim of 0.9 ns would take about 3 fF less on each latch node, or standard-Vt pull-ups, which the
+power-down current rules out (doc/failures.rst).
 
 ratio_flash
 -----------
@@ -467,11 +463,10 @@ Pins
 Extracted wiring
 ~~~~~~~~~~~~~~~~
 
-LVS matches 113 devices (three comparators of 33 devices, the kit cells' inner devices and the two
-capacitors) and the twelve ports. From ``signoff run signoff/ratio_flash.toml`` on commit c5e0d4d,
-inp carries 27.7 fF of wiring and inn 28.0 fF beside their 0.5 pF capacitors, with 5.4 fF between the
-two, 4.2 fF from inp to t3 and 4.7 fF from inn to t5. t1 carries 11.6 fF, t3 16.9 fF, t5 16.6 fF and t7
-12.6 fF, and strobe 24.1 fF for the three comparators.
+LVS matches 113 devices and the twelve ports. From ``signoff run signoff/ratio_flash.toml`` on commit
+2722252, as on commit c5e0d4d, inp carries 27.7 fF of wiring and inn 28.0 fF beside their 0.5 pF
+capacitors, with 5.4 fF between the two, 4.2 fF from inp to t3 and 4.7 fF from inn to t5. t1 carries
+11.6 fF, t3 16.9 fF, t5 16.6 fF and t7 12.6 fF, and strobe 24.1 fF for the three comparators.
 
 Results
 ~~~~~~~
@@ -492,30 +487,36 @@ its sign against +-0.25 LSB, as the project row comparator_offset_flash does.
      - slow_cold
      - fast_hot
    * - error at -375 mV, extracted
-     - -0.125
+     - -0.115
      - -0.095
-     - -0.145
+     - -0.135
    * - error at -125 mV, extracted
+     - -0.035
      - -0.045
-     - -0.045
-     - -0.045
+     - -0.035
    * - error at +125 mV, extracted
      - +0.045
+     - +0.055
      - +0.045
-     - +0.045
-   * - the same three on the schematic
+   * - the same three, extracted, commit c5e0d4d
+     - -0.125, -0.045, +0.045
+     - -0.095, -0.045, +0.045
+     - -0.145, -0.045, +0.045
+   * - the same three on the schematic of commit c5e0d4d
      - -0.125, -0.045, +0.055
      -
      -
 
-The extracted figures come from ``signoff run signoff/ratio_flash.toml`` on commit c5e0d4d, which ended
-in SIGNOFF PASS, and the schematic ones from ``signoff sim signoff/ratio_flash.toml flash --corner
-typical --schematic``. The thresholds widen as in the offset bench (doc/comparator.rst), by about 8 %
+The extracted figures come from ``signoff run signoff/ratio_flash.toml`` on commit 2722252 and on commit
+c5e0d4d, both of which ended in SIGNOFF PASS, and the schematic ones from ``signoff sim
+signoff/ratio_flash.toml flash --corner typical --schematic`` on commit c5e0d4d. The thresholds widen as in the offset bench (doc/comparator.rst), by about 8 %
 at the outer one. The drawn flash moves them by at most one step of the staircase, at the highest
 threshold, so its wiring is small against the 0.5 pF that holds each input.
 
 In the comparator offset bench of signoff/ratio_pipe.toml, which takes the extracted core, flash and
-comparators (``signoff sim signoff/ratio_pipe.toml comparator_offset --corner typical --samples 2`` on
-commit c5e0d4d), the stage comparators gave -12.1 to +5.9 mV and the flash -0.051 to +0.075 LSB over
-seeds 1 and 2. The CI run of b90925e, with the comparators and the flash from their schematics, gave
+comparators (``signoff sim signoff/ratio_pipe.toml comparator_offset --corner typical --samples 2``),
+the stage comparators gave -6.5 to +9.9 mV and the flash -0.145 to +0.052 LSB over seeds 1 and 2 on
+commit 2722252, against -12.1 to +5.9 mV and -0.051 to +0.075 LSB on commit c5e0d4d. The lowest flash
+threshold moved out most, to -36.4 mV from its tap in one seed and +5.9 mV in the other, so mismatch
+dominates it; the ten seeds of CI were not run on the new sizes. The CI run of b90925e, with the comparators and the flash from their schematics, gave
 -25.3 to +19.4 mV and -0.057 to +0.093 LSB over ten seeds.
