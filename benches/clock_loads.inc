@@ -5,9 +5,9 @@
 
 * the strobe input of ratio_comparator: its tail and four precharge devices, and its wire
 .subckt strobe_gates clk avdd avss count=1
-xtail avss clk avss avss sky130_fd_pr__nfet_01v8 w={6*count} l=0.15 ad={1.74*count} as={1.74*count} pd={12.58*count} ps={12.58*count}
+xtail avss clk avss avss sky130_fd_pr__nfet_01v8 w={8*count} l=0.15 ad={2.32*count} as={2.32*count} pd={16.58*count} ps={16.58*count}
 xprecharge avdd clk avdd avdd sky130_fd_pr__pfet_01v8 w={2*count} l=0.15 ad={0.58*count} as={0.58*count} pd={6.32*count} ps={6.32*count} $ four of 0.5 um
-cwclk clk avss {3f*count}
+cwclk clk avss {6f*count} $ the drawn cell's clk wiring
 .ends strobe_gates
 
 * ratio_stage on its phases, its comparators apart

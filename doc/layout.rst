@@ -518,5 +518,5 @@ comparators (``signoff sim signoff/ratio_pipe.toml comparator_offset --corner ty
 the stage comparators gave -6.5 to +9.9 mV and the flash -0.145 to +0.052 LSB over seeds 1 and 2 on
 commit 2722252, against -12.1 to +5.9 mV and -0.051 to +0.075 LSB on commit c5e0d4d. The lowest flash
 threshold moved out most, to -36.4 mV from its tap in one seed and +5.9 mV in the other, so mismatch
-dominates it; the ten seeds of CI were not run on the new sizes. The CI run of b90925e, with the comparators and the flash from their schematics, gave
+dominates it. The ten seeds of CI were not run on the new sizes. The CI run of b90925e, with the comparators and the flash from their schematics, gave
 -25.3 to +19.4 mV and -0.057 to +0.093 LSB over ten seeds.
