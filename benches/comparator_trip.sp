@@ -2,8 +2,9 @@ ratio_comparator trip point at the residue common mode, no mismatch
 .include ../circuits/ratio_comparator.sp
 .include ../circuits/ratio_ladder.sp
 
-* a slow ramp up and down through the +125 mV threshold, one strobe each 0.5 mV
-.param period=40n first=400n thr=0.125 span=24m steps=48
+* a slow ramp up and down through the +125 mV threshold, one strobe each 1 mV, wide enough to show a trip
+* point twice the limit away
+.param period=40n first=400n thr=0.125 span=48m steps=48
 .param ramp_start='first+2*period-10n'
 .param ramp_turn='ramp_start+steps*period'
 .param ramp_end='ramp_turn+steps*period'
@@ -71,7 +72,7 @@ xflash2 otherp othern t3 t5 clk f2_p f2_n f2_ready avdd avss ratio_comparator
 
 .tran 0.1n {ramp_end} 0 0.2n
 
-* decisions at 0.5 mV from the threshold need the tighter tolerance of the comparator bench
+* decisions within 1 mV of the threshold need the tighter tolerance of the comparator bench
 .options reltol=1e-4
 
 * threshold from the taps just before the first strobe

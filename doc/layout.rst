@@ -412,11 +412,13 @@ Results
 The configuration's row is the comparator's systematic offset, from benches/comparator_trip.sp: the
 comparator at +125 mV on t5 and t3 of the ladder, with its partner at -125 mV and four more comparators
 on the same taps and strobe as in the comparator bench. The residue comes through 1 kohm and 200 fF a
-side around 0.9 V, and ramps up and then down through the threshold at 0.5 mV a strobe. The figure is the
-mean of the two trip points less the taps' own difference, without mismatch, positive for a late
-decision. The limit of +-10 mV is one sigma of the plan's mismatch budget for the comparator, so that a
-stage keeps 4.5 sigma of mismatch (45 mV) and about 39 mV for the residue's common mode and settling
-inside the +94 mV of its late side.
+side around 0.9 V, and ramps up and then down through the threshold at 1 mV a strobe over +-24 mV, twice
+the limit, so that a drawing that fails still gives a figure. The figure is the mean of the two trip
+points less the taps' own difference, without mismatch, positive for a late decision. The ramp took 0.5
+mV a strobe over +-12 mV until the planted fault below, whose trip point lay outside it; at typical both
+give +4.98 mV. The limit of +-10 mV is one sigma of the plan's mismatch budget for the comparator, so
+that a stage keeps 4.5 sigma of mismatch (45 mV) and about 39 mV for the residue's common mode and
+settling inside the +94 mV of its late side.
 
 .. list-table::
    :header-rows: 1
