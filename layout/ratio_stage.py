@@ -284,8 +284,10 @@ def build():
             chan_a.add(net, x)
     for net, x in a_spines.items():
         chan_a.add(net, x)
-    chan_a.add("psb", 0.3)
-    chan_a.add("pab", WIDTH - 0.3)
+    # psb and pab run the full width, so that each crosses both sides' core pins alike
+    for net in ("psb", "pab"):
+        chan_a.add(net, 0.3)
+        chan_a.add(net, WIDTH - 0.3)
     y = chan_a.assign(first_nets=("sin", "zon", "pa"))
     n_terms, n_ring = place_row(placed, y, "n")
 
@@ -371,6 +373,11 @@ def build():
     for key, x in c_spines.items():
         yc, yd = chan_c.y[base(key)], chan_d.y[key]
         spine(base(key), x, yc, yd, [yc, yd])
+
+    # each spine beside the core pins has a twin at its mirror position up to the top of the PMOS row, so that
+    # both OTA inputs and outputs couple alike to every phase and decoder line
+    for net in TWINS:
+        spine(net, mirror(a_spines[net]), chan_a.y[net], p_ring[3] - 0.2, [chan_a.y[net]])
     for net, x in BOTTOM_PINS.items():
         spine(net, x, 0.2, chan_b.y[net], [chan_b.y[net]])
         label("met3", net, x, 0.2)
@@ -423,7 +430,9 @@ def build():
         label("met3", net, xs[0], 0.4)
 
     # pins at the channel ends
-    for net, channel in (("psb", chan_a), ("pab", chan_a), ("refp", chan_b), ("refn", chan_b), ("vcm", chan_b),
+    label("met2", "psb", 0.3, chan_a.y["psb"])
+    label("met2", "pab", WIDTH - 0.3, chan_a.y["pab"])
+    for net, channel in (("refp", chan_b), ("refn", chan_b), ("vcm", chan_b),
                          ("ps", chan_c), ("pa", chan_c), ("zero", chan_c), ("hold", chan_c),
                          ("vinp", chan_e), ("vinn", chan_e), ("t5", chan_e), ("t3", chan_e), ("dh", chan_f),
                          ("dl", chan_f)):
@@ -440,7 +449,8 @@ DECODER_NETS = {"sin", "zon", "selp", "sel0", "selm", "pa", "sinb", "zonb", "sel
                "zero", "hold", "pa#2"}
 
 # spines from the decoder (or from channel c) down to channel a, beside the cells that drive them
-A_SPINES = {"sin": 21.3, "zon": 24.9, "pa": 27.4, "pab": 35.2, "selp": 33.7, "selm": 37.4, "sel0": 41.0}
+A_SPINES = {"sin": 21.3, "zon": 24.9, "pa": 27.4, "pab": AXIS, "selp": 33.7, "selm": 37.4, "sel0": 41.0}
+TWINS = ("sin", "zon", "pa", "selp", "selm", "sel0")
 # spines from channel c up to the decoder
 C_SPINES = {"ps": 19.5, "zero": 18.0, "hold": 26.7, "pa#2": 39.0, "sinb": 22.1, "zonb": 25.8, "selpb": 34.6, "selmb": 38.3, "sel0b": 41.9}
 
