@@ -630,3 +630,16 @@ inputs at 0.9 V, clk low). Thirteen comparators on avdd would take 4.6 uA, over 
 Standard-Vt buffer pull-ups with 0.16 um channels drew 36 nA a comparator and gave 0.957 ns, and with 0.17 um
 channels 9.9 nA and 0.970 ns, against 0.998 ns with the kit's hvt cells (by-hand runs, nand2_2 SR latch). The cells
 were kept as the kit draws them.
+
+The drawn stage slice's phase spine beside one OTA input
+--------------------------------------------------------
+
+With ratio_stage simulated extracted, the dc bench at typical without mismatch gave raw_offset_mv = -12.695 and a
+zero code of 62 (``signoff sim signoff/ratio_pipe.toml dc --corner typical --samples 0`` on commit 394ce1b), and the
+model, which has no offset, then disagreed with the transistors by 2 LSB on every code. The decoder's outputs
+dropped to the NMOS gate channel beside the cells that drive them, so each met3 spine stood beside the core pins of
+one side only. pa's spine ran 1 um from otap's pin and coupled 0.782 fF to otap against 0.090 fF to otan, and otap
+reaches the floating summing node through the core's summing switch during amplify. In a copy of that run's deck
+with only this capacitor set to 0.090 fF, the offset became -0.977 mV and the zero code 64. zon, pab, selm, sin and
+sel0 were unbalanced in the same way on the OTA outputs and the bottom plates of Cf. Each spine that passes the core
+pins now has a twin at its mirror position, pab runs on the axis, and psb and pab cross the whole width.

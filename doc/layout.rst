@@ -629,7 +629,7 @@ ratio_stage
 
 ratio_stage is drawn by layout/ratio_stage.py into build/gds/ratio_stage.gds, which ``make layout``
 writes after the comparator's GDS, since the stage places two instances of that cell. The slice is
-59.7 um wide and 72.7 um tall (4,341 um2) and is drawn symmetric about its vertical axis at
+59.7 um wide and 73.4 um tall (4,383 um2) and is drawn symmetric about its vertical axis at
 x = 30 um, p side left and n side right, so that it sits on the axis of the core below it. Every p
 route has an n route of the same length at the mirror position.
 
@@ -649,7 +649,7 @@ From the edge that faces the core up:
    * - pins toward the core
      - bsp, bfp, outp and otap on met3 at the bottom edge, and their n partners at the mirror positions
    * - gate channel of the NMOS row
-     - the eight gate nets of the NMOS switches and balance devices, psb and pab at the two ends
+     - the eight gate nets of the NMOS switches and balance devices, psb and pab each across the full width
    * - low-threshold NMOS row
      - the NMOS devices of the 16 switches in a p+ tap ring, gates down
    * - terminal channel
@@ -684,6 +684,14 @@ tracks cover mirror spans of equal length. vinp and vinn, and t5 and t3, leave t
 opposite edges for the same reason, since the mirrored comparator takes vinp and vinn on its mirror
 pins.
 
+The decoder's outputs drop to the NMOS gate channel beside the cells that drive them, which puts
+each spine off the axis and beside the core-facing pins of one side only. Every spine that passes
+those pins (sin, zon, pa, selp, selm and sel0) therefore has a twin at its mirror position, which
+lands on its own net's track in the NMOS gate channel and runs up to the top of the PMOS row. The
+twins stop there because the PMOS gate spines take their places above. pab, which only joins the two
+gate channels, runs on the axis between otap and otan, and psb and pab each cross the whole width,
+so that each crosses the core pins of both sides.
+
 Pins
 ~~~~
 
@@ -701,28 +709,28 @@ Pins
      - x = 49.6, 40.1, 36.0, 31.6 at y = 0
    * - psb, pab
      - met2
-     - left and right edge, y = 3.5
+     - full-width tracks, psb at y = 3.5 (labelled at the left edge), pab at y = 4.2 (right edge)
    * - refp, refn, vcm
      - met2
-     - left edge at y = 14.46, right edge at y = 15.17, both edges at y = 13.77
+     - left edge at y = 15.16, right edge at y = 15.86, both edges at y = 14.46
    * - zero, ps, hold
      - met2
-     - left edge, y = 24.63, 25.33, 26.03
+     - left edge, y = 25.33, 26.03, 26.73
    * - pa
      - met2
-     - right edge, y = 26.03
+     - right edge, y = 26.73
    * - t5, vinp
      - met2
-     - left edge, y = 33.29 and 34.69
+     - left edge, y = 33.99 and 34.69
    * - t3, vinn
      - met2
-     - right edge, y = 33.99 and 35.39
+     - right edge, y = 36.09 and 35.39
    * - dh, dl
      - met2
-     - left and right edge, y = 71.09
+     - left and right edge, y = 71.80
    * - strobe
      - met2
-     - track at y = 70.39 over the axis
+     - track at y = 71.10 over the axis
    * - avss, avdd
      - met3
      - verticals in both margins, avss at x = 0.5 and 59.5, avdd at x = 1.3 and 58.7
@@ -731,7 +739,7 @@ Extracted wiring
 ~~~~~~~~~~~~~~~~
 
 Wiring capacitance of ``signoff extract signoff/ratio_stage.toml ratio_stage`` on the drawing of
-commit 85a8e66, total to all nets:
+commit 62c4011, total to all nets:
 
 .. list-table::
    :header-rows: 1
@@ -740,32 +748,100 @@ commit 85a8e66, total to all nets:
      - p side (fF)
      - n side (fF)
    * - bottom plate of Cs (bsp, bsn)
-     - 12.08
-     - 12.08
+     - 12.19
+     - 12.18
    * - bottom plate of Cf (bfp, bfn)
-     - 7.71
-     - 8.06
+     - 8.56
+     - 8.55
    * - OTA input (otap, otan)
-     - 3.75
-     - 3.43
+     - 4.10
+     - 4.09
    * - OTA output (outp, outn)
-     - 6.23
-     - 6.50
+     - 6.70
+     - 6.70
    * - stage input (vinp, vinn)
-     - 20.35
-     - 19.08
+     - 20.85
+     - 20.05
    * - taps (t5, t3)
-     - 11.80
-     - 11.00
+     - 12.93
+     - 12.13
 
-The two inputs couple 3.06 fF to each other. In the input channel each input runs between the other
-input and the tap on its own side, so vinp couples 3.84 fF to t5 and vinn 4.23 fF to t3. The
-comparators' input stubs cross the tracks above their own, which leaves 0.72 fF from vinp to t3 and
-1.47 fF from vinn to t5. The two comparator instances extract alike, node for node. Each bottom plate of Cs
-couples 3.36 fF to vcm and about 1.9 fF to the reference on its own side. bfp couples 0.94 fF to sin
-and bfn 0.96 fF to sel0, where the met3 verticals of those gate nets cross the terminal channel; these
-two are not mirrored. sin falls after the top plates have opened, and sel0 switches while the Cf
-switch holds bfn on the OTA output, so neither moves the sampled charge.
+The two inputs couple 3.63 fF to each other. In the input channel each input runs between the other
+input and the tap on its own side, so vinp couples 4.36 fF to t5 and vinn 4.37 fF to t3. The
+comparators' input stubs cross the tracks above their own, which leaves 1.24 fF from vinp to t3 and
+1.61 fF from vinn to t5. The two comparator instances extract alike, node for node. Each bottom plate
+of Cs couples 3.36 fF to vcm and about 1.9 fF to the reference on its own side.
+
+The core-facing nets see the phase and decoder lines as in the table below, from the same command on
+the drawing of commit 394ce1b (before the twin spines) and of commit 62c4011. A line that couples to one
+side only puts a differential step of charge on that side at each of its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling (fF)
+     - p side, 394ce1b
+     - n side, 394ce1b
+     - p side, 62c4011
+     - n side, 62c4011
+   * - otap, otan to pa
+     - 0.782
+     - 0.090
+     - 0.834
+     - 0.853
+   * - otap, otan to pab
+     - 0.011
+     - 0.137
+     - 0.552
+     - 0.586
+   * - otap, otan to psb
+     - 0.084
+     - 0.011
+     - 0.091
+     - 0.055
+   * - otap, otan to selp
+     - 0.080
+     - 0.327
+     - 0.076
+     - 0.076
+   * - outp, outn to zon
+     - 1.105
+     - 0.064
+     - 1.130
+     - 1.130
+   * - outp, outn to pab
+     - 0.084
+     - 1.159
+     - 0.136
+     - 0.161
+   * - outp, outn to selm
+     - 0.051
+     - 0.596
+     - 0.598
+     - 0.598
+   * - bfp, bfn to sin
+     - 0.943
+     - 0.110
+     - 0.912
+     - 0.912
+   * - bfp, bfn to sel0
+     - 0.058
+     - 0.964
+     - 0.950
+     - 0.950
+   * - bfp, bfn to selm
+     - 0.058
+     - 0.514
+     - 0.267
+     - 0.268
+
+The pa spine ran 1 um beside otap's pin from the NMOS gate channel to the terminal channel, with
+nothing at the mirror position beside otan. otap and otan reach the floating summing node through
+the core's summing switch during amplify, so the rising edge of pa put about 1.2 fC more on the p
+side than on the n side, some 12 mV at a stage output over Cf. The converter's input-referred offset
+followed it (see Offset of the converter below). The twins and the axis spine of pab now give each
+line the same coupling to both sides within 0.04 fF, and the differences left come from the input
+balance pair, whose psb gate stands beside otap and pab gate beside otan, as in the schematic.
 
 Results
 ~~~~~~~
@@ -807,6 +883,42 @@ same bench gives +11.49 mV and -11.53 mV at typical (``signoff sim signoff/ratio
 --corner typical --schematic`` on commit 92d3d6c), which misses the limit. The extracted comparator's own parasitics make its trip
 point grow less with the kick of its inputs' common mode.
 
+Offset of the converter
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench of signoff/ratio_pipe.toml that includes the stage slices simulates the extracted
+ratio_stage, with the core, comparators and flash extracted as well. The dc bench reads the
+converter's input-referred offset before the zero conversion subtracts it (raw_offset_mv, in
+quarter-LSB steps of 1.95 mV), and the table gives its runs at typical without mismatch
+(``signoff sim signoff/ratio_pipe.toml dc --corner typical --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing of ratio_stage
+     - raw_offset_mv
+     - zero_code
+     - offset_lsb
+   * - commit 394ce1b, pa spine beside otap
+     - -12.695
+     - 62
+     - 0.375
+   * - the same run's deck by hand, otap to pa at 0.090 fF as otan to pa
+     - -0.977
+     - 64
+     - 0.125
+   * - commit d0122e6, twin spines
+     - +0.977
+     - 64
+     - 0.125
+   * - commit 62c4011, twin spines with the comparator of c660122
+     - +0.977
+     - 64
+     - 0.125
+
+The pa coupling alone thus took about 11.7 mV of the offset, and the other unbalanced lines one
+quarter-LSB step.
+
 Open points
 ~~~~~~~~~~~
 
@@ -816,5 +928,3 @@ Open points
   (a deck outside the project, run once). The stage then moved their centre by about -5.5 mV.
   Loading the comparators' outputs with the decoder's gates changed nothing, and the inputs'
   coupling to the taps is too small to give it.
-- The project's benches that include ratio_stage now simulate the extracted stage, and none of them
-  was run on it here, since the core's new pins are not yet on this branch.

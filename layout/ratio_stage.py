@@ -450,6 +450,7 @@ DECODER_NETS = {"sin", "zon", "selp", "sel0", "selm", "pa", "sinb", "zonb", "sel
 
 # spines from the decoder (or from channel c) down to channel a, beside the cells that drive them
 A_SPINES = {"sin": 21.3, "zon": 24.9, "pa": 27.4, "pab": AXIS, "selp": 33.7, "selm": 37.4, "sel0": 41.0}
+# pab only joins the two gate channels, so it takes the axis between otap and otan and needs no twin
 TWINS = ("sin", "zon", "pa", "selp", "selm", "sel0")
 # spines from channel c up to the decoder
 C_SPINES = {"ps": 19.5, "zero": 18.0, "hold": 26.7, "pa#2": 39.0, "sinb": 22.1, "zonb": 25.8, "selpb": 34.6, "selmb": 38.3, "sel0b": 41.9}
