@@ -642,4 +642,5 @@ one side only. pa's spine ran 1 um from otap's pin and coupled 0.782 fF to otap 
 reaches the floating summing node through the core's summing switch during amplify. In a copy of that run's deck
 with only this capacitor set to 0.090 fF, the offset became -0.977 mV and the zero code 64. zon, pab, selm, sin and
 sel0 were unbalanced in the same way on the OTA outputs and the bottom plates of Cf. Each spine that passes the core
-pins now has a twin at its mirror position, pab runs on the axis, and psb and pab cross the whole width.
+pins now has a twin at its mirror position, pab runs on the axis, and psb and pab cross the whole width. The same
+dc run then gave +0.977 mV and 64 on commit 62c4011, and the convert bench at typical gave model_error_lsb = 1.

@@ -846,7 +846,7 @@ balance pair, whose psb gate stands beside otap and pab gate beside otan, as in 
 Results
 ~~~~~~~
 
-``signoff run signoff/ratio_stage.toml`` on commit 85a8e66 ended in SIGNOFF PASS, with no DRC error
+``signoff run signoff/ratio_stage.toml`` on commit 62c4011 ended in SIGNOFF PASS, with no DRC error
 in the KLayout deck or in Magic's full rules and an LVS match. Its row, stage_trip, takes the trip points of both
 comparators from benches/stage.sp: the extracted stage samples in its phase with each bottom plate on
 the two 50 fF halves that the core gives it and the top plates held at the common mode, the taps
@@ -866,19 +866,24 @@ gain errors.
      - fast_hot
    * - stage.dh_trip_error_mv
      - +6.48
-     - +7.56
-     - +4.98
+     - +8.15
+     - +5.48
    * - stage.dl_trip_error_mv
      - -8.52
-     - -9.10
-     - -7.52
+     - -9.19
+     - -7.02
    * - stage.tap_difference_mv
      - 124.02
      - 123.85
      - 123.96
 
 Both trip points lie about 7.5 mV further from zero than the tap difference at typical, and both
-are shifted by about -1 mV, so dl is within 0.9 mV of its limit at slow_cold. On the schematic the
+are shifted by about -1 mV, so dl is within 0.81 mV of its limit at slow_cold. The signoff run of
+commit 85a8e66 gave +6.48 and -8.52 mV at typical too, and +7.56 and -9.10 mV at slow_cold. The twin
+spines left the typical figures unchanged (+6.48 and -8.52 mV from ``signoff sim
+signoff/ratio_stage.toml stage --corner typical`` on commit d0122e6), so the move at slow_cold is
+taken to come with the faster comparator of commit c660122, although the two changes were not run
+apart there. On the schematic the
 same bench gives +11.49 mV and -11.53 mV at typical (``signoff sim signoff/ratio_stage.toml stage
 --corner typical --schematic`` on commit 92d3d6c), which misses the limit. The extracted comparator's own parasitics make its trip
 point grow less with the kick of its inputs' common mode.
@@ -911,13 +916,17 @@ quarter-LSB steps of 1.95 mV), and the table gives its runs at typical without m
      - +0.977
      - 64
      - 0.125
-   * - commit 62c4011, twin spines with the comparator of c660122
+   * - commit 62c4011, twin spines with the comparator of commit c660122
      - +0.977
      - 64
      - 0.125
 
 The pa coupling alone thus took about 11.7 mV of the offset, and the other unbalanced lines one
-quarter-LSB step.
+quarter-LSB step. With the twin spines the convert bench at typical without mismatch
+(``signoff sim signoff/ratio_pipe.toml convert --corner typical --samples 0`` on commit 62c4011) gave
+model_error_lsb = 1 with 15 of 64 codes differing from the model's, a zero code of 64 in the
+model, 7.006 bit and 0.926 mW. The convert bench was not run at slow_cold or fast_hot, and the dc
+bench not with mismatch, on this drawing.
 
 Open points
 ~~~~~~~~~~~
