@@ -7,6 +7,39 @@ and place the kit's sky130_fd_sc_hd cells from its GDS where a block uses them. 
 its own signoff configuration with DRC in the kit's KLayout deck and in Magic, LVS, extraction and one
 row on that cell alone.
 
+The shapes moved into layout/shapes.py from the core's script in commit c65fa37. The core's GDS came out
+unchanged: tools/gds_xor.py, which compares two GDS files layer by layer and label by label, found no
+difference on any of the 23 layers between the GDS of commit 091e7d6 and that of c65fa37.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - configuration
+     - its row
+   * - ratio_core
+     - 78.5 x 143.2
+     - signoff/ratio_core.toml
+     - mdac_gain_error, stage a's closed-loop gain error
+   * - ratio_comparator
+     - 21.0 x 32.9
+     - signoff/ratio_comparator.toml
+     - systematic_offset, the trip point at +125 mV without mismatch
+   * - ratio_flash
+     - 65.0 x 57.6
+     - signoff/ratio_flash.toml
+     - threshold_error, the three thresholds without mismatch
+   * - ratio_stage
+     - 59.7 x 73.4
+     - signoff/ratio_stage.toml
+     - stage_trip, both comparators' trip points on the extracted slice
+
+ratio_stage and ratio_flash each hold instances of the one comparator cell, so signoff/ratio_pipe.toml lists the
+comparator with its layout for the benches that place it alone, and the stage's and flash's extracted netlists
+carry their own comparators. The slices' pins that face the core do not yet line up with the core's top-edge
+pins, which is left to the drawing of ratio_analog.
+
 ratio_core
 ----------
 
