@@ -95,8 +95,8 @@ The datasheet (doc/datasheet.rst) gives the figures of the same run.
 | view | where | what checks it |
 |---|---|---|
 | schematics | circuits/, one block a file | every bench of signoff/ratio_pipe.toml at the three corners, and ten mismatch seeds where a row asks |
-| layout | ratio_core, drawn by layout/ratio_core.py; ratio_ctrl, placed and routed by the OpenROAD flow (flow/) | drc (KLayout and Magic) and lvs of signoff/ratio_core.toml; the flow bench's routing, antenna and KLayout checks |
-| extracted netlist | ratio_core, extracted by Magic through signoff | every bench that includes ratio_core, the model's block simulations, and the mdac row of signoff/ratio_core.toml |
+| layout | ratio_core, ratio_comparator, ratio_flash and ratio_stage, each drawn by its script in layout/ on the shared shapes of layout/shapes.py; ratio_ctrl, placed and routed by the OpenROAD flow (flow/) | drc (KLayout and Magic) and lvs of each drawn cell's own configuration (signoff/ratio_core.toml, ratio_comparator.toml, ratio_flash.toml, ratio_stage.toml); the flow bench's routing, antenna and KLayout checks |
+| extracted netlist | the four drawn cells, extracted by Magic through signoff | every bench that includes them, the model's block simulations, and the one row of each drawn cell's configuration |
 | model | model/ratio_analog_model.sv, a real-number model of ratio_analog with parameters from block simulations at each corner | the model bench (ENOB on a 1024-sample sine) and the convert bench (agreement with the transistors); DNL and INL by make linearity |
 | logic | rtl/ratio_ctrl.sv | the logic bench in Icarus with its reset test, the whole-converter benches under d_cosim, and the flow bench's timing at the slow and fast corners |
 | datasheet | doc/datasheet.rst | written from the CI run named in it |
@@ -108,8 +108,8 @@ The datasheet (doc/datasheet.rst) gives the figures of the same run.
 ```
 make deps       # installs what the commands use: apt tools where missing, then requirements.txt
 make convert    # the whole converter at typical on the 64-sample sine: codes, ENOB, build/convert_typical.png
-make check      # tests, then signoff run on signoff/ratio_core.toml and signoff/ratio_pipe.toml
-make layout     # draws ratio_core into build/gds/ratio_core.gds; make plot redraws doc/ratio_core.png
+make check      # tests, then signoff run on the four drawn cells' configurations and signoff/ratio_pipe.toml
+make layout     # draws the core, comparator, flash and stage into build/gds/; make plot redraws their PNGs in doc/
 make crossings  # the short benches at the four crossings of the ranges, outside CI (doc/crossings.rst)
 make rate20     # the dc bench at 20 MS/s at the three corners, outside CI (doc/rate20.rst)
 make ramp       # the transistor converter's DNL and INL from a slow ramp at typical, outside CI (doc/linearity.rst)
@@ -119,7 +119,7 @@ make flow       # ratio_ctrl through the OpenROAD flow into build/flow; make flo
 make plots      # the datasheet's plots of the model's spectrum and of a dc bench wake-up
 ```
 
-`make check` is the project's test command and the one that CI (`.ci/run`) runs. It needs the tool `signoff`, the machine's sign-off command, which judges every bench against the specification's locked limits and checks the drawn core in DRC and LVS. The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which `make check` prints. `make check` fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. `make bench BENCH=settle CORNER=slow_cold` runs one bench at one corner while designing.
+`make check` is the project's test command and the one that CI (`.ci/run`) runs. It needs the tool `signoff`, the machine's sign-off command, which judges every bench against the specification's locked limits and checks the drawn cells in DRC and LVS. The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which `make check` prints. `make check` fails unless every configuration ends in SIGNOFF PASS or SIGNOFF OPEN. `make bench BENCH=settle CORNER=slow_cold` runs one bench at one corner while designing.
 
 The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp and ngspice's ivlng bridge), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, `$PYTHON_EXE` with the klayout module, and Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
 
@@ -128,16 +128,16 @@ The project also needs ngspice with d_cosim and Icarus Verilog (iverilog, vvp an
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
-| layout/ | the layout script of ratio_core and the script of its plot |
+| layout/ | the layout scripts of the drawn cells, their shared device shapes (shapes.py) and the script of their plots |
 | rtl/ | ratio_ctrl and its d_cosim wrapper |
 | model/ | the real-number model of ratio_analog, its top with ratio_ctrl, and its testbench |
 | benches/ | ngspice decks, one a bench, and the board around the macro (harness.inc); benches/model holds the model's block simulations, benches/logic the logic bench |
 | flow/ | configuration, constraints and scripts of ratio_ctrl's OpenROAD flow |
 | measure/ | measurement code for the benches' post scripts |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the converter's and one for each drawn cell), the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI: the crossings and 20 MS/s |
 | tests/ | pytest tests of the measurement code and the bench scripts' input checks, test cases, planted faults |
-| tools/ | generators of committed files (the settle bench's stimulus, the datasheet's plots) |
+| tools/ | generators of committed files (the settle bench's stimulus, the datasheet's plots) and a layer-by-layer GDS comparison |
 | doc/ | the datasheet, design notes, the review table, design failures, the layout, the model, the logic, linearity, the crossings, 20 MS/s and the CI budget |
 
 ## Bench run times
