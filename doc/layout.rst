@@ -40,6 +40,46 @@ comparator with its layout for the benches that place it alone, and the stage's 
 carry their own comparators. The slices' pins that face the core do not yet line up with the core's top-edge
 pins, which is left to the drawing of ratio_analog.
 
+Parasitics that moved figures
+-----------------------------
+
+Every figure here is from an extracted cell against the same bench on its schematic, without mismatch. The
+sections below give the wiring of each cell in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 36 20
+
+   * - cell
+     - parasitic
+     - figure it moved
+     - run
+   * - ratio_core
+     - OTA input wiring 33.4 fF a side (18.7 fF before the summing switches and the top-edge risers came in)
+     - the model's cin from 150 to 188 fF and loop_tau from 2.3 to 3.1 ns, and settle at slow_cold from 0.213
+       to 0.292 mV (limit 2 mV)
+     - convert at typical on commit 2ce4c87 against the CI run of b90925e; settle by ``signoff sim`` on the
+       core's drawing of commit 0ae125d
+   * - ratio_comparator
+     - about 7 fF on each latch node and the wiring of the buffers and SR latch
+     - decision at slow_cold from 0.852 ns (schematic) to 1.091 ns, brought back to 0.988 ns by sizing
+       (section Decision time)
+     - comparator bench by ``signoff sim`` on commits c5e0d4d and 2722252
+   * - ratio_comparator
+     - kick settling on the drawn input and tap wiring
+     - systematic offset from +8.48 mV (schematic) to +4.98 mV
+     - ``signoff run signoff/ratio_comparator.toml`` on commit 2722252
+   * - ratio_stage
+     - the decoder's phase line pa 0.782 fF to otap against 0.090 fF to otan
+     - the converter's raw offset at typical from +0.98 to -12.7 mV (zero code 62) and the model's agreement from
+       1 to 2 LSB, until every phase and decoder line got a twin at its mirror place (section Offset of the
+       converter)
+     - dc and convert at typical by ``signoff sim`` on commits 394ce1b and 62c4011
+   * - ratio_stage
+     - not found (the tap and decoder loads were ruled out)
+     - both trip points about 5.5 mV lower than the comparator pair alone
+     - stage bench and a deck outside the project (section Results of ratio_stage)
+
 ratio_core
 ----------
 
