@@ -6,8 +6,8 @@ each finding with its failing case, its severity, the fix taken and the run that
 reading of the plan and the specification later added S1, and the review of the layout plan, the crossings and
 the CI budget added L1 to L7. The tracing of a mismatch sample added M1. A review of the signed-off design (V1 to V7)
 and of the plan for the rest of the macro (P1 to P3) came after the specification was met. Every entry names the run
-that covers it. V2 and V4 are open in part, and the slices' half of P2 and the layout half of P3 belong to the
-drawing of the stage slices.
+that covers it. V2 and V4 are open in part, and the layout half of P3 belongs to the drawing of the macro. The
+drawing of the comparator, the stage slices and the flash added D1 to D5.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,10 @@ drawing of the stage slices.
        plates, the phases of the eight switches, and the OTA inputs and outputs. No route to those pins crosses
        a summing trunk.
      - ``signoff run signoff/ratio_core.toml`` on commit 1496324 (DRC, LVS, the mdac row on the extracted
-       core, the planted fault). The slices' own routes belong to the drawing of ratio_stage.
+       core, the planted fault). ratio_stage holds no switch that touches a summing node, and its pins that
+       face the core sit on its bottom edge as mirror pairs, checked by ``signoff run
+       signoff/ratio_stage.toml`` in the CI run of 74772a1. The straps that join the slices' pins to the
+       core's belong to the drawing of ratio_analog.
    * - P3
      - The macro with the routed logic had no LVS path, and the CI budget did not close once the rest was
        drawn.
@@ -270,3 +273,44 @@ drawing of the stage slices.
        pair of wake-ups with opposite inputs runs once a corner in the pd bench. settle keeps the cases that
        set its figures. The layout half is left to the drawing of the macro.
      - .ci/run prints the CPU minutes of make check (doc/budget.rst).
+   * - D1
+     - The drawn comparator carried about 7 fF on each latch node, against 1 fF in its schematic, and
+       decided in 1.091 ns at slow_cold, over the 1 ns of comparator_decision.
+     - Serious
+     - The n row's latch drains rise into the gate channel, which frees room for a tail of 8 um; the latch
+       PMOS are 0.7 um wide, the buffers clkinv_1, the drivers inv_2 and the SR latch nand2_4. The kit's
+       standard-threshold pull-ups, which would have been faster, were ruled out by the power-down current.
+     - comparator_decision at three corners in the CI run of 74772a1 (0.988 ns at slow_cold by
+       ``signoff sim`` on commit 2722252).
+   * - D2
+     - The stage's decoder and phase lines dropped to their gates beside the core pins of one side, so pa
+       coupled 0.782 fF to otap and 0.090 fF to otan. Its edge put charge on one summing node only: a
+       -12.7 mV raw offset at typical without mismatch, and 2 LSB between the model and the transistors.
+     - Serious
+     - Every phase and decoder line of the slice has a twin at its mirror place, pab runs on the axis, and
+       psb and pab cross the whole width. Every p/n pair's coupling to every such line agrees within 0.04 fF.
+     - offset_after_zero, zero_code_input and model_agreement in the CI run of 74772a1 (raw offset +0.98 mV
+       by the dc bench at typical on commit 62c4011).
+   * - D3
+     - With the summing switches in the core, the switches' junctions leak onto the OTA inputs, and at
+       fast_hot the mdac bench's floating inputs drifted to 0.75 V, where the OTA has less gain: 0.53 %.
+     - Moderate (bench)
+     - The bench holds the inputs near vcmi through 1 Gohm, under 0.01 % of the loop's admittance at 10 kHz.
+       In the converter the inputs are set every cycle. The model's block simulation of the same loop keeps
+       its 1e12 ohm hold, since its noise deck shares it.
+     - mdac_gain_error of signoff/ratio_core.toml in the CI run of 74772a1.
+   * - D4
+     - With the drawn cores' summing switches, the stability bench's operating point at typical, -40 C
+       failed in KLU with every stepping method, and the fallback transient left cmfb without a value.
+     - Moderate (bench)
+     - The stability deck solves with the sparse solver.
+     - the stability rows at three corners and both temperatures in the CI run of 74772a1.
+   * - D5
+     - A one-sided parasitic on a comparator's input drain moves its trip point by some 18 mV, which no
+       mismatch-free row saw while the trip bench's ramp spanned only +-12 mV.
+     - Moderate
+     - The trip bench ramps over +-24 mV, twice its limit. The planted fault drain_spine_full_height draws
+       one drain's spine over the comparator's whole height; the comparator's offset row catches it and LVS
+       still matches.
+     - the fault of signoff/ratio_comparator.toml in the CI run of 74772a1 (+22.98 mV at typical against
+       +4.98 mV, ``signoff sim`` on a copy of commit ddc7af6 with the patch applied).
