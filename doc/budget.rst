@@ -454,3 +454,16 @@ Three attempts are recorded: the cuts of dc, settle, pd and the kickback bench (
 sweep, and the profile of the whole-converter decks, with bypass and longer step limits measured and not kept.
 The budget is on signoff/pending with its figure from the last CI run.
 
+
+Drawn slices
+------------
+
+The CI run of commit 74772a1 is the first with the core's summing switches, the drawn stage slices, flash and
+comparators extracted in every bench, and with the four drawn cells' own configurations in ``make check``. It
+printed 5815 s and 404.1 CPU-minutes, but a ``make ramp`` (stopped partway) and ``make crossings`` ran beside it
+at the lowest priority, so neither figure measures the extracted slices alone. Spans from its run folders, which
+count waiting for a core as well, give 30.3 minutes for the comparator configuration's three trip runs, 15.2 for
+the stage's and 6.2 for the flash's, and the comparator's planted fault reruns its three trip runs. Alone, the
+same trip run at typical took about 2 minutes (``signoff sim`` on commit 369eda3). In the same run the stability
+bench was killed at three of its four corners, so the cost of its sparse solver is not measured either. The
+budget stays on signoff/pending.

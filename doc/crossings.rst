@@ -68,3 +68,27 @@ design failures record.
 The stage-5 phase margin is lowest at ss_cold_passives_low, 68.8 degrees. With
 low passives the slow comparator decides in 0.721 ns, faster than the 0.818 ns
 of slow_cold, and it meets 1 ns with room at every crossing.
+
+Run on the drawn slices
+-----------------------
+
+``make crossings`` ran again on commit 3f8254e, with the core, stages, flash and comparators extracted, on
+2026-12-22. It ran at the lowest priority beside a CI run and a ramp that was stopped, and the stability and
+comparator offset benches were killed (ngspice exit code -9, and no figure printed) at all four crossings, so
+they have no result from this run. Their figures above stand from commit c0823bd, on the schematic slices.
+The benches that finished gave:
+
+======================== ============= ======= =========== ============= ===========
+figure                   ss_cold       ss_hot  ff_hot      ff_hot        limit
+                         passives low          low supply  passives high
+======================== ============= ======= =========== ============= ===========
+comparator.delay_ns      0.951         0.875   0.604       0.492         at most 1
+comparator.kickback_mv   20.0          24.0    27.9        30.2
+comparator.tap_error_mv  1.06          0.63    0.43        0.32
+clock.gap_ns             2.18          2.05    1.49        1.05          at least 1
+startup.settle_us        0.095         0.062   0.054       0.045         at most 1
+pd.avdd_ua               0.013         0.024   0.040       0.043         at most 2
+======================== ============= ======= =========== ============= ===========
+
+The drawn comparator decides in 0.951 ns at ss_cold_passives_low, 49 ps inside its limit, against 0.721 ns from
+the schematic. The stability and comparator offset benches at the crossings remain to be rerun on the drawn slices.
