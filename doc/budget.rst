@@ -467,3 +467,8 @@ the stage's and 6.2 for the flash's, and the comparator's planted fault reruns i
 same trip run at typical took about 2 minutes (``signoff sim`` on commit 369eda3). In the same run the stability
 bench was killed at three of its four corners, so the cost of its sparse solver is not measured either. The
 budget stays on signoff/pending.
+
+After that run the stability bench ran alone at typical on commit 42b8af1 (``signoff sim``, quiet machine). It
+met every row and took 8.5 minutes of wall time and 23.2 CPU-minutes for its three temperatures, against 8.6
+CPU-minutes for all its runs in the CI run of b90925e. The sparse solver that its -40 C operating point needs is
+most of that, and a cure in KLU would save about 60 CPU-minutes a CI run.
