@@ -304,7 +304,9 @@ drawing of the comparator, the stage slices and the flash added D1 to D5.
        failed in KLU with every stepping method, and the fallback transient left cmfb without a value.
      - Moderate (bench)
      - The stability deck solves with the sparse solver.
-     - the stability rows at three corners and both temperatures in the CI run of 74772a1.
+     - not yet covered in CI: in the CI run of 74772a1 the bench was killed at four of its five runs, most
+       likely by signoff's time-out under extra load. Run alone at typical on commit 42b8af1 it met every row
+       (``signoff sim``, extracted core).
    * - D5
      - A one-sided parasitic on a comparator's input drain moves its trip point by some 18 mV, which no
        mismatch-free row saw while the trip bench's ramp spanned only +-12 mV.

@@ -287,19 +287,14 @@ def build():
     label("met1", "avdd", 0.4, row_y + 2.72)
 
     missing = [port for port in PORTS if port not in drawing.labelled]
-    return missing, drawing.check_spacing(), top
+    return missing, top
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ratio_comparator.gds"
-    missing, faults, top = build()
-    for fault in faults[:20]:
-        print("short or spacing:", fault, file=sys.stderr)
-    if missing or faults:
-        print("unlabelled ports: %s; %d spacing faults" % (" ".join(missing), len(faults)), file=sys.stderr)
+    missing, top = build()
+    if drawing.write(out, missing):
         return 1
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
     box = drawing.top.dbbox()
     print("wrote %s, %.2f um x %.2f um (outline 0..%.2f, 0..%.2f)" % (out, box.width(), box.height(), 2 * AXIS, top))
     return 0

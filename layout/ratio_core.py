@@ -562,20 +562,14 @@ def build():
             label("met3", net, x, max(ys) if net in TOP_PINS else min(ys))
 
     missing = [port for port in PORTS if port not in labelled]
-    faults = drawing.check_spacing()
-    return missing, faults
+    return missing
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ratio_core.gds"
-    missing, faults = build()
-    for fault in faults[:20]:
-        print("short or spacing:", fault, file=sys.stderr)
-    if missing or faults:
-        print("unlabelled ports: %s; %d spacing faults" % (" ".join(missing), len(faults)), file=sys.stderr)
+    missing = build()
+    if drawing.write(out, missing):
         return 1
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
     box = drawing.top.dbbox()
     print("wrote %s, %.1f um x %.1f um" % (out, box.width(), box.height()))
     return 0

@@ -441,7 +441,7 @@ def build():
 
     label("met2", "strobe", AXIS, chan_f.y["strobe"])
     missing = [port for port in PORTS if port not in drawing.labelled]
-    return missing, drawing.check_spacing()
+    return missing
 
 
 # nets that the decoder drives onto the gate channels
@@ -524,14 +524,9 @@ def outputs(chan_f):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ratio_stage.gds"
-    missing, faults = build()
-    for fault in faults[:20]:
-        print("short or spacing:", fault, file=sys.stderr)
-    if missing or faults:
-        print("unlabelled ports: %s; %d spacing faults" % (" ".join(missing), len(faults)), file=sys.stderr)
+    missing = build()
+    if drawing.write(out, missing):
         return 1
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
     box = drawing.top.dbbox()
     print("wrote %s, %.1f um x %.1f um" % (out, box.width(), box.height()))
     return 0

@@ -1,5 +1,6 @@
 """Device shapes on sky130 shared by the layout scripts: finger rows, MIM halves, vias and tap rings."""
 import os
+import sys
 
 import klayout.db as db
 
@@ -171,6 +172,18 @@ class Drawing:
     def place(self, cell, x, y, mirror_x=False, rotate=0):
         trans = db.DCplxTrans(1, rotate, mirror_x, snap(x), snap(y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def write(self, out, missing):
+        """Writes the GDS unless a port is unlabelled or two nets are too close; returns the exit code."""
+        faults = self.check_spacing()
+        for fault in faults[:20]:
+            print("short or spacing:", fault, file=sys.stderr)
+        if missing or faults:
+            print("unlabelled ports: %s; %d spacing faults" % (" ".join(missing), len(faults)), file=sys.stderr)
+            return 1
+        os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+        self.layout.write(out)
+        return 0
 
     def check_spacing(self):
         """Different nets closer than the layer's spacing, from the shapes drawn with a net."""

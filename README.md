@@ -57,8 +57,8 @@ against the 140-minute budget, which is not met and stands on the pending list (
 | offset_after_zero (dc.offset_lsb) | <= 1 LSB, 10 seeds | 0.375 LSB | typical, seed 3 | extracted |
 | offset_before_zero (dc.raw_offset_mv, reported) | none | -8.8 to +10.7 mV | typical, 10 seeds | extracted |
 | powerdown_current (pd.avdd_ua), after a burst | <= 2 uA | 0.049 uA | fast_hot | extracted |
-| phase_margin, stages 1 to 4 | >= 60 deg | met at every corner and temperature | all | extracted |
-| phase_margin_ota5_stage5 | >= 60 deg | met at every corner and temperature | all | extracted |
+| phase_margin, stages 1 to 4 | >= 60 deg | no value at typical, slow_cold, fast_hot or slow_cold -40 C (bench killed); 82.7 deg at slow_cold, 85 C, the one run that finished | slow_cold, 85 C | extracted |
+| phase_margin_ota5_stage5 | >= 60 deg | no value at typical, slow_cold, fast_hot or slow_cold -40 C (bench killed); 83.3 deg at slow_cold, 85 C, the one run that finished | slow_cold, 85 C | extracted |
 | bias_startup (startup.settle_us) | <= 1 us | 0.072 us | slow_cold | schematic |
 | stage1_settling (settle.error_mv) | <= 2 mV | 1.03 mV | slow_cold, -40 C | extracted |
 | stage1_settling_20msps (stretch) | <= 2 mV | missed: 54.6 mV | slow_cold, -40 C | extracted |
@@ -70,8 +70,8 @@ against the 140-minute budget, which is not met and stands on the pending list (
 | wakeup_after_burst (project's row) | <= 1.5 us | 1.045 us | slow_cold | extracted |
 | zero_code_input (project's row) | 0 LSB | 0 | all | extracted |
 | overrange_recovery (project's row) | <= 1 LSB | 1 LSB | slow_cold | extracted |
-| ota_gain (project's row) | >= 60 dB | 62.5 dB | slow_cold, 85 C | extracted |
-| cmfb_phase_margin (project's row) | >= 60 deg | met at every corner and temperature | all | extracted |
+| ota_gain (project's row) | >= 60 dB | 62.5 dB at slow_cold, 85 C; no value at -40 C (bench killed) | slow_cold, 85 C | extracted |
+| cmfb_phase_margin (project's row) | >= 60 deg | no value at typical, slow_cold, fast_hot or slow_cold -40 C (bench killed); 88.9 deg at slow_cold, 85 C, the one run that finished | slow_cold, 85 C | extracted |
 | comparator_decision (project's row) | <= 1 ns | 0.988 ns | slow_cold | extracted |
 | clock_gap (project's row) | >= 1 ns | 1.048 ns | fast_hot | schematic |
 | comparator_offset, stages (project's rows) | -125 to +94 mV, -187 to +62 mV | -16.8 to +17.4 mV | typical, 10 seeds | extracted |
