@@ -11,6 +11,11 @@ from . import residue_cm, static, waves
 
 LSB = 1.0 / 128
 LATENCY = 4
+# bias lines and ladder taps that the zero sample depends on
+BIAS_LINES = ("vcmi", "vbcm", "vbn", "vbp", "vbnc", "vbpc")
+TAPS = ("t1", "t3", "t4", "t5", "t7")
+LINES = BIAS_LINES + TAPS
+EDGE_TOLERANCE = 0.02
 # a release followed by power-down this soon was cut short on purpose, and has no wake-up of its own
 INTERRUPTED = 0.6e-6
 
@@ -52,21 +57,62 @@ def wakes(record, samples):
     return found, period
 
 
-def steps(record, inside, period):
-    """Inputs (lsb) and codes of the quarter-lsb steps around zero after the last wake-up, one code a step.
+def code_offsets(record, inside, period, zero_code):
+    """(issued, code, offset in lsb) of every valid code after the zero conversion of a wake-up.
 
-    Above 10 MS/s a step lasts more than one sample, and the last one is held to the end of the record, so only
-    the first code of each step is kept.
+    Each input must sit on an ideal code edge, half an LSB from a code centre. A code there shows the offset after
+    subtraction to within half an LSB: an offset inside +-1 LSB gives +-0.5, one outside gives 1.5 or more.
     """
-    inputs, codes = [], []
+    found = []
     for sample in inside:
         if not sample.valid:
             continue
+        if sample.zero_code != zero_code:
+            raise waves.WaveError(f"the zero code changes within a wake-up at {sample.time * 1e6:.3f} us")
         level = float(input_lsb(record, sample.time - LATENCY * period))
-        if abs(level) <= 1.01 and abs(level * 4 - round(level * 4)) < 0.02 and round(level * 4) / 4 not in inputs:
-            inputs.append(round(level * 4) / 4)
-            codes.append(sample.code)
-    return inputs, codes
+        if abs(abs(level - np.floor(level)) - 0.5) > EDGE_TOLERANCE:
+            raise waves.WaveError(f"the input of the code at {sample.time * 1e6:.3f} us is {level:.3f} lsb, not on a code edge")
+        found.append((sample.issued, sample.code, sample.code - static.MID_CODE - level))
+    if len(found) < 3:
+        raise waves.WaveError(f"the wake-up has {len(found)} valid codes, at least three are needed")
+    return found
+
+
+def zero_cycle(record, name="zero"):
+    """(rise, fall) of the one pulse of zero, the cycle of the zero sample."""
+    pulse = record[name]
+    level = 0.5 * float(np.max(pulse))
+    rises = waves.crossings(record.time, pulse, level, rising=True)
+    falls = waves.crossings(record.time, pulse, level, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise waves.WaveError(f"{name} has {len(rises)} rises and {len(falls)} falls, not one pulse")
+    return float(rises[0]), float(falls[0])
+
+
+def mean(record, name, start, end):
+    inside = (record.time >= start) & (record.time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise waves.WaveError(f"{name} has too few points from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    time = record.time[inside]
+    return float(np.trapezoid(record[name][inside], time) / (time[-1] - time[0]))
+
+
+def line_errors(record, lines=LINES):
+    """Each line's mean over the zero sample's cycle less its mean over the last cycle of the record (V)."""
+    start, end = zero_cycle(record)
+    length = end - start
+    if record.time[-1] - length < end + length:
+        raise waves.WaveError("the record ends too soon after the zero sample to give the lines' final values")
+    return {line: mean(record, f"xanalog.{line}", start, end) - mean(record, f"xanalog.{line}", record.time[-1] - length,
+                                                                      record.time[-1]) for line in lines}
+
+
+def zero_residue_common_mode(record):
+    """ota12's residue common mode less the taps' (V), at the end of stage 1's amplify phase of the zero sample."""
+    start, _ = zero_cycle(record)
+    found = residue_cm.errors(record, ("xanalog.o12p", "xanalog.o12n"), ("xanalog.phi2e",), ("xanalog.t3", "xanalog.t5"),
+                              after=start)
+    return found[0][3]
 
 
 def held_input(record, release, wake):
@@ -100,15 +146,23 @@ def main(argv=None):
     samples = waves.codes(record)
     found, period = wakes(record, samples)
     release, wake, zero_code, inside = found[-1]
-    inputs, codes = steps(record, inside, period)
-    corrected = static.offset_lsb(inputs, codes)
-    raw = corrected + zero_code - static.MID_CODE
+    offsets = code_offsets(record, inside, period, zero_code)
+    worst = max(offsets, key=lambda item: abs(item[2]))
     print(f"held_input_v = {held_input(record, release, wake):.4f}")
     print(f"zero_code = {zero_code}")
     print(f"wake_us = {wake * 1e6:.4f}")
-    print(f"offset_lsb = {abs(corrected):.4f}")
-    print(f"raw_offset_mv = {raw * LSB * 1e3:.4f}")
-    for ota, common in residue_common_modes(record, release + wake).items():
+    print("codes after the zero conversion: " + " ".join(str(code) for _, code, _ in offsets))
+    print(f"offset_lsb = {abs(worst[2]):.4f}")
+    print(f"worst_code_us = {(worst[0] - release) * 1e6:.4f}")
+    print(f"raw_offset_mv = {(offsets[-1][2] + zero_code - static.MID_CODE) * LSB * 1e3:.4f}")
+    errors = line_errors(record)
+    for line, error in errors.items():
+        print(f"zero_{line}_mv = {error * 1e3:.2f}")
+    print(f"zero_bias_error_mv = {max((errors[line] for line in BIAS_LINES), key=abs) * 1e3:.2f}")
+    print(f"zero_tap_error_mv = {max((errors[line] for line in TAPS), key=abs) * 1e3:.2f}")
+    print(f"zero_residue_cm_mv = {zero_residue_common_mode(record) * 1e3:.2f}")
+    first_valid = min(sample.issued for sample in inside if sample.valid)
+    for ota, common in residue_common_modes(record, first_valid).items():
         print(f"residue_cm_{ota}_mv = {common * 1e3:.2f}")
     return 0
 

@@ -150,28 +150,40 @@ def test_offset_refuses_bad_steps(inputs, codes):
         static.offset_lsb(inputs, codes)
 
 
-def analog_columns(time, period=100e-9, shifts=None, init_end=0.7e-6):
-    """The dc bench's analog nodes: early phases, init, the stage taps, and each ota's outputs shifted in common mode."""
+def analog_columns(time, period=100e-9, shifts=None, init_end=0.7e-6, lines=None, zero_shift=0.0):
+    """The dc bench's analog nodes: early phases, init, zero, the bias lines and taps, and each ota's outputs.
+
+    init falls a cycle before zero rises. shifts moves each ota's outputs in common mode, lines adds a function of
+    time to a bias line or tap, and zero_shift moves ota12's common mode in its first phi2 after zero rises.
+    """
     shifts = shifts or {"o12": -0.004, "o34": 0.003, "o5": 0.002}
     phase = (time % period) / period
     columns = {"xanalog.phi1e": np.where((phase > 0.02) & (phase < 0.48), 1.8, 0.0),
                "xanalog.phi2e": np.where((phase > 0.52) & (phase < 0.98), 1.8, 0.0),
                "init": np.where(time < init_end, 1.8, 0.0),
-               "xanalog.t3": np.full(len(time), 0.775), "xanalog.t5": np.full(len(time), 1.025)}
+               "zero": np.where((time >= init_end + period) & (time < init_end + 2 * period), 1.8, 0.0)}
+    levels = {"vcmi": 0.95, "vbcm": 0.78, "vbn": 0.78, "vbp": 0.64, "vbnc": 0.99, "vbpc": 0.36,
+              "t1": 0.7125, "t3": 0.8375, "t4": 0.9, "t5": 0.9625, "t7": 1.0875}
+    for name, level in levels.items():
+        columns[f"xanalog.{name}"] = level + (lines[name](time) if lines and name in lines else np.zeros(len(time)))
     swing = 0.2 * np.sin(2 * np.pi * time / (7 * period))
     for ota, shift in shifts.items():
         columns[f"xanalog.{ota}p"] = 0.9 + shift + swing
         columns[f"xanalog.{ota}n"] = 0.9 + shift - swing
+    first = (time > init_end + 1.5 * period) & (time < init_end + 2 * period)
+    for name in ("xanalog.o12p", "xanalog.o12n"):
+        columns[name] = columns[name] + np.where(first, zero_shift, 0.0)
     return columns
 
 
-def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes, offset_lsb=0.4, wake=1.2e-6,
-                     period=100e-9, stop=2.4e-6, analog=False):
+def converter_record(path, pd_high, held, edge_from, releases, ends, zero_codes, offset_lsb=0.4, wake=1.2e-6,
+                     period=100e-9, stop=2.4e-6, analog=None):
     """Codes of a converter with a given offset, as the dc and pd benches drive it.
 
-    pd_high lists the intervals of power-down, held the (start, end, volts) of each held input, and quarter-lsb
-    steps of one period each start at steps_from. Each complete wake-up (release, end) gives valid codes from
-    wake after its release, corrected with its own zero code.
+    pd_high lists the intervals of power-down, held the (start, end, volts) of each held input, and from edge_from
+    the input sits half an lsb above zero. offset_lsb is a number or a function of the sample's time. Each complete
+    wake-up (release, end) gives valid codes from wake after its release, corrected with its own zero code. analog
+    holds the keywords of analog_columns, whose nodes are added when it is given.
     """
     step = 1e-9
     time = np.arange(0, stop, step)
@@ -182,22 +194,20 @@ def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes
     differential = np.zeros(len(time))
     for low, high, value in held:
         differential = np.where((time >= low) & (time < high), value, differential)
-    if steps_from is not None:
-        for index in range(4):
-            begin = steps_from + index * period
-            finish = begin + period if index < 3 else time[-1] + 1
-            differential = np.where((time >= begin) & (time < finish), (index - 2) / 4 * lsb, differential)
+    if edge_from is not None:
+        differential = np.where(time >= edge_from, 0.5 * lsb, differential)
     cycle = np.floor(time / period).astype(int)
     clock = np.where((time % period) < period / 2, 1.8, 0.0)
     valid = np.zeros(len(time))
     code = np.full(len(time), 64)
     zero = np.full(len(time), 64)
+    taken = (cycle - 4) * period + period / 2
+    offset = offset_lsb(taken) if callable(offset_lsb) else offset_lsb
     for release, finish, zero_code in zip(releases, ends, zero_codes):
         first = np.ceil((release + wake) / period) * period
         awake = (time >= first) & (time < finish)
         valid[awake] = 1.8
-        taken = (cycle - 4) * period + period / 2
-        ideal = np.floor(np.interp(taken, time, differential) / lsb + offset_lsb + 0.5) + 64
+        ideal = np.floor(np.interp(taken, time, differential) / lsb + offset + 0.5) + 64
         code = np.where(awake, np.clip(ideal - (zero_code - 64), 0, 127), code)
         zero = np.where(time >= release, zero_code, zero)
     names = ["time", "v(clk_logic)", "v(valid)", "v(pd_board)", "v(srcp)", "v(srcn)"]
@@ -205,17 +215,17 @@ def converter_record(path, pd_high, held, steps_from, releases, ends, zero_codes
     for bit in range(7):
         names += [f"v(code{bit})", f"v(z{bit})"]
         columns += [((code.astype(int) >> bit) & 1) * 1.8, ((zero.astype(int) >> bit) & 1) * 1.8]
-    if analog:
-        for name, values in analog_columns(time, period).items():
+    if analog is not None:
+        for name, values in analog_columns(time, period, **analog).items():
             names.append(f"v({name})")
             columns.append(values)
     return write(path, names, columns)
 
 
-def dc_record(path, held=0.3, zero_code=64, offset_lsb=0.4, wake=1.05e-6, period=100e-9):
-    """One wake-up with an input held through it, then the quarter-lsb steps, as the dc bench drives it."""
-    return converter_record(path, [(0, 125e-9)], [(0, 0.875e-6, held)], 0.876e-6, [126e-9], [9], [zero_code],
-                            offset_lsb, wake, period, stop=1.75e-6, analog=True)
+def dc_record(path, held=0.3, zero_code=64, offset_lsb=0.4, wake=1.15e-6, period=100e-9, hold_end=0.875e-6, **analog):
+    """One wake-up with an input held through it, then half an lsb, as the dc bench drives it."""
+    return converter_record(path, [(0, 125e-9)], [(0, hold_end, held)], hold_end + 1e-9, [126e-9], [9], [zero_code],
+                            offset_lsb, wake, period, stop=1.85e-6, analog=analog)
 
 
 def pd_record(path, zero_codes=(64, 64), held=(0.3, -0.3), wake=1.05e-6, pulse=True):
@@ -231,7 +241,7 @@ def printed(capsys, name):
 
 def test_dc_bench_wake_time(tmp_path, capsys):
     dc.main([str(dc_record(tmp_path / "dc.txt"))])
-    assert printed(capsys, "wake_us") == pytest.approx([1.074], abs=0.01)
+    assert printed(capsys, "wake_us") == pytest.approx([1.174], abs=0.01)
 
 
 @pytest.mark.parametrize("held", [0.3, -0.3])
@@ -240,32 +250,114 @@ def test_dc_bench_reads_the_held_input(tmp_path, capsys, held):
     assert printed(capsys, "held_input_v") == pytest.approx([held], abs=1e-3)
 
 
+@pytest.mark.parametrize("offset, shown", [(0.4, 0.5), (-0.4, 0.5), (0.95, 0.5), (1.2, 1.5), (-1.2, 1.5), (-2.3, 2.5)])
+def test_dc_bench_offset_of_each_code(tmp_path, capsys, offset, shown):
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset))])
+    assert printed(capsys, "offset_lsb") == pytest.approx([shown], abs=1e-3)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_dc_bench_finds_one_code_past_the_limit(tmp_path, capsys, late):
+    # the sample of the first or the last code of the record -1.2 lsb off, the others -0.4
+    moment = 1.35e-6 if late else 0.95e-6
+
+    def offset(time):
+        return np.where(np.abs(time - moment) < 40e-9, -1.2, -0.4)
+
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset))])
+    out = capsys.readouterr().out
+    assert [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("offset_lsb ")] == [1.5]
+    worst = [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("worst_code_us ")]
+    # the code of the sample taken at moment appears four cycles later
+    assert worst == pytest.approx([(moment + 0.35e-6 - 126e-9) * 1e6], abs=0.06)
+
+
 @pytest.mark.parametrize("offset", [0.4, -0.4])
 def test_dc_bench_raw_offset(tmp_path, capsys, offset):
     dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset))])
-    assert printed(capsys, "raw_offset_mv") == pytest.approx([offset * 1000 / 128], abs=0.13 * 1000 / 128)
+    assert printed(capsys, "raw_offset_mv") == pytest.approx([math.copysign(0.5, offset) * 1000 / 128], abs=1e-3)
 
 
-@pytest.mark.parametrize("zero_code, after", [(64, 0.4), (63, 1.4), (65, 0.6)])
+@pytest.mark.parametrize("zero_code, after", [(64, 0.5), (63, 1.5), (65, 0.5)])
 def test_dc_bench_offset_after_its_zero_code(tmp_path, capsys, zero_code, after):
     dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=0.4, zero_code=zero_code))])
     out = capsys.readouterr().out
     offsets = [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("offset_lsb")]
     raws = [float(line.split(" = ")[1]) for line in out.split("\n") if line.startswith("raw_offset_mv")]
-    assert offsets == pytest.approx([after], abs=0.13)
-    assert raws == pytest.approx([0.4 * 1000 / 128], abs=0.13 * 1000 / 128)
+    assert offsets == pytest.approx([after], abs=1e-3)
+    assert raws == pytest.approx([0.5 * 1000 / 128], abs=1e-3)
 
 
-@pytest.mark.parametrize("offset", [0.4, -0.4])
-def test_dc_bench_at_20_msps_takes_one_code_a_step(tmp_path, capsys, offset):
-    # two codes a step, and the last step held to the end of the record
-    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, wake=0.7e-6, period=50e-9))])
-    assert printed(capsys, "raw_offset_mv") == pytest.approx([offset * 1000 / 128], abs=0.13 * 1000 / 128)
+@pytest.mark.parametrize("offset", [0.4, -1.4])
+def test_dc_bench_at_20_msps_judges_every_code(tmp_path, capsys, offset):
+    dc.main([str(dc_record(tmp_path / "dc.txt", offset_lsb=offset, wake=0.7e-6, period=50e-9, hold_end=0.6375e-6))])
+    assert printed(capsys, "offset_lsb") == pytest.approx([0.5 if offset > 0 else 1.5], abs=1e-3)
+
+
+def test_dc_bench_refuses_an_input_off_the_code_edge(tmp_path):
+    path = dc_record(tmp_path / "dc.txt")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line]
+    for row in rows:
+        if float(row[0]) > 1.1e-6:
+            row[names.index("v(srcp)")] = f"{0.9 + 0.25 / 256:.9e}"
+            row[names.index("v(srcn)")] = f"{0.9 - 0.25 / 256:.9e}"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(waves.WaveError, match="code edge"):
+        dc.main([str(path)])
 
 
 def test_dc_bench_without_wake_fails(tmp_path):
     with pytest.raises(ValueError):
         dc.main([str(dc_record(tmp_path / "dc.txt", wake=9e-6))])
+
+
+def settling(amplitude, tau=100e-9, start=0.4e-6):
+    return lambda time: np.where(time > start, amplitude * np.exp(-(time - start) / tau), amplitude)
+
+
+def test_lines_at_the_zero_sample(tmp_path, capsys):
+    # vcmi 40 mV low from 0.4 us, decaying over 100 ns: its mean over the zero cycle (0.8 to 0.9 us)
+    dc.main([str(dc_record(tmp_path / "dc.txt", lines={"vcmi": settling(-0.04), "t4": settling(0.02)}))])
+    expected = -0.04 * (math.exp(-4) - math.exp(-5)) * 1e3
+    assert printed(capsys, "zero_vcmi_mv") == pytest.approx([expected], abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(-0.03, 0.02), (0.02, -0.03)])
+def test_worst_bias_line_and_tap_in_either_order(tmp_path, capsys, first, second):
+    lines = {"vcmi": lambda time: np.where(time < 1e-6, first, 0.0), "vbp": lambda time: np.where(time < 1e-6, second, 0.0),
+             "t3": lambda time: np.where(time < 1e-6, second, 0.0), "t5": lambda time: np.where(time < 1e-6, first, 0.0)}
+    dc.main([str(dc_record(tmp_path / "dc.txt", lines=lines))])
+    out = capsys.readouterr().out
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.split("\n") if " = " in line}
+    assert values["zero_bias_error_mv"] == pytest.approx(-30.0, abs=0.01)
+    assert values["zero_tap_error_mv"] == pytest.approx(-30.0, abs=0.01)
+    assert values["zero_vbn_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [-0.04, 0.025])
+def test_residue_common_mode_of_the_zero_sample(tmp_path, capsys, shift):
+    dc.main([str(dc_record(tmp_path / "dc.txt", zero_shift=shift))])
+    # the taps' common mode is 0.9 V, and every ota12 phase but the first after zero sits 4 mV low
+    assert printed(capsys, "zero_residue_cm_mv") == pytest.approx([(shift - 0.004) * 1e3], abs=0.01)
+
+
+def test_zero_sample_needs_one_zero_pulse():
+    time = np.arange(0, 1.85e-6, 0.5e-9)
+    columns = analog_columns(time)
+    columns["zero"] = np.where((time % 0.5e-6) < 100e-9, 1.8, 0.0)
+    with pytest.raises(waves.WaveError, match="not one pulse"):
+        dc.line_errors(waves.Waves(time, columns))
+    del columns["zero"]
+    with pytest.raises(waves.WaveError):
+        dc.line_errors(waves.Waves(time, columns))
+
+
+def test_lines_need_a_record_that_outlasts_the_zero_sample():
+    time = np.arange(0, 1.0e-6, 0.5e-9)
+    with pytest.raises(waves.WaveError, match="ends too soon"):
+        dc.line_errors(waves.Waves(time, analog_columns(time)))
 
 
 @pytest.mark.parametrize("shifts", [{"o12": -0.05, "o34": 0.02, "o5": 0.0}, {"o12": 0.03, "o34": -0.06, "o5": 0.01}])
