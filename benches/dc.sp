@@ -6,9 +6,9 @@ dc: wake-up and offset of the whole converter, with the input held away from zer
 * a gaussian draw, since the uniform one came out positive for eight of the first ten seeds. The behavioural
 * source only sets the level, and pwl and controlled sources drive the input: a behavioural input fed from the
 * seeded source made the run over three times slower.
-* The zero sample is taken on the (3 + wake_cycles)th rising clock edge after the release, and the held input
+* The zero sample is taken on the (4 + wake_cycles)th rising clock edge after the release, and the held input
 * ends a quarter period after it, before the first conversion samples.
-.param zero_edge = {(ceil(125n/period) + 2 + wake0 + 2*wake1 + 4*wake2 + 8*wake3)*period}
+.param zero_edge = {(ceil(125n/period) + 3 + wake0 + 2*wake1 + 4*wake2 + 8*wake3)*period}
 .param hold_end = {zero_edge + 0.75*period}
 vheld held 0 dc 0 trrandom(2 10u 0 1 0)
 vgate gate 0 pwl(0 0 5n 0 6n 1 {hold_end} 1 {hold_end+1n} 0)

@@ -65,12 +65,12 @@ vsrcp srcp 0 pwl(0n 0.900000 575n 0.900000 576n 1.145000 675n 1.145000 676n 0.65
 vsrcn srcn 0 pwl(0n 0.900000 575n 0.900000 576n 0.655000 675n 0.655000 676n 1.145000 775n 1.145000
 + 776n 0.837500 875n 0.837500 876n 0.962500)
 
-* control pins as the logic would drive them: awake at 0.1 us, init until 0.5 us
+* control pins as the logic drives them with wake_cycles = 3: awake at 0.1 us, init for three cycles after that
 vsleep sleep_pin 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
 rsleep sleep_pin sleep 50
 vrun run_pin 0 pwl(0 0 125n 0 126n {dvdd})
 rrun run_pin run 50
-vinit init_pin 0 pwl(0 {dvdd} 475n {dvdd} 476n 0)
+vinit init_pin 0 pwl(0 {dvdd} 400n {dvdd} 401n 0)
 rinit init_pin init 50
 rzero zero 0 50
 rhold zero_hold 0 50
@@ -79,6 +79,7 @@ rhold zero_hold 0 50
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd 0 ratio_bias
 xsleepb sleep 0 0 avdd avdd sleepb sky130_fd_sc_hd__inv_2
 xladder refp refn t1 t3 t4 t5 t7 sleep sleepb 0 ratio_ladder
+xmidinit t4 vcm init initb avdd 0 ratio_switch w=20
 xinitb init 0 0 avdd avdd initb sky130_fd_sc_hd__inv_2
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic avdd 0 dvdd 0 ratio_clock
 

@@ -6,6 +6,9 @@
 xbias vbn vbp vbnc vbpc vbcm vcmi sleep avdd avss ratio_bias
 xsleepb sleep avss avss avdd avdd sleepb sky130_fd_sc_hd__inv_2
 xladder refp refn t1 t3 t4 t5 t7 sleep sleepb avss ratio_ladder
+* init holds every ota output at t4, so the mid-point is tied to vcm meanwhile: the otas' common-mode current while
+* the bias settles would otherwise move every tap, and decay only after init through all their output loads
+xmidinit t4 vcm init initb avdd avss ratio_switch w=20
 xinitb init avss avss avdd avdd initb sky130_fd_sc_hd__inv_2
 xclock clk run phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb cmp_odd cmp_even clk_logic
 + avdd avss dvdd dvss ratio_clock

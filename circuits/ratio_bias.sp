@@ -43,16 +43,28 @@ xdcm dcm vbcm avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * top source bias, cascoded like the ota folding node
 * the current is copied from the vbn unit, not from ng, so the top sources and the tail follow one reference. The
-* branch carries three units because vbp drives 3 pF of top-source gates, which one unit slewed for 0.35 us at ss,
-* -40 C, past the end of init.
-xcnbp vbp vbnc dnbp avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ota nmos cascode density
+* branch carries nine units because vbp slews 3 pF of top-source gates down from avdd at wake-up, and vbcm and the
+* ota common modes settle only after it.
+xcnbp vbp vbnc dnbp avss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ ota nmos cascode density
 xnbpa dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the ota tail
 xnbpb dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbpc dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp vbp vbpc dbp avdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ ota pmos cascode density
+xnbpd dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpe dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpf dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpg dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbph dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpi dnbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbp vbp vbpc dbp avdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ ota pmos cascode density
 xdbpa dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the ota top sources
 xdbpb dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbpc dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpd dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpe dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpf dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpg dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbph dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbpi dbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nmos cascode bias, sink vds set by i*r
 xpnc vbnc pg avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos unit
@@ -68,9 +80,11 @@ xdpc vbpc vbpc spc avdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 
 xrpc avdd spc avss sky130_fd_pr__res_high_po w=3 l=88 $ about 2.3 r at the lower current, 0.22 v across the top sources
 
 * vcmi, an input-pair vgs above i*r for the tail
-xpcmi vcmi pg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pmos units, 17 ua
-xdcmi vcmi vcmi scmi avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ota input density
-xrcmi scmi avss avss sky130_fd_pr__res_high_po w=1 l=52 $ about 0.3 v across the tail
+* eight units and a quarter of the resistance, since vcmi starts from avss at wake-up and charges every summing
+* node and ota input before the zero sample
+xpcmi vcmi pg avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight pmos units, 68 ua
+xdcmi vcmi vcmi scmi avss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ota input density
+xrcmi scmi avss avss sky130_fd_pr__res_high_po w=4 l=52 $ about 0.3 v across the tail
 xccmi vcmi avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pf, holds vcmi while summing nodes recharge
 
 * power-down clamps

@@ -445,18 +445,64 @@ search to xcmpl's, with 45 ns it was 0.29 mV, and with 55 ns it is 0.036 mV. Aga
 flash threshold moved from -85.5 to -78.2 mV at slow_cold, and both stage comparators and the highest flash
 threshold by 2.0 to 2.5 mV towards zero. At typical every figure moved by less than 1 mV.
 
-The residue's common mode during the zero sample
-------------------------------------------------
+The zero sample before the bias and the taps settle
+----------------------------------------------------
 
-The dc bench reads each OTA's residue common mode at the end of every amplify phase. At typical, with the refresh
-level at the ladder's mid-point and the replica bias, it reads 1.1 to 1.4 mV against the taps from the first valid
-code on, but -24 mV for ota12 in the first phase after init falls, -10 mV two phases later, and within 1 mV only
-from the sixth phase. The zero sample falls in that interval. In the residue_cm bench the bias has 375 ns between
-sleep and the end of init and the first readings are within 3 mV, while under the logic the bias has 300 ns. This
-is not fixed. The zero code came out right at typical (64, offset after subtraction 0.125 LSB), and the offset
-rows over the seeds hold it, but the flash thresholds are wider during the zero sample than in the burst. The dc
-bench now prints the common mode from the first valid code on, and the wake-up transient is left for a longer
-init or a bias that settles sooner.
+Under the logic, init ended 0.3 us after sleep fell and the zero sample came next. The dc bench, once it read the
+lines over the zero sample's clock cycle against the last cycle of its record, showed on the circuits of eb88fb2
+(``signoff sim``, without mismatch) vcmi 141 mV low at slow_cold, 99 mV at typical and 33 mV at fast_hot, vbcm up
+to 35 mV high, the taps 64 mV high at slow_cold, and ota12's residue common mode 76 mV above the taps' at
+slow_cold and 47 mV below at typical at the end of stage 1's amplify phase of the zero sample. The zero sample
+then measured the offset at another operating point than the burst. Over the seeds of ``--seed 1`` at slow_cold,
+sample 10004 took a zero code of 68 and then read 62 at half an LSB, 3.5 LSB off, and three of the ten seeds of
+the offset row moved by one code after their third conversion. The quarter-LSB steps that the bench used before
+averaged over four conversions and hid such moves.
+
+There were three causes. vcmi came from two bias units through 17 kohm onto 1.9 pF and every summing node and OTA
+input, and settled with a time constant of some 0.2 us. vbp, with three units for 3 pF of top-source gates,
+settled 0.2 us after sleep fell at slow_cold, and vbcm, whose replica needs the top sources, after it. While they
+settled, init held every OTA output at t4, and the OTAs' common-mode current moved the tap by up to 240 mV and
+decayed after init only as fast as the common-mode loops. Last, the init switches leave each common mode 15 to
+20 mV off when they open, and the zero sample was amplified in the first phase after that.
+
+Each step below was tried at slow_cold with the input held half an LSB off zero through the wake-up, without
+mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - vcmi at the zero sample
+     - vbcm a cycle earlier
+     - taps at the zero sample
+     - ota12 common mode at the zero sample
+   * - eight vcmi units, a quarter of the resistance
+     - -1.4 mV
+     - -158 mV
+     - +60 mV
+     - +155 mV
+   * - and a replica four times as large
+     - -1.2 mV
+     - -54 mV
+     - +18 mV
+     - +43 mV
+   * - and nine vbp units
+     - -3.3 mV
+     - +0.7 mV
+     - +11 mV
+     - +27 mV
+   * - and t4 tied to vcm during init
+     - -0.7 mV
+     - +1.3 mV
+     - +1.9 mV
+     - +6.6 mV
+
+The larger replica made no difference once vbp settled in time, so it was taken out again, which gave +8.5 mV at
+slow_cold. At fast_hot the common mode was still 18.5 mV off, the step that the init switches leave. The logic
+now runs one cycle of normal operation between init and the zero sample, which adds 0.1 us to the wake-up. With
+all of it the dc bench gave, without mismatch, vcmi within 1.3 mV, the taps within 2.7 mV and ota12's common mode
+within 5.5 mV at the zero sample at the three corners, and sample 10004 of ``--seed 1`` took a zero code of 64 and
+read 64 throughout.
 
 Decisions cut short at the fast corner
 --------------------------------------

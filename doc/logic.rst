@@ -80,16 +80,18 @@ power-down state at once.
 The synchroniser releases on the second rising edge after ``pd`` falls, and the
 third rising edge drops ``sleep`` and raises ``run`` together. ``init`` stays
 high for ``wake_cycles`` cycles while bias, ladder and common-mode feedback
-settle. The next cycle k is the zero sample. ``init`` falls and ``zero`` and
-``zero_hold`` rise at rising edge k. ``zero`` stays high until rising edge k+1,
+settle. One cycle of normal operation follows, because the init switches leave
+every OTA's output common mode 15 to 20 mV off when they open, and the
+refresh takes most of that off in one cycle. The next cycle k is the zero
+sample. ``zero`` and ``zero_hold`` rise at rising edge k. ``zero`` stays high until rising edge k+1,
 so it covers phi1 of cycle k and opens half a period after phi1e has frozen the
 sample. The phases lag ``clk`` by up to 5 ns at the slow corner, so phi2 of cycle
 k ends after rising edge k+1. ``zero_hold`` therefore stays high until the
 falling edge of cycle k+1, and stage 1 amplifies with Cs held at vcm over the
 whole of phi2. The zero code is registered at rising
 edge k+4, and ``valid`` rises with the first corrected code at rising edge k+5.
-With ``wake_cycles`` = 3 and a 10 MHz clock, ``valid`` rises between 1.0 and
-1.1 us after ``pd`` falls.
+With ``wake_cycles`` = 3 and a 10 MHz clock, ``valid`` rises between 1.1 and
+1.2 us after ``pd`` falls.
 
 Code and offset
 ---------------
@@ -177,16 +179,17 @@ that zero sample.
      - the run must fail, otherwise the bench counts a failure
    * - ``pd`` pulses
      - 20, 30 and 200 ns, starting 7 to 93 ns after a rising edge, 18 during
-       bursts and 18 during wake-ups (synchroniser release, first and last
-       ``init`` cycle, zero sample, the zero sample in the pipeline, the cycle
-       before ``valid``)
+       bursts and 21 during wake-ups (synchroniser release, first and last
+       ``init`` cycle, settling cycle, zero sample, the zero sample in the
+       pipeline, the cycle before ``valid``)
      - ``run`` and ``valid`` fall at the next rising edge and ``sleep`` one
        cycle later, the wake-up restarts at the third rising edge after ``pd``
        falls, and ``valid`` returns only after a new zero sample
    * - ``wake_cycles``
      - 3 and 6, and 0 and 1 on the overrange bursts
-     - ``init`` lasts exactly ``wake_cycles`` cycles (one for 0 and 1), the
-       zero sample follows, and ``valid`` rises five cycles after it
+     - ``init`` lasts exactly ``wake_cycles`` cycles (one for 0 and 1), one
+       cycle with ``run`` high and ``init`` and ``zero`` low follows, then the
+       zero sample, and ``valid`` rises five cycles after it
    * - overrange
      - +-0.51 V and +-0.7 V, with an offset of 0.4 LSB
      - codes clip at 0 and 127, at least 20 of each
@@ -196,8 +199,8 @@ that zero sample.
        falling edge
 
 A monitor runs beside the cases and accepts ``valid`` only after ``init`` of
-exactly ``wake_cycles`` cycles and a zero sample, both since the last ``pd``
-pulse, however short. The model has no offset on the ideal set, and its bits
+exactly ``wake_cycles`` cycles, one settling cycle and a zero sample, all since
+the last ``pd`` pulse, however short. The model has no offset on the ideal set, and its bits
 always settle after their latch edge, so a stale zero code and bits that settle
 ahead of the rising edge are seen in the bench-driven build alone.
 

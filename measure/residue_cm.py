@@ -21,7 +21,7 @@ RESIDUE = ("o12p", "o12n")
 TAPS = ("t3", "t5")
 # read this long before an early phase falls, clear of the switching
 MARGIN = 0.5e-9
-# phases counted from the end of init before the first reading, for the loop to leave the init level
+# the two phases of the settling cycle that the logic runs between init and the zero sample
 SKIP = 2
 
 

@@ -34,7 +34,7 @@ module ratio_model_tb;
 
   // the convert bench's overrange steps, a side, as its pwl source gives them
   function automatic real over(real time_ns);
-    real times[13] = '{0, 7275, 7276, 7475, 7476, 7575, 7576, 7775, 7776, 7875, 7876, 1e9, 2e9};
+    real times[13] = '{0, 7375, 7376, 7575, 7576, 7675, 7676, 7875, 7876, 7975, 7976, 1e9, 2e9};
     real levels[13] = '{0, 0, 0.35, 0.35, -0.09375, -0.09375, -0.35, -0.35, 0.09375, 0.09375, 0, 0, 0};
 
     for (int index = 1; index < 13; index++)
@@ -49,13 +49,13 @@ module ratio_model_tb;
     real first;
 
     if (kind == "convert")
-      return 2.0 * ((time_ns < 7275.0 ? 0.24 * $sin(2.0 * PI * 4.53125e6 * time_ns * 1e-9) : 0.0)
+      return 2.0 * ((time_ns < 7375.0 ? 0.24 * $sin(2.0 * PI * 4.53125e6 * time_ns * 1e-9) : 0.0)
                     + over(time_ns));
     if (kind == "sine")
       return amplitude * $sin(2.0 * PI * cycles * time_ns / (samples * PERIOD) + 0.3);
 
     // ramp from -amplitude to +amplitude, starting near the hold instant of the first valid code
-    first = 800.0;
+    first = 900.0;
     if (time_ns < first) return -amplitude;
     return -amplitude + 2.0 * amplitude * (time_ns - first) / (samples * PERIOD);
   endfunction

@@ -31,7 +31,8 @@ module ratio_ctrl (
     STOP        = 3'd1,
     WAKE        = 3'd2,
     ZERO_SAMPLE = 3'd3,
-    CONVERT     = 3'd4
+    CONVERT     = 3'd4,
+    SETTLE      = 3'd5
   } state_t;
 
   state_t state, state_next;
@@ -61,7 +62,11 @@ module ratio_ctrl (
       OFF:         if (!asleep) state_next = WAKE;
       STOP:        state_next = OFF;
       WAKE:        if (asleep) state_next = STOP;
-                   else if (wake_done) state_next = ZERO_SAMPLE;
+                   else if (wake_done) state_next = SETTLE;
+      // one cycle of normal operation between init and the zero sample: the init switches leave the ota common
+      // modes a step off when they open, and the refresh works most of it off in one cycle
+      SETTLE:      if (asleep) state_next = STOP;
+                   else state_next = ZERO_SAMPLE;
       ZERO_SAMPLE: if (asleep) state_next = STOP;
                    else state_next = CONVERT;
       CONVERT:     if (asleep) state_next = STOP;
@@ -81,7 +86,8 @@ module ratio_ctrl (
       state      <= state_next;
       sleep      <= (state_next == OFF);
       init       <= (state_next == OFF) || (state_next == STOP) || (state_next == WAKE);
-      run        <= (state_next == WAKE) || (state_next == ZERO_SAMPLE) || (state_next == CONVERT);
+      run        <= (state_next == WAKE) || (state_next == SETTLE) || (state_next == ZERO_SAMPLE) ||
+                    (state_next == CONVERT);
       zero       <= (state_next == ZERO_SAMPLE);
       if (state_next != WAKE)  wake_count <= 4'd0;
       else if (wake_count != 4'd15) wake_count <= wake_count + 4'd1;

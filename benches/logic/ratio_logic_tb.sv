@@ -261,10 +261,11 @@ module ratio_logic_tb;
   end
 
   // wake-up monitor
-  // valid is legal only after init of exactly wake_cycles cycles (0 acts as 1) and a zero sample,
-  // both since the last pd pulse, however short
+  // valid is legal only after init of exactly wake_cycles cycles (0 acts as 1), one settling cycle and a zero
+  // sample, all since the last pd pulse, however short
   bit pd_seen = 1'b1;
   int init_count = 0;
+  int settle_count = 0;
   int zero_cycle = -1;
   bit valid_before = 1'b0;
 
@@ -275,14 +276,17 @@ module ratio_logic_tb;
     if (reset_done) begin
       if (pd_seen) begin
         init_count = 0;
+        settle_count = 0;
         zero_cycle = -1;
         pd_seen = pd;
       end
       if (run && init) init_count++;
+      if (run && !init && !zero && zero_cycle < 0) settle_count++;
       if (zero && zero_cycle < 0) begin
         zero_cycle = cycle;
         check(init_count == ((wake_cycles < 1) ? 1 : wake_cycles),
               $sformatf("init lasted %0d cycles with wake_cycles %0d", init_count, wake_cycles));
+        check(settle_count == 1, $sformatf("%0d settling cycles between init and the zero sample", settle_count));
       end
       if (valid) check(zero_cycle >= 0 && cycle >= zero_cycle + 5, "valid without a whole wake-up and zero sample since pd");
       if (valid && !valid_before) check(cycle == zero_cycle + 5, "first valid code not five cycles after the zero sample");
@@ -312,14 +316,16 @@ module ratio_logic_tb;
       at_edge(cycle + 1);
       check(!sleep && run && init && !zero && !zero_hold, "init held for wake_cycles");
     end
+    at_edge(cycle + 1);
+    check(!sleep && run && !init && !zero && !zero_hold && !valid, "init falls a cycle before the zero sample");
     @(negedge clk);
     #1;
-    check(!zero && !zero_hold && init, "zero waits for the zero sample's rising edge");
+    check(!zero && !zero_hold && !init, "zero waits for the zero sample's rising edge");
 
     at_edge(cycle + 1);
     zero_at = cycle;
-    check(!init && zero && zero_hold, "init falls as zero and zero_hold rise");
-    check(zero_at == fall_cycle + 3 + init_cycles, "zero sample wake_cycles after the wake-up starts");
+    check(!init && zero && zero_hold, "zero and zero_hold rise after the settling cycle");
+    check(zero_at == fall_cycle + 4 + init_cycles, "zero sample a cycle after init of wake_cycles");
     @(negedge clk);
     #1;
     check(zero && zero_hold, "zero held over phi1 of the zero sample");
@@ -392,7 +398,7 @@ module ratio_logic_tb;
   // stimulus
   real widths [3] = '{20.0, 30.0, 200.0};
   real phases [6] = '{7.0, 23.0, 41.0, 58.0, 77.0, 93.0};
-  int  wake_steps [6] = '{1, 3, 5, 6, 8, 10};
+  int  wake_steps [7] = '{1, 3, 5, 6, 7, 9, 11};
   real overrange [6] = '{0.7, 0.7, -0.7, 0.51, -0.51, -0.7};
 
   initial begin
@@ -421,9 +427,10 @@ module ratio_logic_tb;
       for (int p = 0; p < 6; p++)
         pulse_pd(widths[w], phases[p], (p % 2) ? 6 : 3, 20);
 
-    // pd pulses during a wake-up: synchroniser release, init, the zero sample and its way down the pipeline
+    // pd pulses during a wake-up: synchroniser release, init, the settling cycle, the zero sample and its way
+    // down the pipeline
     for (int w = 0; w < 3; w++)
-      for (int s = 0; s < 6; s++) begin
+      for (int s = 0; s < 7; s++) begin
         power_down(2);
         release_pd(3, fall_cycle);
         at_edge(fall_cycle + wake_steps[s] - 1);
@@ -453,7 +460,7 @@ module ratio_logic_tb;
 
     check(checked_codes > 1000, $sformatf("only %0d codes checked", checked_codes));
     check(clipped_low > 20 && clipped_high > 20, $sformatf("%0d codes clipped at 0 and %0d at 127", clipped_low, clipped_high));
-    check(pulses == 36, $sformatf("%0d pd pulses", pulses));
+    check(pulses == 39, $sformatf("%0d pd pulses", pulses));
     $display("codes_checked = %0d", checked_codes);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures + unknown_outputs);
