@@ -472,3 +472,14 @@ After that run the stability bench ran alone at typical on commit 42b8af1 (``sig
 met every row and took 8.5 minutes of wall time and 23.2 CPU-minutes for its three temperatures, against 8.6
 CPU-minutes for all its runs in the CI run of b90925e. The sparse solver that its -40 C operating point needs is
 most of that, and a cure in KLU would save about 60 CPU-minutes a CI run.
+
+The zero sample's rows
+----------------------
+
+The rows on the zero sample added ten dc runs at slow_cold, and the settling cycle between init and the zero
+sample lengthened the dc deck to 1.85 us and the convert deck to 8.4 us. The CI run of commit 055e96d, with no other
+work on the machine, took 4740 s and 483.3 CPU-minutes. Spans from its run folders give 129.6 minutes for the 23
+dc runs (about 60 of them the slow_cold seeds), 90.1 for convert, 71.9 for stability with its sparse solver, 25.6
+for pd and 22.8 for comparator_offset, and the four drawn cells' configurations about 35. The budget of 140 stays
+on signoff/pending.
+

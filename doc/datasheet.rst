@@ -3,7 +3,7 @@ ratio-pipe datasheet
 
 ratio-pipe is a 7-bit, 10 MS/s pipelined analog-to-digital converter macro on SKY130 for the received-power
 monitor of a PON optical line terminal. It converts during upstream bursts, powers down between them and gives
-corrected codes about 1.1 us after it is woken.
+corrected codes about 1.2 us after it is woken.
 
 Features
 --------
@@ -11,8 +11,8 @@ Features
 * 7-bit resolution at 10 MS/s, 1.0 V differential full scale around a 0.9 V common mode
 * five 1.5-bit stages and a 2-bit flash, with three instances of one folded-cascode OTA shared between stages
 * one input-referred offset, measured by a zero conversion at every wake-up and subtracted in the logic
-* first valid code 1.0 to 1.1 us after power-down is released, with wake_cycles = 3
-* 0.86 mW active at typical, under 0.1 uA from avdd in power-down
+* first valid code 1.1 to 1.2 us after power-down is released, with wake_cycles = 3
+* 1.09 mW active at typical, under 0.1 uA from avdd in power-down
 * 1.62 to 1.98 V supplies, -40 to 85 C
 * conversion control in synthesisable SystemVerilog, routed on sky130_fd_sc_hd
 
@@ -134,10 +134,11 @@ Electrical characteristics
 
 Figures are over the three corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V,
 -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low). The view says what was simulated:
-"extracted" is the whole circuit or block with ratio_core from its extracted layout and the other blocks from
-their schematics, "schematic" is schematics alone, "model" is the real-number model with parameters from block
-simulations of the extracted core at the same corner, and "routed" is the logic after the OpenROAD flow. Unless a
-run is named, every figure comes from the CI run of commit b90925e (``.ci/run``, which runs ``make check``).
+"extracted" is the whole circuit or block with ratio_core, ratio_stage, ratio_flash and ratio_comparator from
+their extracted layouts and the other blocks from their schematics, "schematic" is schematics alone, "model" is
+the real-number model with parameters from block simulations of the extracted cells at the same corner, and
+"routed" is the logic after the OpenROAD flow. Unless a run is named, every figure comes from the CI run of commit
+055e96d (``.ci/run``, which runs ``make check``).
 Typ is the typical corner, and min and max are taken over the three corners, or over the seeds where the
 conditions name them.
 
@@ -154,16 +155,16 @@ conditions name them.
      - View
    * - ENOB, transistors
      - 4.53 MHz sine, 0.48 V peak, 64 samples
-     - 6.72
-     - 7.06
-     - 7.06
+     - 6.96
+     - 7.03
+     - 7.03
      - 6.0 min
      - extracted
    * - ENOB, model
      - 4.97 MHz sine, 0.48 V peak, 1024 samples
-     - 6.70
-     - 6.92
-     - 6.92
+     - 6.67
+     - 6.91
+     - 6.91
      - 6.0 min
      - model
    * - Model against transistors (LSB)
@@ -196,44 +197,44 @@ conditions name them.
      - extracted
    * - Input-referred noise (mV rms)
      - kT/C and .noise, an estimate
-     - 0.34
      - 0.40
-     - 0.48
+     - 0.44
+     - 0.54
      -
      - model parameters
    * - Offset after zero subtraction (LSB)
-     - 10 mismatch seeds, typical
+     - each code after the zero conversion with half an LSB held, 10 mismatch seeds at typical and at slow_cold; every code read 64 or 65
      -
      -
-     - 0.375
+     - under 1
      - 1 max
      - extracted
    * - Offset before subtraction (mV)
-     - 10 mismatch seeds, typical
-     - -14.6
+     - from the zero code and the last code, resolution one LSB, 10 mismatch seeds, typical
+     - -11.7
      -
-     - 6.8
+     - 11.7
      - reported
      - extracted
    * - Active power (mW)
      - 10 MS/s, avdd and dvdd
-     - 0.51
-     - 0.86
-     - 1.40
+     - 0.65
+     - 1.09
+     - 1.76
      - 6 max at typical
      - extracted
    * - avdd current in power-down (uA)
      - fast_hot, clock running, 0.5 us after a burst
      -
      -
-     - 0.036
+     - 0.053
      - 2 max
      - extracted
    * - Wake-up (us)
      - pd falling to the first code within 1 LSB, wake_cycles = 3, after the first release, after a 30 ns pulse and after a burst
-     - 1.045
+     - 1.145
      -
-     - 1.075
+     - 1.175
      - 1.5 max
      - extracted
    * - Latency (cycles)
@@ -254,75 +255,96 @@ conditions name them.
      - half period, slow_cold, -40 and 85 C
      -
      -
-     - 0.213
+     - 1.07
      - 2 max
      - extracted
    * - OTA phase margin (deg)
      - each sharing phase with its load
-     - 78.5
+     - 79.0
      -
      -
      - 60 min
      - extracted
    * - OTA dc gain (dB)
      - outputs at +-0.25 V, slow_cold, -40 and 85 C
-     - 62.5
+     - 62.4
      -
-     - 67.4
+     - 67.2
      - 60 min
      - extracted
    * - Comparator decision (ns)
      - 10 mV overdrive
-     - 0.37
+     - 0.48
      -
-     - 0.87
+     - 0.99
      - 1 max
-     - schematic
+     - extracted
    * - Comparator trip offset (mV)
      - both comparators of stage 2 on the closed-loop ota12, 10 seeds, typical
-     - -25.3
+     - -20.0
      -
-     - 19.4
+     - 11.8
      - -125 to +94
      - extracted
    * - Flash threshold error (flash LSB)
      - the three flash comparators on the closed-loop ota5, 10 seeds, typical
-     - -0.057
+     - -0.179
      -
-     - 0.093
+     - 0.094
      - -0.25 to +0.25
      - extracted
    * - Residue common mode less the taps' (mV)
-     - ota12, end of each amplify phase after the wake-up
-     - -10.5
+     - ota12, end of each amplify phase from the zero sample on, with full-scale steps
+     - -3.2
      -
-     - 12.1
+     - 13.1
      - -15 to +15
+     - extracted
+   * - Residue common mode at the zero sample (mV)
+     - ota12 against the taps, end of stage 1's amplify phase of the zero sample
+     - 0.8
+     - 3.9
+     - 5.5
+     - -15 to +15
+     - extracted
+   * - Bias lines at the zero sample (mV)
+     - vcmi, vbcm, vbn, vbp, vbnc and vbpc over the zero sample's cycle, less their final values
+     - -1.3
+     - -0.4
+     - -0.4
+     - -5 to +5
+     - extracted
+   * - Taps at the zero sample (mV)
+     - t1 to t7 over the zero sample's cycle, less their final values
+     - 1.5
+     - 1.8
+     - 2.7
+     - -5 to +5
      - extracted
    * - Strobe after the top plate opens (ns)
      - worse of the two strobes, every cycle
-     - 0.37
+     - 0.39
      -
-     - 0.96
+     - 1.05
      - 0.3 min
      - schematic
    * - Clock non-overlap gap (ns)
      - any phi1-type against any phi2-type phase
-     - 1.06
+     - 1.05
      -
      - 2.18
      - 1 min
      - schematic
    * - Logic setup slack (ns)
      - slow Liberty, 5 % derate
-     - 8.24
+     - 8.54
      -
      -
      - 0 min
      - routed
    * - Logic hold slack (ns)
      - fast Liberty, 5 % derate
-     - 0.21
+     - 0.20
      -
      -
      - 0 min
@@ -348,34 +370,41 @@ of any width restarts the whole wake-up. After pd falls the sequence below runs,
 
    * - Event
      - Rising edge after pd falls
-     - Time at 10 MHz, dc bench at typical on ad40928
+     - Time at 10 MHz, dc bench at typical in the CI run of 055e96d
    * - synchroniser released
      - 2
      -
    * - sleep falls, run rises, init high
      - 3
-     - 0.246 us
-   * - init falls, zero sample taken (zero high for one cycle)
+     - 0.276 us
+   * - init falls
      - 3 + wake_cycles
-     - 0.546 us
+     - 0.576 us
+   * - zero sample taken (zero high for one cycle)
+     - 4 + wake_cycles
+     - 0.676 us
    * - zero code registered
-     - 7 + wake_cycles
+     - 8 + wake_cycles
      -
    * - valid rises with the first corrected code
-     - 8 + wake_cycles
-     - 1.046 us
+     - 9 + wake_cycles
+     - 1.176 us
 
-init holds the OTA outputs at vcm and sets the common-mode feedback capacitors while the bias and ladder
-settle, 0.3 us with wake_cycles = 3 at 10 MHz. The wakeup row counts from pd falling to the first code within
-1 LSB of its ideal value. When pd rises, run and valid fall at the next rising edge and sleep one cycle later.
+init holds the OTA outputs at vcm, ties the ladder's mid-point tap to vcm and sets the common-mode feedback
+capacitors for wake_cycles cycles, 0.3 us with wake_cycles = 3 at 10 MHz, while the bias settles. Over the zero
+sample's cycle the bias lines are then within 1.3 mV and the taps within 2.7 mV of their final values at the three
+corners, and within 2.3 mV and 2.7 mV in every mismatch seed. One cycle of normal operation follows init, in which
+the OTAs' common modes work off most of the step that the init switches leave when they open, so that ota12's
+residue common mode is within 5.5 mV of the taps' as it amplifies the zero sample (13.7 mV in the worst of the ten
+seeds at typical). The wakeup row counts from pd falling to the first code within 1 LSB of its ideal value. When
+pd rises, run and valid fall at the next rising edge and sleep one cycle later.
 
 .. image:: wakeup.png
-   :alt: pd, sleep, init, zero and valid, the bias line vbn and the valid codes through the first wake-up
+   :alt: pd, sleep, init, zero and valid, the bias lines vbn and vcmi, the mid-point tap t4 and the valid codes through a wake-up
 
-The waveform is the dc bench at typical with the extracted core (``signoff sim signoff/ratio_pipe.toml dc --corner typical --samples 0`` on commit
-ad40928, whose circuits are those of abc1211): pd is released at 0.125 us, pulsed
-high for 30 ns at 0.325 us, which restarts the wake-up, and released again. The input is held at +0.3 V through
-the wake-up, so the valid codes sit near 102.
+The waveform is the dc bench at typical in the CI run of 055e96d, with the core, stages, flash and comparators
+extracted: pd is released at 0.125 us, the input is held at -0.3 V through the wake-up and at half an LSB from the
+first conversion on, so the valid codes read 65. ``make plots WAKEUP=FILE`` redraws it from a dc bench record.
 
 Typical performance
 -------------------
@@ -405,20 +434,27 @@ Limitations
 Every row of the specification is met in the CI run named above. What is not covered, or is met without margin,
 is listed here.
 
-* Only ratio_core and the logic are laid out. The stage switches, comparators, ladder, bias, clock block and the
-  top level are simulated from their schematics with estimated wire loads, so the macro has no full layout yet.
+* ratio_core, ratio_stage, ratio_flash and ratio_comparator are laid out and extracted, and the logic is routed.
+  The ladder, bias, clock block, input and idle switches and the top level are simulated from their schematics
+  with estimated wire loads, so the macro has no full layout yet.
 * The routed logic has no LVS, because the flow's ``make lvs`` fails as installed, so its layout is not compared
   with its netlist. Its timing, routing, antenna and KLayout rule checks are run.
-* Model and transistors agree to 1 LSB at every corner, which meets the limit with no margin: 11 to 20 of the 64
+* Model and transistors agree to 1 LSB at every corner, which meets the limit with no margin: 10 to 16 of the 64
   codes differ by one, where the two sit on either side of a code boundary.
-* At 20 MS/s the stage-1 residue ends 29.6 mV from its final value at slow_cold and -40 C (the stretch row
-  stage1_settling_20msps, against 2 mV), and the offset after subtraction is 3.1 LSB at slow_cold (doc/rate20.rst).
-  Wake-up at 20 MS/s takes 0.70 us at every corner.
-* The residues' common mode sits within 12.1 mV of the taps' in operation, but ota12's is 24 mV below them at
-  typical in the first phase after init, where the zero sample falls (doc/failures.rst). The zero codes came out
-  right in every run.
+* At 20 MS/s the stage-1 residue ends 55.9 mV from its final value at slow_cold and -40 C (the stretch row
+  stage1_settling_20msps, against 2 mV). The offset after subtraction was 3.1 LSB at slow_cold, and wake-up took
+  0.70 us at every corner, in ``make rate20`` on commit 7f3fd65, before the present bias, wake-up sequence and dc
+  bench (doc/rate20.rst).
+* The residues' common mode sits within 13.1 mV of the taps' from the zero sample on, at fast_hot with full-scale
+  steps, 1.9 mV inside its limit. At the zero sample it is within 5.5 mV without mismatch and reached 13.7 mV in one
+  of the ten seeds at typical.
+* The offset after subtraction is judged on each code with half an LSB at the input, which tells only whether
+  the offset is inside 1 LSB. Every code of every run read 64 or 65.
+* The planted layout fault nmos_cascode_finger is caught only at typical: at slow_cold and fast_hot the model's
+  parameter derivation stops on it instead of giving a low ENOB.
 * The transistor converter's DNL and INL come from ``make ramp`` on the circuits of commit 2d9fc84, before the
-  third delay cell of the strobe lead and the flash's input capacitors; the ramp has not been run since.
+  third delay cell of the strobe lead, the flash's input capacitors, the drawn slices and the present bias; the
+  ramp has not been run since.
 * The comparator offset rows are judged over ten mismatch seeds at typical; their corners without mismatch were
   run by hand (doc/comparator.rst).
 * The noise figure is an estimate from ``.noise`` and kT/C, since ngspice has no periodic noise analysis.

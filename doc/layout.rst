@@ -967,9 +967,9 @@ Offset of the converter
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Every bench of signoff/ratio_pipe.toml that includes the stage slices simulates the extracted
-ratio_stage, with the core, comparators and flash extracted as well. The dc bench reads the
-converter's input-referred offset before the zero conversion subtracts it (raw_offset_mv, in
-quarter-LSB steps of 1.95 mV), and the table gives its runs at typical without mismatch
+ratio_stage, with the core, comparators and flash extracted as well. The dc bench as it stood at
+these commits read the converter's input-referred offset before the zero conversion subtracts it
+(raw_offset_mv, in quarter-LSB steps of 1.95 mV), and the table gives its runs at typical without mismatch
 (``signoff sim signoff/ratio_pipe.toml dc --corner typical --samples 0``).
 
 .. list-table::

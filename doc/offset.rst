@@ -7,75 +7,145 @@ that sample is 64 plus the converter's input-referred offset, rounded by the mid
 code is clip(code - (z - 64), 0, 127), which leaves at most half an LSB of offset plus whatever makes the zero
 sample differ from a normal conversion of a zero input.
 
-The dc bench holds +0.3 V at the input through its first wake-up and -0.3 V through its second, then steps the
-input in quarter-LSB steps over two LSB around zero. The table gives what it printed in the CI run of commit
-1143bc5 (extracted ratio_core, the other blocks from their schematics), for both wake-ups of each run.
+The zero sample is taken one cycle after init, when the bias lines and the ladder taps have settled (see the
+wake-up sequence in the datasheet). The dc bench holds +0.3 V or -0.3 V at the input through the wake-up, its sign
+drawn from the run's seed, and half an LSB from the first conversion on. Half an LSB is an ideal code edge, so an
+offset after subtraction inside 1 LSB gives 64 or 65 on every code, and one outside gives 63 or 66 or beyond.
+Each code is judged on its own, and the bench prints the largest error of a code against its input (0.5 when the
+offset is inside 1 LSB). The offset before subtraction is the zero code less 64 plus the last code's error, to
+one LSB. The table gives what the bench printed in the CI run of commit 055e96d, with ratio_core, the stages, the
+flash and the comparators extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - zero code, +0.3 V and -0.3 V held
-     - raw offset (mV)
-     - offset after subtraction (LSB)
+     - held through the wake-up
+     - zero code
+     - every code after it
+     - offset before subtraction (mV)
    * - typical
-     - 64, 64
-     - 0.0
-     - 0.000
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
    * - slow_cold
-     - 64, 64
-     - 0.0
-     - 0.000
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
    * - fast_hot
-     - 64, 64
-     - 0.0
-     - 0.000
-   * - seed 1
-     - 65, 65
-     - 8.8
-     - 0.125
-   * - seed 2
-     - 63, 63
-     - -5.9
-     - 0.250
-   * - seed 3
-     - 63, 63
-     - -8.8
-     - 0.125
-   * - seed 4
-     - 63, 63
-     - -8.8
-     - 0.125
-   * - seed 5
-     - 65, 65
-     - 4.9
-     - 0.375
-   * - seed 6
-     - 65, 65
-     - 9.8
-     - 0.250
-   * - seed 7
-     - 64, 64
-     - 2.0
-     - 0.250
-   * - seed 8
-     - 63, 63
-     - -5.9
-     - 0.250
-   * - seed 9
-     - 65, 65
-     - 7.8
-     - 0.000
-   * - seed 10
-     - 64, 64
-     - -1.0
-     - 0.125
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
+   * - typical, seed 1
+     - -0.3 V
+     - 63
+     - 65
+     - -3.9
+   * - typical, seed 2
+     - +0.3 V
+     - 63
+     - 64
+     - -11.7
+   * - typical, seed 3
+     - -0.3 V
+     - 65
+     - 64
+     - 3.9
+   * - typical, seed 4
+     - +0.3 V
+     - 63
+     - 64
+     - -11.7
+   * - typical, seed 5
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
+   * - typical, seed 6
+     - +0.3 V
+     - 65
+     - 65
+     - 11.7
+   * - typical, seed 7
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
+   * - typical, seed 8
+     - -0.3 V
+     - 65
+     - 65
+     - 11.7
+   * - typical, seed 9
+     - -0.3 V
+     - 63
+     - 65
+     - -3.9
+   * - typical, seed 10
+     - +0.3 V
+     - 63
+     - 65
+     - -3.9
+   * - slow_cold, seed 1
+     - -0.3 V
+     - 63
+     - 65
+     - -3.9
+   * - slow_cold, seed 2
+     - +0.3 V
+     - 63
+     - 64
+     - -11.7
+   * - slow_cold, seed 3
+     - -0.3 V
+     - 65
+     - 64
+     - 3.9
+   * - slow_cold, seed 4
+     - +0.3 V
+     - 64
+     - 64
+     - -3.9
+   * - slow_cold, seed 5
+     - -0.3 V
+     - 64
+     - 64
+     - -3.9
+   * - slow_cold, seed 6
+     - +0.3 V
+     - 65
+     - 65
+     - 11.7
+   * - slow_cold, seed 7
+     - -0.3 V
+     - 64
+     - 65
+     - 3.9
+   * - slow_cold, seed 8
+     - -0.3 V
+     - 65
+     - 65
+     - 11.7
+   * - slow_cold, seed 9
+     - -0.3 V
+     - 63
+     - 65
+     - -3.9
+   * - slow_cold, seed 10
+     - +0.3 V
+     - 63
+     - 65
+     - -3.9
 
-The zero code is the same for both held inputs in every run, so the zero sample does not depend on the
-input. No residual exceeds half an LSB, the rounding of the transfer itself; the largest is 0.375 LSB in
-seed 5. The residual is measured from the eight quarter-LSB steps, which resolve an eighth of an LSB, so it
-does not show a difference between the zero sample and a normal conversion, and a search for one (the
-zero-switch path against the input switches, their charge injection, the source impedance) was not made.
+Every code of every run read 64 or 65, so the offset after subtraction is inside 1 LSB on each conversion, at
+typical and slow_cold over ten seeds each and at fast_hot without mismatch. No run changed its code within the
+burst. The bench resolves no finer than that. On the circuits before the bias and the wake-up sequence were
+mended, one seed of another draw at slow_cold (``signoff sim --seed 1``) took a zero code of 68 and then read 62,
+so the same bench fails
+where the zero sample is taken at another operating point (doc/failures.rst).
 
-Every wake-up of these runs came within 1 LSB of its held input at its first or second code: at 1.045 us and
-1.075 us after the release for the two wake-ups, and at 1.145 us for the first wake-up of seed 1.
+The pd bench holds +0.3 V through one wake-up and -0.3 V through the next, and the zero codes of the two agree at
+every corner (zero_code_input), so the zero sample does not depend on the input.

@@ -44,27 +44,30 @@ other way round. Each output therefore sees the same 38 fF in both sharing
 phases. While init is high the outputs go to vcm, the inputs to vcmi, and cmfb
 and both refresh sets to vbcm and vcm, through their own switches so that
 this also works with the phase clocks stopped. The OTA's vcm pin is its
-refresh and init level, and ratio_analog ties it to the ladder's mid-point t4.
+refresh and init level, and ratio_analog ties it to the ladder's mid-point t4,
+which a switch holds at the board's vcm while init is high.
 
 ratio_bias is a beta multiplier (K = 4, 9.8 kohm res_high_po) with a start-up
 device that pulls the PMOS gate down until the NMOS gate rises. Each output is
 its own branch. vbn comes from an NMOS unit under a cascode on vbnc, and vbp
 from PMOS units under a cascode on vbpc, so that the units see the same drain
 voltages as the OTA's sinks and top sources. The vbp branch copies its current
-from vbn, so the top sources and the tail follow one reference. The vbp and
-vbpc branches carry three units each, because they charge 3 pF and 1.5 pF of
-OTA gates after a wake-up and must settle before init ends. vbcm comes from a
+from vbn, so the top sources and the tail follow one reference. The vbp
+branch carries nine units and the vbpc branch three, because they charge 3 pF
+and 1.5 pF of OTA gates after a wake-up and must settle, with vbcm behind vbp,
+well before init ends. vbcm comes from a
 replica of one output branch, described under Output common mode.
 
 vbnc and vbpc are a cascode-density diode on top of a res_high_po drop of about
 0.22 V, which sets the drain-source voltage of the sinks and top sources. vcmi is an
-input-pair-density diode at two units above a 0.3 V resistor drop, so it
+input-pair-density diode at eight units above a 0.3 V resistor drop, so it
 tracks the input pair's Vgs and leaves the tail about 0.3 V. It is decoupled
-by a 1.9 pF MIM capacitor. In power-down (sleep high) the core gates and every
+by a 1.9 pF MIM capacitor, and the eight units charge it and every summing node
+and OTA input from avss within the wake-up. In power-down (sleep high) the core gates and every
 output are clamped to the rail that turns its mirror off (vbn, vbnc, vbcm and
 vcmi to avss, vbp and vbpc to avdd), and the start-up pull-up is gated off.
-The bias draws 124.3 uA at typical (startup bench at commit 7a341ea), of which 17 uA feed vcmi and 25.5 uA the
-vbcm replica.
+The bias draws 217 uA at typical (startup bench in the CI run of commit 055e96d), of which 68 uA feed vcmi and
+25.5 uA the vbcm replica.
 
 Output common mode
 ------------------
@@ -93,23 +96,30 @@ so the loop starts at its equilibrium.
 The residue_cm bench runs ota12 with stages 1 and 2, stage 3's input network
 and the loads of ota34, ota5 and the flash on the shared lines, as in the settle
 bench, through a wake-up and five cycles at 10 MS/s with inputs at full scale
-and a quarter of it. It reads the residue's common mode just before each early
-phase falls, when the next stage samples, against the taps' common mode ((t3 +
-t5) / 2) averaged over the phase. residue_cm_error_mv is the worst reading from
-the third phase after init on, and the row residue_common_mode holds it within
-+-15 mV at each corner. The figures below are ``signoff sim`` runs of this
-bench on the extracted ratio_core with the schematic bias, ladder and clock.
+and a quarter of it. init ends 300 ns after sleep, as the logic ends it with
+wake_cycles = 3, and t4 is tied to vcm meanwhile, as in ratio_analog. The bench
+reads the residue's common mode just before each early phase falls, when the
+next stage samples, against the taps' common mode ((t3 + t5) / 2) averaged over
+the phase. residue_cm_error_mv is the worst reading from the third phase after
+init on, the first that the zero sample can fall in, since the logic runs one
+settling cycle between init and the zero sample. The row residue_common_mode
+holds it within +-15 mV at each corner. The figures below are from the CI run
+of commit 055e96d (extracted ratio_core, schematic bias, ladder and clock).
 
 ======================  =======  =========  ========
 figure (mV)             typical  slow_cold  fast_hot
 ======================  =======  =========  ========
-residue_cm_error_mv     2.85     -3.49      9.09
-residue_cm_mean_mv      0.49     -1.52      5.62
+residue_cm_error_mv     6.55     -3.21      13.09
+residue_cm_mean_mv      3.35     -1.06      8.85
 ======================  =======  =========  ========
 
-At fast_hot the init switches on the cmfb nodes leave about 7 mV, which
-decays over the first cycles. The run takes 1.5 to 1.7 CPU-minutes a corner.
+The init switches leave each common mode 15 to 20 mV off when they open, and
+the settling cycle takes most of that off. At fast_hot the worst reading comes
+with the first full-scale step, on the third phase after init. The run takes
+1.5 to 1.9 CPU-minutes a corner.
 
+The seed figures come from the bench before the settling cycle, the t4
+tie and the present bias, whose init ended 375 ns after sleep.
 Over ten mismatch seeds at typical (``--samples 10``) the mean common-mode
 error of a run has a spread of 6.0 mV (one sigma, from -9.8 to +9.2 mV), and
 residue_cm_error_mv lies between -13.7 and +13.1 mV. With vbcm from a single

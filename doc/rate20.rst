@@ -1,14 +1,16 @@
 Conversion at 20 MS/s
 =====================
 
-The stretch rate of 20 MS/s is tried with the dc bench, whose wake-ups, 30 ns power-down pulse and quarter-LSB
-steps around zero are the same as at 10 MS/s. The clock period is 50 ns, and wake_cycles is set to 6, so that
-init lasts 0.3 us as it does with 3 cycles at 10 MS/s. Both are corner parameters of sweeps/rate20.toml, which
-runs the bench at the three corners of the specification without mismatch and repeats the limits of the wakeup
-and offset_after_zero rows. ``make rate20`` runs it, outside CI, since the three runs cost about 25 CPU-minutes.
+The stretch rate of 20 MS/s is tried with the dc bench at a clock period of 50 ns, with wake_cycles set to 6, so
+that init lasts 0.3 us as it does with 3 cycles at 10 MS/s. Both are corner parameters of sweeps/rate20.toml,
+which runs the bench at the three corners of the specification without mismatch and repeats the limits of the
+wakeup and offset_after_zero rows. ``make rate20`` runs it, outside CI, since the three runs cost about 25
+CPU-minutes. The dc bench holds the input half an LSB off zero after the zero sample and judges every code, at
+either rate.
 
-The dc bench reads one code at each quarter-LSB step. At 20 MS/s a step lasts two samples and the last one is
-held to the end of the record, so the first code of each step is taken.
+The results below come from the dc bench as it was on commit 7f3fd65: two wake-ups, a 30 ns power-down pulse
+and quarter-LSB steps, of which the first code of each step was read. The bench, the bias and the wake-up
+sequence have changed since, and ``make rate20`` has not been run on them.
 
 Results
 -------

@@ -132,24 +132,6 @@ def test_wake_time_fails_without_a_good_code():
         static.wake_time(0.0, [sample(0.5e-6, 90), sample(0.6e-6, 110)], lambda time: 102.4)
 
 
-@pytest.mark.parametrize("offset", [0.3, -0.3, 0.6, -0.85])
-def test_offset_of_a_shifted_quantiser(offset):
-    inputs = np.arange(-4, 4) / 4
-    codes = np.floor(inputs + offset + 0.5) + 64
-    assert static.offset_lsb(inputs, codes) == pytest.approx(offset, abs=0.13)
-
-
-@pytest.mark.parametrize("inputs, codes", [
-    ([0, 0.25, 0.5], [64, 64, 65]),
-    (np.arange(-4, 4) / 4, [64] * 7),
-    (np.arange(-4, 4) / 3, [64] * 8),
-    (np.arange(-4, 4) / 4, [64] * 7 + [np.nan]),
-])
-def test_offset_refuses_bad_steps(inputs, codes):
-    with pytest.raises(ValueError):
-        static.offset_lsb(inputs, codes)
-
-
 def analog_columns(time, period=100e-9, shifts=None, init_end=0.7e-6, lines=None, zero_shift=0.0):
     """The dc bench's analog nodes: early phases, init, zero, the bias lines and taps, and each ota's outputs.
 

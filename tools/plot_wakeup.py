@@ -1,4 +1,4 @@
-"""Plot the first wake-up of a dc bench record: pd, sleep, init, zero, valid, the bias line and the codes."""
+"""Plot the first wake-up of a dc bench record: the control lines, vbn, vcmi, the mid tap and the codes."""
 
 import argparse
 import sys
@@ -55,8 +55,10 @@ def main(argv=None):
         print(f"{label}: {(edges[0] - start) * 1e6:.3f} us after pd falls" if len(edges) else f"{label}: never")
 
     codes = [sample for sample in waves.codes(record) if sample.valid and sample.time <= args.until]
-    analog.plot(time_us, record["xanalog.vbn"][shown], color="tab:gray", linewidth=1, label="vbn (V)")
-    analog.set_ylabel("vbn (V)")
+    for name, color in (("vbn", "tab:gray"), ("vcmi", "tab:green"), ("t4", "tab:orange")):
+        analog.plot(time_us, record[f"xanalog.{name}"][shown], color=color, linewidth=1, label=name)
+    analog.set_ylabel("V")
+    analog.legend(loc="lower right", fontsize=7, ncol=3)
     other = analog.twinx()
     other.plot([sample.time * 1e6 for sample in codes], [sample.code for sample in codes], "o", markersize=3,
                color="tab:blue", label="code")
