@@ -478,8 +478,9 @@ The zero sample's rows
 
 The rows on the zero sample added ten dc runs at slow_cold, and the settling cycle between init and the zero
 sample lengthened the dc deck to 1.85 us and the convert deck to 8.4 us. The CI run of commit 055e96d, with no other
-work on the machine, took 4740 s and 483.3 CPU-minutes. Spans from its run folders give 129.6 minutes for the 23
+simulation on the machine, took 4740 s and 483.3 CPU-minutes. Spans from its run folders give 129.6 minutes for the 23
 dc runs (about 60 of them the slow_cold seeds), 90.1 for convert, 71.9 for stability with its sparse solver, 25.6
-for pd and 22.8 for comparator_offset, and the four drawn cells' configurations about 35. The budget of 140 stays
-on signoff/pending.
+for pd and 22.8 for comparator_offset, and the four drawn cells' configurations about 35. On two cores with
+perfect packing that is at least 242 minutes of wall time, past the 120-minute limit, so CI does not fit a 2-core
+machine. The budget of 140 stays on signoff/pending.
 

@@ -391,8 +391,8 @@ of any width restarts the whole wake-up. After pd falls the sequence below runs,
      - 1.176 us
 
 init holds the OTA outputs at vcm, ties the ladder's mid-point tap to vcm and sets the common-mode feedback
-capacitors for wake_cycles cycles, 0.3 us with wake_cycles = 3 at 10 MHz, while the bias settles. Over the zero
-sample's cycle the bias lines are then within 1.3 mV and the taps within 2.7 mV of their final values at the three
+capacitors for wake_cycles cycles, 0.3 us with wake_cycles = 3 at 10 MHz, while the bias settles. In the CI run
+of 055e96d (dc bench, extracted), over the zero sample's cycle the bias lines are then within 1.3 mV and the taps within 2.7 mV of their final values at the three
 corners, and within 2.3 mV and 2.7 mV in every mismatch seed. One cycle of normal operation follows init, in which
 the OTAs' common modes work off most of the step that the init switches leave when they open, so that ota12's
 residue common mode is within 5.5 mV of the taps' as it amplifies the zero sample (13.7 mV in the worst of the ten
@@ -447,7 +447,7 @@ is listed here.
   bench (doc/rate20.rst).
 * The residues' common mode sits within 13.1 mV of the taps' from the zero sample on, at fast_hot with full-scale
   steps, 1.9 mV inside its limit. At the zero sample it is within 5.5 mV without mismatch and reached 13.7 mV in one
-  of the ten seeds at typical.
+  of the ten seeds at typical (CI run of 055e96d, extracted).
 * The offset after subtraction is judged on each code with half an LSB at the input, which tells only whether
   the offset is inside 1 LSB. Every code of every run read 64 or 65.
 * The planted layout fault nmos_cascode_finger is caught only at typical: at slow_cold and fast_hot the model's

@@ -317,7 +317,7 @@ drawing of the comparator, the stage slices and the flash added D1 to D5.
      - the fault of signoff/ratio_comparator.toml in the CI run of 74772a1 (+22.98 mV at typical against
        +4.98 mV, ``signoff sim`` on a copy of commit ddc7af6 with the patch applied).
    * - Z1
-     - The zero sample came before vcmi, vbcm and the taps settled: vcmi 141 mV low at slow_cold.
+     - Zero sample came before vcmi, vbcm and taps settled: vcmi 141 mV low at slow_cold (dc, 1349ea5, extracted).
      - Serious
-     - Stronger vcmi and vbp branches, t4 held at vcm during init, a settling cycle.
-     - the zero_sample rows, CI run of 055e96d.
+     - Stronger vcmi and vbp branches, t4 at vcm during init, a settling cycle.
+     - zero_sample rows, CI run of 055e96d.

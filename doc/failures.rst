@@ -450,11 +450,11 @@ The zero sample before the bias and the taps settle
 
 Under the logic, init ended 0.3 us after sleep fell and the zero sample came next. The dc bench, once it read the
 lines over the zero sample's clock cycle against the last cycle of its record, showed on the circuits of eb88fb2
-(``signoff sim``, without mismatch) vcmi 141 mV low at slow_cold, 99 mV at typical and 33 mV at fast_hot, vbcm up
+(``signoff sim`` on commit 1349ea5, core, stages, flash and comparators extracted, without mismatch) vcmi 141 mV low at slow_cold, 99 mV at typical and 33 mV at fast_hot, vbcm up
 to 35 mV high, the taps 64 mV high at slow_cold, and ota12's residue common mode 76 mV above the taps' at
 slow_cold and 47 mV below at typical at the end of stage 1's amplify phase of the zero sample. The zero sample
-then measured the offset at another operating point than the burst. Over the seeds of ``--seed 1`` at slow_cold,
-sample 10004 took a zero code of 68 and then read 62 at half an LSB, 3.5 LSB off, and three of the ten seeds of
+then measured the offset at another operating point than the burst. In the same runs over the seeds of
+``--seed 1`` at slow_cold, sample 10004 took a zero code of 68 and then read 62 at half an LSB, 3.5 LSB off, and three of the ten seeds of
 the offset row moved by one code after their third conversion. The quarter-LSB steps that the bench used before
 averaged over four conversions and hid such moves.
 
@@ -463,10 +463,12 @@ input, and settled with a time constant of some 0.2 us. vbp, with three units fo
 settled 0.2 us after sleep fell at slow_cold, and vbcm, whose replica needs the top sources, after it. While they
 settled, init held every OTA output at t4, and the OTAs' common-mode current moved the tap by up to 240 mV and
 decayed after init only as fast as the common-mode loops. Last, the init switches leave each common mode 15 to
-20 mV off when they open, and the zero sample was amplified in the first phase after that.
+18 mV off when they open (the last step of the table below, at typical and fast_hot), and the zero sample was
+amplified in the first phase after that.
 
 Each step below was tried at slow_cold with the input held half an LSB off zero through the wake-up, without
-mismatch:
+mismatch, in a copy of the dc bench that was not kept (``signoff sim`` on the circuits of eb88fb2 with the changes
+applied in turn, core, stages, flash and comparators extracted):
 
 .. list-table::
    :header-rows: 1
@@ -497,12 +499,13 @@ mismatch:
      - +1.9 mV
      - +6.6 mV
 
-The larger replica made no difference once vbp settled in time, so it was taken out again, which gave +8.5 mV at
-slow_cold. At fast_hot the common mode was still 18.5 mV off, the step that the init switches leave. The logic
-now runs one cycle of normal operation between init and the zero sample, which adds 0.1 us to the wake-up. With
-all of it the dc bench gave, without mismatch, vcmi within 1.3 mV, the taps within 2.7 mV and ota12's common mode
-within 5.5 mV at the zero sample at the three corners, and sample 10004 of ``--seed 1`` took a zero code of 64 and
-read 64 throughout.
+Once vbp settled in time the larger replica made little difference, so it was taken out again, which gave
++8.5 mV at slow_cold against +6.6 mV. At fast_hot the common mode was still 18.5 mV off, the step that the init
+switches leave. The logic now runs one cycle of normal operation between init and the zero sample, which adds
+0.1 us to the wake-up. With all of it the dc bench gave, without mismatch, vcmi within 1.3 mV, the taps within
+2.7 mV and ota12's common mode within 5.5 mV at the zero sample at the three corners (CI run of 055e96d,
+extracted), and sample 10004 of ``--seed 1`` took a zero code of 64 and read 64 throughout (``signoff sim`` on
+commit 055e96d, extracted).
 
 Decisions cut short at the fast corner
 --------------------------------------

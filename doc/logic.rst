@@ -81,8 +81,8 @@ The synchroniser releases on the second rising edge after ``pd`` falls, and the
 third rising edge drops ``sleep`` and raises ``run`` together. ``init`` stays
 high for ``wake_cycles`` cycles while bias, ladder and common-mode feedback
 settle. One cycle of normal operation follows, because the init switches leave
-every OTA's output common mode 15 to 20 mV off when they open, and the
-refresh takes most of that off in one cycle. The next cycle k is the zero
+every OTA's output common mode a step off when they open, and the refresh
+takes most of it off in one cycle (see the design failures). The next cycle k is the zero
 sample. ``zero`` and ``zero_hold`` rise at rising edge k. ``zero`` stays high until rising edge k+1,
 so it covers phi1 of cycle k and opens half a period after phi1e has frozen the
 sample. The phases lag ``clk`` by up to 5 ns at the slow corner, so phi2 of cycle

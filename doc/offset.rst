@@ -143,7 +143,7 @@ flash and the comparators extracted.
 Every code of every run read 64 or 65, so the offset after subtraction is inside 1 LSB on each conversion, at
 typical and slow_cold over ten seeds each and at fast_hot without mismatch. No run changed its code within the
 burst. The bench resolves no finer than that. On the circuits before the bias and the wake-up sequence were
-mended, one seed of another draw at slow_cold (``signoff sim --seed 1``) took a zero code of 68 and then read 62,
+mended, one seed of another draw at slow_cold (``signoff sim --seed 1`` on commit 1349ea5, extracted) took a zero code of 68 and then read 62,
 so the same bench fails
 where the zero sample is taken at another operating point (doc/failures.rst).
 

@@ -66,7 +66,7 @@ by a 1.9 pF MIM capacitor, and the eight units charge it and every summing node
 and OTA input from avss within the wake-up. In power-down (sleep high) the core gates and every
 output are clamped to the rail that turns its mirror off (vbn, vbnc, vbcm and
 vcmi to avss, vbp and vbpc to avdd), and the start-up pull-up is gated off.
-The bias draws 217 uA at typical (startup bench in the CI run of commit 055e96d), of which 68 uA feed vcmi and
+The bias draws 217 uA at typical (startup bench in the CI run of commit 055e96d, schematic), of which 68 uA feed vcmi and
 25.5 uA the vbcm replica.
 
 Output common mode
@@ -113,8 +113,8 @@ residue_cm_error_mv     6.55     -3.21      13.09
 residue_cm_mean_mv      3.35     -1.06      8.85
 ======================  =======  =========  ========
 
-The init switches leave each common mode 15 to 20 mV off when they open, and
-the settling cycle takes most of that off. At fast_hot the worst reading comes
+The init switches leave each common mode a step off when they open (see the
+design failures), and the settling cycle takes most of it off. At fast_hot the worst reading comes
 with the first full-scale step, on the third phase after init. The run takes
 1.5 to 1.9 CPU-minutes a corner.
 

@@ -27,8 +27,8 @@ The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one 
 ## Results
 
 Every figure below comes from one run of `.ci/run` (which runs `make check`, and so `signoff run` on every
-configuration) on a clean clone of commit 055e96d on 2026-12-23, with ../shared beside it, an empty HOME and no other
-work on the machine, simulated in ngspice at the corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold
+configuration) on a clean clone of commit 055e96d on 2026-12-23, with ../shared linked beside it, an empty HOME and no
+other simulation on the machine, simulated in ngspice at the corners of the specification: typical (tt, 1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C). The whole-converter rows ran with the logic under d_cosim.
 ratio_core (one OTA with its eight capacitors and its summing switches), ratio_comparator, ratio_flash and
 ratio_stage are drawn, and every bench that includes them simulated their extracted netlists, with the ladder,
