@@ -2,7 +2,7 @@
 
 ratio-pipe is a 7-bit, 10 MS/s pipelined ADC hard macro on SKY130 (sky130A). It digitizes received optical power in a PON optical line terminal during upstream bursts, powers down between bursts, and is specified to give valid codes within 1.5 us of waking. Full scale is 1.0 V differential peak to peak around a 0.9 V common mode, from a 1.62 to 1.98 V supply over -40 to 85 C.
 
-The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one folded-cascode OTA are shared between stages: ota12 amplifies stage 1 in phi2 and stage 2 in phi1, ota34 does the same for stages 3 and 4, and ota5 serves stage 5. Every sampling and feedback capacitor is one 100 fF MIM unit. Redundancy keeps every amplifier and comparator offset inside range, so together they form one fixed input-referred offset, which a zero conversion at every wake-up measures and the control logic subtracts. In the non-overlap gap each stage shorts its OTA's inputs and outputs, so a phase that ended in saturation after an overrange leaves nothing for the next.
+The converter has five 1.5-bit stages and a 2-bit flash. Three instances of one folded-cascode OTA are shared between stages: ota12 amplifies stage 1 in phi2 and stage 2 in phi1, ota34 does the same for stages 3 and 4, and ota5 serves stage 5. Every sampling and feedback capacitor is one 100 fF MIM unit. Redundancy keeps every amplifier and comparator offset inside range, so together they form one fixed input-referred offset, which a zero conversion at every wake-up measures and the control logic subtracts. In the non-overlap gap each stage shorts its OTA's inputs and outputs, so a phase that ended in saturation after an overrange of 0.7 V differential leaves nothing for the next.
 
 ```
                refp refn vcm                                   clk
