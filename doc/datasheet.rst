@@ -449,8 +449,10 @@ is listed here.
   steps, 1.9 mV inside its limit. At the zero sample it is within 5.5 mV without mismatch and reached 13.7 mV in one
   of the ten seeds at typical (CI run of 055e96d, extracted).
 * An overrange of 0.7 V beyond full scale (1.2 V differential) fails the 1 LSB limit on the first code after it at
-  slow_cold. That case, held for three samples, is not a CI bench; the row overrange_recovery runs 0.7 V
-  differential for two samples.
+  slow_cold. Held for three samples and followed by 24 LSB of the other sign, it left that code 3 LSB off after
+  either sign (the convert bench with its overrange steps so changed, slow_cold, on a copy of commit ac2eb04,
+  extracted core, stages, flash and comparators). That case is not a CI bench; the row overrange_recovery runs
+  0.7 V differential for two samples.
 * The offset after subtraction is judged on each code with half an LSB at the input, which tells only whether
   the offset is inside 1 LSB. Every code of every run read 64 or 65.
 * The planted layout fault nmos_cascode_finger is caught only at typical: at slow_cold and fast_hot the model's

@@ -322,8 +322,7 @@ drawing of the comparator, the stage slices and the flash added D1 to D5.
      - Stronger vcmi and vbp branches, t4 at vcm during init, a settling cycle.
      - zero_sample rows, CI run of 055e96d.
    * - O1
-     - Datasheet claimed recovery from 0.7 V beyond full scale; the bench runs 0.7 V differential. 1.2 V
-       fails 1 LSB at slow_cold.
+     - Datasheet claimed recovery from 0.7 V beyond full scale; only 0.7 V differential was run.
      - Minor
-     - Claims name the case run; 1.2 V is a limitation.
-     - overrange_recovery, CI run of 055e96d.
+     - Claims narrowed. 1.2 V, 3 LSB off at slow_cold, is a limitation.
+     - overrange_recovery, CI run of ac2eb04; convert on a copy of ac2eb04.
